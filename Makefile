@@ -1,0 +1,43 @@
+PYTHON ?= .venv/bin/python
+CORNER ?= tt
+BLOCK_BENCHES := ring_core injection replica_bias cml2cmos out_buffer retime_ff divider pfd ref_buffer \
+                 charge_pump loop_filter pulse_gen
+STAND_INS := ref_buffer,pulse_gen,ring_core,replica_bias,cml2cmos,out_buffer,divider,pfd,charge_pump,loop_filter,retime_ff
+
+.PHONY: all benches loop loop-behavioural test test-quick signoff plots clean $(BLOCK_BENCHES:%=bench-%)
+
+all: test
+
+$(PYTHON):
+	/usr/bin/python3 -m venv .venv
+	.venv/bin/pip install -q -r requirements.txt
+
+# one block bench at one corner: make bench-divider CORNER=ss
+$(BLOCK_BENCHES:%=bench-%): bench-%: $(PYTHON)
+	$(PYTHON) -m figil.spice bench/$*.sp --corner $(CORNER)
+
+benches: $(BLOCK_BENCHES:%=bench-%)
+
+# whole transistor loop at one corner
+loop: $(PYTHON)
+	$(PYTHON) bench/loop.py --corner $(CORNER)
+
+# the same run plan with every block replaced by its fitted stand-in
+loop-behavioural: $(PYTHON)
+	$(PYTHON) bench/loop.py --corner $(CORNER) --behavioural $(STAND_INS)
+
+# measurement tests and the block benches' quick checks
+test: $(PYTHON)
+	$(PYTHON) -m pytest -q
+
+test-quick: $(PYTHON)
+	$(PYTHON) -m pytest -q -m "not bench"
+
+signoff:
+	signoff run signoff/figil.toml
+
+plots: $(PYTHON)
+	$(PYTHON) doc/plots/lock_transient.py build/loop/tt/run/waves.txt doc/plots/lock_transient.png
+
+clean:
+	rm -rf build
