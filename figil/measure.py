@@ -1,0 +1,384 @@
+"""Clock figures measured from ngspice waveforms."""
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+DIRECTIONS = ("rising", "falling", "both")
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+# waveform files
+
+def read_waves(path, names=None, min_rows=2):
+    """Vectors of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns {"time": array, name: array, ...} for the names asked for, or for every vector when names is None.
+    A name matches its header entry regardless of case, and a bare node name also matches v(node).
+    Lines starting with '#' are allowed above the header line only.
+    """
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise MeasurementError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+
+    first = 0
+    while first < len(lines) and lines[first].lstrip().startswith("#"):
+        first += 1
+    if first == len(lines) or not lines[first].strip():
+        raise MeasurementError(f"{path}: no header line of vector names")
+    header = lines[first].split()
+    if header[0].lower() != "time":
+        raise MeasurementError(f"{path}: the first vector is {header[0]!r}, not time")
+    lowered = [name.lower() for name in header]
+    repeated = sorted({name for name in lowered if lowered.count(name) > 1})
+    if repeated:
+        raise MeasurementError(f"{path}: the header names {', '.join(repeated)} more than once")
+
+    # table
+    fields = []
+    for number, line in enumerate(lines[first + 1:], start=first + 2):
+        row = line.split()
+        if len(row) != len(header):
+            raise MeasurementError(f"{path}, line {number}: {len(row)} values where the header names {len(header)}")
+        fields.extend(row)
+    rows = len(fields) // len(header)
+    if rows < min_rows:
+        raise MeasurementError(f"{path}: {rows} rows of data, at least {min_rows} needed")
+    try:
+        table = np.array(fields, dtype=float).reshape(rows, len(header))
+    except ValueError:
+        for number, line in enumerate(lines[first + 1:], start=first + 2):
+            for word in line.split():
+                try:
+                    float(word)
+                except ValueError:
+                    raise MeasurementError(f"{path}, line {number}: {word!r} is not a number") from None
+        raise
+
+    bad = ~np.isfinite(table)
+    if bad.any():
+        row, column = np.argwhere(bad)[0]
+        raise MeasurementError(f"{path}, line {first + 2 + row}: {header[column]} is {table[row, column]}")
+    steps = np.diff(table[:, 0])
+    if (steps <= 0).any():
+        row = int(np.flatnonzero(steps <= 0)[0]) + 1
+        raise MeasurementError(f"{path}, line {first + 2 + row}: time {table[row, 0]:.9e} does not increase")
+
+    # names
+    columns = {name: index for index, name in enumerate(lowered)}
+    if names is None:
+        return {name: table[:, index] for index, name in enumerate(header)}
+    waves = {"time": table[:, 0]}
+    for name in names:
+        key = name.lower()
+        index = columns.get(key, columns.get(f"v({key})"))
+        if index is None:
+            raise MeasurementError(f"{path}: no vector {name!r} (the file has {' '.join(header[1:])})")
+        waves[name] = table[:, index]
+    return waves
+
+
+# edges
+
+def edges(time, signal, threshold, direction="rising"):
+    """Times at which a sampled signal crosses a threshold, by linear interpolation between samples."""
+    if direction not in DIRECTIONS:
+        raise MeasurementError(f"direction {direction!r} is not one of {', '.join(DIRECTIONS)}")
+    time = _samples(time, "time")
+    signal = _samples(signal, "signal")
+    if signal.size != time.size:
+        raise MeasurementError(f"the signal has {signal.size} samples and the time {time.size}")
+    if (np.diff(time) <= 0).any():
+        raise MeasurementError("time does not increase")
+
+    above = signal >= threshold
+    change = np.flatnonzero(above[1:] != above[:-1])
+    if direction == "rising":
+        change = change[above[change + 1]]
+    elif direction == "falling":
+        change = change[~above[change + 1]]
+    before, after = signal[change], signal[change + 1]
+    share = (threshold - before) / (after - before)
+    return time[change] + share * (time[change + 1] - time[change])
+
+
+def differential_edges(time, positive, negative, direction="rising"):
+    """Crossings of positive - negative through zero; rising is positive going above negative."""
+    positive = _samples(positive, "positive")
+    negative = _samples(negative, "negative")
+    if positive.size != negative.size:
+        raise MeasurementError(f"the pair has {positive.size} and {negative.size} samples")
+    return edges(time, positive - negative, 0.0, direction)
+
+
+# window of whole reference cycles
+
+@dataclass(frozen=True, eq=False)
+class Window:
+    reference: np.ndarray
+
+    @property
+    def start(self):
+        return float(self.reference[0])
+
+    @property
+    def stop(self):
+        return float(self.reference[-1])
+
+    @property
+    def cycles(self):
+        return self.reference.size - 1
+
+    @property
+    def period(self):
+        return (self.stop - self.start) / self.cycles
+
+    def describe(self):
+        return f"the window {self.start * 1e9:.3f} to {self.stop * 1e9:.3f} ns"
+
+
+def reference_window(reference_edges, start=None, stop=None, cycles=None):
+    """The reference edges from start to stop (inclusive), or the last `cycles` cycles that end by stop."""
+    reference = _edge_times(reference_edges, "reference")
+    low = -math.inf if start is None else start
+    high = math.inf if stop is None else stop
+    inside = reference[(reference >= low) & (reference <= high)]
+    if cycles is not None:
+        if cycles < 1:
+            raise MeasurementError(f"a window of {cycles} reference cycles")
+        if inside.size < cycles + 1:
+            raise MeasurementError(f"{inside.size} reference edges where {cycles} cycles need {cycles + 1}")
+        inside = inside[-(cycles + 1):]
+    if inside.size < 2:
+        raise MeasurementError(f"{inside.size} reference edges in the window, at least two needed")
+    return Window(inside)
+
+
+# frequency and drift
+
+@dataclass(frozen=True)
+class Frequency:
+    hz: float
+    error_ppm: float
+
+
+def frequency(output_edges, window, target_hz):
+    """Mean frequency over the window and its error against target_hz (positive when fast).
+
+    It is counted from the first output edge at or after the window start to the first at or after its stop,
+    so in lock both ends sit at the same point of the reference cycle and the modulation cancels.
+    """
+    span = _covering(output_edges, window, "output")
+    hz = (span.size - 1) / (span[-1] - span[0])
+    return Frequency(hz, (hz / target_hz - 1) * 1e6)
+
+
+@dataclass(frozen=True, eq=False)
+class Drift:
+    drift_ps: float
+    mean_offset_ps: float
+    offsets: np.ndarray
+
+
+def drift(window, divider_edges):
+    """Divider edge less reference edge at every reference edge of the window (positive when the divider lags).
+
+    drift_ps is the largest offset less the smallest. Each reference edge must have exactly one divider edge
+    within half a reference period and no divider edge may fall between two matches.
+    """
+    divider = _edge_times(divider_edges, "divider")
+    if divider.size == 0:
+        raise MeasurementError("the divider has no edges")
+    reference = window.reference
+
+    after = np.clip(np.searchsorted(divider, reference), 0, divider.size - 1)
+    before = np.clip(after - 1, 0, divider.size - 1)
+    nearer = np.where(np.abs(divider[after] - reference) < np.abs(reference - divider[before]), after, before)
+    offsets = divider[nearer] - reference
+
+    far = np.flatnonzero(np.abs(offsets) > window.period / 2)
+    if far.size:
+        edge = reference[far[0]]
+        raise MeasurementError(f"no divider edge within half a reference period of the reference edge at {edge * 1e9:.3f} ns")
+    skipped = np.flatnonzero(np.diff(nearer) != 1)
+    if skipped.size:
+        edge = reference[skipped[0]]
+        count = nearer[skipped[0] + 1] - nearer[skipped[0]]
+        raise MeasurementError(f"{count} divider edges in the reference cycle from {edge * 1e9:.3f} ns, one expected")
+    return Drift(float(np.ptp(offsets)) * 1e12, float(offsets.mean()) * 1e12, offsets)
+
+
+# spur and period jitter
+
+@dataclass(frozen=True)
+class Spur:
+    dbc: float
+    harmonics: dict
+    amplitudes: dict
+    frequency_hz: float
+
+
+def reference_spur(output_edges, window):
+    """Sidebands at f_out +- k f_ref from the timing error of the output edges, in dBc.
+
+    An ideal clock (offset and period) and a sine and cosine at each harmonic k f_ref up to f_out / 2 are
+    fitted together by least squares on edge number, so a periodic error over whole cycles is fitted exactly.
+    A timing error of amplitude x_k gives 20 log10(pi f_out x_k) for each sideband of small modulation.
+    Timing modulation alone puts equal sidebands at f_out - k f_ref and f_out + k f_ref, so dbc, the level
+    at f_out +- f_ref, is also the larger of that pair. harmonics (dBc) and amplitudes (seconds) are keyed
+    by k. A harmonic at exactly f_out / 2 is fitted by its cosine alone, because its sine is zero at every edge.
+    """
+    if window.cycles < 2:
+        raise MeasurementError(f"{window.describe()} has {window.cycles} reference cycle, the spur needs two")
+    times = _covering(output_edges, window, "output")[:-1] - window.start
+    number = np.arange(times.size, dtype=float)
+    period = np.polyfit(number, times, 1)[0]
+    ratio = window.period / period
+    top = math.floor(ratio / 2 + 1e-3)
+    if top < 1:
+        raise MeasurementError(f"the output runs at {ratio:.3f} times the reference, so no harmonic lies below f_out / 2")
+
+    # ideal clock and harmonics
+    # A line fit alone is pulled by a sawtooth, so the harmonic phases are set again from the period of
+    # the joint fit, three times over.
+    for _ in range(3):
+        phase = 2 * np.pi * (number * period) / window.period
+        columns, terms = [np.ones_like(number), number], []
+        for harmonic in range(1, top + 1):
+            columns.append(np.cos(harmonic * phase))
+            if abs(2 * harmonic - ratio) > 1e-3:
+                columns.append(np.sin(harmonic * phase))
+                terms.append((harmonic, len(columns) - 2, len(columns) - 1))
+            else:
+                terms.append((harmonic, len(columns) - 1, None))
+        if times.size <= len(columns):
+            raise MeasurementError(f"{times.size} output edges in {window.describe()} for {len(columns)} fitted terms")
+        solution = np.linalg.lstsq(np.column_stack(columns), times, rcond=None)[0]
+        period = solution[1]
+
+    f_out = 1 / period
+    amplitudes, harmonics = {}, {}
+    for harmonic, cosine, sine in terms:
+        amplitude = math.hypot(solution[cosine], 0.0 if sine is None else solution[sine])
+        amplitudes[harmonic] = amplitude
+        harmonics[harmonic] = 20 * math.log10(math.pi * f_out * amplitude) if amplitude > 0 else -math.inf
+    return Spur(harmonics[1], harmonics, amplitudes, f_out)
+
+
+def period_jitter(output_edges, window):
+    """Largest less smallest period, in ps, of the periods that start in the window."""
+    periods = np.diff(_covering(output_edges, window, "output"))
+    if periods.size < 2:
+        raise MeasurementError(f"{periods.size} output period in {window.describe()}, at least two needed")
+    return float(np.ptp(periods)) * 1e12
+
+
+# narrowest pulse
+
+@dataclass(frozen=True)
+class Pulse:
+    percent: float
+    width_s: float
+    output: str
+    level: str
+    time_s: float
+
+
+def narrowest_pulse(outputs, window, nominal_hz):
+    """Narrowest high or low pulse over the window among {name: (rising edges, falling edges)}.
+
+    Every pulse bounded by two edges that overlaps the window counts. percent is its width against the half
+    period at nominal_hz, time_s the edge that begins it.
+    """
+    if not outputs:
+        raise MeasurementError("no outputs given")
+    half = 0.5 / nominal_hz
+    found = {}
+    for name, (rising, falling) in outputs.items():
+        rising = _edge_times(rising, f"{name} rising")
+        falling = _edge_times(falling, f"{name} falling")
+        times = np.concatenate([rising, falling])
+        high = np.concatenate([np.ones(rising.size, bool), np.zeros(falling.size, bool)])
+        order = np.argsort(times, kind="stable")
+        times, high = times[order], high[order]
+        if (high[1:] == high[:-1]).any():
+            at = times[1:][high[1:] == high[:-1]][0]
+            raise MeasurementError(f"{name}: two edges of the same direction in a row at {at * 1e9:.3f} ns")
+
+        widths = np.diff(times)
+        overlap = np.flatnonzero((times[1:] > window.start) & (times[:-1] < window.stop))
+        if overlap.size == 0:
+            raise MeasurementError(f"{name} has no whole pulse in {window.describe()}")
+        index = overlap[np.argmin(widths[overlap])]
+        found[name] = Pulse(100 * widths[index] / half, float(widths[index]), name,
+                            "high" if high[index] else "low", float(times[index]))
+
+    name, _ = worst({name: pulse.percent for name, pulse in found.items()}, "min")
+    return found[name]
+
+
+# worst of several figures
+
+def worst(figures, sense):
+    """(name, value) of the worst figure, the largest for sense "max" and the smallest for "min".
+
+    The first name listed wins a tie. A NaN figure is refused.
+    """
+    if sense not in ("max", "min"):
+        raise MeasurementError(f"sense {sense!r} is neither max nor min")
+    items = list(dict(figures).items())
+    if not items:
+        raise MeasurementError("no figures to compare")
+    for name, value in items:
+        if value is None or math.isnan(value):
+            raise MeasurementError(f"figure {name} is {value}")
+    pick = max if sense == "max" else min
+    return pick(items, key=lambda item: item[1])
+
+
+# checks
+
+def _samples(values, name):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < 2:
+        raise MeasurementError(f"{name} must be a 1-D array of at least two samples")
+    if not np.isfinite(array).all():
+        raise MeasurementError(f"{name} has a value that is not finite")
+    return array
+
+
+def _edge_times(values, name):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1:
+        raise MeasurementError(f"{name} edges must be a 1-D array")
+    if not np.isfinite(array).all():
+        raise MeasurementError(f"{name} edges have a value that is not finite")
+    if (np.diff(array) < 0).any():
+        raise MeasurementError(f"{name} edges are not in time order")
+    return array
+
+
+def _covering(values, window, name):
+    """Edges from the first at or after the window start to the first at or after its stop.
+
+    The edges must bracket the window, so that a clock that starts late or stops early is refused rather
+    than measured over part of the window.
+    """
+    array = _edge_times(values, name)
+    if array.size == 0 or array[0] > window.start or array[-1] < window.stop:
+        raise MeasurementError(f"the {name} edges do not bracket {window.describe()}")
+    first = np.searchsorted(array, window.start, "left")
+    last = np.searchsorted(array, window.stop, "left")
+    span = array[first:last + 1]
+    if span.size < 2:
+        raise MeasurementError(f"no {name} period starts in {window.describe()}")
+    return span
