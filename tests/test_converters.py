@@ -1,0 +1,41 @@
+import math
+
+import pytest
+
+from figil.spice import run_bench
+
+
+def finite(found, *names):
+    for name in names:
+        assert name in found, f"{name} was not printed"
+        assert math.isfinite(found[name]), f"{name} failed"
+
+
+@pytest.mark.bench
+def test_cml2cmos_toggles_with_even_duty():
+    found = run_bench("bench/cml2cmos.sp", "tt")
+    finite(found, "t_conv_ps_700", "duty_pct_700", "swing_pct_700", "t_conv_ps_1100", "swing_pct_1100")
+    assert found["swing_pct_700"] > 90
+    assert found["swing_pct_1100"] > 90
+    assert 40 <= found["duty_pct_700"] <= 60
+    assert 0 < found["t_conv_ps_700"] < 200
+
+
+@pytest.mark.bench
+def test_out_buffer_swings_rail_to_rail():
+    found = run_bench("bench/out_buffer.sp", "tt")
+    finite(found, "out_high_700", "out_low_700", "duty_pct_700")
+    assert found["out_high_700"] > 0.95 * 1.8
+    assert found["out_low_700"] < 0.05 * 1.8
+    assert 45 <= found["duty_pct_700"] <= 55
+
+
+@pytest.mark.bench
+def test_retime_ff_decides_by_sign():
+    found = run_bench("bench/retime_ff.sp", "tt")
+    for name in ("m20", "m5", "p5", "p20"):
+        finite(found, f"offset_ps_{name}", f"q_{name}", f"q_ripple_{name}")
+        expected = 1 if found[f"offset_ps_{name}"] > 0 else 0
+        assert abs(found[f"q_{name}"] - expected) < 0.1, name
+        assert found[f"q_ripple_{name}"] < 0.1, name
+    assert found["offset_ps_m5"] < -4 and found["offset_ps_p5"] > 4
