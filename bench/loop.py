@@ -24,9 +24,9 @@ START_ERROR = 150e-12
 # run plan, in reference cycles
 FIRST_EDGE = 2
 PUMP_ON = 4
-INJECT = 80
-JUMP = 200
-AFTER_JUMP = 30
+INJECT = 45
+JUMP = 105
+AFTER_JUMP = 20
 WINDOW = 20
 PRE_RUN = 8
 
@@ -109,7 +109,9 @@ def deck(corner, preset, netlist_text, reference, controls, end, step):
     preset_nodes = ["vctrl"] + [f"xdut.xfilter.{node}" for node in filter_nodes(netlist_text)]
     lines.append(".ic " + " ".join(f"v({node})={preset['vctrl']}" for node in preset_nodes))
     lines.append(f".ic v(xdut.s0p)={vdd} v(xdut.s0n)={vdd - 0.4}")
-    lines.append(".option method=trap")
+    # Newton took 17 iterations a point at the default 1 pA and 1 uV; 100 pA and 10 uV are still far below
+    # the pump's 3.6 uA unit and the ring's 0.4 V swing
+    lines.append(".option method=trap abstol=1e-10 vntol=1e-5")
     lines += [
         ".control",
         "set wr_singlescale",
