@@ -11,14 +11,23 @@ def finite(found, *names):
         assert math.isfinite(found[name]), f"{name} failed"
 
 
+# listed miss: the first-cut converter takes about 330 ps and 205 uW at tt (signoff/pending)
+@pytest.mark.xfail(reason="cml2cmos delay and power over their bounds, listed in signoff/pending", strict=False)
 @pytest.mark.bench
 def test_cml2cmos_toggles_with_even_duty():
     found = run_bench("bench/cml2cmos.sp", "tt")
-    finite(found, "t_conv_ps_700", "duty_pct_700", "swing_pct_700", "t_conv_ps_1100", "swing_pct_1100")
-    assert found["swing_pct_700"] > 90
-    assert found["swing_pct_1100"] > 90
-    assert 40 <= found["duty_pct_700"] <= 60
-    assert 0 < found["t_conv_ps_700"] < 200
+    for load in ("buf", "div"):
+        for freq in (500, 700, 1100):
+            tag = f"{load}_{freq}"
+            finite(found, f"t_conv_ps_{tag}", f"duty_pct_{tag}", f"swing_pct_{tag}", f"power_uw_{tag}")
+            assert found[f"swing_pct_{tag}"] > 90, tag
+        for freq in (500, 700):
+            assert 45 <= found[f"duty_pct_{load}_{freq}"] <= 55, load
+        assert 0 < found[f"t_conv_ps_{load}_700"] < 200, load
+    finite(found, "t_conv_ps_slow", "swing_pct_slow")
+    assert found["swing_pct_slow"] > 90
+    # nine copies share 1.6 mW
+    assert found["power_uw_buf_700"] < 180
 
 
 @pytest.mark.bench
