@@ -31,10 +31,12 @@ WINDOW = 20
 PRE_RUN = 8
 
 # codes and vctrl that calibration reaches at each corner
+# Band search keeps the highest band at or below 700 MHz at vhold (ring bench band table); vctrl is set
+# for 700 MHz in that band and trim is the middle code, since the calibration logic is not built yet.
 PRESETS = {
-    "tt": {"band": 7, "trim": 8, "vctrl": 0.85},
-    "ss": {"band": 7, "trim": 8, "vctrl": 0.85},
-    "ff": {"band": 7, "trim": 8, "vctrl": 0.85},
+    "tt": {"band": 7, "trim": 8, "vctrl": 0.57},
+    "ss": {"band": 10, "trim": 8, "vctrl": 0.72},
+    "ff": {"band": 5, "trim": 8, "vctrl": 0.70},
 }
 
 SAVED = ["ref_in", "ref_pfd", "fb", "clk0", "clk90", "clk180", "clk270", "vctrl", "agree", "late", "inj_en"]
@@ -216,7 +218,7 @@ PHASES = ["clk0", "clk90", "clk180", "clk270"]
 def loop_figures(path, vdd, at, end):
     """The rows' figures over the last WINDOW reference cycles before the jump, and the narrowest pulse after it."""
     from figil import measure
-    waves = measure.read_waves(path, ["v(ref_pfd)", "v(fb)", "v(agree)", "i(vdd)"] + [f"v({name})" for name in PHASES])
+    waves = measure.read_waves(path, ["v(ref_pfd)", "v(fb)", "v(agree)", "v(late)", "i(vdd)"] + [f"v({name})" for name in PHASES])
     time_axis = waves["time"]
     window = measure.reference_window(rising(waves, "ref_pfd", vdd), stop=at[JUMP], cycles=WINDOW)
     outputs = {name: rising(waves, name, vdd) for name in PHASES}
@@ -238,6 +240,7 @@ def loop_figures(path, vdd, at, end):
     narrowest = measure.narrowest_pulse(pulses, change, N * F_REF)
 
     after = (time_axis >= at[JUMP]) & (time_axis <= at[JUMP] + 2 * T_REF)
+    samples = np.interp(window.reference[:-1] + T_REF / 2, time_axis, waves["v(late)"])
     locked = drift is not None and abs(error) <= 100 and drift.drift_ps <= 5
     figures = {"locked": float(locked), "freq_error_ppm": error}
     if drift is not None:
@@ -249,6 +252,7 @@ def loop_figures(path, vdd, at, end):
         "power_mw": supply * 1e3 + LOGIC_ALLOWANCE_MW,
         "min_pulse_pct": narrowest.percent,
         "agree_low_after_jump": float(waves["v(agree)"][after].min() < vdd / 2),
+        "late_fraction": float(np.mean(samples > vdd / 2)),
     }
 
 

@@ -1,0 +1,175 @@
+.subckt ring_core vdd vss vbn vbp band3 band2 band1 band0 inj s0p s0n s1p s1n s2p s2n s3p s3n
+
+* band code complements
+XMbp0 bandb0 band0 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbn0 bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbp1 bandb1 band1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbn1 bandb1 band1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbp2 bandb2 band2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbn2 bandb2 band2 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbp3 bandb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbn3 bandb3 band3 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* stage 0
+XMa0 s0n s3n tail0 vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.3 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 2x min length, wide so the pair steers at 0.4 V
+XMb0 s0p s3p tail0 vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.3 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMt0 tail0 vbn vss vss sky130_fd_pr__nfet_01v8 W=48 L=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ 12 units, long for flicker noise
+XMt0_0 tail0 vbn tf0_0 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMts0_0 tf0_0 band0 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMt0_1 tail0 vbn tf0_1 vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMts0_1 tf0_1 band1 vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMt0_2 tail0 vbn tf0_2 vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMts0_2 tf0_2 band2 vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMt0_3 tail0 vbn tf0_3 vss sky130_fd_pr__nfet_01v8 W=32 L=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMts0_3 tf0_3 band3 vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMl0p s0p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20.16 L=0.5 nf=1 ad=5.8464 as=5.8464 pd=40.9 ps=40.9 $ triode load, lvt for headroom at ss
+XMl0p_0 s0p vbp lf0p_0 vdd sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.5 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMls0p_0 lf0p_0 bandb0 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMl0p_1 s0p vbp lf0p_1 vdd sky130_fd_pr__pfet_01v8_lvt W=3.36 L=0.5 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMls0p_1 lf0p_1 bandb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMl0p_2 s0p vbp lf0p_2 vdd sky130_fd_pr__pfet_01v8_lvt W=6.72 L=0.5 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+XMls0p_2 lf0p_2 bandb2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMl0p_3 s0p vbp lf0p_3 vdd sky130_fd_pr__pfet_01v8_lvt W=13.44 L=0.5 nf=1 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+XMls0p_3 lf0p_3 bandb3 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMl0n s0n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20.16 L=0.5 nf=1 ad=5.8464 as=5.8464 pd=40.9 ps=40.9
+XMl0n_0 s0n vbp lf0n_0 vdd sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.5 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMls0n_0 lf0n_0 bandb0 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMl0n_1 s0n vbp lf0n_1 vdd sky130_fd_pr__pfet_01v8_lvt W=3.36 L=0.5 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMls0n_1 lf0n_1 bandb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMl0n_2 s0n vbp lf0n_2 vdd sky130_fd_pr__pfet_01v8_lvt W=6.72 L=0.5 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+XMls0n_2 lf0n_2 bandb2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMl0n_3 s0n vbp lf0n_3 vdd sky130_fd_pr__pfet_01v8_lvt W=13.44 L=0.5 nf=1 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+XMls0n_3 lf0n_3 bandb3 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* stage 1
+XMa1 s1n s0p tail1 vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.3 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMb1 s1p s0n tail1 vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.3 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMt1 tail1 vbn vss vss sky130_fd_pr__nfet_01v8 W=48 L=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+XMt1_0 tail1 vbn tf1_0 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMts1_0 tf1_0 band0 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMt1_1 tail1 vbn tf1_1 vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMts1_1 tf1_1 band1 vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMt1_2 tail1 vbn tf1_2 vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMts1_2 tf1_2 band2 vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMt1_3 tail1 vbn tf1_3 vss sky130_fd_pr__nfet_01v8 W=32 L=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMts1_3 tf1_3 band3 vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMl1p s1p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20.16 L=0.5 nf=1 ad=5.8464 as=5.8464 pd=40.9 ps=40.9
+XMl1p_0 s1p vbp lf1p_0 vdd sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.5 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMls1p_0 lf1p_0 bandb0 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMl1p_1 s1p vbp lf1p_1 vdd sky130_fd_pr__pfet_01v8_lvt W=3.36 L=0.5 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMls1p_1 lf1p_1 bandb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMl1p_2 s1p vbp lf1p_2 vdd sky130_fd_pr__pfet_01v8_lvt W=6.72 L=0.5 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+XMls1p_2 lf1p_2 bandb2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMl1p_3 s1p vbp lf1p_3 vdd sky130_fd_pr__pfet_01v8_lvt W=13.44 L=0.5 nf=1 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+XMls1p_3 lf1p_3 bandb3 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMl1n s1n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20.16 L=0.5 nf=1 ad=5.8464 as=5.8464 pd=40.9 ps=40.9
+XMl1n_0 s1n vbp lf1n_0 vdd sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.5 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMls1n_0 lf1n_0 bandb0 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMl1n_1 s1n vbp lf1n_1 vdd sky130_fd_pr__pfet_01v8_lvt W=3.36 L=0.5 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMls1n_1 lf1n_1 bandb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMl1n_2 s1n vbp lf1n_2 vdd sky130_fd_pr__pfet_01v8_lvt W=6.72 L=0.5 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+XMls1n_2 lf1n_2 bandb2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMl1n_3 s1n vbp lf1n_3 vdd sky130_fd_pr__pfet_01v8_lvt W=13.44 L=0.5 nf=1 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+XMls1n_3 lf1n_3 bandb3 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* stage 2
+XMa2 s2n s1p tail2 vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.3 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMb2 s2p s1n tail2 vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.3 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMt2 tail2 vbn vss vss sky130_fd_pr__nfet_01v8 W=48 L=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+XMt2_0 tail2 vbn tf2_0 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMts2_0 tf2_0 band0 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMt2_1 tail2 vbn tf2_1 vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMts2_1 tf2_1 band1 vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMt2_2 tail2 vbn tf2_2 vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMts2_2 tf2_2 band2 vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMt2_3 tail2 vbn tf2_3 vss sky130_fd_pr__nfet_01v8 W=32 L=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMts2_3 tf2_3 band3 vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMl2p s2p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20.16 L=0.5 nf=1 ad=5.8464 as=5.8464 pd=40.9 ps=40.9
+XMl2p_0 s2p vbp lf2p_0 vdd sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.5 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMls2p_0 lf2p_0 bandb0 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMl2p_1 s2p vbp lf2p_1 vdd sky130_fd_pr__pfet_01v8_lvt W=3.36 L=0.5 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMls2p_1 lf2p_1 bandb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMl2p_2 s2p vbp lf2p_2 vdd sky130_fd_pr__pfet_01v8_lvt W=6.72 L=0.5 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+XMls2p_2 lf2p_2 bandb2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMl2p_3 s2p vbp lf2p_3 vdd sky130_fd_pr__pfet_01v8_lvt W=13.44 L=0.5 nf=1 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+XMls2p_3 lf2p_3 bandb3 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMl2n s2n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20.16 L=0.5 nf=1 ad=5.8464 as=5.8464 pd=40.9 ps=40.9
+XMl2n_0 s2n vbp lf2n_0 vdd sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.5 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMls2n_0 lf2n_0 bandb0 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMl2n_1 s2n vbp lf2n_1 vdd sky130_fd_pr__pfet_01v8_lvt W=3.36 L=0.5 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMls2n_1 lf2n_1 bandb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMl2n_2 s2n vbp lf2n_2 vdd sky130_fd_pr__pfet_01v8_lvt W=6.72 L=0.5 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+XMls2n_2 lf2n_2 bandb2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMl2n_3 s2n vbp lf2n_3 vdd sky130_fd_pr__pfet_01v8_lvt W=13.44 L=0.5 nf=1 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+XMls2n_3 lf2n_3 bandb3 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* stage 3
+XMa3 s3n s2p tail3 vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.3 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMb3 s3p s2n tail3 vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.3 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMt3 tail3 vbn vss vss sky130_fd_pr__nfet_01v8 W=48 L=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+XMt3_0 tail3 vbn tf3_0 vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMts3_0 tf3_0 band0 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMt3_1 tail3 vbn tf3_1 vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMts3_1 tf3_1 band1 vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMt3_2 tail3 vbn tf3_2 vss sky130_fd_pr__nfet_01v8 W=16 L=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMts3_2 tf3_2 band2 vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMt3_3 tail3 vbn tf3_3 vss sky130_fd_pr__nfet_01v8 W=32 L=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMts3_3 tf3_3 band3 vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMl3p s3p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20.16 L=0.5 nf=1 ad=5.8464 as=5.8464 pd=40.9 ps=40.9
+XMl3p_0 s3p vbp lf3p_0 vdd sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.5 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMls3p_0 lf3p_0 bandb0 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMl3p_1 s3p vbp lf3p_1 vdd sky130_fd_pr__pfet_01v8_lvt W=3.36 L=0.5 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMls3p_1 lf3p_1 bandb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMl3p_2 s3p vbp lf3p_2 vdd sky130_fd_pr__pfet_01v8_lvt W=6.72 L=0.5 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+XMls3p_2 lf3p_2 bandb2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMl3p_3 s3p vbp lf3p_3 vdd sky130_fd_pr__pfet_01v8_lvt W=13.44 L=0.5 nf=1 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+XMls3p_3 lf3p_3 bandb3 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMl3n s3n vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20.16 L=0.5 nf=1 ad=5.8464 as=5.8464 pd=40.9 ps=40.9
+XMl3n_0 s3n vbp lf3n_0 vdd sky130_fd_pr__pfet_01v8_lvt W=1.68 L=0.5 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMls3n_0 lf3n_0 bandb0 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMl3n_1 s3n vbp lf3n_1 vdd sky130_fd_pr__pfet_01v8_lvt W=3.36 L=0.5 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMls3n_1 lf3n_1 bandb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMl3n_2 s3n vbp lf3n_2 vdd sky130_fd_pr__pfet_01v8_lvt W=6.72 L=0.5 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+XMls3n_2 lf3n_2 bandb2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMl3n_3 s3n vbp lf3n_3 vdd sky130_fd_pr__pfet_01v8_lvt W=13.44 L=0.5 nf=1 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+XMls3n_3 lf3n_3 bandb3 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* injection switch and dummies in isolated p-well
+XMi0 s0p rest s0n pwell sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dummy, held off at the rest level
+XMi1 s1p inj s1n pwell sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ beta near 0.2, no larger
+XMi2 s2p rest s2n pwell sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dummy, held off at the rest level
+XMi3 s3p rest s3n pwell sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dummy, held off at the rest level
+Xdw pwell dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=40 perim=26
+* The pw2dn model has next to no series resistance, and tied straight to vdd it stalls trap
+* integration. The well tie is therefore drawn as a short res_high_po.
+XRd dnw vdd vss sky130_fd_pr__res_high_po w=2 l=2
+
+* rest level and p-well bias
+XRr1 vdd rest vss sky130_fd_pr__res_high_po w=0.5 l=60 $ rest level 2/3 vdd, about 16 uA
+XRr2 rest pwell vss sky130_fd_pr__res_high_po w=0.5 l=20
+XRr3 pwell vss vss sky130_fd_pr__res_high_po w=0.5 l=100 $ p-well at 5/9 vdd, 1.0 V
+XCr rest vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCw pwell vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* node capacitors
+XC0p s0p vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, puts band 7 at 700 MHz on 0.45 mA
+XC0n s0n vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC1p s1p vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC1n s1n vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC2p s2p vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC2n s2n vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC3p s3p vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC3n s3n vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* wire loads
+cw_s0p s0p vss 5f
+cw_s0n s0n vss 5f
+cw_s1p s1p vss 5f
+cw_s1n s1n vss 5f
+cw_s2p s2p vss 5f
+cw_s2n s2n vss 5f
+cw_s3p s3p vss 5f
+cw_s3n s3n vss 5f
+cw_vbn vbn vss 10f
+cw_vbp vbp vss 10f
+.ends
