@@ -51,6 +51,38 @@ def test_hold_reaches_vhold(pump):
     assert 0 < figure(pump, "t_hold_ns") <= 1000
 
 
+LOCK_CASES = [f"v{level}_b{boost}" for boost in (0, 1) for level in ("06", "10")]
+
+
+@pytest.mark.bench
+@pytest.mark.parametrize("case", LOCK_CASES)
+@pytest.mark.parametrize("lead, sign", [("up", 1), ("dn", -1)])
+def test_lock_pair_charge(pump, case, lead, sign):
+    # a 450 ps pulse against a 250 ps one must leave the pump current times 200 ps
+    boost = case[-1]
+    current = (figure(pump, f"i_up_ua_n7_b{boost}_v085") + figure(pump, f"i_dn_ua_n7_b{boost}_v085")) / 2
+    expected = sign * current * 200e-12 * 1e9
+    charge = figure(pump, f"q_fc_{lead}_{case}")
+    assert abs(charge / expected - 1) <= 0.20
+
+
+@pytest.mark.bench
+@pytest.mark.parametrize("case", LOCK_CASES)
+def test_up_and_dn_turn_on_together(pump, case):
+    up = figure(pump, f"t_up_on50_ps_up_{case}")
+    dn = figure(pump, f"t_dn_on50_ps_dn_{case}")
+    assert 0 < up < 100 and 0 < dn < 100
+    assert abs(up - dn) < 50
+
+
+@pytest.mark.bench
+@pytest.mark.parametrize("name", ["single_up_v06", "single_dn_v10"])
+def test_single_pulse_charge(pump, name):
+    current = (figure(pump, "i_up_ua_n7_b0_v085") + figure(pump, "i_dn_ua_n7_b0_v085")) / 2
+    expected = current * 2.5e-9 * 1e9
+    assert abs(abs(figure(pump, f"q_fc_{name}")) / expected - 1) <= 0.15
+
+
 @pytest.mark.bench
 def test_filter_zero(loop_filter):
     assert 1.2 <= figure(loop_filter, "fz_mhz") <= 2.0
