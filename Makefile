@@ -28,7 +28,7 @@ loop-behavioural: $(PYTHON)
 
 # measurement tests and the block benches' quick checks
 test: $(PYTHON)
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n auto --dist loadfile
 
 test-quick: $(PYTHON)
 	$(PYTHON) -m pytest -q -m "not bench"

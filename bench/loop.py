@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from figil import spice  # noqa: E402
+from figil import measure, spice  # noqa: E402
 
 ROOT = spice.ROOT
 N = 7
@@ -24,20 +24,25 @@ START_ERROR = 150e-12
 # run plan, in reference cycles
 FIRST_EDGE = 2
 PUMP_ON = 4
-INJECT = 45
-JUMP = 105
+INJECT = 70
+JUMP = 150
 AFTER_JUMP = 20
 WINDOW = 20
 PRE_RUN = 8
 
-# codes and vctrl that calibration reaches at each corner
-# Band search keeps the highest band at or below 700 MHz at vhold (ring bench band table); vctrl is set
-# for 700 MHz in that band and trim is the middle code, since the calibration logic is not built yet.
+# Band search keeps the highest band at or below 700 MHz at vhold (ring bench band table), and vctrl is set
+# for 700 MHz in that band. The calibration logic is not built yet: the tt trim of 4 extends the window offsets
+# of tt loop runs at codes 7 and 6 (43 and 36 ps, falling with the code) toward zero, and ss and ff keep the
+# middle code.
 PRESETS = {
-    "tt": {"band": 7, "trim": 8, "vctrl": 0.57},
+    "tt": {"band": 7, "trim": 4, "vctrl": 0.593},
     "ss": {"band": 10, "trim": 8, "vctrl": 0.72},
     "ff": {"band": 5, "trim": 8, "vctrl": 0.70},
 }
+
+PHASES = ["clk0", "clk90", "clk180", "clk270"]
+# figil_ctrl is not in this deck, so its share of the power budget is added
+LOGIC_ALLOWANCE_MW = 0.5
 
 SAVED = ["ref_in", "ref_pfd", "fb", "clk0", "clk90", "clk180", "clk270", "vctrl", "agree", "late", "inj_en"]
 
@@ -152,9 +157,7 @@ def simulate(corner, preset, netlist_text, folder, name, reference, controls, en
     return log, time.monotonic() - started
 
 
-
 def rising(waves, name, vdd):
-    from figil import measure
     return measure.edges(waves["time"], waves[f"v({name})"], vdd / 2, "rising")
 
 
@@ -163,12 +166,11 @@ def align(corner, preset, netlist_text, folder):
 
     The run before the jump is deterministic, so an open-loop run of the same start shows where the divider's
     edges fall."""
-    from figil import measure
     vdd = corner.vdd
     edges = reference_edges(FIRST_EDGE * T_REF, PRE_RUN)
     end = edges[-1] + T_REF
     controls = {"inj_en": logic_level([], vdd, 0), "boost": logic_level([], vdd, 1),
-                "pump_en": logic_level([], vdd, 0), "hold": logic_level([], vdd, 0)}
+                "pump_en": logic_level([], vdd, 1), "hold": logic_level([], vdd, 1)}
     log, seconds = simulate(corner, preset, netlist_text, folder / "align", "align",
                             reference_source(edges, vdd, end), controls, end, 20e-12)
     waves = measure.read_waves(folder / "align" / "waves.txt", ["v(fb)", "v(ref_pfd)"])
@@ -187,13 +189,14 @@ def run_loop(corner, preset, netlist_text, folder, shift):
     edges = reference_edges(FIRST_EDGE * T_REF + shift, JUMP + AFTER_JUMP - FIRST_EDGE, JUMP - FIRST_EDGE)
     at = {cycle: edges[cycle - FIRST_EDGE] for cycle in (PUMP_ON, INJECT, INJECT + 1, JUMP, JUMP + 1)}
     end = at[JUMP] + AFTER_JUMP * T_REF
-    # the logic's moves: injection on mid-cycle, pump lowered at the falling edge after the first pulse,
-    # and after the jump both undone once the pulse in flight has passed
+    # The logic's moves: vctrl held at vhold until the pump starts, injection on mid-cycle, pump lowered at the
+    # falling edge after the first pulse, and after the jump both undone once the pulse in flight has passed.
+    # hold also keeps the operating point of vctrl where the solver's own start may lose the preset.
     controls = {
-        "pump_en": logic_level([(at[PUMP_ON] - 3e-9, 1)], vdd, 0),
+        "pump_en": logic_level([], vdd, 1),
         "inj_en": logic_level([(at[INJECT] + 3e-9, 1), (at[JUMP + 1] + 1e-9, 0)], vdd, 0),
         "boost": logic_level([(at[INJECT + 1] + T_REF / 2, 0), (at[JUMP + 1] + 1e-9, 1)], vdd, 1),
-        "hold": logic_level([], vdd, 0),
+        "hold": logic_level([(at[PUMP_ON] - 3e-9, 0)], vdd, 1),
     }
     step = 1 / (N * F_REF) / 200
     log, seconds = simulate(corner, preset, netlist_text, folder / "run", "loop", reference_source(edges, vdd, end),
@@ -211,13 +214,8 @@ def cost(log):
     return found
 
 
-LOGIC_ALLOWANCE_MW = 0.5
-PHASES = ["clk0", "clk90", "clk180", "clk270"]
-
-
 def loop_figures(path, vdd, at, end):
     """The rows' figures over the last WINDOW reference cycles before the jump, and the narrowest pulse after it."""
-    from figil import measure
     waves = measure.read_waves(path, ["v(ref_pfd)", "v(fb)", "v(agree)", "v(late)", "i(vdd)"] + [f"v({name})" for name in PHASES])
     time_axis = waves["time"]
     window = measure.reference_window(rising(waves, "ref_pfd", vdd), stop=at[JUMP], cycles=WINDOW)

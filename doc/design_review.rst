@@ -25,16 +25,17 @@ whether that test exists in the project now.
        about the output common mode plus 1.1 V during the pulse.
      - ``bench/injection.sp`` (switch resistance and injection strength), ``bench/pulse_gen.sp`` (rest and peak
        levels)
-     - yes, at tt
+     - yes, run at tt, ss and ff
    * - 2
      - The early/late flop samples the s1 converter output against the pulse centre, so calibration balances
        against the converter delay and leaves the pulse 60 to 150 ps late, which costs 25 ps of period jitter at
        tt and saturates the trim at ss.
      - misses spur and period jitter
      - the strobe passes through a copy of cml2cmos with the same edge and load as the flop's data path
-     - ``bench/pulse_gen.sp`` (strobe against pulse centre); loop bench early/late counts at the calibrated code
-       at every corner
-     - pulse_gen bench yes; calibration in the loop no (the calibration logic is not built)
+     - ``bench/pulse_gen.sp`` (strobe against pulse centre); the loop bench's ``late_fraction`` at the calibrated
+       code at every corner
+     - pulse_gen bench yes; the loop prints ``late_fraction`` at the middle code, since the calibration logic is
+       not built
    * - 3
      - A window flop clocked 1 ns after the reference edge never sees a leading divider, so lock stays high for a
        lead of up to 9 ns.
@@ -97,8 +98,8 @@ whether that test exists in the project now.
      - reliability, and a late layout change
      - the injection switch and its dummies sit in an isolated p-well inside a deep n-well tied to vdd, with the
        p-well biased near 1 V; the injection bench reports every terminal pair, bulk and well included
-     - ``bench/injection.sp`` at tt and ff
-     - yes
+     - ``bench/injection.sp`` at tt, ss and ff
+     - yes (largest pair 1.885 V at ff)
    * - 11
      - The power row reads the supply power of the transistor loop, where the logic draws nothing, so the IP can
        pass at 9.7 mW analog and take 10.2 mW with its 0.5 mW of logic.

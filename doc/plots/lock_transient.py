@@ -35,7 +35,7 @@ def main(waves_path, picture, vdd=1.8):
         axis.grid(alpha=0.3)
         if injection.size:
             axis.axvspan(injection[0] * 1e6, injection[-1] * 1e6, color="tab:orange", alpha=0.12)
-    top.set_title("lock at tt, 700 MHz (shaded: injection on)", fontsize=10)
+    top.set_title("closed loop at tt, 700 MHz, schematic (shaded: injection on)", fontsize=10)
     figure.tight_layout()
     figure.savefig(picture)
 

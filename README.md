@@ -1,0 +1,95 @@
+# FIGIL
+
+FIGIL is an injection-locked clock multiplier for the DDR PHY of a SKY130 memory-controller chip at 1.8 V. It
+multiplies a 100 MHz reference by 5, 6 or 7 and hands the PHY four CMOS phases at 0, 90, 180 and 270 degrees,
+with a lock flag and a mode flag. A four-stage differential ring with PMOS triode loads runs at N times the
+reference. Once a reference cycle a short pulse turns on an lvt NMOS switch across the outputs of ring stage s1,
+which pulls that stage's crossing to the pulse and so removes most of the ring's accumulated phase error. A
+charge-pump loop holds the ring's free-running frequency at N times the reference, so each correction stays
+small. On loss of lock the same loop runs as a plain charge-pump PLL with injection off and the pump current
+doubled.
+
+```
+ ref_in --> ref_buffer --> pulse_gen ---------- inj ---------> ring_core (s0..s3) --> cml2cmos x8
+                            |  |  \ strobe                        ^ vbn vbp         |  |  |  |
+                            |  |   v                              |                 |  |  |  +-> dummies (s3)
+                            |  |  retime_ff <-- d ----------------|-----------------+  |  +----> out_buffer x4 --> clk0..clk270
+                            |  |     | late                       |                    |           (s0, s2)
+                            |  |     v                       replica_bias <-- vctrl    v
+                            |  +-- ref_pfd --> pfd <-- fb -- divider (5/6/7) <-- s1 converter
+                            |                   | up dn agree          ^ n_sel
+                            v                   v
+                       figil_ctrl          charge_pump (boost, hold, pump_en, n_sel) --> loop_filter --> vctrl
+```
+
+Every block is a hand-written SPICE subcircuit under `cells/`, on the PDK's devices, and `cells/figil_analog.spice`
+connects them. The control logic (`figil_ctrl`) and the loop model are not built yet; in the loop bench their
+codes and control bits come from bench sources.
+
+## Results
+
+The closed loop below is the transistor loop of `bench/loop.py` at tt, every block as its schematic, with the
+control bits from bench sources (see the run plan under Running). The block figures come from the block benches
+at tt (`make bench-NAME`), also schematic. No figure here comes from the model, which is not built, and none from
+an extracted layout.
+
+| figure | limit | tt | run |
+|---|---|---|---|
+| loop locked (lock_typical) | 1 | LOCKED | `make loop`, schematic |
+| reference spur with injection | -32 dBc | SPUR | `make loop`, schematic |
+| period jitter, peak to peak, with injection | 20 ps | DJ | `make loop`, schematic |
+| supply power, four phases into 20 fF, with 0.5 mW for the logic | 10 mW | POWER | `make loop`, schematic |
+| narrowest output pulse across the change to fallback | 70% | RUNT | `make loop`, schematic |
+| lowest and highest ring frequency, smallest band overlap | 480, 730, 20 MHz | 397, 1118, 35.8 MHz | `make bench-ring_core`, schematic |
+| Kvco over the bands | 90 to 110 MHz/V | 97 to 115 MHz/V | `make bench-ring_core`, schematic |
+| injection strength beta, switch resistance at the crossing | about 0.2 | 0.205, 2.9 kohm | `make bench-injection`, schematic |
+| largest terminal pair of the injection switch (tt, ff) | 1.98 V | 1.80 V, 1.885 V | `make bench-injection`, schematic |
+| pump current at N = 7, without and with boost | 25, 50 uA | 25.2, 50.1 uA | `make bench-charge_pump`, schematic |
+| divider ratio at 1.1 GHz | 5, 6, 7 | 5.000, 6.000, 7.000 | `make bench-divider`, schematic |
+| PFD lock window | about 1 ns | 1.15 ns | `make bench-pfd`, schematic |
+| injection pulse width, trim step | 150 to 250 ps, 20 ps | 191 ps, 20.2 ps | `make bench-pulse_gen`, schematic |
+| converter delay, 700 MHz | 60 to 150 ps | 331 ps | `make bench-cml2cmos`, schematic |
+
+Every other row of the specification (the ring rows at every corner, quadrature, random jitter, lock time,
+bandwidths, the model's agreement, the logic and its flow) is open, each with its reason in `signoff/pending`.
+
+The tt loop run costs COST ms a time point over POINTS points, WALL minutes of wall time on one core; the whole
+transistor deck has about 900 MOSFETs.
+
+## Running
+
+The main job is the closed transistor loop at the typical corner:
+
+    make loop
+
+The tests are the measurement code's tests on synthetic edge trains and the block benches' quick checks:
+
+    make test
+
+The loop run holds vctrl at vhold, then releases it and locks in fallback from a reference phase error of
+150 ps, enables injection at 0.7 us with the pump lowered, measures over the last 20 reference cycles before
+1.5 us, delays the reference by 2.5 ns and follows the change back to fallback for 20 more cycles. A short
+open-loop run before it places the reference against the divider's edges. `make loop-behavioural` runs the same
+plan with every block replaced by its stand-in under `bench/behavioural/`, and `make bench-NAME CORNER=ss` runs
+one block bench (for example `bench-divider`).
+
+## Sign-off
+
+The project needs the `signoff` command of this machine. `signoff run signoff/figil.toml` runs every bench of the
+configuration at the specification's corners and holds each figure to its row; only its last line, SIGNOFF PASS,
+means signed off. Rows and parts that are not met or not built yet are listed with their reasons in
+`signoff/pending`, which CI prints. `.ci/run` installs what the project uses, runs `make test`, runs `signoff run`
+on every configuration in `signoff/` and prints that list.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `cells/` | one subcircuit a block, and `figil_analog.spice`, which connects them |
+| `bench/` | block benches (`*.sp`), the closed-loop bench `loop.py` and the stand-ins in `behavioural/` |
+| `figil/` | the bench runner (`spice.py`) and the clock measurements (`measure.py`) |
+| `tests/` | pytest tests; `tests/cases/` holds the synthetic edge trains and their generator |
+| `signoff/` | the sign-off configuration, the specification's limits and the pending list |
+| `doc/` | the design review table, the failure notes and the plots with their scripts |
+
+The Python packages come from PyPI as listed in `requirements.txt` (numpy, scipy, matplotlib, control, pytest).
