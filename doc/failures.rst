@@ -7,6 +7,21 @@ cause and the fix that was taken. Figures are from schematic simulation.
 Loop
 ----
 
+Loop still settling in its window
+   With injection enabled at the middle trim code, the injection pulse holds the s1 crossing some tens of
+   picoseconds away from the point where the PFD sees zero error. The pump loop then moves vctrl slowly, with the
+   injection's reduced gain, until the two agree, and 0.6 to 0.8 us after injection starts the divider still
+   drifts by 5 to 20 ps over 20 reference cycles against the 5 ps of the lock criterion. Runs at trims 8, 7, 6
+   and 4 gave 8.6, 14.1, 8.2 and 5.3 ps (the runs at 7 and 6 started from a lost preset). The fix is the delay calibration of the logic, which sets the trim where
+   the early/late flop balances, together with a pump that starts without its 300 to 500 ns bias transient; the
+   tt row stays open until then.
+
+Preset lost at the operating point
+   The whole loop's DC operating point does not converge by gmin or source stepping, and ngspice's transient
+   start dropped the initial condition on vctrl in some runs (vctrl began at 0.1 V). The bench now holds vctrl at
+   vhold through the pump's hold switch until the pump starts, as the sequencer does, so the start no longer
+   depends on the solver.
+
 Behavioural ring did not start
    The stand-in ring's quadrature state started at zero, which is an equilibrium of its amplitude control, so
    it never oscillated. An initial condition on the state inside the stand-in starts it.
@@ -67,7 +82,8 @@ Proportional kick cancelled in the closed loop
 Slow start after pump_en
    pump_en switches the units' bias lines, whose gates load the bias nodes when they reconnect, and the currents
    take 300 to 500 ns to settle. The loop bench therefore allows 0.66 us of fallback acquisition before
-   injection is enabled. Keeping the bias lines connected and steering both units to the dummy node while the
+   injection is enabled. boost switches the reference resistor and kicks the same bias, which is seen as a
+   270 ps excursion of the divider phase after injection starts. Keeping the bias lines connected and steering both units to the dummy node while the
    pump is off would remove the delay; it is not built yet.
 
 Minimum length of the lvt PMOS

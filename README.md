@@ -35,11 +35,11 @@ an extracted layout.
 
 | figure | limit | tt | run |
 |---|---|---|---|
-| loop locked (lock_typical) | 1 | LOCKED | `make loop`, schematic |
-| reference spur with injection | -32 dBc | SPUR | `make loop`, schematic |
-| period jitter, peak to peak, with injection | 20 ps | DJ | `make loop`, schematic |
-| supply power, four phases into 20 fF, with 0.5 mW for the logic | 10 mW | POWER | `make loop`, schematic |
-| narrowest output pulse across the change to fallback | 70% | RUNT | `make loop`, schematic |
+| loop locked (lock_typical) | 1 | 0, not met (drift 5.3 ps against 5 ps, -25 ppm) | `make loop`, schematic |
+| reference spur with injection | -32 dBc | -34.9 dBc | `make loop`, schematic |
+| period jitter, peak to peak, with injection | 20 ps | 25.8 ps, not met | `make loop`, schematic |
+| supply power, four phases into 20 fF, with 0.5 mW for the logic | 10 mW | 7.07 mW (6.57 mW analog) | `make loop`, schematic |
+| narrowest output pulse across the change to fallback | 70% | 97.6% | `make loop`, schematic |
 | lowest and highest ring frequency, smallest band overlap | 480, 730, 20 MHz | 397, 1118, 35.8 MHz | `make bench-ring_core`, schematic |
 | Kvco over the bands | 90 to 110 MHz/V | 97 to 115 MHz/V | `make bench-ring_core`, schematic |
 | injection strength beta, switch resistance at the crossing | about 0.2 | 0.205, 2.9 kohm | `make bench-injection`, schematic |
@@ -50,10 +50,13 @@ an extracted layout.
 | injection pulse width, trim step | 150 to 250 ps, 20 ps | 191 ps, 20.2 ps | `make bench-pulse_gen`, schematic |
 | converter delay, 700 MHz | 60 to 150 ps | 331 ps | `make bench-cml2cmos`, schematic |
 
-Every other row of the specification (the ring rows at every corner, quadrature, random jitter, lock time,
+The loop locks in fallback and then with injection, but 0.8 us after injection starts the divider still drifts by
+5.3 ps over the window, just outside the lock criterion of 5 ps, and the period jitter is 25.8 ps. Both come from
+the trim, which the delay calibration of the logic will set and which is preset here. Every other row of the
+specification (the ring rows at every corner, quadrature, random jitter, lock time,
 bandwidths, the model's agreement, the logic and its flow) is open, each with its reason in `signoff/pending`.
 
-The tt loop run costs COST ms a time point over POINTS points, WALL minutes of wall time on one core; the whole
+The tt loop run costs 3.9 ms a time point over 241,000 points, 16.5 minutes of wall time on one core; the whole
 transistor deck has about 900 MOSFETs.
 
 ## Running
