@@ -1,7 +1,6 @@
-import math
-
 import pytest
 
+from bench_figures import figure
 from figil.spice import ROOT, run_bench
 
 
@@ -13,13 +12,6 @@ def pump():
 @pytest.fixture(scope="module")
 def loop_filter():
     return run_bench(ROOT / "bench" / "loop_filter.sp", "tt")
-
-
-def figure(figures, name):
-    assert name in figures, f"{name} was not printed"
-    value = figures[name]
-    assert not math.isnan(value), f"{name} failed to measure"
-    return value
 
 
 @pytest.mark.bench

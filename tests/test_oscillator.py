@@ -1,7 +1,6 @@
-import math
-
 import pytest
 
+from bench_figures import figure
 from figil.spice import ROOT, run_bench
 
 
@@ -18,13 +17,6 @@ def injection():
 @pytest.fixture(scope="module")
 def bias():
     return run_bench(ROOT / "bench" / "replica_bias.sp", "tt")
-
-
-def figure(figures, name):
-    assert name in figures, f"{name} was not printed"
-    value = figures[name]
-    assert not math.isnan(value), f"{name} failed to measure"
-    return value
 
 
 @pytest.mark.bench

@@ -1,7 +1,6 @@
-import math
-
 import pytest
 
+from bench_figures import figure
 from figil.spice import ROOT, run_bench
 
 VDD = 1.8
@@ -17,13 +16,6 @@ def pfd():
 @pytest.fixture(scope="module")
 def ref_buffer():
     return run_bench(ROOT / "bench" / "ref_buffer.sp", "tt")
-
-
-def figure(figures, name):
-    assert name in figures, f"{name} was not printed"
-    value = figures[name]
-    assert not math.isnan(value), f"{name} failed to measure"
-    return value
 
 
 def agrees(figures, case):

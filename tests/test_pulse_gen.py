@@ -1,7 +1,6 @@
-import math
-
 import pytest
 
+from bench_figures import figure
 from figil.spice import run_bench
 
 
@@ -10,48 +9,42 @@ def figures():
     return run_bench("bench/pulse_gen.sp", "tt")
 
 
-def finite(figures, name):
-    value = figures.get(name, math.nan)
-    assert math.isfinite(value), f"{name} is missing or failed"
-    return value
-
-
 @pytest.mark.bench
 def test_pulse_width(figures):
-    assert 150 <= finite(figures, "width_thr_ps") <= 250
-    assert 150 <= finite(figures, "width_half_ps") <= 250
+    assert 150 <= figure(figures, "width_thr_ps") <= 250
+    assert 150 <= figure(figures, "width_half_ps") <= 250
 
 
 @pytest.mark.bench
 def test_pulse_edges(figures):
-    assert finite(figures, "rise_ps") < 50
-    assert finite(figures, "fall_ps") < 50
+    assert figure(figures, "rise_ps") < 50
+    assert figure(figures, "fall_ps") < 50
 
 
 @pytest.mark.bench
 def test_inj_swing(figures):
-    rest = finite(figures, "inj_rest_v")
-    peak = finite(figures, "inj_peak_v")
+    rest = figure(figures, "inj_rest_v")
+    peak = figure(figures, "inj_peak_v")
     assert peak - rest >= 0.9
     assert 2.6 <= peak <= 2.8
 
 
 @pytest.mark.bench
 def test_trim_monotonic(figures):
-    low, middle, high = (finite(figures, f"delay_ps_code{code}") for code in (0, 8, 15))
+    low, middle, high = (figure(figures, f"delay_ps_code{code}") for code in (0, 8, 15))
     assert low < middle < high
     assert 200 <= high - low <= 400
-    assert finite(figures, "step_min_ps") > 0
+    assert figure(figures, "step_min_ps") > 0
 
 
 @pytest.mark.bench
 def test_terminal_voltages(figures):
-    assert finite(figures, "max_pair_v") <= 1.98
+    assert figure(figures, "max_pair_v") <= 1.98
 
 
 @pytest.mark.bench
 def test_whole_pulses_only(figures):
-    normal = finite(figures, "width_thr_ps")
-    assert finite(figures, "idle_rise_v") < 0.1
-    assert finite(figures, "last_width_ps") == pytest.approx(normal, abs=10)
-    assert finite(figures, "first_width_ps") == pytest.approx(normal, abs=10)
+    normal = figure(figures, "width_thr_ps")
+    assert figure(figures, "idle_rise_v") < 0.1
+    assert figure(figures, "last_width_ps") == pytest.approx(normal, abs=10)
+    assert figure(figures, "first_width_ps") == pytest.approx(normal, abs=10)
