@@ -50,11 +50,12 @@ an extracted layout.
 | injection pulse width, trim step | 150 to 250 ps, 20 ps | 191 ps, 20.2 ps | `make bench-pulse_gen`, schematic |
 | converter delay, 700 MHz | 60 to 150 ps | 331 ps | `make bench-cml2cmos`, schematic |
 
-The loop locks in fallback and then with injection, but 0.8 us after injection starts the divider still drifts by
-5.3 ps over the window, just outside the lock criterion of 5 ps, and the period jitter is 25.8 ps. Both come from
-the trim, which the delay calibration of the logic will set and which is preset here. Every other row of the
-specification (the ring rows at every corner, quadrature, random jitter, lock time,
-bandwidths, the model's agreement, the logic and its flow) is open, each with its reason in `signoff/pending`.
+The loop acquires in fallback and then settles with injection, but 0.8 us after injection starts the divider
+still drifts by 5.3 ps over the window, just outside the lock criterion of 5 ps, and the period jitter is 25.8 ps.
+Both depend on the preset trim code, which the delay calibration of the logic will set: the same run at code 8
+gave 8.6 ps of drift and 5.7 ps of period jitter. Every other row of the specification (the ring rows at every
+corner, quadrature, random jitter, lock time, bandwidths, the model's agreement, the logic and its flow) is open,
+each with its reason in `signoff/pending`.
 
 The tt loop run costs 3.9 ms a time point over 241,000 points, 16.5 minutes of wall time on one core; the whole
 transistor deck has about 900 MOSFETs.
