@@ -35,11 +35,11 @@ an extracted layout.
 
 | figure | limit | tt | run |
 |---|---|---|---|
-| loop locked (lock_typical) | 1 | 0, not met (drift 5.3 ps against 5 ps, -25 ppm) | `make loop`, schematic |
-| reference spur with injection | -32 dBc | -34.9 dBc | `make loop`, schematic |
-| period jitter, peak to peak, with injection | 20 ps | 25.8 ps, not met | `make loop`, schematic |
-| supply power, four phases into 20 fF, with 0.5 mW for the logic | 10 mW | 7.07 mW (6.57 mW analog) | `make loop`, schematic |
-| narrowest output pulse across the change to fallback | 70% | 97.6% | `make loop`, schematic |
+| loop locked (lock_typical) | 1 | 1 (drift 4.73 ps against 5 ps, -22 ppm) | `signoff run`, loop at tt, schematic |
+| reference spur with injection | -32 dBc | -34.9 dBc | `signoff run`, loop at tt, schematic |
+| period jitter, peak to peak, with injection | 20 ps | 25.9 ps, not met | `signoff run`, loop at tt, schematic |
+| supply power, four phases into 20 fF, with 0.5 mW for the logic | 10 mW | 7.08 mW (6.58 mW analog) | `signoff run`, loop at tt, schematic |
+| narrowest output pulse across the change to fallback | 70% | 97.5% | `signoff run`, loop at tt, schematic |
 | lowest and highest ring frequency, smallest band overlap | 480, 730, 20 MHz | 397, 1118, 35.8 MHz | `make bench-ring_core`, schematic |
 | Kvco over the bands | 90 to 110 MHz/V | 97 to 115 MHz/V | `make bench-ring_core`, schematic |
 | injection strength beta, switch resistance at the crossing | about 0.2 | 0.205, 2.9 kohm | `make bench-injection`, schematic |
@@ -50,14 +50,18 @@ an extracted layout.
 | injection pulse width, trim step | 150 to 250 ps, 20 ps | 191 ps, 20.2 ps | `make bench-pulse_gen`, schematic |
 | converter delay, 700 MHz | 60 to 150 ps | 331 ps | `make bench-cml2cmos`, schematic |
 
-The loop acquires in fallback and then settles with injection, but 0.8 us after injection starts the divider
-still drifts by 5.3 ps over the window, just outside the lock criterion of 5 ps, and the period jitter is 25.8 ps.
-Both depend on the preset trim code, which the delay calibration of the logic will set: the same run at code 8
-gave 8.6 ps of drift and 5.7 ps of period jitter. Every other row of the specification (the ring rows at every
+The loop acquires in fallback and then settles with injection. Its lock at tt is thin: under signoff's tt models
+the divider drifts by 4.73 ps over the window against the 5 ps of the lock criterion, and `make loop`, which loads
+the PDK's combined tt section, gives 5.3 ps from the same deck. The drift and the 25.9 ps of period jitter both
+depend on the preset trim code, which the delay calibration of the logic will set: the same run at code 8 gave
+8.6 ps of drift and 5.7 ps of period jitter. Every other row of the specification (the ring rows at every
 corner, quadrature, random jitter, lock time, bandwidths, the model's agreement, the logic and its flow) is open,
 each with its reason in `signoff/pending`.
 
-The tt loop run costs 3.9 ms a time point over 241,000 points, 16.5 minutes of wall time on one core; the whole
+`doc/plots/lock_transient.png` shows the divider's phase error and vctrl over the `make loop` run at tt
+(`make plots` draws it again from that run).
+
+The tt loop run costs 3.9 to 4.6 ms a time point over 241,000 points, 16.5 to 19 minutes of wall time on one core (alone, and beside the ss and ff runs in signoff); the whole
 transistor deck has about 900 MOSFETs.
 
 ## Running
