@@ -87,7 +87,7 @@ The project needs the `signoff` command of this machine. `signoff run signoff/fi
 configuration at the specification's corners and holds each figure to its row; only its last line, SIGNOFF PASS,
 means signed off. Rows and parts that are not met or not built yet are listed with their reasons in
 `signoff/pending`, which CI prints. The loop bench runs at tt, ss and ff side by side, and the ss run is the
-longest: it took over 45 minutes on this machine, so a whole CI run takes about an hour. `.ci/run` installs what the project uses, runs `make test`, runs `signoff run`
+longest: it did not finish within the bench's 60 minutes on this machine, so its rows stay open. `.ci/run` installs what the project uses, runs `make test`, runs `signoff run`
 on every configuration in `signoff/` and prints that list.
 
 ## Layout of the repository
