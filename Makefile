@@ -1,5 +1,6 @@
 PYTHON ?= .venv/bin/python
 CORNER ?= tt
+CONFIG := signoff/figil.toml
 BLOCK_BENCHES := ring_core injection replica_bias cml2cmos out_buffer retime_ff divider pfd ref_buffer \
                  charge_pump loop_filter pulse_gen
 STAND_INS := ref_buffer,pulse_gen,ring_core,replica_bias,cml2cmos,out_buffer,divider,pfd,charge_pump,loop_filter,retime_ff
@@ -12,19 +13,19 @@ $(PYTHON):
 	/usr/bin/python3 -m venv .venv
 	.venv/bin/pip install -q -r requirements.txt
 
-# one block bench at one corner: make bench-divider CORNER=ss
+# one block bench at one corner, on signoff's corners: make bench-divider CORNER=ss
 $(BLOCK_BENCHES:%=bench-%): bench-%: $(PYTHON)
-	$(PYTHON) -m figil.spice bench/$*.sp --corner $(CORNER)
+	$(PYTHON) -m figil.spice $* --corner $(CORNER)
 
 benches: $(BLOCK_BENCHES:%=bench-%)
 
-# whole transistor loop at one corner
+# whole transistor loop at one corner, as signoff runs it
 loop: $(PYTHON)
-	$(PYTHON) bench/loop.py --corner $(CORNER)
+	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-# the same run plan with every block replaced by its fitted stand-in
+# the same run plan with every block replaced by its stand-in
 loop-behavioural: $(PYTHON)
-	$(PYTHON) bench/loop.py --corner $(CORNER) --behavioural $(STAND_INS)
+	FIGIL_STAND_INS=$(STAND_INS) signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # measurement tests and the block benches' quick checks
 test: $(PYTHON)
@@ -34,10 +35,10 @@ test-quick: $(PYTHON)
 	$(PYTHON) -m pytest -q -m "not bench"
 
 signoff:
-	signoff run signoff/figil.toml
+	signoff run $(CONFIG)
 
 plots: $(PYTHON)
-	$(PYTHON) doc/plots/lock_transient.py build/loop/tt/run/waves.txt doc/plots/lock_transient.png
+	$(PYTHON) doc/plots/lock_transient.py build/signoff/figil.sim.loop/spec/loop/tt/run/waves.txt doc/plots/lock_transient.png
 
 clean:
 	rm -rf build

@@ -136,10 +136,9 @@ def deck(corner, preset, netlist_text, reference, controls, end, step):
 def read_netlist(behavioural):
     """The cells as one text: signoff's netlist, or cells/, with any stand-ins from bench/behavioural."""
     given = os.environ.get("SIGNOFF_NETLIST")
-    if given:
-        text = Path(given).read_text()
-    else:
-        text = "".join(path.read_text() for path in sorted(spice.CELLS.glob("*.spice")) if path.stem != "figil_analog")
+    if not given:
+        raise spice.SimulationError("SIGNOFF_NETLIST is not set; run the loop through signoff sim")
+    text = Path(given).read_text()
     for name in behavioural:
         stand_in = ROOT / "bench" / "behavioural" / f"{name}.spice"
         text = re.sub(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends[^\n]*\n?", "", text)
@@ -256,11 +255,9 @@ def loop_figures(path, vdd, at, end):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--behavioural", default="", help="comma-separated cells to replace by their fitted stand-ins")
-    parser.add_argument("--corner", default=None, help="corner when run outside signoff")
+    parser.add_argument("--behavioural", default=os.environ.get("FIGIL_STAND_INS", ""),
+                        help="comma-separated cells to replace by their fitted stand-ins")
     arguments = parser.parse_args(argv)
-    if arguments.corner:
-        os.environ.setdefault("SIGNOFF_CORNER", arguments.corner)
     corner = spice.corner_from_env()
     preset = PRESETS[corner.name]
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / corner.name)

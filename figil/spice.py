@@ -1,4 +1,4 @@
-"""Runs the project's ngspice decks on the SKY130 models, alone or under signoff."""
+"""Runs the project's ngspice decks, always on signoff's corners."""
 
 import math
 import os
@@ -28,47 +28,29 @@ class Corner:
     temp: float
 
 
-# The project's own runs, outside signoff, use the kit's combined library sections, whose
-# resistors and capacitors are nominal; signoff's header brings the high and low ones.
-CORNERS = {
-    "tt": Corner("tt", "tt", 1.8, 25.0),
-    "ss": Corner("ss", "ss", 1.71, 125.0),
-    "ff": Corner("ff", "ff", 1.89, -40.0),
-}
-
-
 def corner_from_env():
-    """The corner that signoff names, or tt when run by hand."""
-    name = os.environ.get("SIGNOFF_CORNER", "tt")
-    if "SIGNOFF_VDD" in os.environ:
-        return Corner(name, os.environ.get("SIGNOFF_PROCESS", name), float(os.environ["SIGNOFF_VDD"]),
-                      float(os.environ["SIGNOFF_TEMP"]))
-    if name not in CORNERS:
-        raise SimulationError(f"unknown corner {name!r}")
-    return CORNERS[name]
+    """The corner that signoff sets for a command bench."""
+    try:
+        return Corner(os.environ["SIGNOFF_CORNER"], os.environ.get("SIGNOFF_PROCESS", os.environ["SIGNOFF_CORNER"]),
+                      float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+    except KeyError as missing:
+        raise SimulationError(f"{missing.args[0]} is not set; run the bench through signoff sim") from None
 
 
-def header(corner):
-    """Model and condition lines; signoff's own header file when signoff runs the bench."""
+def header(corner=None):
+    """signoff's model and condition file for this corner."""
     given = os.environ.get("SIGNOFF_HEADER")
-    if given:
-        return f".include {given}\n"
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    library = Path(pdk) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if not library.exists():
-        raise SimulationError(f"the SKY130 models are missing: {library}")
-    return f".lib {library} {corner.process}\n.temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n"
+    if not given:
+        raise SimulationError("SIGNOFF_HEADER is not set; run the bench through signoff sim")
+    return f".include {given}\n"
 
 
 def netlist():
-    """The cells: signoff's netlist file where signoff runs the bench, else every file under cells/."""
+    """signoff's netlist of the bench's cells."""
     given = os.environ.get("SIGNOFF_NETLIST")
-    if given:
-        return f".include {given}\n"
-    files = sorted(CELLS.glob("*.spice"))
-    if not files:
-        raise SimulationError(f"no cells under {CELLS}")
-    return "".join(f".include {path}\n" for path in files)
+    if not given:
+        raise SimulationError("SIGNOFF_NETLIST is not set; run the bench through signoff sim")
+    return f".include {given}\n"
 
 
 def compose(body, corner, title="figil deck"):
@@ -121,22 +103,40 @@ def figures(text):
     return found
 
 
-def run_bench(path, corner="tt", folder=None, minutes=30):
-    """Run one bench deck at a corner outside signoff and return its printed figures."""
-    corner = CORNERS[corner] if isinstance(corner, str) else corner
-    path = Path(path)
-    folder = Path(folder or ROOT / "build" / "bench" / path.stem / corner.name)
-    text = run(compose(deck_body(path), corner, f"{path.stem} at {corner.name}"), folder, path.stem, minutes)
-    return figures(text)
+def sim(bench, corner="tt", config="signoff/figil.toml", samples=0, minutes=60):
+    """Run one bench of a configuration at one corner through signoff sim; {run folder name: figures}.
+
+    The nominal run's folder is named by the corner, a mismatch sample's by the corner and its seed."""
+    command = ["signoff", "sim", config, bench, "--corner", corner]
+    if samples:
+        command += ["--samples", str(samples)]
+    try:
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=minutes * 60)
+    except FileNotFoundError:
+        raise SimulationError("signoff is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"signoff sim {bench} ran over {minutes} minutes") from None
+    if done.returncode != 0:
+        raise SimulationError(f"signoff sim {bench} --corner {corner} failed: {(done.stdout + done.stderr)[-2000:]}")
+    runs = ROOT / "build" / "signoff" / f"{Path(config).stem}.sim.{bench}" / "spec" / bench
+    logs = sorted(runs.glob(f"{corner}*/run.log"))
+    if not logs:
+        raise SimulationError(f"signoff sim {bench} left no run log under {runs}")
+    return {log.parent.name: figures(log.read_text()) for log in logs}
+
+
+def sim_bench(bench, corner="tt", minutes=60):
+    """Figures of one nominal bench run at one corner, through signoff sim."""
+    return sim(bench, corner, minutes=minutes)[corner]
 
 
 def main(argv=None):
     import argparse
-    parser = argparse.ArgumentParser(description="run a bench deck at one corner")
-    parser.add_argument("deck")
-    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser = argparse.ArgumentParser(description="run one bench at one corner through signoff sim")
+    parser.add_argument("bench")
+    parser.add_argument("--corner", default="tt")
     arguments = parser.parse_args(argv)
-    for name, value in run_bench(arguments.deck, arguments.corner).items():
+    for name, value in sim_bench(arguments.bench, arguments.corner).items():
         print(f"{name} = {value:.6g}")
 
 

@@ -1,17 +1,17 @@
 import pytest
 
 from bench_figures import figure
-from figil.spice import ROOT, run_bench
+from figil.spice import sim_bench
 
 
 @pytest.fixture(scope="module")
 def pump():
-    return run_bench(ROOT / "bench" / "charge_pump.sp", "tt")
+    return sim_bench("charge_pump")
 
 
 @pytest.fixture(scope="module")
 def loop_filter():
-    return run_bench(ROOT / "bench" / "loop_filter.sp", "tt")
+    return sim_bench("loop_filter")
 
 
 @pytest.mark.bench

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from figil.spice import run_bench
+from figil.spice import sim_bench
 
 
 def finite(found, *names):
@@ -15,7 +15,7 @@ def finite(found, *names):
 @pytest.mark.xfail(reason="cml2cmos delay and power over their bounds, listed in signoff/pending", strict=False)
 @pytest.mark.bench
 def test_cml2cmos_toggles_with_even_duty():
-    found = run_bench("bench/cml2cmos.sp", "tt")
+    found = sim_bench("cml2cmos")
     for load in ("buf", "div"):
         for freq in (500, 700, 1100):
             tag = f"{load}_{freq}"
@@ -32,7 +32,7 @@ def test_cml2cmos_toggles_with_even_duty():
 
 @pytest.mark.bench
 def test_out_buffer_swings_rail_to_rail():
-    found = run_bench("bench/out_buffer.sp", "tt")
+    found = sim_bench("out_buffer")
     finite(found, "out_high_700", "out_low_700", "duty_pct_700")
     assert found["out_high_700"] > 0.95 * 1.8
     assert found["out_low_700"] < 0.05 * 1.8
@@ -41,7 +41,7 @@ def test_out_buffer_swings_rail_to_rail():
 
 @pytest.mark.bench
 def test_retime_ff_decides_by_sign():
-    found = run_bench("bench/retime_ff.sp", "tt")
+    found = sim_bench("retime_ff")
     for name in ("m20", "m5", "p5", "p20"):
         finite(found, f"offset_ps_{name}", f"q_{name}", f"q_ripple_{name}")
         expected = 1 if found[f"offset_ps_{name}"] > 0 else 0

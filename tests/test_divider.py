@@ -2,12 +2,12 @@ import math
 
 import pytest
 
-from figil.spice import run_bench
+from figil.spice import sim_bench
 
 
 @pytest.fixture(scope="module")
 def figures():
-    return run_bench("bench/divider.sp", "tt")
+    return sim_bench("divider")
 
 
 @pytest.mark.bench

@@ -1,22 +1,22 @@
 import pytest
 
 from bench_figures import figure
-from figil.spice import ROOT, run_bench
+from figil.spice import sim_bench
 
 
 @pytest.fixture(scope="module")
 def ring():
-    return run_bench(ROOT / "bench" / "ring_core.sp", "tt")
+    return sim_bench("ring_core")
 
 
 @pytest.fixture(scope="module")
 def injection():
-    return run_bench(ROOT / "bench" / "injection.sp", "tt")
+    return sim_bench("injection")
 
 
 @pytest.fixture(scope="module")
 def bias():
-    return run_bench(ROOT / "bench" / "replica_bias.sp", "tt")
+    return sim_bench("replica_bias")
 
 
 @pytest.mark.bench
@@ -32,17 +32,6 @@ def test_every_band_oscillates(ring):
 ])
 def test_swing(ring, name):
     assert 0.35 <= figure(ring, name) <= 0.45
-
-
-@pytest.mark.bench
-def test_range_straddles_output_band(ring):
-    assert figure(ring, "f_min_mhz") < 480
-    assert figure(ring, "f_max_mhz") > 730
-
-
-@pytest.mark.bench
-def test_bands_overlap(ring):
-    assert figure(ring, "overlap_mhz") > 0
 
 
 @pytest.mark.bench

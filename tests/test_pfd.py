@@ -1,7 +1,7 @@
 import pytest
 
 from bench_figures import figure
-from figil.spice import ROOT, run_bench
+from figil.spice import sim_bench
 
 VDD = 1.8
 LEADS = {"lag2p5": 2500, "lag1p5": 1500, "lag0p5": 500, "lag0p05": 50,
@@ -10,12 +10,12 @@ LEADS = {"lag2p5": 2500, "lag1p5": 1500, "lag0p5": 500, "lag0p05": 50,
 
 @pytest.fixture(scope="module")
 def pfd():
-    return run_bench(ROOT / "bench" / "pfd.sp", "tt")
+    return sim_bench("pfd")
 
 
 @pytest.fixture(scope="module")
 def ref_buffer():
-    return run_bench(ROOT / "bench" / "ref_buffer.sp", "tt")
+    return sim_bench("ref_buffer")
 
 
 def agrees(figures, case):

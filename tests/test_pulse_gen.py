@@ -1,12 +1,12 @@
 import pytest
 
 from bench_figures import figure
-from figil.spice import run_bench
+from figil.spice import sim_bench
 
 
 @pytest.fixture(scope="module")
 def figures():
-    return run_bench("bench/pulse_gen.sp", "tt")
+    return sim_bench("pulse_gen")
 
 
 @pytest.mark.bench
