@@ -205,7 +205,8 @@ def run_loop(corner, preset, netlist_text, folder, shift):
 
 def cost(log):
     found = {}
-    for key, pattern in (("points", r"Transient timepoints\s*=\s*(\d+)"), ("cpu", r"Transient analysis time\s*=\s*([\d.eE+-]+)")):
+    for key, pattern in (("points", r"Transient timepoints\s*=\s*(\d+)"), ("iterations", r"Transient iterations\s*=\s*(\d+)"),
+                         ("cpu", r"Transient analysis time\s*=\s*([\d.eE+-]+)")):
         match = re.search(pattern, log)
         if not match:
             raise spice.SimulationError(f"ngspice's rusage gave no {key}")
@@ -269,6 +270,7 @@ def main(argv=None):
     figures = loop_figures(folder / "run" / "waves.txt", corner.vdd, at, end)
     spent = cost(log)
     figures |= {"points": spent["points"], "cpu_s": spent["cpu"], "ms_per_point": 1e3 * spent["cpu"] / spent["points"],
+                "iterations_per_point": spent["iterations"] / spent["points"],
                 "wall_s": seconds + align_seconds}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
