@@ -1,0 +1,166 @@
+import json
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from model import analysis
+from model.fit import Fit, FitError
+from model.loop import Controls, Plant
+
+
+def nominal(**changes):
+    return replace(Fit.nominal(), **changes)
+
+
+def plain_unity_hz(kvco, current, n, f_ref, r, c):
+    """Unity gain of the continuous loop Kvco I (1 + s R C) / (N s^2 C), phase in seconds of the divider."""
+    k = kvco * current / (n * f_ref * (1 / f_ref) * c)
+    w2 = (k * k * r * r * c * c + math.sqrt(k ** 4 * r ** 4 * c ** 4 + 4 * k * k)) / 2
+    return math.sqrt(w2) / (2 * math.pi)
+
+
+# fit file
+
+def test_fit_round_trip(tmp_path):
+    fit = nominal(pump_offset_s=-10.6e-12)
+    fit.to_json(tmp_path / "fit.json")
+    assert Fit.from_json(tmp_path / "fit.json") == fit
+
+
+def test_fit_missing_field_fails(tmp_path):
+    data = json.loads(json.dumps(Fit.nominal().__dict__))
+    del data["c1_f"]
+    (tmp_path / "fit.json").write_text(json.dumps(data))
+    with pytest.raises(FitError, match="c1_f"):
+        Fit.from_json(tmp_path / "fit.json")
+
+
+def test_fit_garbled_fails(tmp_path):
+    (tmp_path / "fit.json").write_text('{"corner": "tt", "f_ref_hz": ')
+    with pytest.raises(FitError):
+        Fit.from_json(tmp_path / "fit.json")
+    with pytest.raises(FitError):
+        Fit.from_json(tmp_path / "absent.json")
+    with pytest.raises(FitError):
+        nominal(r_ohm=math.nan)
+    with pytest.raises(FitError):
+        nominal(band_kvco_hz_per_v=[100e6] * 15)
+    with pytest.raises(FitError):
+        nominal(band_f_hold_hz=list(reversed(Fit.nominal().band_f_hold_hz)))
+
+
+# bandwidths
+
+def test_no_injection_share_is_a_plain_pump_loop():
+    fit = nominal(injection_shares=[0.0, 0.0], c2_f=1e-17, i_pump_a=2e-6, i_pump_boost_a=2e-6)
+    band = analysis.search_band(fit, 7)
+    with_injection = analysis.margin(analysis.open_loop(fit, 7, True, band)).f_unity_hz
+    fallback = analysis.margin(analysis.open_loop(fit, 7, False, band)).f_unity_hz
+    expected = plain_unity_hz(fit.band_kvco_hz_per_v[band], 2e-6, 7, 100e6, 40e3, 2.5e-12)
+    assert with_injection == pytest.approx(fallback, rel=1e-6)
+    assert fallback == pytest.approx(expected, rel=0.02)
+
+
+def test_small_gain_formula():
+    fit = nominal(i_pump_a=6e-6)
+    band = analysis.search_band(fit, 7)
+    g, f_zero = analysis.small_gain(fit, 7, band)
+    assert 0.05 < g < 0.2
+    exact = analysis.margin(analysis.open_loop(fit, 7, True, band)).f_unity_hz
+    assert exact == pytest.approx(f_zero * g / math.sqrt(1 - g * g), rel=0.05)
+
+
+def test_nominal_bandwidths_and_scaling():
+    fit = Fit.nominal()
+    result = analysis.bandwidths(fit, 7)
+    assert 0.85e6 < result["injection"].f_unity_hz < 1.1e6
+    assert 4.0e6 < result["fallback"].f_unity_hz < 4.8e6
+    assert result["fallback"].phase_margin_deg > 50
+    doubled = analysis.margin(analysis.open_loop(nominal(i_pump_boost_a=100e-6), 7, False)).f_unity_hz
+    assert doubled > 1.6 * result["fallback"].f_unity_hz
+
+
+def test_pump_indexed_by_kvco_restores_bandwidth():
+    fast = nominal(band_kvco_hz_per_v=[136e6] * 16)
+    plain = analysis.bandwidths(fast, 7)["fallback"].f_unity_hz
+    indexed = analysis.bandwidths(fast, 7, index_by_kvco=True)["fallback"].f_unity_hz
+    design = analysis.bandwidths(Fit.nominal(), 7)["fallback"].f_unity_hz
+    assert plain > 1.2 * design
+    assert indexed == pytest.approx(design, rel=0.05)
+
+
+# phase steps
+
+@pytest.mark.parametrize("injection", [False, True])
+@pytest.mark.parametrize("step", [100e-12, -60e-12])
+def test_phase_step_decays_and_matches_linear_loop(injection, step):
+    fit = Fit.nominal()
+    response = analysis.step_response(fit, 7, injection, step, 300)
+    linear = analysis.linear_step(fit, 7, injection, step, 300)
+    first = -step * (1 - 0.2) if injection else -step
+    assert response[0] == pytest.approx(first, abs=1e-12)
+    assert abs(response[-20:]).max() < 0.01 * abs(step)
+    assert abs(response - linear).max() < 0.02 * abs(step)
+
+
+# codes the logic reaches
+
+def test_band_search_matches_counted_edges():
+    fit = Fit.nominal()
+    band = analysis.search_band(fit, 7)
+    assert band == 8
+    plant = Plant(fit, seed=3)
+    controls = Controls(band=band, n=7, hold=True)
+    plant.step(controls)
+    count = sum(len(plant.step(controls).fb_edges) for _ in range(64))
+    assert abs(count - math.floor(64 * fit.band_f_hold_hz[band] / 700e6)) <= 1
+
+
+def test_calibration_balances_and_fails_beyond_range():
+    fit = Fit.nominal()
+    trim = analysis.calibrate(fit, 7)
+    assert trim == 9
+    assert analysis.late_at(fit, 7, 0) and not analysis.late_at(fit, 7, 15)
+    later = nominal(converter_delay_s=fit.converter_delay_s - 60e-12)
+    assert analysis.calibrate(later, 7) == trim + 3
+    assert analysis.calibrate(nominal(flop_offset_s=400e-12), 7) is None
+
+
+# plant interface
+
+def test_plant_in_lock():
+    # the pulse at code 9 lies 10 ps after the crossing, so the ring runs fast by beta dt / (1 - beta) a cycle
+    plant, controls = analysis.locked_plant(Fit.nominal(), 7, injection=True)
+    cycles = [plant.step(controls) for _ in range(20)]
+    assert all(len(cycle.fb_edges) == 1 and 0 <= cycle.fb_edges[0] < 10e-9 for cycle in cycles)
+    assert all(cycle.agree for cycle in cycles)
+    assert cycles[-1].f_hz == pytest.approx(700e6 * (1 + 0.2 * 10e-12 / 0.8 / 10e-9), rel=1e-5)
+    assert abs(cycles[-1].phase_error_s) < 1e-12
+
+
+def test_jump_clears_agree_both_ways():
+    for jump in (2.5e-9, -2.5e-9):
+        plant, controls = analysis.locked_plant(Fit.nominal(), 7, injection=False)
+        plant.jump_reference(jump)
+        assert not plant.step(controls).agree
+
+
+def test_free_run_holds_vctrl_with_pump_off():
+    plant, controls = analysis.locked_plant(Fit.nominal(), 7, injection=False)
+    vctrl = plant.step(controls).vctrl
+    plant.controls = replace(controls, pump_en=False)
+    edges = plant.free_run(100e-9)
+    assert np.diff(edges) == pytest.approx(10e-9, rel=1e-4)
+    assert plant.v2 == pytest.approx(vctrl, abs=1e-6)
+    plant.controls = controls
+    plant.free_run(100e-9)
+    assert plant.v2 < vctrl - 0.1
+
+
+def test_scale_frequency():
+    plant, controls = analysis.locked_plant(Fit.nominal(), 7, injection=False)
+    before = plant.step(replace(controls, pump_en=False)).f_hz
+    plant.scale_frequency(1.10)
+    assert plant.step(replace(controls, pump_en=False)).f_hz == pytest.approx(1.10 * before, rel=1e-9)
