@@ -48,7 +48,7 @@ def lock_vctrl(fit: Fit, n, band, scale=1.0):
 
 
 def crossing_s(fit: Fit):
-    """t_c = t_ref_pfd - t_offset - t_conv - t_div, the s1 crossing after ref_in in a loop locked in fallback."""
+    """t_c = t_ref_pfd - t_offset - t_conv - t_div, the s1 crossing after ref in a loop locked in fallback."""
     return fit.ref_pfd_delay_s - fit.pump_offset_s - fit.feedback_delay_s()
 
 
@@ -131,7 +131,6 @@ def margin(loop):
 def bandwidths(fit: Fit, n, index_by_kvco=False):
     """Unity-gain frequency and phase margin with injection and in fallback at N, in the band the search picks."""
     band = search_band(fit, n)
-    lock_vctrl(fit, n, band)
     return {
         "band": band,
         "injection": margin(open_loop(fit, n, True, band, index_by_kvco)),

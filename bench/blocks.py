@@ -1,0 +1,127 @@
+#!/usr/bin/env python3
+"""Block benches at one corner, the loop model fitted to them, and the logic's lock against the fit."""
+
+import os
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from figil import spice  # noqa: E402
+from model import analysis, extract  # noqa: E402
+from model.fit import FitError  # noqa: E402
+
+ROOT = spice.ROOT
+RUNS_AT_ONCE = 2
+LOGIC = ROOT / "bench" / "logic" / "run.py"
+
+# longest decks first, so the two runs end together
+DECKS = ["ring", "pulse_gen", "injection", "cml2cmos", "divider", "retime_ff", "pfd", "replica_bias",
+         "charge_pump", "loop_filter"]
+
+
+def deck_path(name):
+    if name == "ring":
+        built = ROOT / "bench" / "ring.sp"
+        return built if built.exists() else ROOT / "bench" / "ring_core.sp"
+    return ROOT / "bench" / f"{name}.sp"
+
+
+def run_deck(name, corner, folder):
+    path = deck_path(name)
+    began = time.monotonic()
+    text = spice.run(spice.compose(spice.deck_body(path), corner, f"{name} block bench"), folder, name, minutes=30)
+    return name, text, time.monotonic() - began
+
+
+def lock_time(fit_path):
+    """Figures of the logic bench's reset-to-lock runs against the fit, or None where it is not built."""
+    if not LOGIC.exists():
+        return None
+    done = subprocess.run([str(ROOT / ".venv" / "bin" / "python"), str(LOGIC), "--fit", str(fit_path), "--lock-time"],
+                          cwd=ROOT, capture_output=True, text=True, timeout=30 * 60)
+    found = spice.figures(done.stdout)
+    print(done.stdout.strip())
+    if done.returncode != 0:
+        print(f"note: the logic bench exited with {done.returncode}, a run did not lock: {done.stderr.strip()[-400:]}")
+    return {name: value for name, value in found.items() if name.startswith("lock_time_us")}
+
+
+def main():
+    corner = spice.corner_from_env()
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "blocks" / corner.name))
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # block benches
+    logs = {}
+    with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
+        for name, text, seconds in pool.map(lambda name: run_deck(name, corner, folder), DECKS):
+            logs[name] = text
+            print(f"note: {deck_path(name).name} ran in {seconds:.0f} s")
+    figures = {name: spice.figures(text) for name, text in logs.items()}
+    figures["corner"] = {"vdd": corner.vdd}
+
+    # fit
+    fit = extract.fit_from_figures(corner.name, figures, logs["ring"])
+    fit_path = folder / "fit.json"
+    fit.to_json(fit_path)
+    print(f"note: fit written to {fit_path}")
+
+    # model
+    results = {n: analysis.bandwidths(fit, n) for n in (5, 6, 7)}
+    indexed = {n: analysis.bandwidths(fit, n, index_by_kvco=True) for n in (5, 6, 7)}
+    printed = {
+        "bw_inj_mhz": results[7]["injection"].f_unity_hz / 1e6,
+        "bw_fb_mhz": results[7]["fallback"].f_unity_hz / 1e6,
+        "pm_inj_deg": results[7]["injection"].phase_margin_deg,
+        "pm_fb_deg": results[7]["fallback"].phase_margin_deg,
+    }
+    for n in (5, 6):
+        printed[f"bw_inj_mhz_n{n}"] = results[n]["injection"].f_unity_hz / 1e6
+        printed[f"bw_fb_mhz_n{n}"] = results[n]["fallback"].f_unity_hz / 1e6
+        printed[f"pm_fb_deg_n{n}"] = results[n]["fallback"].phase_margin_deg
+    for n in (5, 6, 7):
+        band = results[n]["band"]
+        printed[f"band_n{n}"] = band
+        printed[f"kvco_mhz_per_v_n{n}"] = fit.band_kvco_hz_per_v[band] / 1e6
+        printed[f"bw_inj_mhz_kvco_pump_n{n}"] = indexed[n]["injection"].f_unity_hz / 1e6
+        printed[f"bw_fb_mhz_kvco_pump_n{n}"] = indexed[n]["fallback"].f_unity_hz / 1e6
+    trim = analysis.calibrate(fit, 7)
+    if trim is None:
+        print("note: calibration reaches an end of the trim range without balance at N = 7")
+    else:
+        printed["trim_n7"] = trim
+    try:
+        printed["vctrl_n7"] = analysis.lock_vctrl(fit, 7, results[7]["band"])
+    except analysis.ModelError as error:
+        print(f"note: {error}")
+    printed.update({
+        "beta": fit.injection_share(0.0),
+        "injection_offset_ps": fit.injection_offset_s * 1e12,
+        "i_pump_ua": fit.i_pump_a * 1e6,
+        "i_pump_boost_ua": fit.i_pump_boost_a * 1e6,
+        "r_kohm": fit.r_ohm / 1e3,
+        "c1_pf": fit.c1_f * 1e12,
+        "c2_pf": fit.c2_f * 1e12,
+        "crossing_ps": analysis.crossing_s(fit) * 1e12,
+        "pulse_code0_ps": fit.pulse_delay_s * 1e12,
+        "flop_offset_ps": fit.flop_offset_s * 1e12,
+    })
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}")
+
+    # logic against the fit
+    figures_of_logic = lock_time(fit_path)
+    if figures_of_logic is None:
+        print(f"note: {LOGIC.relative_to(ROOT)} is not in this tree, so no lock_time_us is printed")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, FitError, analysis.ModelError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,90 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from model import extract
+from model.fit import FitError
+
+TABLE = (Path(__file__).parent / "cases" / "ring_band_table.txt").read_text()
+
+
+def figures():
+    return {
+        "corner": {"vdd": 1.8},
+        "replica_bias": {"vhold_v_band7": 0.55},
+        "charge_pump": {"i_up_ua_n7_b0_v085": 24.0, "i_dn_ua_n7_b0_v085": 26.0, "i_up_ua_n7_b1_v085": 49.0,
+                        "i_dn_ua_n7_b1_v085": 51.0, "t_offset_ps": -10.0},
+        "loop_filter": {"c_total_pf": 2.7, "c2_pf": 0.2, "fz_mhz": 1 / (2 * math.pi * 40e3 * 2.5e-12) / 1e6},
+        "injection": {"beta_late": 0.17, "beta_early": 0.24, "aligned_shift_ps": -4.0},
+        "pulse_gen": {"step_ps": 20.0, "delay_ps_code0": 630.0, "delay_ps_code8": 790.0, "ref_pfd_to_centre_ps": 490.0,
+                      "strobe_to_centre_ps": 330.0},
+        "cml2cmos": {"t_conv_ps_div_700": 300.0, "skew_ps_div_700": 40.0},
+        "divider": {"t_clk_fb_ps": 140.0},
+        "retime_ff": {"offset_ps_m5": -5.0, "q_m5": 0.0, "offset_ps_m1": -1.0, "q_m1": 0.0,
+                      "offset_ps_p1": 1.0, "q_p1": 1.0, "offset_ps_p5": 5.0, "q_p5": 1.0},
+        "pfd": {"window_delay_ps": 1150.0},
+    }
+
+
+def test_fit_from_block_figures():
+    fit = extract.fit_from_figures("tt", figures(), TABLE)
+    assert fit.band_kvco_hz_per_v[0] == pytest.approx(100e6)
+    assert fit.band_f_hold_hz[0] == pytest.approx(380e6 + 100e6 * 0.1)
+    assert fit.band_f_hold_hz[15] == pytest.approx((380 + 42 * 15) * 1e6 + 10e6)
+    assert fit.r_ohm == pytest.approx(40e3, rel=1e-6)
+    assert fit.c1_f == pytest.approx(2.5e-12) and fit.c2_f == pytest.approx(0.2e-12)
+    assert fit.i_pump_a == pytest.approx(25e-6) and fit.i_pump_boost_a == pytest.approx(50e-6)
+    assert fit.injection_share(-50e-12) == pytest.approx(0.17)
+    assert fit.injection_share(50e-12) == pytest.approx(0.24)
+    assert fit.ref_pfd_delay_s == pytest.approx(1280e-12)
+    assert fit.converter_delay_s == pytest.approx(320e-12)
+    assert fit.flop_offset_s == pytest.approx((330 - 280 - 0) * 1e-12)
+    assert fit.pump_offset_s == pytest.approx(-10e-12)
+
+
+def test_flop_threshold_is_interpolated_either_way_round():
+    values = figures()
+    values["retime_ff"].update({"q_p1": 0.75, "q_m1": 0.25})
+    assert extract.flop_threshold_s(values) == pytest.approx(0.0, abs=1e-15)
+    values["retime_ff"].update({"q_m5": 1.0, "q_m1": 1.0, "q_p1": 0.0, "q_p5": 0.0})
+    assert extract.flop_threshold_s(values) == pytest.approx(0.0, abs=1e-15)
+    values["retime_ff"].update({"q_m1": 0.5 + 0.25, "q_p1": 0.0})
+    assert extract.flop_threshold_s(values) == pytest.approx(0.5e-12)
+
+
+def test_ring_deck_band_figures_are_preferred():
+    values = figures()
+    values["ring"] = {}
+    for band in range(16):
+        values["ring"][f"f_hold_mhz_b{band:02d}"] = 400.0 + 40 * band
+        values["ring"][f"kvco_b{band:02d}"] = 90.0
+    fit = extract.fit_from_figures("tt", values, "")
+    assert fit.band_f_hold_hz[3] == pytest.approx(520e6)
+    assert fit.band_kvco_hz_per_v[3] == pytest.approx(90e6)
+    del values["ring"]["kvco_b07"]
+    with pytest.raises(FitError, match="kvco_b07"):
+        extract.fit_from_figures("tt", values, "")
+
+
+@pytest.mark.parametrize("bench, name", [("pulse_gen", "step_ps"), ("injection", "beta_late"), ("pfd", "window_delay_ps")])
+def test_missing_or_failed_figure_fails(bench, name):
+    values = figures()
+    values[bench][name] = math.nan
+    with pytest.raises(FitError, match="failed"):
+        extract.fit_from_figures("tt", values, TABLE)
+    del values[bench][name]
+    with pytest.raises(FitError, match=name):
+        extract.fit_from_figures("tt", values, TABLE)
+
+
+def test_garbled_or_short_band_table_fails():
+    with pytest.raises(FitError, match="no fbot"):
+        extract.band_table_from_print("ngspice-45 done\n")
+    lines = TABLE.split("\n")
+    short = "\n".join(line for line in lines if not line.startswith("9\t"))
+    with pytest.raises(FitError, match="bands"):
+        extract.band_table_from_print(short)
+    garbled = TABLE.replace("3.800000e+02", "3.8x0e+02")
+    with pytest.raises(FitError):
+        extract.band_table_from_print(garbled)
