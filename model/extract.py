@@ -66,19 +66,25 @@ def ring_bands(figures, log_text, vhold):
 
 
 def flop_threshold_s(figures):
-    """The clock-minus-data offset at the flop's pins where its output crosses half, from the retime_ff sweep."""
+    """The clock-minus-data offset at the flop's pins that divides its decisions, from the retime_ff sweep.
+
+    Close to zero the flop can keep its previous state, so the threshold is the middle of the band
+    between the last offset below which every case reads one level and the first above which every
+    case reads the other."""
     points = []
     for name, value in figures.get("retime_ff", {}).items():
         match = re.fullmatch(r"q_([mp]\d+)", name)
         if match and math.isfinite(value):
-            points.append((need(figures, "retime_ff", f"offset_ps_{match[1]}"), value))
+            points.append((need(figures, "retime_ff", f"offset_ps_{match[1]}"), value > 0.5))
     points.sort()
     if len(points) < 2:
         raise FitError("retime_ff printed fewer than two offsets with their outputs")
-    for (x0, q0), (x1, q1) in zip(points, points[1:]):
-        if (q0 - 0.5) * (q1 - 0.5) <= 0 and q0 != q1:
-            return (x0 + (0.5 - q0) * (x1 - x0) / (q1 - q0)) * 1e-12
-    raise FitError("the flop's output does not cross half over the retime_ff sweep")
+    low_level = points[0][1]
+    if points[-1][1] == low_level:
+        raise FitError("the flop reads the same level over the whole retime_ff sweep")
+    below = next(k for k, (_, level) in enumerate(points) if level != low_level) - 1
+    above = max(k for k, (_, level) in enumerate(points) if level == low_level) + 1
+    return (points[below][0] + points[above][0]) / 2 * 1e-12
 
 
 def fit_from_figures(corner, figures, ring_log):
@@ -110,8 +116,9 @@ def fit_from_figures(corner, figures, ring_log):
     skew = need(figures, "cml2cmos", "skew_ps_div_700") * 1e-12
     divider = need(figures, "divider", "t_clk_fb_ps") * 1e-12
 
-    # the flop reads late when the data converter's edge reaches its pins after the strobe plus its own threshold
-    flop = strobe - (converter - skew / 2) - flop_threshold_s(figures)
+    # the data converter's output falls at a rising s1 crossing, and the flop reads late when that edge
+    # trails the strobe by more than its own threshold
+    flop = strobe - (converter - skew / 2) + flop_threshold_s(figures)
 
     window = need(figures, "pfd", "window_delay_ps") * 1e-12
 

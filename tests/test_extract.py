@@ -29,28 +29,37 @@ def figures():
 
 def test_fit_from_block_figures():
     fit = extract.fit_from_figures("tt", figures(), TABLE)
-    assert fit.band_kvco_hz_per_v[0] == pytest.approx(100e6)
-    assert fit.band_f_hold_hz[0] == pytest.approx(380e6 + 100e6 * 0.1)
-    assert fit.band_f_hold_hz[15] == pytest.approx((380 + 42 * 15) * 1e6 + 10e6)
-    assert fit.r_ohm == pytest.approx(40e3, rel=1e-6)
-    assert fit.c1_f == pytest.approx(2.5e-12) and fit.c2_f == pytest.approx(0.2e-12)
-    assert fit.i_pump_a == pytest.approx(25e-6) and fit.i_pump_boost_a == pytest.approx(50e-6)
-    assert fit.injection_share(-50e-12) == pytest.approx(0.17)
-    assert fit.injection_share(50e-12) == pytest.approx(0.24)
-    assert fit.ref_pfd_delay_s == pytest.approx(1280e-12)
-    assert fit.converter_delay_s == pytest.approx(320e-12)
-    assert fit.flop_offset_s == pytest.approx((330 - 280 - 0) * 1e-12)
-    assert fit.pump_offset_s == pytest.approx(-10e-12)
-
-
-def test_flop_threshold_is_interpolated_either_way_round():
+    assert fit.band_kvco_hz_per_v[0] == pytest.approx(100e6, rel=1e-6, abs=0)
+    assert fit.band_f_hold_hz[0] == pytest.approx(380e6 + 100e6 * 0.1, rel=1e-6, abs=0)
+    assert fit.band_f_hold_hz[15] == pytest.approx((380 + 42 * 15) * 1e6 + 10e6, rel=1e-6, abs=0)
+    assert fit.r_ohm == pytest.approx(40e3, rel=1e-6, abs=0)
+    assert fit.c1_f == pytest.approx(2.5e-12, rel=1e-6, abs=0) and fit.c2_f == pytest.approx(0.2e-12, rel=1e-6, abs=0)
+    assert fit.i_pump_a == pytest.approx(25e-6, rel=1e-6, abs=0) and fit.i_pump_boost_a == pytest.approx(50e-6, rel=1e-6, abs=0)
+    assert fit.injection_share(-50e-12) == pytest.approx(0.17, rel=1e-6, abs=0)
+    assert fit.injection_share(50e-12) == pytest.approx(0.24, rel=1e-6, abs=0)
+    assert fit.ref_pfd_delay_s == pytest.approx(1280e-12, rel=1e-6, abs=0)
+    assert fit.converter_delay_s == pytest.approx(320e-12, rel=1e-6, abs=0)
+    assert fit.flop_offset_s == pytest.approx((330 - 280 + 0) * 1e-12, rel=1e-6, abs=0)
     values = figures()
-    values["retime_ff"].update({"q_p1": 0.75, "q_m1": 0.25})
+    values["retime_ff"]["offset_ps_p5"] = 7.0
+    values["retime_ff"]["q_p1"] = 0.0
+    assert extract.fit_from_figures("tt", values, TABLE).flop_offset_s == pytest.approx((330 - 280 + 4) * 1e-12, rel=1e-6, abs=0)
+    assert fit.pump_offset_s == pytest.approx(-10e-12, rel=1e-6, abs=0)
+
+
+def test_flop_threshold_either_way_round_and_across_a_dead_band():
+    values = figures()
     assert extract.flop_threshold_s(values) == pytest.approx(0.0, abs=1e-15)
     values["retime_ff"].update({"q_m5": 1.0, "q_m1": 1.0, "q_p1": 0.0, "q_p5": 0.0})
     assert extract.flop_threshold_s(values) == pytest.approx(0.0, abs=1e-15)
-    values["retime_ff"].update({"q_m1": 0.5 + 0.25, "q_p1": 0.0})
-    assert extract.flop_threshold_s(values) == pytest.approx(0.5e-12)
+    # inside its dead band the flop keeps the level of the cycle before
+    values["retime_ff"].update({"q_m5": 0.0, "q_m1": 1.0, "q_p1": 0.0, "q_p5": 1.0})
+    assert extract.flop_threshold_s(values) == pytest.approx(0.0, abs=1e-15)
+    values["retime_ff"].update({"offset_ps_p5": 7.0})
+    assert extract.flop_threshold_s(values) == pytest.approx(1e-12, rel=1e-6, abs=0)
+    values["retime_ff"].update({"q_p5": 0.0, "q_m1": 0.0})
+    with pytest.raises(FitError, match="same level"):
+        extract.flop_threshold_s(values)
 
 
 def test_ring_deck_band_figures_are_preferred():
@@ -60,8 +69,8 @@ def test_ring_deck_band_figures_are_preferred():
         values["ring"][f"f_hold_mhz_b{band:02d}"] = 400.0 + 40 * band
         values["ring"][f"kvco_b{band:02d}"] = 90.0
     fit = extract.fit_from_figures("tt", values, "")
-    assert fit.band_f_hold_hz[3] == pytest.approx(520e6)
-    assert fit.band_kvco_hz_per_v[3] == pytest.approx(90e6)
+    assert fit.band_f_hold_hz[3] == pytest.approx(520e6, rel=1e-6, abs=0)
+    assert fit.band_kvco_hz_per_v[3] == pytest.approx(90e6, rel=1e-6, abs=0)
     del values["ring"]["kvco_b07"]
     with pytest.raises(FitError, match="kvco_b07"):
         extract.fit_from_figures("tt", values, "")

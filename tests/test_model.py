@@ -59,7 +59,7 @@ def test_no_injection_share_is_a_plain_pump_loop():
     with_injection = analysis.margin(analysis.open_loop(fit, 7, True, band)).f_unity_hz
     fallback = analysis.margin(analysis.open_loop(fit, 7, False, band)).f_unity_hz
     expected = plain_unity_hz(fit.band_kvco_hz_per_v[band], 2e-6, 7, 100e6, 40e3, 2.5e-12)
-    assert with_injection == pytest.approx(fallback, rel=1e-6)
+    assert with_injection == pytest.approx(fallback, rel=1e-6, abs=0)
     assert fallback == pytest.approx(expected, rel=0.02)
 
 
