@@ -116,9 +116,10 @@ def fit_from_figures(corner, figures, ring_log):
     skew = need(figures, "cml2cmos", "skew_ps_div_700") * 1e-12
     divider = need(figures, "divider", "t_clk_fb_ps") * 1e-12
 
-    # the data converter's output falls at a rising s1 crossing, and the flop reads late when that edge
-    # trails the strobe by more than its own threshold
-    flop = strobe - (converter - skew / 2) + flop_threshold_s(figures)
+    # The flop's data converter carries the flop and not the divider, so its delay is the one that the
+    # pulse_gen bench measures on its own s1 stand-in. Its output falls at a rising s1 crossing.
+    data = need(figures, "pulse_gen", "conv_fall_ps") * 1e-12
+    flop = strobe - data + flop_threshold_s(figures)
 
     window = need(figures, "pfd", "window_delay_ps") * 1e-12
 

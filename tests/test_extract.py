@@ -18,7 +18,7 @@ def figures():
         "loop_filter": {"c_total_pf": 2.7, "c2_pf": 0.2, "fz_mhz": 1 / (2 * math.pi * 40e3 * 2.5e-12) / 1e6},
         "injection": {"beta_late": 0.17, "beta_early": 0.24, "aligned_shift_ps": -4.0},
         "pulse_gen": {"step_ps": 20.0, "delay_ps_code0": 630.0, "delay_ps_code8": 790.0, "ref_pfd_to_centre_ps": 490.0,
-                      "strobe_to_centre_ps": 330.0},
+                      "strobe_to_centre_ps": 330.0, "conv_fall_ps": 280.0},
         "cml2cmos": {"t_conv_ps_div_700": 300.0, "skew_ps_div_700": 40.0},
         "divider": {"t_clk_fb_ps": 140.0},
         "retime_ff": {"offset_ps_m5": -5.0, "q_m5": 0.0, "offset_ps_m1": -1.0, "q_m1": 0.0,
