@@ -1,0 +1,313 @@
+import json
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import ReadOnly, Timer
+from cocotb.utils import get_sim_time
+
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model.fit import Fit  # noqa: E402
+from model.loop import Controls, Plant  # noqa: E402
+
+REF_PERIOD_PS = 10_000
+REF_HIGH_PS = 5_000
+FLOP_DELAY_PS = 2_000
+WRITE_DELAY_PS = 6_000
+FB_WIDTH_PS = 2_000
+
+ADDR_CTRL = 0
+ADDR_BAND = 1
+ADDR_TRIM = 2
+ADDR_STATUS = 3
+ADDR_CODES = 4
+
+STATUS_LOCK = 0x01
+STATUS_MODE = 0x02
+STATUS_CAL_FAIL = 0x04
+STATUS_RANGE_FAIL = 0x08
+
+N_OF_SELECT = {0: 5, 1: 6, 2: 7}
+SELECT_OF_N = {5: 0, 6: 1, 7: 2}
+
+
+def fit_under_test():
+    path = os.environ.get("FIGIL_FIT")
+    return Fit.from_json(path) if path else Fit.nominal()
+
+
+def record_result(name, value):
+    path = os.environ.get("FIGIL_LOGIC_RESULTS")
+    if not path:
+        return
+    results = json.loads(Path(path).read_text()) if Path(path).exists() else {}
+    results[name] = value
+    Path(path).write_text(json.dumps(results, indent=1))
+
+
+@dataclass
+class Sample:
+    time_ps: int
+    band: int
+    trim: int
+    n: int
+    inj_en: bool
+    boost: bool
+    pump_en: bool
+    hold: bool
+    lock: bool
+    mode: bool
+    status: int | None
+    agree: bool
+    phase_error_s: float = 0.0
+    f_hz: float = 0.0
+
+
+class Loop:
+    """figil_ctrl closed around the model's Plant, stepped once a reference edge."""
+
+    def __init__(self, dut, fit=None, seed=0):
+        self.dut = dut
+        self.fit = fit if fit is not None else fit_under_test()
+        self.plant = Plant(self.fit, seed=seed)
+        self.samples = []
+        self.pending_fb = []
+        self.writes = []
+        self.write_active = False
+        self.reset_release_ps = None
+        self.inj_changes = []
+        self.time_ps = None
+        self.monitor = None
+
+    # stimulus
+
+    async def start(self, reset_cycles=4):
+        dut = self.dut
+        dut["ref"].value = 0
+        dut.rst_n.value = 0
+        dut.fb.value = 0
+        dut.agree.value = 0
+        dut.late.value = 0
+        dut.reg_we.value = 0
+        dut.reg_addr.value = ADDR_STATUS
+        dut.reg_wdata.value = 0
+        await Timer(1, "ns")
+        now = get_sim_time("ps")
+        self.time_ps = -(-now // REF_PERIOD_PS) * REF_PERIOD_PS
+        await Timer(self.time_ps - now, "ps")
+        self.monitor = cocotb.start_soon(self._watch_injection())
+
+        await self.run(reset_cycles, release_reset=True)
+
+    def write(self, address, data):
+        self.writes.append((address, data))
+
+    async def run(self, cycles, release_reset=False):
+        for index in range(cycles):
+            await self._cycle(release_reset and index == cycles - 1)
+
+    async def run_until(self, predicate, limit):
+        for index in range(limit):
+            await self._cycle()
+            if predicate(self.samples[-1]):
+                return index + 1
+        return None
+
+    async def _wait_until(self, time_ps):
+        now = get_sim_time("ps")
+        if time_ps > now:
+            await Timer(time_ps - now, "ps")
+
+    async def _drive_due_fb(self, time_ps):
+        due = [event for event in self.pending_fb if event[0] <= time_ps]
+        self.pending_fb = [event for event in self.pending_fb if event[0] > time_ps]
+        for event_ps, _, value in due:
+            await self._wait_until(event_ps)
+            self.dut.fb.value = value
+        await self._wait_until(time_ps)
+
+    async def _cycle(self, release_reset=False):
+        dut = self.dut
+        start = self.time_ps
+        await self._drive_due_fb(start)
+        dut["ref"].value = 1
+        await ReadOnly()
+        sample = self._sample(start)
+
+        controls = Controls(
+            band=sample.band,
+            trim=sample.trim,
+            n=sample.n,
+            inj_en=sample.inj_en,
+            boost=sample.boost,
+            hold=sample.hold,
+            pump_en=sample.pump_en,
+        )
+        cycle = self.plant.step(controls)
+        sample.phase_error_s = cycle.phase_error_s
+        sample.f_hz = cycle.f_hz
+        self.samples.append(sample)
+
+        events = list(self.pending_fb)
+        for edge in cycle.fb_edges:
+            rise = start + min(max(round(edge * 1e12), 1), REF_PERIOD_PS - 1)
+            events.append((rise, "fb", 1))
+            events.append((rise + FB_WIDTH_PS, "fb", 0))
+        events.append((start + FLOP_DELAY_PS, "flops", (cycle.agree, cycle.late)))
+        events.append((start + REF_HIGH_PS, "ref", 0))
+        events.append((start + WRITE_DELAY_PS, "write", None))
+        if release_reset:
+            events.append((start + WRITE_DELAY_PS, "reset", None))
+        events.sort(key=lambda event: event[0])
+
+        end = start + REF_PERIOD_PS
+        self.pending_fb = [event for event in events if event[0] >= end]
+        for time_ps, kind, value in (event for event in events if event[0] < end):
+            await self._wait_until(time_ps)
+            if kind == "fb":
+                dut.fb.value = value
+            elif kind == "ref":
+                dut["ref"].value = value
+            elif kind == "flops":
+                dut.agree.value = int(value[0])
+                dut.late.value = int(value[1])
+            elif kind == "reset":
+                dut.rst_n.value = 1
+                self.reset_release_ps = time_ps
+            elif kind == "write":
+                self._drive_write()
+        self.time_ps = end
+
+    def _drive_write(self):
+        dut = self.dut
+        if self.write_active:
+            dut.reg_we.value = 0
+            dut.reg_addr.value = ADDR_STATUS
+            self.write_active = False
+        elif self.writes:
+            address, data = self.writes.pop(0)
+            dut.reg_we.value = 1
+            dut.reg_addr.value = address
+            dut.reg_wdata.value = data
+            self.write_active = True
+
+    def _sample(self, time_ps):
+        dut = self.dut
+        status = None
+        if not self.write_active and int(dut.reg_we.value) == 0:
+            status = int(dut.reg_rdata.value)
+        return Sample(
+            time_ps=time_ps,
+            band=int(dut.band.value),
+            trim=int(dut.trim.value),
+            n=N_OF_SELECT.get(int(dut.n_sel.value), 7),
+            inj_en=bool(int(dut.inj_en.value)),
+            boost=bool(int(dut.boost.value)),
+            pump_en=bool(int(dut.pump_en.value)),
+            hold=bool(int(dut.hold.value)),
+            lock=bool(int(dut.lock.value)),
+            mode=bool(int(dut.mode.value)),
+            status=status,
+            agree=bool(int(dut.agree.value)),
+        )
+
+    async def _watch_injection(self):
+        while True:
+            await self.dut.inj_en.value_change
+            self.inj_changes.append((get_sim_time("ps"), str(self.dut.inj_en.value)))
+
+    # reference stop
+
+    async def stop_reference(self, seconds):
+        """Hold ref low for whole reference periods while the divider runs free.
+
+        Returns the number of divider edges after which lock, mode and inj_en were all low, whether
+        pump_en was low then, and the number of divider edges in all."""
+        dut = self.dut
+        periods = round(seconds * 1e12 / REF_PERIOD_PS)
+        cleared_at = None
+        pump_low = False
+        rises = 0
+        for _ in range(periods):
+            start = self.time_ps
+            await self._drive_due_fb(start)
+            await ReadOnly()
+            sample = self._sample(start)
+
+            # free_run keeps the controls of the last step, so pass on what the logic drives now
+            self.plant.controls = Controls(
+                band=sample.band,
+                trim=sample.trim,
+                n=sample.n,
+                inj_en=sample.inj_en,
+                boost=sample.boost,
+                hold=sample.hold,
+                pump_en=sample.pump_en,
+            )
+            events = list(self.pending_fb)
+            for edge in self.plant.free_run(REF_PERIOD_PS * 1e-12):
+                rise = start + min(max(round(edge * 1e12), 1), REF_PERIOD_PS - 1)
+                events.append((rise, "fb", 1))
+                events.append((rise + FB_WIDTH_PS, "fb", 0))
+            events.sort(key=lambda event: event[0])
+
+            end = start + REF_PERIOD_PS
+            self.pending_fb = [event for event in events if event[0] >= end]
+            for time_ps, _, value in (event for event in events if event[0] < end):
+                await self._wait_until(time_ps)
+                dut.fb.value = value
+                if value == 1:
+                    rises += 1
+                    await ReadOnly()
+                    quiet = not any(int(handle.value) for handle in (dut.lock, dut.mode, dut.inj_en))
+                    if quiet and cleared_at is None:
+                        cleared_at = rises
+                        pump_low = int(dut.pump_en.value) == 0
+            self.time_ps = end
+        return cleared_at, pump_low, rises
+
+    # observations
+
+    def first(self, predicate, after_ps=None):
+        for sample in self.samples:
+            if (after_ps is None or sample.time_ps >= after_ps) and predicate(sample):
+                return sample
+        return None
+
+    def since(self, time_ps):
+        return [sample for sample in self.samples if sample.time_ps >= time_ps]
+
+    def lock_faults(self, window=32):
+        """Lock flags that break the detector's rule: lock rises only after `window` agreeing cycles with
+        vctrl released, and is low on every cycle whose agree was low. inj_en needs lock."""
+        faults = []
+        for index, sample in enumerate(self.samples):
+            when = f"{sample.time_ps / 1e6:.3f} us"
+            if sample.lock and not sample.agree:
+                faults.append(f"lock high on a disagreeing cycle at {when}")
+            if sample.inj_en and not sample.lock:
+                faults.append(f"inj_en without lock at {when}")
+            if sample.lock and index and not self.samples[index - 1].lock:
+                before = self.samples[max(0, index - window + 1):index + 1]
+                released = self.samples[max(0, index - window):index]
+                if index < window or not all(item.agree for item in before) or any(item.hold for item in released):
+                    faults.append(f"lock rose without {window} agreeing cycles after hold at {when}")
+        return faults
+
+    def injection_runts(self, after_ps):
+        """Changes of inj_en off a rising reference edge, or pulses shorter than a reference period."""
+        changes = [change for change in self.inj_changes if change[0] >= after_ps]
+        faults = []
+        for index, (time_ps, value) in enumerate(changes):
+            if value not in ("0", "1"):
+                faults.append(f"inj_en went to {value} at {time_ps / 1000:.3f} ns")
+            elif time_ps % REF_PERIOD_PS != 0:
+                faults.append(f"inj_en changed off a reference edge at {time_ps / 1000:.3f} ns")
+            if index and time_ps - changes[index - 1][0] < REF_PERIOD_PS:
+                faults.append(f"inj_en held for under one reference period at {time_ps / 1000:.3f} ns")
+        return faults

@@ -1,0 +1,143 @@
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCH = Path(__file__).resolve().parent
+RTL = ROOT / "rtl" / "figil_ctrl.sv"
+TOP = "figil_ctrl"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def work_directory():
+    directory = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
+    directory.mkdir(parents=True, exist_ok=True)
+    return directory
+
+
+def run_cocotb(work, test_filter=None, fit=None):
+    from cocotb_tools.runner import get_runner
+
+    build = work / "cocotb"
+    results_xml = work / "results.xml"
+    results_json = work / "results.json"
+    for stale in (results_xml, results_json):
+        stale.unlink(missing_ok=True)
+
+    os.environ["PYTHONPATH"] = os.pathsep.join(
+        [str(BENCH), str(ROOT)] + [p for p in os.environ.get("PYTHONPATH", "").split(os.pathsep) if p]
+    )
+    environment = {"FIGIL_LOGIC_RESULTS": str(results_json)}
+    if fit:
+        environment["FIGIL_FIT"] = str(Path(fit).resolve())
+
+    runner = get_runner("icarus")
+    try:
+        runner.build(
+            sources=[RTL],
+            hdl_toplevel=TOP,
+            build_dir=build,
+            build_args=["-g2012"],
+            always=True,
+            log_file=work / "build.log",
+        )
+        runner.test(
+            test_module="test_figil_ctrl",
+            hdl_toplevel=TOP,
+            build_dir=build,
+            test_dir=work,
+            test_filter=test_filter,
+            results_xml=str(results_xml),
+            extra_env=environment,
+            log_file=work / "cocotb.log",
+        )
+    except (subprocess.CalledProcessError, SystemExit, RuntimeError) as error:
+        raise SimulationError(f"cocotb under Icarus did not run: {error}") from error
+
+    if not results_xml.exists():
+        raise SimulationError(f"cocotb wrote no results (see {work / 'cocotb.log'})")
+    cases = ElementTree.parse(results_xml).getroot().iter("testcase")
+    outcome = {}
+    for case in cases:
+        problem = case.find("failure")
+        if problem is None:
+            problem = case.find("error")
+        message = None
+        if problem is not None:
+            message = (problem.get("message") or problem.text or "failed").strip().splitlines()[0]
+        outcome[case.get("name")] = message
+    if not outcome:
+        raise SimulationError("cocotb ran no case")
+    figures = json.loads(results_json.read_text()) if results_json.exists() else {}
+    return outcome, figures
+
+
+def run_reset_test(work):
+    build = work / "reset"
+    build.mkdir(exist_ok=True)
+    image = build / "reset_tb.vvp"
+    compile_command = ["iverilog", "-g2012", "-o", str(image), str(BENCH / "reset_tb.sv"), str(RTL)]
+    compiled = subprocess.run(compile_command, capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise SimulationError(f"iverilog failed on the reset test:\n{compiled.stderr}")
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=build)
+    (build / "vvp.log").write_text(run.stdout + run.stderr)
+    found = re.search(r"^unknown_outputs = (\d+)$", run.stdout, re.MULTILINE)
+    if run.returncode != 0 or found is None:
+        raise SimulationError(f"the reset test did not finish:\n{run.stdout[-2000:]}{run.stderr}")
+    for line in run.stdout.splitlines():
+        if line.startswith("unknown output"):
+            print(line)
+    return int(found.group(1))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="cocotb bench of figil_ctrl against the loop model, and the reset test")
+    parser.add_argument("--fit", help="fitted model figures (JSON) in place of Fit.nominal()")
+    parser.add_argument("--lock-time", action="store_true", help="run reset to lock at N = 5, 6 and 7 only")
+    options = parser.parse_args()
+    work = work_directory()
+
+    try:
+        if options.lock_time:
+            outcome, figures = run_cocotb(work, test_filter="reset_to_lock_n[567]$", fit=options.fit)
+            times = {}
+            for n in (5, 6, 7):
+                value = figures.get(f"lock_time_us_n{n}")
+                if value is None or outcome.get(f"reset_to_lock_n{n}", "not run") is not None:
+                    print(f"reset to lock at N = {n} failed: {outcome.get(f'reset_to_lock_n{n}', 'not run')}")
+                    continue
+                times[n] = value
+                print(f"lock_time_us_n{n} = {value:.3f}")
+            if len(times) < 3:
+                return 1
+            print(f"lock_time_us = {max(times.values()):.3f}")
+            return 0
+
+        outcome, figures = run_cocotb(work, fit=options.fit)
+        unknown = run_reset_test(work)
+    except SimulationError as error:
+        print(error, file=sys.stderr)
+        return 2
+
+    failed = {name: message for name, message in outcome.items() if message is not None}
+    for name, message in sorted(failed.items()):
+        print(f"failed case {name}: {message.replace('=', 'is')}")
+    for name, value in sorted(figures.items()):
+        print(f"{name} = {value:.3f}")
+    print(f"cases = {len(outcome)}")
+    print(f"failures = {len(failed)}")
+    print(f"unknown_outputs = {unknown}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

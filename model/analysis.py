@@ -1,0 +1,196 @@
+"""Bandwidths, margins, step responses and the codes that the logic reaches, from one fit."""
+
+import math
+from dataclasses import dataclass
+
+import control
+import numpy as np
+from scipy.optimize import brentq
+
+from model.fit import Fit
+from model.loop import Controls, Plant, filter_tau
+
+COUNT_WINDOW = 64
+KVCO_DESIGN = 100e6
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+@dataclass
+class Margin:
+    f_unity_hz: float
+    phase_margin_deg: float
+
+
+def search_band(fit: Fit, n, scale=1.0):
+    """Band search from the most significant bit with vctrl at vhold.
+
+    A band is kept when its count of divider edges over 64 reference cycles,
+    floor(64 f_hold / (N f_ref)), does not exceed 64. A real count can read one higher or lower
+    than this, depending on the divider's phase at the window's start."""
+    band = 0
+    for bit in (8, 4, 2, 1):
+        trial = band | bit
+        count = math.floor(COUNT_WINDOW * fit.ring_hz(trial, fit.vhold_v, scale) / (n * fit.f_ref_hz) + 1e-9)
+        if count <= COUNT_WINDOW:
+            band = trial
+    return band
+
+
+def lock_vctrl(fit: Fit, n, band, scale=1.0):
+    """v = vhold + (N f_ref / scale - f_hold) / Kvco, where the band runs at N f_ref."""
+    v = fit.vhold_v + (n * fit.f_ref_hz / scale - fit.band_f_hold_hz[band]) / fit.band_kvco_hz_per_v[band]
+    if not fit.fine_low_v <= v <= fit.fine_high_v:
+        raise ModelError(f"band {band} needs vctrl = {v:.3f} V at N = {n}, outside the fine range")
+    return v
+
+
+def crossing_s(fit: Fit):
+    """t_c = t_ref_pfd - t_offset - t_conv - t_div, the s1 crossing after ref_in in a loop locked in fallback."""
+    return fit.ref_pfd_delay_s - fit.pump_offset_s - fit.feedback_delay_s()
+
+
+def late_at(fit: Fit, n, trim):
+    """The flop reads late when the crossing nearest the strobe, t_pulse + t_flop, lies after it."""
+    period = 1 / (n * fit.f_ref_hz)
+    behind = crossing_s(fit) - (fit.pulse_s(trim) + fit.flop_offset_s)
+    behind -= period * round(behind / period)
+    return behind > 0
+
+
+def calibrate(fit: Fit, n, start=8):
+    """The trim code where stepping from the middle code toward balance first sees the late count cross half.
+
+    Late steps the trim up, early steps it down. Returns None when the trim reaches either end first."""
+    first = late_at(fit, n, start)
+    direction = 1 if first else -1
+    code = start
+    while 0 <= code + direction < fit.trim_codes:
+        code += direction
+        if late_at(fit, n, code) != first:
+            return code
+    return None
+
+
+def pump_scale(fit: Fit, band, index_by_kvco=False):
+    """With index_by_kvco, I = I_design Kvco_design / Kvco[band], rounded to 1/16 of the design current."""
+    if not index_by_kvco:
+        return 1.0
+    return round(16 * KVCO_DESIGN / fit.band_kvco_hz_per_v[band]) / 16
+
+
+def open_loop(fit: Fit, n, injection, band=None, index_by_kvco=False):
+    """The sampled open loop L(z) from the divider's phase error back to itself.
+
+    D(z) = (Kvco I / f_0) z [a (z - p) + b (z - 1)] / ((z - 1)(z - p)) is the phase taken off per cycle
+    for each second of pump pulse, with a = T / (C1 + C2), b = R C1^2 (1 - p) / (C1 + C2)^2,
+    p = exp(-T / tau) and f_0 = N f_ref. In fallback L = D / (z - 1). With injection the pump sees the
+    error that injection leaves, so L = (1 - beta) D / (z - 1 + beta)."""
+    if band is None:
+        band = search_band(fit, n)
+    period = 1 / fit.f_ref_hz
+    c_total = fit.c1_f + fit.c2_f
+    p = math.exp(-period / filter_tau(fit))
+    a = period / c_total
+    b = fit.r_ohm * fit.c1_f ** 2 * (1 - p) / c_total ** 2
+    current = fit.pump_a(n, boost=not injection) * pump_scale(fit, band, index_by_kvco)
+    gain = fit.band_kvco_hz_per_v[band] * current / (n * fit.f_ref_hz)
+    numerator = gain * np.array([a + b, -(a * p + b), 0.0])
+    denominator = np.polymul([1.0, -1.0], [1.0, -p])
+    if injection:
+        beta = fit.injection_share(0.0)
+        numerator = numerator * (1 - beta)
+        denominator = np.polymul(denominator, [1.0, beta - 1.0])
+    else:
+        denominator = np.polymul(denominator, [1.0, -1.0])
+    return control.tf(numerator, denominator, period)
+
+
+def margin(loop):
+    """The unity-gain frequency of |L(exp(j 2 pi f T))| and the phase margin 180 + arg L there."""
+    period = loop.dt
+    nyquist = 0.5 / period
+
+    def magnitude(f):
+        return abs(complex(loop(np.exp(2j * math.pi * f * period)))) - 1.0
+
+    grid = np.geomspace(1e3, 0.999 * nyquist, 400)
+    values = [magnitude(f) for f in grid]
+    crossing = next((k for k in range(1, len(grid)) if values[k - 1] > 0 >= values[k]), None)
+    if crossing is None:
+        raise ModelError("the open loop has no unity-gain crossing below the Nyquist frequency")
+    f_unity = brentq(magnitude, grid[crossing - 1], grid[crossing], xtol=1.0)
+    angle = math.degrees(np.angle(complex(loop(np.exp(2j * math.pi * f_unity * period)))))
+    if angle > 0:
+        angle -= 360
+    return Margin(f_unity, 180 + angle)
+
+
+def bandwidths(fit: Fit, n, index_by_kvco=False):
+    """Unity-gain frequency and phase margin with injection and in fallback at N, in the band the search picks."""
+    band = search_band(fit, n)
+    lock_vctrl(fit, n, band)
+    return {
+        "band": band,
+        "injection": margin(open_loop(fit, n, True, band, index_by_kvco)),
+        "fallback": margin(open_loop(fit, n, False, band, index_by_kvco)),
+    }
+
+
+def small_gain(fit: Fit, n, band):
+    """g = (1 - beta) Kvco I_inj R' / (N f_ref beta) with R' = R C1^2 / (C1 + C2)^2, and f_z' = 1 / (2 pi R C1^2 / (C1 + C2)).
+
+    Below the injection corner the loop is g (1 + f_z' / jf), whose unity gain is f_z' g / sqrt(1 - g^2).
+    The C1 / (C1 + C2) and 1 - beta factors come from the same filter and sampling as open_loop."""
+    beta = fit.injection_share(0.0)
+    c_total = fit.c1_f + fit.c2_f
+    resistance = fit.r_ohm * fit.c1_f ** 2 / c_total ** 2
+    g = (1 - beta) * fit.band_kvco_hz_per_v[band] * fit.pump_a(n, False) * resistance / (n * fit.f_ref_hz * beta)
+    f_zero = 1 / (2 * math.pi * fit.r_ohm * fit.c1_f ** 2 / c_total)
+    return g, f_zero
+
+
+def linear_step(fit: Fit, n, injection, step_s, cycles):
+    """The divider's phase error after a reference phase step, one sample a cycle.
+
+    In fallback e = -step / (1 + L). With injection the pulse moves with the reference, so the ring
+    is pulled by beta a cycle as well, and e = -step (1 - beta)(z - 1) / ((z - 1 + beta)(1 + L))."""
+    loop = open_loop(fit, n, injection)
+    error = control.feedback(control.tf([1.0], [1.0], loop.dt), loop)
+    if injection:
+        beta = fit.injection_share(0.0)
+        error = error * control.tf([1 - beta, beta - 1], [1.0, beta - 1], loop.dt)
+    _, response = control.step_response(error, T=np.arange(cycles) * loop.dt)
+    return -step_s * np.asarray(response).ravel()
+
+
+def locked_plant(fit: Fit, n, injection, trim=None, seed=0, settle=400, phase_error_s=0.0):
+    """A plant preset in lock at N in the searched band and settled for settle cycles."""
+    band = search_band(fit, n)
+    vctrl = lock_vctrl(fit, n, band)
+    if trim is None:
+        trim = calibrate(fit, n)
+        if trim is None:
+            raise ModelError(f"calibration does not balance at N = {n}")
+    controls = Controls(band=band, trim=trim, n=n, inj_en=injection, boost=not injection)
+    plant = Plant(fit, seed=seed)
+    plant.preset(controls, vctrl, phase_error_s - fit.pump_offset_s)
+    for _ in range(settle):
+        plant.step(controls)
+    return plant, controls
+
+
+def step_response(fit: Fit, n, injection, step_s, cycles, trim=None):
+    """The divider's phase error, cycle by cycle, after the reference is delayed by step_s in lock."""
+    plant, controls = locked_plant(fit, n, injection, trim)
+    rest = plant.step(controls).phase_error_s
+    plant.jump_reference(step_s)
+    return np.array([plant.step(controls).phase_error_s - rest for _ in range(cycles)])
+
+
+def predict(fit: Fit, n):
+    """Band, trim and vctrl that the search and calibration reach at N."""
+    band = search_band(fit, n)
+    return {"band": band, "trim": calibrate(fit, n), "vctrl": lock_vctrl(fit, n, band)}
