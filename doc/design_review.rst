@@ -44,7 +44,7 @@ whether that test exists in the project now.
        only after vctrl is released
      - ``bench/pfd.sp`` with fb leading and lagging by 2.5 ns; the loop bench's 2.5 ns reference jump; cocotb
        jumps of both signs
-     - pfd bench and loop jump yes; cocotb no (logic not built)
+     - yes (cocotb ``phase_jump_plus`` and ``phase_jump_minus`` against the model)
    * - 4
      - With vctrl held mid-range, band search can pick a band that needs one spacing plus one count of pull-up,
        more than the fine range gives.
@@ -53,7 +53,7 @@ whether that test exists in the project now.
        reference; the fine range is at least 80 MHz
      - ``bench/ring_core.sp`` and ``bench/replica_bias.sp`` at tt; ring bench rows at every corner; cocotb search
        cases at band edges
-     - block benches yes; ring bench and cocotb no
+     - block benches yes; cocotb yes, on ss-like and ff-like tables scaled from the nominal fit; ring bench no
    * - 5
      - Converter input pairs under 0.5 um2 give an offset sigma near 7 to 11 mV, 4 to 6 degrees of quadrature
        error at 3 sigma from two converters alone.
@@ -69,13 +69,13 @@ whether that test exists in the project now.
        through ``pump_en``
      - cocotb reference-stop case and the Icarus reset test; ``bench/charge_pump.sp`` shows ``pump_en`` holding
        vctrl
-     - pump bench yes; logic cases no
+     - yes (cocotb ``reference_stops``, the reset test)
    * - 7
      - Waiting for lock has no timeout, so a die that drifts out of its band waits forever.
      - blocks the product in the field
      - waiting for lock times out after 1000 reference cycles into a new band search
      - cocotb case ramping the model's band frequency by 10%
-     - no (logic not built)
+     - yes (cocotb ``band_drift``)
    * - 8
      - The small-gain formula hides that the sampled loop's unity gain is f_z' g / sqrt(1 - g^2), so the
        tracking bandwidth leaves its row at the Kvco extremes and at N = 5.

@@ -174,3 +174,19 @@ Pulse width out of range at ss
 Strobe converter edge
    A converter copy wired for a rising output left up to 83 ps of rise/fall skew in the calibration. The copy is
    now wired like the data converter and followed by an inverter carrying retime_ff's d load.
+
+Control logic
+-------------
+
+Lock rule flagged every lock
+   The testbench's own check of the lock detector counted the agree sample taken at the edge that released
+   vctrl, which still belongs to a held cycle, so every lock in the first run was reported as early. The check
+   now takes the 32 samples that end at the edge where lock rises, and the cycles before them must have hold
+   low.
+
+vctrl droops while a lost reference is detected
+   When the reference stops, the PFD's dn output stays on and the pump drains vctrl until ``pump_en`` falls at
+   the sixth divider edge (four counted edges behind a two-flop synchroniser). Against the nominal fit the ring
+   fell from 700 to 653 MHz in that time, and the loop relocked in fallback about 0.5 us after the reference
+   returned. The synchroniser is kept, because a count taken from its first stage would risk a metastable
+   clear of lock, so the droop stays and the relock covers it.

@@ -211,6 +211,9 @@ module figil_ctrl (
     // window arithmetic
     wire        settled      = step_count >= SETTLE_CYCLES[6:0];
     wire        window_last  = step_count == 7'(SETTLE_CYCLES + WINDOW_CYCLES - 1);
+
+    // The fb-domain count is read only after the window's fall has come back through ack_sync, when it has
+    // stopped for at least a reference cycle. A ring too slow to answer is read after DRAIN_LIMIT cycles.
     wire        count_ready  = draining && (!window_ack || drain_count == DRAIN_LIMIT[5:0] - 6'd1);
     wire [7:0]  band_count   = ack_seen ? edge_count : 8'd0;
     wire        band_keep    = band_count <= COUNT_TARGET;
@@ -223,6 +226,8 @@ module figil_ctrl (
     wire [3:0]  trim_back    = cal_up ? trim_q - 4'd1 : trim_q + 4'd1;
     wire        end_band     = band_q == 4'd0 || band_q == 4'd15;
 
+    // agree and late come from flops that settle within a few ns of the reference edge, so they are
+    // sampled directly, without a synchroniser.
     always_ff @(posedge \ref  or negedge rst_n)
         if (!rst_n) begin
             state         <= STATE_SEARCH;

@@ -79,6 +79,8 @@ class Loop:
         self.pending_fb = []
         self.writes = []
         self.write_active = False
+        self.reading = None
+        self.read_values = {}
         self.reset_release_ps = None
         self.inj_changes = []
         self.time_ps = None
@@ -106,6 +108,10 @@ class Loop:
 
     def write(self, address, data):
         self.writes.append((address, data))
+
+    def read(self, address):
+        """Queue a read, whose value is in read_values[address] once the access has passed."""
+        self.writes.append((address, None))
 
     async def run(self, cycles, release_reset=False):
         for index in range(cycles):
@@ -191,15 +197,20 @@ class Loop:
             self.write_active = False
         elif self.writes:
             address, data = self.writes.pop(0)
-            dut.reg_we.value = 1
+            dut.reg_we.value = int(data is not None)
             dut.reg_addr.value = address
-            dut.reg_wdata.value = data
+            dut.reg_wdata.value = data if data is not None else 0
+            self.reading = address if data is None else None
             self.write_active = True
 
     def _sample(self, time_ps):
         dut = self.dut
         status = None
-        if not self.write_active and int(dut.reg_we.value) == 0:
+        if self.write_active:
+            if self.reading is not None:
+                self.read_values[self.reading] = int(dut.reg_rdata.value)
+                self.reading = None
+        else:
             status = int(dut.reg_rdata.value)
         return Sample(
             time_ps=time_ps,

@@ -105,6 +105,15 @@ def main():
     parser.add_argument("--lock-time", action="store_true", help="run reset to lock at N = 5, 6 and 7 only")
     options = parser.parse_args()
     work = work_directory()
+    if options.fit:
+        sys.path.insert(0, str(ROOT))
+        from model.fit import Fit, FitError
+
+        try:
+            Fit.from_json(options.fit)
+        except FitError as error:
+            print(error, file=sys.stderr)
+            return 2
 
     try:
         if options.lock_time:

@@ -3,9 +3,16 @@ import dataclasses
 import cocotb
 
 from harness import (
+    ADDR_BAND,
+    ADDR_CODES,
     ADDR_CTRL,
+    ADDR_STATUS,
+    ADDR_TRIM,
+    REF_PERIOD_PS,
     SELECT_OF_N,
     STATUS_CAL_FAIL,
+    STATUS_LOCK,
+    STATUS_MODE,
     STATUS_RANGE_FAIL,
     Loop,
     fit_under_test,
@@ -87,6 +94,8 @@ async def reset_to_lock(dut, n):
     assert not loop.samples[-1].boost, "boost still high a cycle after injection started"
     await holds(loop, HOLD_CYCLES, locked, "lock with injection")
     lock_rule(loop)
+    assert status_has(loop.samples[-1], STATUS_LOCK) and status_has(loop.samples[-1], STATUS_MODE), \
+        "STATUS does not show lock and mode"
     early = loop.first(lambda sample: sample.inj_en and not sample.lock)
     assert early is None, f"injection without lock at {microseconds(early.time_ps):.3f} us"
     no_failure_flags(loop)
@@ -145,6 +154,35 @@ async def injection_to_fallback_and_back(dut):
     await holds(loop, HOLD_CYCLES, locked, "lock with injection")
     lock_rule(loop)
     whole_pulses(loop, 0)
+
+
+# forced codes
+
+@cocotb.test()
+async def forced_codes(dut):
+    loop = Loop(dut)
+    await loop.start()
+    loop.write(ADDR_BAND, 0x80 | 7)
+    loop.write(ADDR_TRIM, 0x80 | 10)
+    cycles = await loop.run_until(locked, LOCK_LIMIT_CYCLES)
+    assert cycles is not None, "no lock with forced band and trim"
+    searched = [sample for sample in loop.since(loop.reset_release_ps) if sample.hold]
+    assert len(searched) <= 6, f"vctrl held for {len(searched)} cycles with the band forced"
+    lock_at = loop.first(lambda sample: sample.lock)
+    assert loop.samples[-1].time_ps - lock_at.time_ps <= 3 * REF_PERIOD_PS, "calibration ran with the trim forced"
+    after = loop.since(loop.reset_release_ps + 6 * REF_PERIOD_PS)
+    assert all(sample.band == 7 and sample.trim == 10 for sample in after), "forced codes not driven"
+    await holds(loop, HOLD_CYCLES, locked, "lock with injection")
+    lock_rule(loop)
+
+    for address in (ADDR_BAND, ADDR_TRIM, ADDR_CODES, ADDR_STATUS):
+        loop.read(address)
+    await loop.run(10)
+    expected = {ADDR_BAND: 0x87, ADDR_TRIM: 0x8A, ADDR_CODES: 0xA7}
+    for address, value in expected.items():
+        assert loop.read_values.get(address) == value, \
+            f"register {address} reads {loop.read_values.get(address)}, expected {value:#04x}"
+    assert loop.read_values[ADDR_STATUS] & 0x03 == 0x03, "STATUS does not show lock and mode"
 
 
 # reference phase jumps
