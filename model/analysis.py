@@ -1,7 +1,7 @@
 """Bandwidths, margins, step responses and the codes that the logic reaches, from one fit."""
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import control
 import numpy as np
@@ -48,7 +48,7 @@ def lock_vctrl(fit: Fit, n, band, scale=1.0):
 
 
 def crossing_s(fit: Fit):
-    """t_c = t_ref_pfd - t_offset - t_conv - t_div, the s1 crossing after ref_in in a loop locked in fallback."""
+    """t_c = t_ref_pfd - t_offset - t_conv - t_div, the s1 crossing after ref in a loop locked in fallback."""
     return fit.ref_pfd_delay_s - fit.pump_offset_s - fit.feedback_delay_s()
 
 
@@ -131,7 +131,6 @@ def margin(loop):
 def bandwidths(fit: Fit, n, index_by_kvco=False):
     """Unity-gain frequency and phase margin with injection and in fallback at N, in the band the search picks."""
     band = search_band(fit, n)
-    lock_vctrl(fit, n, band)
     return {
         "band": band,
         "injection": margin(open_loop(fit, n, True, band, index_by_kvco)),
@@ -194,3 +193,34 @@ def predict(fit: Fit, n):
     """Band, trim and vctrl that the search and calibration reach at N."""
     band = search_band(fit, n)
     return {"band": band, "trim": calibrate(fit, n), "vctrl": lock_vctrl(fit, n, band)}
+
+
+def injection_start(fit: Fit, n, trim, cycles, settle=400):
+    """Phase error and vctrl, cycle by cycle, after injection is enabled on a loop locked in fallback at trim.
+
+    The pump current drops to its injection value on the same edge."""
+    plant, controls = locked_plant(fit, n, injection=False, trim=trim, settle=settle)
+    injected = Controls(band=controls.band, trim=trim, n=n, inj_en=True, boost=False)
+    cycles_run = [plant.step(injected) for _ in range(cycles)]
+    return (np.array([cycle.phase_error_s for cycle in cycles_run]),
+            np.array([cycle.vctrl for cycle in cycles_run]),
+            np.array([cycle.late for cycle in cycles_run]))
+
+
+def fallback_acquisition(fit: Fit, n, start_error_s, cycles, vctrl_offset_v=0.0, pump_rise_s=0.0):
+    """Phase error, cycle by cycle, when the loop is released in fallback from a phase error.
+
+    vctrl starts vctrl_offset_v from its lock value. With pump_rise_s the pump current rises as
+    1 - exp(-t / pump_rise_s) from release, as a pump whose bias starts with its enable would."""
+    band = search_band(fit, n)
+    vctrl = lock_vctrl(fit, n, band) + vctrl_offset_v
+    controls = Controls(band=band, trim=8, n=n, inj_en=False, boost=True)
+    plant = Plant(fit, seed=0)
+    plant.preset(controls, vctrl, start_error_s - fit.pump_offset_s)
+    errors = []
+    for k in range(cycles):
+        if pump_rise_s > 0:
+            share = 1 - math.exp(-(k + 0.5) / (fit.f_ref_hz * pump_rise_s))
+            plant.fit = replace(fit, i_pump_boost_a=fit.i_pump_boost_a * share)
+        errors.append(plant.step(controls).phase_error_s)
+    return np.array(errors)

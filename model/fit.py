@@ -18,7 +18,9 @@ class Fit:
 
     Band frequencies are the ring's at vhold, and each band's frequency is
     f = f_hold + kvco (v - vhold) with v limited to the fine range. Pump currents are those at N = 7,
-    and the pump scales them by N / 7. Delays are from the rising edge of ref_in."""
+    and the pump scales them by N / 7. Delays are from the rising edge of the buffered reference
+    (ref). A pulse moves the s1 crossing, late by e against the pulse centre, by
+    -beta(e) e + t_inj, with t_inj the move of an aligned pulse."""
 
     corner: str
     f_ref_hz: float
@@ -44,6 +46,7 @@ class Fit:
     divider_delay_s: float
     pump_offset_s: float
     flop_offset_s: float
+    injection_offset_s: float = 0.0
     sources: dict = field(default_factory=dict)
 
     @classmethod
@@ -127,7 +130,7 @@ class Fit:
         if not isinstance(data, dict):
             raise FitError(f"{path} does not hold a fit")
         names = {item.name for item in fields(cls)}
-        missing = sorted(names - set(data) - {"sources"})
+        missing = sorted(names - set(data) - {"sources", "injection_offset_s"})
         unknown = sorted(set(data) - names)
         if missing or unknown:
             raise FitError(f"{path}: missing {missing}, unknown {unknown}")
@@ -155,8 +158,12 @@ class Fit:
                 return shares[k - 1] + weight * (shares[k] - shares[k - 1])
         return shares[-1]
 
+    def injection_move_s(self, error_s):
+        """m(e) = -beta(e) e + t_inj, the move of the s1 crossing at a pulse."""
+        return -self.injection_share(error_s) * error_s + self.injection_offset_s
+
     def pulse_s(self, trim):
-        """t_pulse = t_base + trim t_step, the pulse centre after the ref_in edge."""
+        """t_pulse = t_base + trim t_step, the pulse centre after the edge of ref."""
         return self.pulse_delay_s + trim * self.trim_step_s
 
     def feedback_delay_s(self):

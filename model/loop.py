@@ -67,7 +67,7 @@ class Plant:
     follows every Nth crossing by t_conv + t_div. Between events the filter relaxes without current,
     and the pump's charge of a cycle, q = I (t_up - t_dn + t_offset), lands on C2 as one impulse at
     the centre of its pulses. At each pulse with injection the ring's nearest crossing, late by e,
-    is moved by -beta(e) e. The frequency follows vctrl within the cycle."""
+    is moved by m(e) = -beta(e) e + t_inj. The frequency follows vctrl within the cycle."""
 
     def __init__(self, fit: Fit, seed=0):
         self.fit = fit
@@ -178,10 +178,11 @@ class Plant:
             f_pulse = float(np.interp(at, t, f))
             jump_at, jump = math.inf, 0.0
             if controls.inj_en:
-                behind = round(before) - before
-                jump = fit.injection_share(behind / f_pulse) * behind
-                # an early crossing is moved from just before it, so the divider sees it once and late
-                jump_at = max(0.0, at + min(0.0, behind / f_pulse - 1e-15))
+                error = (round(before) - before) / f_pulse
+                move = fit.injection_move_s(error)
+                jump = -move * f_pulse
+                # a crossing moved later is moved from just before it, so the divider sees it once
+                jump_at = max(0.0, at + min(0.0, error, error + move) - 1e-15)
                 low = t < jump_at
                 middle = float(np.interp(jump_at, t, phase))
                 segments = [(np.append(t[low], jump_at), np.append(phase[low], middle)),

@@ -1,0 +1,154 @@
+"""A Fit from the figures that the block benches print at one corner."""
+
+import math
+import re
+
+from model.fit import BANDS, Fit, FitError
+
+BAND_TABLE = re.compile(r"^\s*(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+FINE_LEVELS = (0.45, 0.85, 1.25)
+
+
+def need(figures, bench, name):
+    """A printed, finite figure of one bench; anything else raises FitError."""
+    if bench not in figures:
+        raise FitError(f"the {bench} bench gave no figures")
+    if name not in figures[bench]:
+        raise FitError(f"{bench} did not print {name}")
+    value = figures[bench][name]
+    if not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise FitError(f"{bench}.{name} failed to measure")
+    return float(value)
+
+
+def band_table_from_print(log_text):
+    """The fbot, fmid and ftop vectors (MHz) that the ring_core deck prints as one indexed table."""
+    lines = log_text.split("\n")
+    start = next((k for k, line in enumerate(lines) if re.match(r"^\s*Index\s+fbot\s+fmid\s+ftop\s*$", line)), None)
+    if start is None:
+        raise FitError("the ring deck printed no fbot fmid ftop table")
+    rows = {}
+    for line in lines[start + 1:]:
+        match = BAND_TABLE.match(line)
+        if match:
+            try:
+                rows[int(match[1])] = tuple(float(match[k]) for k in (2, 3, 4))
+            except ValueError:
+                raise FitError(f"garbled band table line: {line.strip()}") from None
+        elif rows and line.strip() and not line.strip().startswith("-"):
+            break
+    if sorted(rows) != list(range(BANDS)):
+        raise FitError(f"the band table holds bands {sorted(rows)}, not 0 to {BANDS - 1}")
+    return [rows[band] for band in range(BANDS)]
+
+
+def ring_bands(figures, log_text, vhold):
+    """f_hold and Kvco of each band in Hz and Hz/V.
+
+    The ring deck's own f_hold_mhz_bNN and kvco_bNN are used when it prints all of them. Otherwise
+    they come from its frequencies at 0.45, 0.85 and 1.25 V: Kvco = (f_1.25 - f_0.45) / 0.8 and
+    f_hold = f_0.45 + (f_0.85 - f_0.45) (vhold - 0.45) / 0.4."""
+    ring = figures.get("ring", {})
+    names = [(f"f_hold_mhz_b{band:02d}", f"kvco_b{band:02d}") for band in range(BANDS)]
+    if any(name in ring for pair in names for name in pair):
+        hold = [need(figures, "ring", pair[0]) * 1e6 for pair in names]
+        kvco = [need(figures, "ring", pair[1]) * 1e6 for pair in names]
+        return hold, kvco
+    table = band_table_from_print(log_text)
+    hold, kvco = [], []
+    for bottom, middle, top in table:
+        if min(bottom, middle, top) <= 0:
+            raise FitError("a band of the ring deck did not oscillate")
+        kvco.append((top - bottom) / (FINE_LEVELS[2] - FINE_LEVELS[0]) * 1e6)
+        slope = (middle - bottom) / (FINE_LEVELS[1] - FINE_LEVELS[0])
+        hold.append((bottom + slope * (vhold - FINE_LEVELS[0])) * 1e6)
+    return hold, kvco
+
+
+def flop_threshold_s(figures):
+    """The clock-minus-data offset at the flop's pins that divides its decisions, from the retime_ff sweep.
+
+    Close to zero the flop can keep its previous state, so the threshold is the middle of the band
+    between the last offset below which every case reads one level and the first above which every
+    case reads the other."""
+    points = []
+    for name, value in figures.get("retime_ff", {}).items():
+        match = re.fullmatch(r"q_([mp]\d+)", name)
+        if match and math.isfinite(value):
+            points.append((need(figures, "retime_ff", f"offset_ps_{match[1]}"), value > 0.5))
+    points.sort()
+    if len(points) < 2:
+        raise FitError("retime_ff printed fewer than two offsets with their outputs")
+    low_level = points[0][1]
+    if points[-1][1] == low_level:
+        raise FitError("the flop reads the same level over the whole retime_ff sweep")
+    below = next(k for k, (_, level) in enumerate(points) if level != low_level) - 1
+    above = max(k for k, (_, level) in enumerate(points) if level == low_level) + 1
+    return (points[below][0] + points[above][0]) / 2 * 1e-12
+
+
+def fit_from_figures(corner, figures, ring_log):
+    """Fit one corner from {bench: {figure: value}} and the ring deck's log text."""
+    vhold = need(figures, "replica_bias", "vhold_v_band7")
+    hold, kvco = ring_bands(figures, ring_log, vhold)
+
+    i_pump = (need(figures, "charge_pump", "i_up_ua_n7_b0_v085") + need(figures, "charge_pump", "i_dn_ua_n7_b0_v085")) / 2
+    i_boost = (need(figures, "charge_pump", "i_up_ua_n7_b1_v085") + need(figures, "charge_pump", "i_dn_ua_n7_b1_v085")) / 2
+
+    c_total = need(figures, "loop_filter", "c_total_pf") * 1e-12
+    c2 = need(figures, "loop_filter", "c2_pf") * 1e-12
+    c1 = c_total - c2
+    if c1 <= 0:
+        raise FitError("the loop filter's C2 is not below its total capacitance")
+    r = 1 / (2 * math.pi * need(figures, "loop_filter", "fz_mhz") * 1e6 * c1)
+
+    # beta_late is for a pulse after the crossing, which is an early crossing
+    share_early_crossing = need(figures, "injection", "beta_late")
+    share_late_crossing = need(figures, "injection", "beta_early")
+
+    step = need(figures, "pulse_gen", "step_ps") * 1e-12
+    base = need(figures, "pulse_gen", "delay_ps_code0") * 1e-12
+    centre_8 = need(figures, "pulse_gen", "delay_ps_code8") * 1e-12
+    ref_pfd = centre_8 + need(figures, "pulse_gen", "ref_pfd_to_centre_ps") * 1e-12
+    strobe = need(figures, "pulse_gen", "strobe_to_centre_ps") * 1e-12
+
+    converter = need(figures, "cml2cmos", "t_conv_ps_div_700") * 1e-12
+    skew = need(figures, "cml2cmos", "skew_ps_div_700") * 1e-12
+    divider = need(figures, "divider", "t_clk_fb_ps") * 1e-12
+
+    # The flop's data converter carries the flop and not the divider, so its delay is the one that the
+    # pulse_gen bench measures on its own s1 stand-in. Its output falls at a rising s1 crossing.
+    data = need(figures, "pulse_gen", "conv_fall_ps") * 1e-12
+    flop = strobe - data + flop_threshold_s(figures)
+
+    window = need(figures, "pfd", "window_delay_ps") * 1e-12
+
+    sources = {bench: dict(values) for bench, values in figures.items() if bench != "ring"}
+    return Fit(
+        corner=corner,
+        f_ref_hz=100e6,
+        vdd_v=need(figures, "corner", "vdd"),
+        band_f_hold_hz=hold,
+        band_kvco_hz_per_v=kvco,
+        vhold_v=vhold,
+        fine_low_v=FINE_LEVELS[0],
+        fine_high_v=FINE_LEVELS[2],
+        i_pump_a=i_pump * 1e-6,
+        i_pump_boost_a=i_boost * 1e-6,
+        r_ohm=r,
+        c1_f=c1,
+        c2_f=c2,
+        injection_errors_s=[-50e-12, 50e-12],
+        injection_shares=[share_early_crossing, share_late_crossing],
+        injection_offset_s=need(figures, "injection", "aligned_shift_ps") * 1e-12,
+        pfd_window_s=window,
+        trim_codes=16,
+        trim_step_s=step,
+        pulse_delay_s=base,
+        ref_pfd_delay_s=ref_pfd,
+        converter_delay_s=converter + skew / 2,
+        divider_delay_s=divider,
+        pump_offset_s=need(figures, "charge_pump", "t_offset_ps") * 1e-12,
+        flop_offset_s=flop,
+        sources=sources,
+    )
