@@ -5,7 +5,7 @@ BLOCK_BENCHES := ring_core injection replica_bias cml2cmos out_buffer retime_ff 
                  charge_pump loop_filter pulse_gen
 STAND_INS := ref_buffer,pulse_gen,ring_core,replica_bias,cml2cmos,out_buffer,divider,pfd,charge_pump,loop_filter,retime_ff
 
-.PHONY: all benches loop loop-behavioural test test-quick signoff plots clean $(BLOCK_BENCHES:%=bench-%)
+.PHONY: all benches loop loop-behavioural cosim test test-quick signoff plots clean $(BLOCK_BENCHES:%=bench-%)
 
 all: test
 
@@ -26,6 +26,12 @@ loop: $(PYTHON)
 # the same run plan with every block replaced by its stand-in
 loop-behavioural: $(PYTHON)
 	FIGIL_STAND_INS=$(STAND_INS) signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# figil_ctrl in ngspice through d_cosim, clocked by bench sources
+cosim:
+	mkdir -p build/cosim
+	iverilog -g2012 -o build/cosim/figil_ctrl.vvp rtl/figil_ctrl.sv
+	cd build/cosim && ngspice -b ../../bench/figil_ctrl_cosim.sp
 
 # measurement tests and the block benches' quick checks
 test: $(PYTHON)

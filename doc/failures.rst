@@ -190,3 +190,15 @@ vctrl droops while a lost reference is detected
    fell from 700 to 653 MHz in that time, and the loop relocked in fallback about 0.5 us after the reference
    returned. The synchroniser is kept, because a count taken from its first stage would risk a metastable
    clear of lock, so the droop stays and the relock covers it.
+
+Double clocking through adc_bridge
+   With thresholds at a third and two thirds of vdd, every 100 ps reference edge passed through the unknown
+   state, and Icarus took both 0 to x and x to 1 as rising edges. The band search in the d_cosim deck ran twice
+   as fast as it should (first decision at 0.45 us instead of 0.80 us). The clocks now cross one threshold at
+   vdd/2.
+
+Input events dropped by d_cosim
+   With that single threshold on every bridge input, ngspice 45 warned "simulated event is in the past" on
+   nearly every time step (136,000 times in 2 us) and dropped those input events. The static inputs now go
+   through a bridge of their own with separate thresholds, and the warnings are gone. Setting
+   ``irreversible=0`` on the d_cosim model also silenced them, but then every output stayed low.

@@ -192,6 +192,12 @@ a second reset, and counts the outputs that were ever unknown. ``bench/logic/run
 ``failures`` and ``unknown_outputs``. With ``--fit FIT.json --lock-time`` it runs only the three reset-to-lock
 cases against that fit.
 
+The same RTL runs inside ngspice through d_cosim (``make cosim``). The module carries a timescale, as d_cosim
+with Icarus requires. The deck ``bench/figil_ctrl_cosim.sp`` feeds the reference, the divider output and reset
+from bench sources through adc_bridge, ties agree high and the other inputs low, and reads the controls back
+through dac_bridge. Every bridge delay is set to 10 ps or 50 ps. The d_cosim ports are the module's ports in
+their order, vectors from the most significant bit.
+
 Results
 -------
 
@@ -208,6 +214,11 @@ From ``signoff sim signoff/figil.toml logic``, logic against the model with ``Fi
      - 0
    * - lock time from reset with injection, N = 5, 6, 7
      - 5.03, 4.89, 4.90 us
+
+From ``make cosim`` (ngspice 45, bench sources, no transistors), over 4 us at 10 ps steps: the first band
+decision comes at 0.80 us, vctrl is released at 3.08 us with band 15 (the divider input runs at exactly 100 MHz,
+so every trial bit is kept), and lock rises at 3.40 us, 32 cycles later. The run takes about 10 to 19 s of
+wall time on one core.
 
 The planted slip ``tests/faults/logic_first_agree.patch`` lets lock rise on the first agreeing cycle. Applied
 to a copy of the project, it fails all 26 cases.
