@@ -294,31 +294,40 @@ class Loop:
         return [sample for sample in self.samples if sample.time_ps >= time_ps]
 
     def lock_faults(self, window=32):
-        """Lock flags that break the detector's rule: lock rises only after `window` agreeing cycles with
-        vctrl released, and is low on every cycle whose agree was low. inj_en needs lock."""
-        faults = []
-        for index, sample in enumerate(self.samples):
-            when = f"{sample.time_ps / 1e6:.3f} us"
-            if sample.lock and not sample.agree:
-                faults.append(f"lock high on a disagreeing cycle at {when}")
-            if sample.inj_en and not sample.lock:
-                faults.append(f"inj_en without lock at {when}")
-            if sample.lock and index and not self.samples[index - 1].lock:
-                before = self.samples[max(0, index - window + 1):index + 1]
-                released = self.samples[max(0, index - window):index]
-                if index < window or not all(item.agree for item in before) or any(item.hold for item in released):
-                    faults.append(f"lock rose without {window} agreeing cycles after hold at {when}")
-        return faults
+        return lock_faults(self.samples, window)
 
     def injection_runts(self, after_ps):
-        """Changes of inj_en off a rising reference edge, or pulses shorter than a reference period."""
-        changes = [change for change in self.inj_changes if change[0] >= after_ps]
-        faults = []
-        for index, (time_ps, value) in enumerate(changes):
-            if value not in ("0", "1"):
-                faults.append(f"inj_en went to {value} at {time_ps / 1000:.3f} ns")
-            elif time_ps % REF_PERIOD_PS != 0:
-                faults.append(f"inj_en changed off a reference edge at {time_ps / 1000:.3f} ns")
-            if index and time_ps - changes[index - 1][0] < REF_PERIOD_PS:
-                faults.append(f"inj_en held for under one reference period at {time_ps / 1000:.3f} ns")
-        return faults
+        return injection_faults([change for change in self.inj_changes if change[0] >= after_ps])
+
+
+def lock_faults(samples, window=32):
+    """Lock flags that break the detector's rule: lock rises only after `window` agreeing cycles with
+    vctrl released, and is low on every cycle whose agree was low. inj_en needs lock."""
+    faults = []
+    for index, sample in enumerate(samples):
+        when = f"{sample.time_ps / 1e6:.3f} us"
+        if sample.lock and not sample.agree:
+            faults.append(f"lock high on a disagreeing cycle at {when}")
+        if sample.inj_en and not sample.lock:
+            faults.append(f"inj_en without lock at {when}")
+        rose = sample.lock and (index == 0 or not samples[index - 1].lock)
+        if rose:
+            agreeing = samples[max(0, index - window + 1):index + 1]
+            released = samples[max(0, index - window):index]
+            if index < window or not all(item.agree for item in agreeing) or any(item.hold for item in released):
+                faults.append(f"lock rose without {window} agreeing cycles after hold at {when}")
+    return faults
+
+
+def injection_faults(changes, period_ps=REF_PERIOD_PS):
+    """Changes of inj_en, as (time in ps, value), off a rising reference edge or to an unknown value, and
+    levels held for less than a reference period."""
+    faults = []
+    for index, (time_ps, value) in enumerate(changes):
+        if value not in ("0", "1"):
+            faults.append(f"inj_en went to {value} at {time_ps / 1000:.3f} ns")
+        elif time_ps % period_ps != 0:
+            faults.append(f"inj_en changed off a reference edge at {time_ps / 1000:.3f} ns")
+        if index and time_ps - changes[index - 1][0] < period_ps:
+            faults.append(f"inj_en held for under one reference period at {time_ps / 1000:.3f} ns")
+    return faults

@@ -1,0 +1,75 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench" / "logic"))
+
+from harness import REF_PERIOD_PS, Sample, injection_faults, lock_faults  # noqa: E402
+
+
+def samples(agree, lock, hold=None, inj_en=None):
+    count = len(agree)
+    hold = hold or [False] * count
+    inj_en = inj_en or [False] * count
+    return [
+        Sample(time_ps=k * REF_PERIOD_PS, band=7, trim=8, n=7, inj_en=inj_en[k], boost=True, pump_en=True,
+               hold=hold[k], lock=lock[k], mode=False, status=0, agree=agree[k])
+        for k in range(count)
+    ]
+
+
+def after_disagreement(lock_at, total=80, disagree_at=20):
+    agree = [k != disagree_at for k in range(total)]
+    lock = [k >= lock_at for k in range(total)]
+    return samples(agree, lock)
+
+
+def test_lock_after_32_agreeing_cycles_passes():
+    assert lock_faults(after_disagreement(52)) == []
+
+
+@pytest.mark.parametrize("lock_at", [21, 36, 51])
+def test_early_lock_is_caught(lock_at):
+    faults = lock_faults(after_disagreement(lock_at))
+    assert len(faults) == 1 and "lock rose" in faults[0]
+
+
+def test_cycles_under_hold_do_not_count():
+    agree = [True] * 60
+    hold = [k < 10 for k in range(60)]
+    assert lock_faults(samples(agree, [k >= 42 for k in range(60)], hold)) == []
+    faults = lock_faults(samples(agree, [k >= 41 for k in range(60)], hold))
+    assert len(faults) == 1 and "lock rose" in faults[0]
+
+
+def test_disagreeing_cycle_with_lock_is_caught():
+    agree = [True] * 50
+    lock = [k >= 32 for k in range(50)]
+    agree[40] = False
+    faults = lock_faults(samples(agree, lock))
+    assert faults == ["lock high on a disagreeing cycle at 0.400 us"]
+
+
+def test_injection_without_lock_is_caught():
+    agree = [True] * 40
+    lock = [k >= 35 for k in range(40)]
+    inj_en = [k >= 34 for k in range(40)]
+    faults = lock_faults(samples(agree, lock, inj_en=inj_en))
+    assert faults == ["inj_en without lock at 0.340 us"]
+
+
+def test_whole_injection_levels_pass():
+    changes = [(100 * REF_PERIOD_PS, "1"), (101 * REF_PERIOD_PS, "0"), (300 * REF_PERIOD_PS, "1")]
+    assert injection_faults(changes) == []
+
+
+@pytest.mark.parametrize("changes, words", [
+    ([(100 * REF_PERIOD_PS + 1, "1")], "off a reference edge"),
+    ([(100 * REF_PERIOD_PS, "1"), (100 * REF_PERIOD_PS + REF_PERIOD_PS // 2, "0")], "under one reference period"),
+    ([(100 * REF_PERIOD_PS, "x")], "went to x"),
+    ([(100 * REF_PERIOD_PS, "z")], "went to z"),
+])
+def test_injection_runts_are_caught(changes, words):
+    faults = injection_faults(changes)
+    assert any(words in fault for fault in faults)
