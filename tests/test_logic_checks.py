@@ -65,7 +65,7 @@ def test_whole_injection_levels_pass():
 
 
 @pytest.mark.parametrize("changes, words", [
-    ([(100 * REF_PERIOD_PS + 1, "1")], "off a reference edge"),
+    ([(100 * REF_PERIOD_PS + 1, "1")], "off its reference edge"),
     ([(100 * REF_PERIOD_PS, "1"), (100 * REF_PERIOD_PS + REF_PERIOD_PS // 2, "0")], "under one reference period"),
     ([(100 * REF_PERIOD_PS, "x")], "went to x"),
     ([(100 * REF_PERIOD_PS, "z")], "went to z"),
@@ -73,3 +73,11 @@ def test_whole_injection_levels_pass():
 def test_injection_runts_are_caught(changes, words):
     faults = injection_faults(changes)
     assert any(words in fault for fault in faults)
+
+
+def test_boost_belongs_on_falling_edges():
+    falling = [(100 * REF_PERIOD_PS + REF_PERIOD_PS // 2, "0"), (200 * REF_PERIOD_PS + REF_PERIOD_PS // 2, "1")]
+    assert injection_faults(falling, edge_ps=REF_PERIOD_PS // 2, name="boost") == []
+    rising = [(100 * REF_PERIOD_PS, "0")]
+    assert injection_faults(rising, edge_ps=REF_PERIOD_PS // 2, name="boost") == [
+        "boost changed off its reference edge at 1000.000 ns"]

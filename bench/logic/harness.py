@@ -83,8 +83,9 @@ class Loop:
         self.read_values = {}
         self.reset_release_ps = None
         self.inj_changes = []
+        self.boost_changes = []
         self.time_ps = None
-        self.monitor = None
+        self.monitors = []
 
     # stimulus
 
@@ -102,7 +103,10 @@ class Loop:
         now = get_sim_time("ps")
         self.time_ps = -(-now // REF_PERIOD_PS) * REF_PERIOD_PS
         await Timer(self.time_ps - now, "ps")
-        self.monitor = cocotb.start_soon(self._watch_injection())
+        self.monitors = [
+            cocotb.start_soon(self._watch(self.dut.inj_en, self.inj_changes)),
+            cocotb.start_soon(self._watch(self.dut.boost, self.boost_changes)),
+        ]
 
         await self.run(reset_cycles, release_reset=True)
 
@@ -227,10 +231,11 @@ class Loop:
             agree=bool(int(dut.agree.value)),
         )
 
-    async def _watch_injection(self):
+    @staticmethod
+    async def _watch(signal, changes):
         while True:
-            await self.dut.inj_en.value_change
-            self.inj_changes.append((get_sim_time("ps"), str(self.dut.inj_en.value)))
+            await signal.value_change
+            changes.append((get_sim_time("ps"), str(signal.value)))
 
     # reference stop
 
@@ -297,7 +302,9 @@ class Loop:
         return lock_faults(self.samples, window)
 
     def injection_runts(self, after_ps):
-        return injection_faults([change for change in self.inj_changes if change[0] >= after_ps])
+        inj_en = [change for change in self.inj_changes if change[0] >= after_ps]
+        boost = [change for change in self.boost_changes if change[0] >= after_ps]
+        return injection_faults(inj_en) + injection_faults(boost, edge_ps=REF_HIGH_PS, name="boost")
 
 
 def lock_faults(samples, window=32):
@@ -319,15 +326,15 @@ def lock_faults(samples, window=32):
     return faults
 
 
-def injection_faults(changes, period_ps=REF_PERIOD_PS):
-    """Changes of inj_en, as (time in ps, value), off a rising reference edge or to an unknown value, and
-    levels held for less than a reference period."""
+def injection_faults(changes, period_ps=REF_PERIOD_PS, edge_ps=0, name="inj_en"):
+    """Changes of a control, as (time in ps, value), off its reference edge (rising for inj_en, falling
+    for boost) or to an unknown value, and levels held for less than a reference period."""
     faults = []
     for index, (time_ps, value) in enumerate(changes):
         if value not in ("0", "1"):
-            faults.append(f"inj_en went to {value} at {time_ps / 1000:.3f} ns")
-        elif time_ps % period_ps != 0:
-            faults.append(f"inj_en changed off a reference edge at {time_ps / 1000:.3f} ns")
+            faults.append(f"{name} went to {value} at {time_ps / 1000:.3f} ns")
+        elif time_ps % period_ps != edge_ps:
+            faults.append(f"{name} changed off its reference edge at {time_ps / 1000:.3f} ns")
         if index and time_ps - changes[index - 1][0] < period_ps:
-            faults.append(f"inj_en held for under one reference period at {time_ps / 1000:.3f} ns")
+            faults.append(f"{name} held for under one reference period at {time_ps / 1000:.3f} ns")
     return faults

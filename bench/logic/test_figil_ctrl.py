@@ -221,10 +221,8 @@ async def phase_jump_minus(dut):
 
 # calibration that cannot balance
 
-@cocotb.test()
-async def calibration_fails(dut):
-    # a strobe 400 ps after the pulse sees every crossing early, beyond the 300 ps of trim
-    fit = dataclasses.replace(fit_under_test(), flop_offset_s=400e-12)
+async def calibration_fails(dut, flop_offset_s, end_code):
+    fit = dataclasses.replace(fit_under_test(), flop_offset_s=flop_offset_s)
     loop = Loop(dut, fit)
     await loop.start()
     cycles = await loop.run_until(lambda sample: status_has(sample, STATUS_CAL_FAIL), LOCK_LIMIT_CYCLES)
@@ -233,7 +231,20 @@ async def calibration_fails(dut):
     lock_rule(loop)
     injected = loop.first(lambda sample: sample.inj_en or sample.mode)
     assert injected is None, f"injection after a failed calibration at {microseconds(injected.time_ps):.3f} us"
-    assert loop.samples[-1].trim in (0, 15), f"calibration stopped at trim {loop.samples[-1].trim}"
+    assert loop.samples[-1].trim == end_code, f"calibration stopped at trim {loop.samples[-1].trim}"
+
+
+# A strobe 400 ps after the pulse sees every crossing early, and one 400 ps before it sees every crossing
+# late, both beyond the 300 ps of trim.
+
+@cocotb.test()
+async def calibration_fails_early(dut):
+    await calibration_fails(dut, 400e-12, 0)
+
+
+@cocotb.test()
+async def calibration_fails_late(dut):
+    await calibration_fails(dut, -400e-12, 15)
 
 
 # reference loss
@@ -272,8 +283,12 @@ async def band_drift(dut):
 
     cycles = await loop.run_until(lambda sample: sample.hold, TIMEOUT_CYCLES + 500)
     assert cycles is not None, "no new band search after the drift"
-    lost = loop.first(lambda sample: not sample.lock, after_ps=drift_start)
-    assert lost is not None and lost.time_ps < loop.time_ps, "band search started with lock high"
+    search = loop.samples[-1]
+    waiting = [sample for sample in loop.since(drift_start) if not sample.hold]
+    last_lock = max((sample for sample in waiting if sample.lock), key=lambda sample: sample.time_ps, default=None)
+    assert last_lock is not None, "lock fell before the drift began"
+    waited = (search.time_ps - last_lock.time_ps) // REF_PERIOD_PS
+    assert TIMEOUT_CYCLES <= waited <= TIMEOUT_CYCLES + 2, f"band search {waited} cycles after the loss of lock"
     cycles = await loop.run_until(locked, LOCK_LIMIT_CYCLES)
     assert cycles is not None, "no relock after the new band search"
     dut._log.info("band %d before the drift, %d after", band, loop.samples[-1].band)
