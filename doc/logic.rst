@@ -152,8 +152,8 @@ The testbench in ``bench/logic/`` runs ``figil_ctrl`` under Icarus with cocotb, 
 ``Plant`` and stepped once a reference edge. It drives ``ref`` at 100 MHz, drives ``fb`` at the divider edge
 times that the model gives, and sets ``agree`` and ``late`` 2 ns after each edge from the model's cycle. Every
 case checks that lock rises only after 32 agreeing cycles with vctrl released, that lock is low on every
-disagreeing cycle, that ``inj_en`` is high only with lock, and that ``inj_en`` changes only at rising reference
-edges and for at least a whole period.
+disagreeing cycle and that ``inj_en`` is high only with lock. Outside a reference stop, ``inj_en`` must change
+only at rising reference edges and ``boost`` only at falling ones, each level held for at least a period.
 
 .. list-table::
    :header-rows: 1
@@ -171,12 +171,14 @@ edges and for at least a whole period.
      - forced band and trim skip the search and the calibration, and the registers read back
    * - phase_jump_plus, phase_jump_minus
      - a 2.5 ns reference step of each sign: fallback, relock and injection again
-   * - calibration_fails
-     - a strobe 400 ps after the pulse: calibration failure in STATUS, no injection, lock in fallback
+   * - calibration_fails_early, _late
+     - a strobe 400 ps after or before the pulse: calibration failure in STATUS at trim 0 or 15, no injection,
+       lock in fallback
    * - reference_stops
      - 500 ns without reference: outputs clear within six divider edges, pump_en low, relock on return
    * - band_drift
-     - the ring's bands drift up by 10% over 500 cycles: timeout, new search at a lower band, relock
+     - the ring's bands drift up by 10% over 500 cycles: a new search 1000 cycles after lock falls, a lower
+       band, relock
    * - n_rewritten
      - N = 5 written while locked at N = 7: a new sequence and lock at N = 5
    * - band_search_ss_*, band_search_ff_*
@@ -209,7 +211,7 @@ From ``signoff sim signoff/figil.toml logic``, logic against the model with ``Fi
    * - figure
      - value
    * - failed cases
-     - 0 of 26
+     - 0 of 27
    * - unknown outputs after reset
      - 0
    * - lock time from reset with injection, N = 5, 6, 7
@@ -221,4 +223,4 @@ so every trial bit is kept), and lock rises at 3.40 us, 32 cycles later. The run
 wall time on one core.
 
 The planted slip ``tests/faults/logic_first_agree.patch`` lets lock rise on the first agreeing cycle. Applied
-to a copy of the project, it fails all 26 cases.
+to a copy of the project, it fails all 27 cases.
