@@ -263,18 +263,7 @@ module figil_ctrl (
             agree_count <= 6'd0;
             wait_count  <= 10'd0;
 
-            if (restart) begin
-                lock_q <= 1'b0;
-                inj_q  <= 1'b0;
-                if (!band_valid) begin
-                    state    <= STATE_SEARCH;
-                    band_q   <= 4'b1000;
-                    band_bit <= 4'b1000;
-                end else begin
-                    state <= STATE_WAIT;
-                end
-
-            end else if (n_change) begin
+            if (n_change) begin
                 state      <= STATE_SEARCH;
                 band_q     <= 4'b1000;
                 band_bit   <= 4'b1000;
@@ -284,7 +273,16 @@ module figil_ctrl (
                 calibrated <= 1'b0;
                 cal_fail   <= 1'b0;
                 range_fail <= 1'b0;
-
+            end else if (restart) begin
+                lock_q <= 1'b0;
+                inj_q  <= 1'b0;
+                if (!band_valid) begin
+                    state    <= STATE_SEARCH;
+                    band_q   <= 4'b1000;
+                    band_bit <= 4'b1000;
+                end else begin
+                    state <= STATE_WAIT;
+                end
             end else begin
                 if (retry_cal) cal_fail <= 1'b0;
 
