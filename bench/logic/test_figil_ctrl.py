@@ -266,7 +266,7 @@ async def reference_stops(dut):
     assert search is None, "band search after the reference returned, not waiting for lock"
     await holds(loop, HOLD_CYCLES, locked, "lock with injection")
     lock_rule(loop)
-    whole_pulses(loop, returned_at + 100 * 10_000)
+    whole_pulses(loop, returned_at + 100 * REF_PERIOD_PS)
 
 
 # drift out of the band
@@ -341,7 +341,7 @@ def band_search_case(corner, place, n):
         fit, expected = corner_fit(corner, place, n)
         loop = Loop(dut, fit)
         await lock_from_reset(loop, n)
-        chosen = loop.first(lambda sample: not sample.hold, after_ps=loop.reset_release_ps + 20_000).band
+        chosen = loop.first(lambda sample: not sample.hold, after_ps=loop.reset_release_ps + 2 * REF_PERIOD_PS).band
         assert chosen in expected, f"band {chosen} chosen, expected {sorted(expected)}"
         assert loop.samples[-1].band == chosen, "the band changed before lock"
         await holds(loop, HOLD_CYCLES, locked, "lock with injection")
@@ -368,7 +368,7 @@ async def out_of_range(dut, scale, end_band):
     cycles = await loop.run_until(lambda sample: status_has(sample, STATUS_RANGE_FAIL),
                                   SEARCH_CYCLES + TIMEOUT_CYCLES + 100)
     assert cycles is not None, "STATUS never showed the range failure"
-    searched = loop.first(lambda sample: not sample.hold, after_ps=loop.reset_release_ps + 20_000)
+    searched = loop.first(lambda sample: not sample.hold, after_ps=loop.reset_release_ps + 2 * REF_PERIOD_PS)
     assert searched.band == end_band, f"range failure after a search that chose band {searched.band}"
     falsely = loop.first(lambda sample: sample.lock)
     assert falsely is None, f"lock flagged out of range at {microseconds(falsely.time_ps):.3f} us"
