@@ -341,7 +341,8 @@ def band_search_case(corner, place, n):
         fit, expected = corner_fit(corner, place, n)
         loop = Loop(dut, fit)
         await lock_from_reset(loop, n)
-        chosen = loop.first(lambda sample: not sample.hold, after_ps=loop.reset_release_ps + 2 * REF_PERIOD_PS).band
+        released = loop.first(lambda sample: not sample.hold, after_ps=loop.reset_release_ps + 2 * REF_PERIOD_PS)
+        chosen = released.band
         assert chosen in expected, f"band {chosen} chosen, expected {sorted(expected)}"
         assert loop.samples[-1].band == chosen, "the band changed before lock"
         await holds(loop, HOLD_CYCLES, locked, "lock with injection")
