@@ -78,7 +78,7 @@ module reset_tb;
                 $isunknown(lock), $isunknown(mode)
             };
             if (unknown != 10'd0 && (unknown & ~unknown_seen) != 10'd0)
-                $display("unknown output at %0.1f ns: reg_rdata band trim n_sel inj_en boost pump_en hold lock mode = %b",
+                $display("unknown output at %0.1f ns: %b, reg_rdata to mode in port order",
                          $realtime, unknown);
             unknown_seen = unknown_seen | unknown;
             checks = checks + 1;

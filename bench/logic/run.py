@@ -100,7 +100,7 @@ def run_reset_test(work):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="cocotb bench of figil_ctrl against the loop model, and the reset test")
+    parser = argparse.ArgumentParser(description="figil_ctrl against the loop model, and the reset test")
     parser.add_argument("--fit", help="fitted model figures (JSON) in place of Fit.nominal()")
     parser.add_argument("--lock-time", action="store_true", help="run reset to lock at N = 5, 6 and 7 only")
     options = parser.parse_args()
