@@ -122,7 +122,8 @@ def main():
             for n in (5, 6, 7):
                 value = figures.get(f"lock_time_us_n{n}")
                 if value is None or outcome.get(f"reset_to_lock_n{n}", "not run") is not None:
-                    print(f"reset to lock at N = {n} failed: {outcome.get(f'reset_to_lock_n{n}', 'not run')}")
+                    reason = (outcome.get(f"reset_to_lock_n{n}") or "no lock time").replace("=", "is")
+                    print(f"reset to lock failed at N of {n}: {reason}")
                     continue
                 times[n] = value
                 print(f"lock_time_us_n{n} = {value:.3f}")
