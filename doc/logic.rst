@@ -171,6 +171,9 @@ only at rising reference edges and ``boost`` only at falling ones, each level he
      - forced band and trim skip the search and the calibration, and the registers read back
    * - phase_jump_plus, phase_jump_minus
      - a 2.5 ns reference step of each sign: fallback, relock and injection again
+   * - calibration_strobe_late, _early
+     - a strobe 100 ps after or before the pulse: calibration ends at trim 3 or 4, or at 13 or 14, five codes
+       from the nominal balance, and injection locks
    * - calibration_fails_early, _late
      - a strobe 400 ps after or before the pulse: calibration failure in STATUS at trim 0 or 15, no injection,
        lock in fallback
@@ -211,7 +214,7 @@ From ``signoff sim signoff/figil.toml logic``, logic against the model with ``Fi
    * - figure
      - value
    * - failed cases
-     - 0 of 27
+     - 0 of 29
    * - unknown outputs after reset
      - 0
    * - lock time from reset with injection, N = 5, 6, 7
@@ -223,4 +226,4 @@ so every trial bit is kept), and lock rises at 3.40 us, 32 cycles later. The run
 wall time on one core.
 
 The planted slip ``tests/faults/logic_first_agree.patch`` lets lock rise on the first agreeing cycle. Applied
-to a copy of the project, it fails all 27 cases.
+to a copy of the project, it fails all 29 cases.

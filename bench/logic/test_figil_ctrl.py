@@ -247,6 +247,32 @@ async def calibration_fails_late(dut):
     await calibration_fails(dut, -400e-12, 15)
 
 
+# calibration inside the trim range
+
+async def calibration_lands(dut, flop_offset_s, codes):
+    fit = dataclasses.replace(fit_under_test(), flop_offset_s=flop_offset_s)
+    loop = Loop(dut, fit)
+    await lock_from_reset(loop)
+    trim = loop.samples[-1].trim
+    dut._log.info("strobe offset %+.0f ps, calibrated trim %d", flop_offset_s * 1e12, trim)
+    assert trim in codes, f"calibration stopped at trim {trim}, expected {sorted(codes)}"
+    await holds(loop, HOLD_CYCLES, locked, "lock with injection")
+    lock_rule(loop)
+    no_failure_flags(loop)
+
+
+# Each 20 ps of strobe offset moves the balance by one code from its nominal place between codes 8 and 9.
+
+@cocotb.test()
+async def calibration_strobe_late(dut):
+    await calibration_lands(dut, 100e-12, {3, 4})
+
+
+@cocotb.test()
+async def calibration_strobe_early(dut):
+    await calibration_lands(dut, -100e-12, {13, 14})
+
+
 # reference loss
 
 @cocotb.test()
