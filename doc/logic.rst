@@ -124,8 +124,8 @@ would have to step past code 0 or 15, the calibration fails: STATUS shows the fa
 the loop stays locked in fallback. A write to CTRL that allows injection tries the calibration again.
 
 Injection starts with ``inj_en`` at a rising reference edge. ``boost`` falls and ``mode`` rises at the
-following falling edge, after that edge's pulse has left pulse_gen. On the first disagreeing cycle lock and
-``inj_en`` fall together, the pulse in flight finishes in pulse_gen, ``boost`` rises at the next falling edge
+following falling edge, after that edge's pulse has left pulse_gen. On the first disagreeing cycle lock, ``mode``
+and ``inj_en`` fall together, the pulse in flight finishes in pulse_gen, ``boost`` rises at the next falling edge
 and the sequencer waits for lock again. A calibrated trim is kept, so injection returns on the next lock. A
 write of fallback only turns injection off in the same way but keeps lock. A new band search clears the
 calibration.
