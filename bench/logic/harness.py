@@ -79,10 +79,13 @@ class Loop:
         self.pending_fb = []
         self.writes = []
         self.write_active = False
+        self.reading = None
+        self.read_values = {}
         self.reset_release_ps = None
         self.inj_changes = []
+        self.boost_changes = []
         self.time_ps = None
-        self.monitor = None
+        self.monitors = []
 
     # stimulus
 
@@ -100,12 +103,19 @@ class Loop:
         now = get_sim_time("ps")
         self.time_ps = -(-now // REF_PERIOD_PS) * REF_PERIOD_PS
         await Timer(self.time_ps - now, "ps")
-        self.monitor = cocotb.start_soon(self._watch_injection())
+        self.monitors = [
+            cocotb.start_soon(self._watch(self.dut.inj_en, self.inj_changes)),
+            cocotb.start_soon(self._watch(self.dut.boost, self.boost_changes)),
+        ]
 
         await self.run(reset_cycles, release_reset=True)
 
     def write(self, address, data):
         self.writes.append((address, data))
+
+    def read(self, address):
+        """Queue a read, whose value is in read_values[address] once the access has passed."""
+        self.writes.append((address, None))
 
     async def run(self, cycles, release_reset=False):
         for index in range(cycles):
@@ -191,15 +201,20 @@ class Loop:
             self.write_active = False
         elif self.writes:
             address, data = self.writes.pop(0)
-            dut.reg_we.value = 1
+            dut.reg_we.value = int(data is not None)
             dut.reg_addr.value = address
-            dut.reg_wdata.value = data
+            dut.reg_wdata.value = data if data is not None else 0
+            self.reading = address if data is None else None
             self.write_active = True
 
     def _sample(self, time_ps):
         dut = self.dut
         status = None
-        if not self.write_active and int(dut.reg_we.value) == 0:
+        if self.write_active:
+            if self.reading is not None:
+                self.read_values[self.reading] = int(dut.reg_rdata.value)
+                self.reading = None
+        else:
             status = int(dut.reg_rdata.value)
         return Sample(
             time_ps=time_ps,
@@ -216,10 +231,11 @@ class Loop:
             agree=bool(int(dut.agree.value)),
         )
 
-    async def _watch_injection(self):
+    @staticmethod
+    async def _watch(signal, changes):
         while True:
-            await self.dut.inj_en.value_change
-            self.inj_changes.append((get_sim_time("ps"), str(self.dut.inj_en.value)))
+            await signal.value_change
+            changes.append((get_sim_time("ps"), str(signal.value)))
 
     # reference stop
 
@@ -283,31 +299,42 @@ class Loop:
         return [sample for sample in self.samples if sample.time_ps >= time_ps]
 
     def lock_faults(self, window=32):
-        """Lock flags that break the detector's rule: lock rises only after `window` agreeing cycles with
-        vctrl released, and is low on every cycle whose agree was low. inj_en needs lock."""
-        faults = []
-        for index, sample in enumerate(self.samples):
-            when = f"{sample.time_ps / 1e6:.3f} us"
-            if sample.lock and not sample.agree:
-                faults.append(f"lock high on a disagreeing cycle at {when}")
-            if sample.inj_en and not sample.lock:
-                faults.append(f"inj_en without lock at {when}")
-            if sample.lock and index and not self.samples[index - 1].lock:
-                before = self.samples[max(0, index - window + 1):index + 1]
-                released = self.samples[max(0, index - window):index]
-                if index < window or not all(item.agree for item in before) or any(item.hold for item in released):
-                    faults.append(f"lock rose without {window} agreeing cycles after hold at {when}")
-        return faults
+        return lock_faults(self.samples, window)
 
     def injection_runts(self, after_ps):
-        """Changes of inj_en off a rising reference edge, or pulses shorter than a reference period."""
-        changes = [change for change in self.inj_changes if change[0] >= after_ps]
-        faults = []
-        for index, (time_ps, value) in enumerate(changes):
-            if value not in ("0", "1"):
-                faults.append(f"inj_en went to {value} at {time_ps / 1000:.3f} ns")
-            elif time_ps % REF_PERIOD_PS != 0:
-                faults.append(f"inj_en changed off a reference edge at {time_ps / 1000:.3f} ns")
-            if index and time_ps - changes[index - 1][0] < REF_PERIOD_PS:
-                faults.append(f"inj_en held for under one reference period at {time_ps / 1000:.3f} ns")
-        return faults
+        inj_en = [change for change in self.inj_changes if change[0] >= after_ps]
+        boost = [change for change in self.boost_changes if change[0] >= after_ps]
+        return injection_faults(inj_en) + injection_faults(boost, edge_ps=REF_HIGH_PS, name="boost")
+
+
+def lock_faults(samples, window=32):
+    """Lock flags that break the detector's rule: lock rises only after `window` agreeing cycles with
+    vctrl released, and is low on every cycle whose agree was low. inj_en needs lock."""
+    faults = []
+    for index, sample in enumerate(samples):
+        when = f"{sample.time_ps / 1e6:.3f} us"
+        if sample.lock and not sample.agree:
+            faults.append(f"lock high on a disagreeing cycle at {when}")
+        if sample.inj_en and not sample.lock:
+            faults.append(f"inj_en without lock at {when}")
+        rose = sample.lock and (index == 0 or not samples[index - 1].lock)
+        if rose:
+            agreeing = samples[max(0, index - window + 1):index + 1]
+            released = samples[max(0, index - window):index]
+            if index < window or not all(item.agree for item in agreeing) or any(item.hold for item in released):
+                faults.append(f"lock rose without {window} agreeing cycles after hold at {when}")
+    return faults
+
+
+def injection_faults(changes, period_ps=REF_PERIOD_PS, edge_ps=0, name="inj_en"):
+    """Changes of a control, as (time in ps, value), off its reference edge (rising for inj_en, falling
+    for boost) or to an unknown value, and levels held for less than a reference period."""
+    faults = []
+    for index, (time_ps, value) in enumerate(changes):
+        if value not in ("0", "1"):
+            faults.append(f"{name} went to {value} at {time_ps / 1000:.3f} ns")
+        elif time_ps % period_ps != edge_ps:
+            faults.append(f"{name} changed off its reference edge at {time_ps / 1000:.3f} ns")
+        if index and time_ps - changes[index - 1][0] < period_ps:
+            faults.append(f"{name} held for under one reference period at {time_ps / 1000:.3f} ns")
+    return faults

@@ -100,11 +100,20 @@ def run_reset_test(work):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="cocotb bench of figil_ctrl against the loop model, and the reset test")
+    parser = argparse.ArgumentParser(description="figil_ctrl against the loop model, and the reset test")
     parser.add_argument("--fit", help="fitted model figures (JSON) in place of Fit.nominal()")
     parser.add_argument("--lock-time", action="store_true", help="run reset to lock at N = 5, 6 and 7 only")
     options = parser.parse_args()
     work = work_directory()
+    if options.fit:
+        sys.path.insert(0, str(ROOT))
+        from model.fit import Fit, FitError
+
+        try:
+            Fit.from_json(options.fit)
+        except FitError as error:
+            print(error, file=sys.stderr)
+            return 2
 
     try:
         if options.lock_time:
@@ -113,7 +122,8 @@ def main():
             for n in (5, 6, 7):
                 value = figures.get(f"lock_time_us_n{n}")
                 if value is None or outcome.get(f"reset_to_lock_n{n}", "not run") is not None:
-                    print(f"reset to lock at N = {n} failed: {outcome.get(f'reset_to_lock_n{n}', 'not run')}")
+                    reason = (outcome.get(f"reset_to_lock_n{n}") or "no lock time").replace("=", "is")
+                    print(f"reset to lock failed at N of {n}: {reason}")
                     continue
                 times[n] = value
                 print(f"lock_time_us_n{n} = {value:.3f}")

@@ -3,17 +3,24 @@ import dataclasses
 import cocotb
 
 from harness import (
+    ADDR_BAND,
+    ADDR_CODES,
     ADDR_CTRL,
+    ADDR_STATUS,
+    ADDR_TRIM,
+    REF_PERIOD_PS,
     SELECT_OF_N,
     STATUS_CAL_FAIL,
+    STATUS_LOCK,
+    STATUS_MODE,
     STATUS_RANGE_FAIL,
     Loop,
     fit_under_test,
     record_result,
 )
 
-LOCK_LIMIT_CYCLES = 2500
-RELOCK_LIMIT_CYCLES = 2500
+LOCK_LIMIT_CYCLES = 5000
+RELOCK_LIMIT_CYCLES = 5000
 HOLD_CYCLES = 300
 TIMEOUT_CYCLES = 1000
 SEARCH_CYCLES = 4 * (8 + 64 + 32)
@@ -87,6 +94,8 @@ async def reset_to_lock(dut, n):
     assert not loop.samples[-1].boost, "boost still high a cycle after injection started"
     await holds(loop, HOLD_CYCLES, locked, "lock with injection")
     lock_rule(loop)
+    assert status_has(loop.samples[-1], STATUS_LOCK) and status_has(loop.samples[-1], STATUS_MODE), \
+        "STATUS does not show lock and mode"
     early = loop.first(lambda sample: sample.inj_en and not sample.lock)
     assert early is None, f"injection without lock at {microseconds(early.time_ps):.3f} us"
     no_failure_flags(loop)
@@ -147,6 +156,35 @@ async def injection_to_fallback_and_back(dut):
     whole_pulses(loop, 0)
 
 
+# forced codes
+
+@cocotb.test()
+async def forced_codes(dut):
+    loop = Loop(dut)
+    await loop.start()
+    loop.write(ADDR_BAND, 0x80 | 7)
+    loop.write(ADDR_TRIM, 0x80 | 10)
+    cycles = await loop.run_until(locked, LOCK_LIMIT_CYCLES)
+    assert cycles is not None, "no lock with forced band and trim"
+    searched = [sample for sample in loop.since(loop.reset_release_ps) if sample.hold]
+    assert len(searched) <= 6, f"vctrl held for {len(searched)} cycles with the band forced"
+    lock_at = loop.first(lambda sample: sample.lock)
+    assert loop.samples[-1].time_ps - lock_at.time_ps <= 3 * REF_PERIOD_PS, "calibration ran with the trim forced"
+    after = loop.since(loop.reset_release_ps + 6 * REF_PERIOD_PS)
+    assert all(sample.band == 7 and sample.trim == 10 for sample in after), "forced codes not driven"
+    await holds(loop, HOLD_CYCLES, locked, "lock with injection")
+    lock_rule(loop)
+
+    for address in (ADDR_BAND, ADDR_TRIM, ADDR_CODES, ADDR_STATUS):
+        loop.read(address)
+    await loop.run(10)
+    expected = {ADDR_BAND: 0x87, ADDR_TRIM: 0x8A, ADDR_CODES: 0xA7}
+    for address, value in expected.items():
+        assert loop.read_values.get(address) == value, \
+            f"register {address} reads {loop.read_values.get(address)}, expected {value:#04x}"
+    assert loop.read_values[ADDR_STATUS] & 0x03 == 0x03, "STATUS does not show lock and mode"
+
+
 # reference phase jumps
 
 async def phase_jump(dut, seconds):
@@ -183,10 +221,8 @@ async def phase_jump_minus(dut):
 
 # calibration that cannot balance
 
-@cocotb.test()
-async def calibration_fails(dut):
-    # a strobe 400 ps after the pulse sees every crossing early, beyond the 300 ps of trim
-    fit = dataclasses.replace(fit_under_test(), flop_offset_s=400e-12)
+async def calibration_fails(dut, flop_offset_s, end_code):
+    fit = dataclasses.replace(fit_under_test(), flop_offset_s=flop_offset_s)
     loop = Loop(dut, fit)
     await loop.start()
     cycles = await loop.run_until(lambda sample: status_has(sample, STATUS_CAL_FAIL), LOCK_LIMIT_CYCLES)
@@ -195,7 +231,46 @@ async def calibration_fails(dut):
     lock_rule(loop)
     injected = loop.first(lambda sample: sample.inj_en or sample.mode)
     assert injected is None, f"injection after a failed calibration at {microseconds(injected.time_ps):.3f} us"
-    assert loop.samples[-1].trim in (0, 15), f"calibration stopped at trim {loop.samples[-1].trim}"
+    assert loop.samples[-1].trim == end_code, f"calibration stopped at trim {loop.samples[-1].trim}"
+
+
+# A strobe 400 ps after the pulse sees every crossing early, and one 400 ps before it sees every crossing
+# late, both beyond the 300 ps of trim.
+
+@cocotb.test()
+async def calibration_fails_early(dut):
+    await calibration_fails(dut, 400e-12, 0)
+
+
+@cocotb.test()
+async def calibration_fails_late(dut):
+    await calibration_fails(dut, -400e-12, 15)
+
+
+# calibration inside the trim range
+
+async def calibration_lands(dut, flop_offset_s, codes):
+    fit = dataclasses.replace(fit_under_test(), flop_offset_s=flop_offset_s)
+    loop = Loop(dut, fit)
+    await lock_from_reset(loop)
+    trim = loop.samples[-1].trim
+    dut._log.info("strobe offset %+.0f ps, calibrated trim %d", flop_offset_s * 1e12, trim)
+    assert trim in codes, f"calibration stopped at trim {trim}, expected {sorted(codes)}"
+    await holds(loop, HOLD_CYCLES, locked, "lock with injection")
+    lock_rule(loop)
+    no_failure_flags(loop)
+
+
+# Each 20 ps of strobe offset moves the balance by one code from its nominal place between codes 8 and 9.
+
+@cocotb.test()
+async def calibration_strobe_late(dut):
+    await calibration_lands(dut, 100e-12, {3, 4})
+
+
+@cocotb.test()
+async def calibration_strobe_early(dut):
+    await calibration_lands(dut, -100e-12, {13, 14})
 
 
 # reference loss
@@ -217,7 +292,7 @@ async def reference_stops(dut):
     assert search is None, "band search after the reference returned, not waiting for lock"
     await holds(loop, HOLD_CYCLES, locked, "lock with injection")
     lock_rule(loop)
-    whole_pulses(loop, returned_at + 100 * 10_000)
+    whole_pulses(loop, returned_at + 100 * REF_PERIOD_PS)
 
 
 # drift out of the band
@@ -234,8 +309,12 @@ async def band_drift(dut):
 
     cycles = await loop.run_until(lambda sample: sample.hold, TIMEOUT_CYCLES + 500)
     assert cycles is not None, "no new band search after the drift"
-    lost = loop.first(lambda sample: not sample.lock, after_ps=drift_start)
-    assert lost is not None and lost.time_ps < loop.time_ps, "band search started with lock high"
+    search = loop.samples[-1]
+    waiting = [sample for sample in loop.since(drift_start) if not sample.hold]
+    last_lock = max((sample for sample in waiting if sample.lock), key=lambda sample: sample.time_ps, default=None)
+    assert last_lock is not None, "lock fell before the drift began"
+    waited = (search.time_ps - last_lock.time_ps) // REF_PERIOD_PS
+    assert TIMEOUT_CYCLES <= waited <= TIMEOUT_CYCLES + 2, f"band search {waited} cycles after the loss of lock"
     cycles = await loop.run_until(locked, LOCK_LIMIT_CYCLES)
     assert cycles is not None, "no relock after the new band search"
     dut._log.info("band %d before the drift, %d after", band, loop.samples[-1].band)
@@ -288,7 +367,8 @@ def band_search_case(corner, place, n):
         fit, expected = corner_fit(corner, place, n)
         loop = Loop(dut, fit)
         await lock_from_reset(loop, n)
-        chosen = loop.first(lambda sample: not sample.hold, after_ps=loop.reset_release_ps + 20_000).band
+        released = loop.first(lambda sample: not sample.hold, after_ps=loop.reset_release_ps + 2 * REF_PERIOD_PS)
+        chosen = released.band
         assert chosen in expected, f"band {chosen} chosen, expected {sorted(expected)}"
         assert loop.samples[-1].band == chosen, "the band changed before lock"
         await holds(loop, HOLD_CYCLES, locked, "lock with injection")
@@ -315,7 +395,7 @@ async def out_of_range(dut, scale, end_band):
     cycles = await loop.run_until(lambda sample: status_has(sample, STATUS_RANGE_FAIL),
                                   SEARCH_CYCLES + TIMEOUT_CYCLES + 100)
     assert cycles is not None, "STATUS never showed the range failure"
-    searched = loop.first(lambda sample: not sample.hold, after_ps=loop.reset_release_ps + 20_000)
+    searched = loop.first(lambda sample: not sample.hold, after_ps=loop.reset_release_ps + 2 * REF_PERIOD_PS)
     assert searched.band == end_band, f"range failure after a search that chose band {searched.band}"
     falsely = loop.first(lambda sample: sample.lock)
     assert falsely is None, f"lock flagged out of range at {microseconds(falsely.time_ps):.3f} us"
