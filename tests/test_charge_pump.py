@@ -75,6 +75,22 @@ def test_single_pulse_charge(pump, name):
     assert abs(abs(figure(pump, f"q_fc_{name}")) / expected - 1) <= 0.15
 
 
+STEPS = [("en", 50.0), ("boost_fall", 25.0), ("boost_rise", 50.0), ("en_b0", 25.0)]
+
+
+@pytest.mark.bench
+@pytest.mark.parametrize("step, target_ua", STEPS)
+def test_pairs_carry_the_new_current(pump, step, target_ua):
+    assert abs(figure(pump, f"i_step_{step}_ss") * 1e6 / target_ua - 1) <= 0.20
+
+
+@pytest.mark.bench
+@pytest.mark.parametrize("step", [name for name, _ in STEPS])
+def test_pair_charge_settled_50ns_after_step(pump, step):
+    # the loop takes the pump's first pairs after pump_en or boost changes at their settled weight
+    assert figure(pump, f"settle_{step}_50_pct") <= 5.0
+
+
 @pytest.mark.bench
 def test_filter_zero(loop_filter):
     assert 1.2 <= figure(loop_filter, "fz_mhz") <= 2.0
