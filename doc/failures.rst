@@ -84,8 +84,8 @@ Slow start after pump_en
    pump_en switches the units' bias lines, whose gates load the bias nodes when they reconnect, and the currents
    take 300 to 500 ns to settle. The loop bench therefore allows 0.66 us of fallback acquisition before
    injection is enabled. boost switches the reference resistor and kicks the same bias, which is seen as a
-   270 ps excursion of the divider phase after injection starts. Keeping the bias lines connected and steering both units to the dummy node while the
-   pump is off would remove the delay; it is not built yet.
+   270 ps excursion of the divider phase after injection starts. The pump now keeps its bias lines connected and
+   only steers units between vctrl and the dummy node (see Charge pump enable and boost).
 
 Minimum length of the lvt PMOS
    pfet_01v8_lvt at L = 0.15 um has no model bin ("could not find a valid modelname"). Its minimum is 0.35 um,
@@ -108,6 +108,38 @@ Leakage with the pump off
 Second filter capacitor too large in place
    0.2 pF of MIM alone became about 0.27 pF at vctrl with the pump output and the V-to-I gate, which moved the
    filter pole from 21 to 15 MHz. The MIM was cut to 0.145 pF.
+
+Charge pump enable and boost
+----------------------------
+
+Figures in this section are from ``signoff sim signoff/figil.toml charge_pump`` at tt, schematic, with the
+old cell run on the same bench where a before-and-after is given.
+
+Pair charge off after pump_en and boost
+   With pump_en and boost switching the bias lines and the reference resistor, a lock-like pulse pair was still
+   up to 176% away from its settled charge 300 ns after pump_en rose, and 64 to 119% away 50 ns after boost fell
+   or rose. Every unit now has a base and a boost source and sink that are biased all the time, and the controls
+   only choose which of them may be switched onto vctrl. The same pairs are within 0.7% of their settled charge
+   50 ns after each change.
+
+Series enable switches lost charge
+   The first cut put an enable switch between each source and its steering node and another from the source to
+   the dummy node. The source's drain then sat behind the switch's resistance, held the charge of each turn-on
+   edge past the end of the pulse and handed it to the dummy node. The equal-pulse offset went from -11 to
+   -22 ps and a boosted up-leading pair came 21 to 25% short. Gating the switch drives of each group of units
+   instead keeps the drain on the steering node, and the offset is +4 ps.
+
+Pump-off drift through the steering nodes
+   With the pump off, the steering switches still followed up and dn, so each idle steering node carried charge
+   between the dummy node and vctrl on every pulse. With pulses running, vctrl moved by 2 to 8 mV/us on the old
+   cell. The gated drives keep every switch to vctrl open while its unit is idle, and the drift is about
+   0.001 mV/us.
+
+Charge windows read the solver's zigzag
+   Under trap the current through the zero-volt source at the pump pin zigzags by about 0.4 uA from point to
+   point between pulses, so a 10 ns integral moved by up to 0.45 fC with where its window began, which read as a
+   false 4 to 10% settling error. The bench now counts charge on 1 pF capacitors fed by current-controlled
+   sources, whose voltage the solver integrates under its own step control.
 
 PFD and reference buffer
 ------------------------

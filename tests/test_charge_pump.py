@@ -38,6 +38,13 @@ def test_pump_off_holds_vctrl(pump):
 
 
 @pytest.mark.bench
+@pytest.mark.parametrize("pulses", ["pairs", "up", "dn"])
+def test_pump_off_ignores_pulses(pump, pulses):
+    # the pfd keeps running while the pump is off, and no switch may carry charge onto vctrl then
+    assert abs(figure(pump, f"idle_{pulses}_mv_us")) <= 0.5
+
+
+@pytest.mark.bench
 def test_hold_reaches_vhold(pump):
     # band search holds vctrl for 2.9 us, so the hold must settle well inside that
     assert 0 < figure(pump, "t_hold_ns") <= 1000
