@@ -44,7 +44,7 @@ an extracted layout.
 | Kvco over the bands | 90 to 110 MHz/V | 97 to 115 MHz/V | `make bench-ring_core`, schematic |
 | injection strength beta, switch resistance at the crossing | about 0.2 | 0.205, 2.9 kohm | `make bench-injection`, schematic |
 | largest terminal pair of the injection switch (tt, ff) | 1.98 V | 1.80 V, 1.885 V | `make bench-injection`, schematic |
-| pump current at N = 7, without and with boost | 25, 50 uA | 25.2, 50.1 uA | `make bench-charge_pump`, schematic |
+| pump current at N = 7, without and with boost | 25, 50 uA | 25.2, 50.4 uA | `make bench-charge_pump`, schematic |
 | divider ratio at 1.1 GHz | 5, 6, 7 | 5.000, 6.000, 7.000 | `make bench-divider`, schematic |
 | PFD lock window | about 1 ns | 1.15 ns | `make bench-pfd`, schematic |
 | injection pulse width, trim step | 150 to 250 ps, 20 ps | 191 ps, 20.2 ps | `make bench-pulse_gen`, schematic |
