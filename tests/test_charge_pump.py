@@ -38,6 +38,13 @@ def test_pump_off_holds_vctrl(pump):
 
 
 @pytest.mark.bench
+@pytest.mark.parametrize("pulses", ["pairs", "up", "dn"])
+def test_pump_off_ignores_pulses(pump, pulses):
+    # the pfd keeps running while the pump is off, and no switch may carry charge onto vctrl then
+    assert abs(figure(pump, f"idle_{pulses}_mv_us")) <= 0.5
+
+
+@pytest.mark.bench
 def test_hold_reaches_vhold(pump):
     # band search holds vctrl for 2.9 us, so the hold must settle well inside that
     assert 0 < figure(pump, "t_hold_ns") <= 1000
@@ -73,6 +80,22 @@ def test_single_pulse_charge(pump, name):
     current = (figure(pump, "i_up_ua_n7_b0_v085") + figure(pump, "i_dn_ua_n7_b0_v085")) / 2
     expected = current * 2.5e-9 * 1e9
     assert abs(abs(figure(pump, f"q_fc_{name}")) / expected - 1) <= 0.15
+
+
+STEPS = [("en", 50.0), ("boost_fall", 25.0), ("boost_rise", 50.0), ("en_b0", 25.0)]
+
+
+@pytest.mark.bench
+@pytest.mark.parametrize("step, target_ua", STEPS)
+def test_pairs_carry_the_new_current(pump, step, target_ua):
+    assert abs(figure(pump, f"i_step_{step}_ss") * 1e6 / target_ua - 1) <= 0.20
+
+
+@pytest.mark.bench
+@pytest.mark.parametrize("step", [name for name, _ in STEPS])
+def test_pair_charge_settled_50ns_after_step(pump, step):
+    # the loop takes the pump's first pairs after pump_en or boost changes at their settled weight
+    assert figure(pump, f"settle_{step}_50_pct") <= 5.0
 
 
 @pytest.mark.bench
