@@ -174,3 +174,46 @@ Pulse width out of range at ss
 Strobe converter edge
    A converter copy wired for a rising output left up to 83 ps of rise/fall skew in the calibration. The copy is
    now wired like the data converter and followed by an inverter carrying retime_ff's d load.
+
+Loop model
+----------
+
+The figures in this section come from the loop model fitted to the block benches at tt (schematic), the fit that
+the blocks bench makes at that corner, unless they are named as transistor figures.
+
+Slow tail after injection starts
+   The first transistor loop crept by about 5 ps over 20 reference cycles 0.45 to 0.8 us after injection started,
+   with the early/late flop late on every cycle at the preset trim code 4. The model shows the same. In a loop
+   locked in fallback the s1 crossing lies 781 ps after the reference edge, and the pulse at code 4 comes 69 ps
+   before it. Once injection starts, every pulse pulls the crossing about 21 ps earlier (a share of 0.24 at that
+   error, plus the 4.3 ps that even an aligned pulse moves it in the injection bench). The ring must then run
+   0.25% slower, so vctrl has to fall by 17 mV, and only the pump can move it, at the injected loop's reduced
+   gain. The sampled loop with injection has a unity gain of 1.0 MHz, carried by the filter's proportional path,
+   but its slowest closed-loop pole is real and lies at 0.65 MHz (a time constant of 244 ns), near
+   g f_z' / (1 + g) with g = 0.51 and f_z' = 1.74 MHz. The tail of the phase error decays with that pole, not with
+   the bandwidth. From a fallback lock at code 4 the model drifts by 7.5 ps over cycles 45 to 65 after injection
+   starts and by 4.5 ps over cycles 60 to 80. At code 7, where the model's calibration stops, the drift is 2.1
+   and 1.2 ps, and at code 8 it is 0.7 and 0.3 ps.
+
+   The fix is to let the delay calibration set the trim before injection starts, so that the pulse lies within
+   a trim step of the crossing and vctrl moves by about 5 mV instead of 17 mV. The lock window must then open no
+   earlier than four tail time constants (1 us) after injection starts. A faster tail needs a larger g f_z', which
+   the bandwidth row limits, so it is not proposed.
+
+Fallback acquisition rings
+   From a 150 ps start the first transistor loop's phase error swung past 250 ps both ways with a period near
+   0.5 us. The fitted fallback loop alone does not ring. Its unity gain is 4.7 MHz with 56 degrees of margin, its
+   closed-loop poles are a complex pair with a damping of 0.91 and a real pole, and from a pure 150 ps step the
+   error undershoots once, to -24 ps, and stays within 5 ps of its final value after 25 cycles. The transistor
+   run is not a pure phase step. It releases vctrl from vhold (0.570 V), while lock in band 7 needs 0.601 V, so
+   the ring starts 3.3 MHz slow and loses 47 ps a cycle. It also starts the pump with pump_en, whose bias takes
+   300 to 500 ns to come up. With the same vctrl start and a pump current rising as 1 - exp(-t / 500 ns), the
+   model's error runs to +524 ps, swings back to -82 ps and returns to +17 ps, a period of 0.53 us. With the
+   pump at full current from the start, the same vctrl start peaks at +177 ps and does not swing back. The model
+   therefore puts the period and most of the swing on the pump's slow start, and the rest of the negative swing
+   on the charge that the pump's bias kick delivers, which the model does not hold.
+
+   The fix is a pump whose bias keeps running while pump_en and boost are low, so that its current is right at
+   the first pulse. The loop bench should start at the model's lock vctrl (vctrl_n7 of the blocks bench), so that
+   its start is the phase step that the step_agreement row compares, or the model must be given the same vctrl
+   start.
