@@ -87,7 +87,6 @@ def main():
         band = results[n]["band"]
         printed[f"band_n{n}"] = band
         printed[f"kvco_mhz_per_v_n{n}"] = fit.band_kvco_hz_per_v[band] / 1e6
-        printed[f"bw_inj_mhz_kvco_pump_n{n}"] = indexed[n]["injection"].f_unity_hz / 1e6
         printed[f"bw_fb_mhz_kvco_pump_n{n}"] = indexed[n]["fallback"].f_unity_hz / 1e6
     trim = analysis.calibrate(fit, 7)
     if trim is None:

@@ -217,3 +217,38 @@ Fallback acquisition rings
    the first pulse. The loop bench should start at the model's lock vctrl (vctrl_n7 of the blocks bench), so that
    its start is the phase step that the step_agreement row compares, or the model must be given the same vctrl
    start.
+
+Fallback bandwidth over its row at ff
+   The blocks bench computes both unity-gain frequencies of the sampled loop at its corner. The table comes from
+   `signoff sim signoff/figil.toml blocks` at tt, ss and ff, with the model fitted to the schematic block benches.
+
+   ====== ==== ======= ============== ============ =============== ===========
+   corner N    band    Kvco, MHz/V    injection,   fallback, MHz   fallback,
+                                      MHz          (margin, deg)   Kvco pump
+   ====== ==== ======= ============== ============ =============== ===========
+   tt     5    2       100            0.92         4.43 (55.8)     4.43
+   tt     6    4       104            0.96         4.57 (55.9)     4.32
+   tt     7    7       108            1.01         4.72 (56.0)     4.46
+   ss     5    6       80             0.97         3.35 (57.1)     4.07
+   ss     6    9       80             0.97         3.36 (57.1)     4.08
+   ss     7    12      83             1.02         3.47 (57.3)     4.03
+   ff     5    0       121            1.03         5.70 (54.0)     4.77
+   ff     6    1       124            1.06         5.80 (54.0)     4.85
+   ff     7    3       126            1.09         5.91 (54.1)     4.94
+   ====== ==== ======= ============== ============ =============== ===========
+
+   At ff the fallback loop is 0.31 MHz (5.5%) over the specification's 5.6 MHz at N = 7, and 0.10 and 0.20 MHz
+   over at N = 5 and 6. The pump's current times the filter resistor holds within 6% over the corners (1.02,
+   0.97 and 1.07 V), as planned, so the fallback bandwidth follows Kvco. The injected loop stays in its row
+   because the injection strength rises with Kvco over the corners (a share of 0.13 at ss, 0.21 at tt and 0.28
+   at ff) and its gain falls as (1 - beta) / beta.
+
+   The proposed fix sets the boosted pump current from a measured Kvco, as I = I_design (100 MHz/V) / Kvco in
+   steps of 1/16, and leaves the injection current alone, since indexing it too would raise the ss injected
+   bandwidth to 1.29 MHz. The last column gives the model's fallback bandwidth with that pump, 4.03 to 4.94 MHz
+   with at least 52.9 degrees of margin. A table indexed by band cannot do it, because the band that reaches
+   700 MHz moves against Kvco over the corners (band 3 has 101 MHz/V at tt and 126 MHz/V at ff). figil_ctrl can
+   measure Kvco during band search by counting the divider over 512 reference cycles at vhold and at a second
+   held level 0.4 V higher, which resolves Kvco to about 3% at N = 7 and adds about 10 us to the lock time. The
+   option is `index_by_kvco` of `model.analysis.bandwidths`, and the blocks bench prints it as
+   `bw_fb_mhz_kvco_pump_nN`.

@@ -75,7 +75,10 @@ def calibrate(fit: Fit, n, start=8):
 
 
 def pump_scale(fit: Fit, band, index_by_kvco=False):
-    """With index_by_kvco, I = I_design Kvco_design / Kvco[band], rounded to 1/16 of the design current."""
+    """With index_by_kvco, I = I_design Kvco_design / Kvco[band], rounded to 1/16 of the design current.
+
+    Only the fallback current is indexed. The injected loop's gain also follows (1 - beta) / beta,
+    which falls where Kvco rises, so indexing it by Kvco alone would widen its spread."""
     if not index_by_kvco:
         return 1.0
     return round(16 * KVCO_DESIGN / fit.band_kvco_hz_per_v[band]) / 16
@@ -95,7 +98,7 @@ def open_loop(fit: Fit, n, injection, band=None, index_by_kvco=False):
     p = math.exp(-period / filter_tau(fit))
     a = period / c_total
     b = fit.r_ohm * fit.c1_f ** 2 * (1 - p) / c_total ** 2
-    current = fit.pump_a(n, boost=not injection) * pump_scale(fit, band, index_by_kvco)
+    current = fit.pump_a(n, boost=not injection) * (1.0 if injection else pump_scale(fit, band, index_by_kvco))
     gain = fit.band_kvco_hz_per_v[band] * current / (n * fit.f_ref_hz)
     numerator = gain * np.array([a + b, -(a * p + b), 0.0])
     denominator = np.polymul([1.0, -1.0], [1.0, -p])

@@ -89,6 +89,8 @@ def test_pump_indexed_by_kvco_restores_bandwidth():
     design = analysis.bandwidths(Fit.nominal(), 7)["fallback"].f_unity_hz
     assert plain > 1.2 * design
     assert indexed == pytest.approx(design, rel=0.05)
+    injection = analysis.bandwidths(fast, 7, index_by_kvco=True)["injection"].f_unity_hz
+    assert injection == pytest.approx(analysis.bandwidths(fast, 7)["injection"].f_unity_hz, rel=1e-9)
 
 
 # phase steps

@@ -23,15 +23,16 @@ doubled.
 ```
 
 Every block is a hand-written SPICE subcircuit under `cells/`, on the PDK's devices, and `cells/figil_analog.spice`
-connects them. The control logic (`figil_ctrl`) and the loop model are not built yet; in the loop bench their
-codes and control bits come from bench sources.
+connects them. The control logic (`figil_ctrl`) is not built yet, and in the loop bench its codes and control
+bits come from bench sources. The loop model under `model/` is a sampled loop with one sample a reference edge,
+fitted at each corner by the blocks bench (`bench/blocks.py`) from the block benches.
 
 ## Results
 
 The closed loop below is the transistor loop of `bench/loop.py` at tt, every block as its schematic, with the
 control bits from bench sources (see the run plan under Running). The block figures come from the block benches
-at tt (`make bench-NAME`), also schematic. No figure here comes from the model, which is not built, and none from
-an extracted layout.
+at tt (`make bench-NAME`), also schematic. The bandwidths come from the loop model fitted to those benches at
+each corner, and no figure comes from an extracted layout.
 
 | figure | limit | tt | run |
 |---|---|---|---|
@@ -49,14 +50,17 @@ an extracted layout.
 | PFD lock window | about 1 ns | 1.15 ns | `make bench-pfd`, schematic |
 | injection pulse width, trim step | 150 to 250 ps, 20 ps | 191 ps, 20.2 ps | `make bench-pulse_gen`, schematic |
 | converter delay, 700 MHz | 60 to 150 ps | 331 ps | `make bench-cml2cmos`, schematic |
+| tracking bandwidth with injection, N = 7 (tt, ss, ff) | 0.7 to 1.4 MHz | 1.01, 1.02, 1.09 MHz | `signoff sim ... blocks`, model fitted to schematic benches |
+| fallback bandwidth, N = 7 (tt, ss, ff) | 2.8 to 5.6 MHz | 4.72, 3.47, 5.91 MHz, not met at ff | `signoff sim ... blocks`, model fitted to schematic benches |
 
 The loop acquires in fallback and then settles with injection. Its lock at tt is thin: under signoff's tt models
 the divider drifts by 4.73 ps over the window against the 5 ps of the lock criterion, and `make loop`, which loads
 the PDK's combined tt section, gives 5.3 ps from the same deck. The drift and the 25.9 ps of period jitter both
 depend on the preset trim code, which the delay calibration of the logic will set: the same run at code 8 gave
-8.6 ps of drift and 5.7 ps of period jitter. Every other row of the specification (the ring rows at every
-corner, quadrature, random jitter, lock time, bandwidths, the model's agreement, the logic and its flow) is open,
-each with its reason in `signoff/pending`.
+8.6 ps of drift and 5.7 ps of period jitter. The model fitted at tt puts calibration at code 7. The tracking
+bandwidth with injection is met at every corner, and the fallback bandwidth at tt and ss. Every other row of the
+specification (the ring rows at every corner, quadrature, random jitter, lock time, the fallback bandwidth at ff,
+the model's agreement, the logic and its flow) is open, each with its reason in `signoff/pending`.
 
 `doc/plots/lock_transient.png` shows the divider's phase error and vctrl over the `make loop` run at tt
 (`make plots` draws it again from that run).
@@ -95,8 +99,9 @@ on every configuration in `signoff/` and prints that list.
 | path | contents |
 |---|---|
 | `cells/` | one subcircuit a block, and `figil_analog.spice`, which connects them |
-| `bench/` | block benches (`*.sp`), the closed-loop bench `loop.py` and the stand-ins in `behavioural/` |
+| `bench/` | block benches (`*.sp`), the blocks bench `blocks.py`, the closed-loop bench `loop.py` and the stand-ins in `behavioural/` |
 | `figil/` | the bench runner (`spice.py`) and the clock measurements (`measure.py`) |
+| `model/` | the sampled loop model: its fit (`fit.py`, `extract.py`), the plant that figil_ctrl's bench steps (`loop.py`) and the bandwidths, margins, step responses and codes (`analysis.py`) |
 | `tests/` | pytest tests; `tests/cases/` holds the synthetic edge trains and their generator |
 | `signoff/` | the sign-off configuration, the specification's limits and the pending list |
 | `doc/` | the design review table, the failure notes and the plots with their scripts |
