@@ -116,8 +116,8 @@ def fit_from_figures(corner, figures, ring_log):
     skew = need(figures, "cml2cmos", "skew_ps_div_700") * 1e-12
     divider = need(figures, "divider", "t_clk_fb_ps") * 1e-12
 
-    # The flop's data converter carries the flop and not the divider, so its delay is the one that the
-    # pulse_gen bench measures on its own s1 stand-in. Its output falls at a rising s1 crossing.
+    # take the data converter's delay from the pulse_gen bench, because that converter carries the flop and
+    # not the divider, and its output falls at a rising s1 crossing
     data = need(figures, "pulse_gen", "conv_fall_ps") * 1e-12
     flop = strobe - data + flop_threshold_s(figures)
 
