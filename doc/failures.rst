@@ -234,3 +234,81 @@ Input events dropped by d_cosim
    nearly every time step (136,000 times in 2 us) and dropped those input events. The static inputs now go
    through a bridge of their own with separate thresholds, and the warnings are gone. Setting
    ``irreversible=0`` on the d_cosim model also silenced them, but then every output stayed low.
+
+Loop model
+----------
+
+The figures in this section come from the loop model fitted to the block benches at tt (schematic), the fit that
+the blocks bench makes at that corner, unless they are named as transistor figures.
+
+Slow tail after injection starts
+   The first transistor loop crept by about 5 ps over 20 reference cycles 0.45 to 0.8 us after injection started,
+   with the early/late flop late on every cycle at the preset trim code 4. The model shows the same. In a loop
+   locked in fallback the s1 crossing lies 781 ps after the reference edge, and the pulse at code 4 comes 69 ps
+   before it. Once injection starts, every pulse pulls the crossing about 21 ps earlier (a share of 0.24 at that
+   error, plus the 4.3 ps that even an aligned pulse moves it in the injection bench). The ring must then run
+   0.25% slower, so vctrl has to fall by 17 mV, and only the pump can move it, at the injected loop's reduced
+   gain. The sampled loop with injection has a unity gain of 1.0 MHz, carried by the filter's proportional path,
+   but its slowest closed-loop pole is real and lies at 0.65 MHz (a time constant of 244 ns), near
+   g f_z' / (1 + g) with g = 0.51 and f_z' = 1.74 MHz. The tail of the phase error decays with that pole, not with
+   the bandwidth. From a fallback lock at code 4 the model drifts by 7.5 ps over cycles 45 to 65 after injection
+   starts and by 4.5 ps over cycles 60 to 80. At code 7, where the model's calibration stops, the drift is 2.1
+   and 1.2 ps, and at code 8 it is 0.7 and 0.3 ps.
+
+   The fix is to let the delay calibration set the trim before injection starts, so that the pulse lies within
+   a trim step of the crossing and vctrl moves by about 5 mV instead of 17 mV. The lock window must then open no
+   earlier than four tail time constants (1 us) after injection starts. A faster tail needs a larger g f_z', which
+   the bandwidth row limits, so it is not proposed.
+
+Fallback acquisition rings
+   From a 150 ps start the first transistor loop's phase error swung past 250 ps both ways with a period near
+   0.5 us. The fitted fallback loop alone does not ring. Its unity gain is 4.7 MHz with 56 degrees of margin, its
+   closed-loop poles are a complex pair with a damping of 0.91 and a real pole, and from a pure 150 ps step the
+   error undershoots once, to -24 ps, and stays within 5 ps of its final value after 25 cycles. The transistor
+   run is not a pure phase step. It releases vctrl from vhold (0.570 V), while lock in band 7 needs 0.601 V, so
+   the ring starts 3.3 MHz slow and loses 47 ps a cycle. It also starts the pump with pump_en, whose bias takes
+   300 to 500 ns to come up. With the same vctrl start and a pump current rising as 1 - exp(-t / 500 ns), the
+   model's error runs to +524 ps, swings back to -82 ps and returns to +17 ps, a period of 0.53 us. With the
+   pump at full current from the start, the same vctrl start peaks at +177 ps and does not swing back. The model
+   therefore puts the period and most of the swing on the pump's slow start, and the rest of the negative swing
+   on the charge that the pump's bias kick delivers, which the model does not hold.
+
+   The fix is a pump whose bias keeps running while pump_en and boost are low, so that its current is right at
+   the first pulse. The loop bench should start at the model's lock vctrl (vctrl_n7 of the blocks bench), so that
+   its start is the phase step that the step_agreement row compares, or the model must be given the same vctrl
+   start.
+
+Fallback bandwidth over its row at ff
+   The blocks bench computes both unity-gain frequencies of the sampled loop at its corner. The table comes from
+   `signoff sim signoff/figil.toml blocks` at tt, ss and ff, with the model fitted to the schematic block benches.
+
+   ====== ==== ======= ============== ============ =============== ===========
+   corner N    band    Kvco, MHz/V    injection,   fallback, MHz   fallback,
+                                      MHz          (margin, deg)   Kvco pump
+   ====== ==== ======= ============== ============ =============== ===========
+   tt     5    2       100            0.92         4.43 (55.8)     4.43
+   tt     6    4       104            0.96         4.57 (55.9)     4.32
+   tt     7    7       108            1.01         4.72 (56.0)     4.46
+   ss     5    6       80             0.97         3.35 (57.1)     4.07
+   ss     6    9       80             0.97         3.36 (57.1)     4.08
+   ss     7    12      83             1.02         3.47 (57.3)     4.03
+   ff     5    0       121            1.03         5.70 (54.0)     4.77
+   ff     6    1       124            1.06         5.80 (54.0)     4.85
+   ff     7    3       126            1.09         5.91 (54.1)     4.94
+   ====== ==== ======= ============== ============ =============== ===========
+
+   At ff the fallback loop is 0.31 MHz (5.5%) over the specification's 5.6 MHz at N = 7, and 0.10 and 0.20 MHz
+   over at N = 5 and 6. The pump's current times the filter resistor holds within 6% over the corners (1.02,
+   0.97 and 1.07 V), as planned, so the fallback bandwidth follows Kvco. The injected loop stays in its row
+   because the injection strength rises with Kvco over the corners (a share of 0.13 at ss, 0.21 at tt and 0.28
+   at ff) and its gain falls as (1 - beta) / beta.
+
+   The proposed fix sets the boosted pump current from a measured Kvco, as I = I_design (100 MHz/V) / Kvco in
+   steps of 1/16, and leaves the injection current alone, since indexing it too would raise the ss injected
+   bandwidth to 1.29 MHz. The last column gives the model's fallback bandwidth with that pump, 4.03 to 4.94 MHz
+   with at least 52.9 degrees of margin. A table indexed by band cannot do it, because the band that reaches
+   700 MHz moves against Kvco over the corners (band 3 has 101 MHz/V at tt and 126 MHz/V at ff). figil_ctrl can
+   measure Kvco during band search by counting the divider over 512 reference cycles at vhold and at a second
+   held level 0.4 V higher, which resolves Kvco to about 3% at N = 7 and adds about 10 us to the lock time. The
+   option is `index_by_kvco` of `model.analysis.bandwidths`, and the blocks bench prints it as
+   `bw_fb_mhz_kvco_pump_nN`.
