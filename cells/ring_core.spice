@@ -151,16 +151,6 @@ XRr3 pwell vss vss sky130_fd_pr__res_high_po w=0.5 l=100 $ p-well at 5/9 vdd, 1.
 XCr rest vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCw pwell vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* node capacitors
-XC0p s0p vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, puts band 7 at 700 MHz on 0.45 mA
-XC0n s0n vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XC1p s1p vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XC1n s1n vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XC2p s2p vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XC2n s2n vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XC3p s3p vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XC3n s3n vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-
 * wire loads
 cw_s0p s0p vss 5f
 cw_s0n s0n vss 5f

@@ -326,6 +326,80 @@ def narrowest_pulse(outputs, window, nominal_hz):
     return found[name]
 
 
+# quadrature
+
+@dataclass(frozen=True, eq=False)
+class Spacing:
+    errors_deg: np.ndarray
+    errors_ps: np.ndarray
+    period_s: float
+    cycles: int
+
+
+def quadrature(phases, start=None, stop=None):
+    """Error of each spacing of four phases from a quarter period, averaged over whole cycles.
+
+    phases holds the edge times of the 0, 90, 180 and 270 degree phases. A cycle runs from one 0 degree
+    edge to the next, both within start and stop, and must hold exactly one edge of each later phase, in
+    that order. The errors are of the 0-90, 90-180, 180-270 and 270-360 spacings, positive when a
+    spacing is longer than a quarter period.
+    """
+    if len(phases) != 4:
+        raise MeasurementError(f"{len(phases)} phases given, four needed")
+    trains = [_edge_times(edges, f"{90 * k} degree") for k, edges in enumerate(phases)]
+    low = -math.inf if start is None else start
+    high = math.inf if stop is None else stop
+    zero = trains[0][(trains[0] >= low) & (trains[0] <= high)]
+    if zero.size < 2:
+        raise MeasurementError(f"{zero.size} edges of the 0 degree phase in the window, at least two needed")
+
+    # one edge of each phase in every cycle
+    rows = [zero[:-1]]
+    for k, train in enumerate(trains[1:], start=1):
+        first = np.searchsorted(train, zero[:-1], "right")
+        count = np.searchsorted(train, zero[1:], "left") - first
+        wrong = np.flatnonzero(count != 1)
+        if wrong.size:
+            cycle = wrong[0]
+            raise MeasurementError(f"{count[cycle]} edges of the {90 * k} degree phase in the cycle from "
+                                   f"{zero[cycle] * 1e9:.3f} ns, one expected")
+        rows.append(train[first])
+    rows.append(zero[1:])
+    spacings = np.diff(np.vstack(rows), axis=0)
+    backwards = np.argwhere(spacings <= 0)
+    if backwards.size:
+        index, cycle = backwards[0]
+        raise MeasurementError(f"the {90 * (index + 1) % 360} degree edge does not follow the {90 * index} degree edge "
+                               f"in the cycle from {zero[cycle] * 1e9:.3f} ns")
+
+    periods = zero[1:] - zero[:-1]
+    degrees = 360 * spacings / periods - 90
+    picoseconds = (spacings - periods / 4) * 1e12
+    return Spacing(degrees.mean(axis=1), picoseconds.mean(axis=1), float(periods.mean()), int(periods.size))
+
+
+def delay(inputs, outputs, start=None, stop=None):
+    """Mean time from each input edge within start and stop to the first output edge after it.
+
+    Every such input edge must be answered by an output edge before the next input edge.
+    """
+    inputs = _edge_times(inputs, "input")
+    outputs = _edge_times(outputs, "output")
+    low = -math.inf if start is None else start
+    high = math.inf if stop is None else stop
+    chosen = np.flatnonzero((inputs >= low) & (inputs <= high))
+    if chosen.size == 0:
+        raise MeasurementError("no input edge in the window")
+    answer = np.searchsorted(outputs, inputs[chosen], "right")
+    if answer[-1] >= outputs.size:
+        raise MeasurementError(f"no output edge after the input edge at {inputs[chosen[-1]] * 1e9:.3f} ns")
+    following = np.append(inputs, math.inf)[chosen + 1]
+    late = np.flatnonzero(outputs[answer] >= following)
+    if late.size:
+        raise MeasurementError(f"no output edge between the input edge at {inputs[chosen[late[0]]] * 1e9:.3f} ns and the next")
+    return float((outputs[answer] - inputs[chosen]).mean())
+
+
 # worst of several figures
 
 def worst(figures, sense):

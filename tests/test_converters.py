@@ -11,7 +11,7 @@ def finite(found, *names):
         assert math.isfinite(found[name]), f"{name} failed"
 
 
-# listed miss: the first-cut converter takes about 330 ps and 205 uW at tt (signoff/pending)
+# listed miss: the converter takes about 335 ps and 255 uW at tt (signoff/pending)
 @pytest.mark.xfail(reason="cml2cmos delay and power over their bounds, listed in signoff/pending", strict=False)
 @pytest.mark.bench
 def test_cml2cmos_toggles_with_even_duty():
@@ -23,7 +23,7 @@ def test_cml2cmos_toggles_with_even_duty():
             assert found[f"swing_pct_{tag}"] > 90, tag
         for freq in (500, 700):
             assert 45 <= found[f"duty_pct_{load}_{freq}"] <= 55, load
-        assert 0 < found[f"t_conv_ps_{load}_700"] < 200, load
+        assert 60 <= found[f"t_conv_ps_{load}_700"] <= 150, load
     finite(found, "t_conv_ps_slow", "swing_pct_slow")
     assert found["swing_pct_slow"] > 90
     # nine copies share 1.6 mW
