@@ -1,3 +1,4 @@
+#!/usr/bin/env python3
 """Spacing of the four output phases from the quad deck's waveforms, and each part's share of it."""
 
 import os
@@ -16,8 +17,11 @@ SPACINGS = ("90", "180", "270", "360")
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_VDD") if not os.environ.get(name)]
+    if missing:
+        sys.exit(f"{', '.join(missing)} not set; run the quad bench through signoff sim")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
     names = ["s0p", "s0n", "s2p", "s2n", "c0p", "c0n", "c2p", "c2n", "clk0", "clk90", "clk180", "clk270"]
     waves = measure.read_waves(folder / "quad.txt", names)
     time = waves["time"]

@@ -174,3 +174,37 @@ Pulse width out of range at ss
 Strobe converter edge
    A converter copy wired for a rising output left up to 83 ps of rise/fall skew in the calibration. The copy is
    now wired like the data converter and followed by an inverter carrying retime_ff's d load.
+
+Quadrature
+----------
+
+Converter edge moved by its own offsets
+   Only the rising edge of each converter sets a phase, and in the first cut that edge moved by 69 ps (one
+   sigma, 24 converters in two mismatch runs at tt, each on an ideal 700 MHz ring node, schematic) while the
+   mean of the rising and falling delays moved by only a few picoseconds. An offset at a node that slews
+   slowly moves the two edges in opposite directions, so the mean hides it. In the first cut that node is the
+   push-pull output, which swings between the rails with tens of microamperes and gates of 230 mV.
+
+Second pair with a mirror load
+   An 8 um2 standard-vt input pair, source followers and a second pair with a PMOS mirror load gave 16 to 50 ps
+   on the rising edge and 550 to 800 ps of delay in the same runs. The mirror output again slewed across most
+   of the supply, the followers' 10 uA sinks could not pull the second pair's gates down, so the followers
+   followed only the peaks, and a standard-vt second pair left its tail in triode. A complementary
+   self-biased amplifier and a differential cascode latch did not switch at all, because an nfet and a
+   standard pfet at L = 0.15 need about 1.6 V together and the latch's PMOS held its state.
+
+Transimpedance inverter on the mirror output
+   A resistor from the first inverter's output to its input holds the mirror output at that inverter's own
+   threshold, so it no longer slews across the rails. With lvt followers, a 1 um2 second pair and two
+   inverters after it the rising edge moves by 17 ps and the delay is 385 ps, and the converter swings fully
+   at 1.1 GHz at ss, 1.71 V and -40 C (cml2cmos bench, 615 to 670 ps there). With one inverter after it the
+   edge moved by 11 ps, but the output lost a third of its swing into the divider at that corner. The
+   remaining spread is expected to come from the second pair and its minimum-length PMOS mirror (about 18 mV
+   of offset by the kit's matching figures) over the slow fall of the followers. The delay, spread and power
+   bounds stay a listed miss.
+
+Ring node capacitors
+   The 8 um2 pair and its Miller capacitance load each ring output by more than the 32 fF of MIM node
+   capacitance that can be given back. With the node capacitors removed, band 7 runs at 681 MHz at vctrl
+   0.85 V where it ran at 733 MHz with the first-cut converters (quad bench at tt, schematic), so the band
+   table sits about 7% lower and the quad bench uses vctrl 1.05 V.
