@@ -208,3 +208,12 @@ Ring node capacitors
    capacitance that can be given back. With the node capacitors removed, band 7 runs at 681 MHz at vctrl
    0.85 V where it ran at 733 MHz with the first-cut converters (quad bench at tt, schematic), so the band
    table sits about 7% lower and the quad bench uses vctrl 1.05 V.
+
+Spacing rows missed
+   The first cut gave 67, 110 and 88 degrees at 3 sigma over 15 mismatch samples, and two of its converters
+   stopped switching. With the converter above, the quad bench over 30 mismatch samples at tt (schematic) gives
+   3 sigma spans of -20.5 to 20.6, -21.7 to 25.9 and -28.9 to 27.7 degrees for spacing_90, spacing_180 and
+   spacing_270, and every converter switches in every sample. Of each spacing's sigma of 27 to 37 ps, the
+   converters' delay differences give 27 to 36 ps, the ring 2.7 to 3.6 ps and the out_buffers 3.6 to 4.7 ps.
+   Without mismatch the largest spacing error is 0.03, 0.06 and 0.09 degrees at tt, ss and ff, so
+   spacing_corners is met.

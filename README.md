@@ -48,15 +48,19 @@ an extracted layout.
 | divider ratio at 1.1 GHz | 5, 6, 7 | 5.000, 6.000, 7.000 | `make bench-divider`, schematic |
 | PFD lock window | about 1 ns | 1.15 ns | `make bench-pfd`, schematic |
 | injection pulse width, trim step | 150 to 250 ps, 20 ps | 191 ps, 20.2 ps | `make bench-pulse_gen`, schematic |
-| converter delay, 700 MHz | 60 to 150 ps | 331 ps | `make bench-cml2cmos`, schematic |
+| converter delay, 700 MHz | 60 to 150 ps | 384 ps | `make bench-cml2cmos`, schematic |
+| spacing errors 0-90, 90-180, 180-270, mean +- 3 sigma over 30 samples | +-4 deg | -20.5 to 20.6, -21.7 to 25.9, -28.9 to 27.7 deg, not met | `signoff sim ... quad --samples 30`, schematic |
+| largest spacing error without mismatch (tt, ss, ff) | 4 deg | 0.03, 0.06, 0.09 deg | `signoff sim ... quad`, schematic |
 
 The loop acquires in fallback and then settles with injection. Its lock at tt is thin: under signoff's tt models
 the divider drifts by 4.73 ps over the window against the 5 ps of the lock criterion, and `make loop`, which loads
 the PDK's combined tt section, gives 5.3 ps from the same deck. The drift and the 25.9 ps of period jitter both
 depend on the preset trim code, which the delay calibration of the logic will set: the same run at code 8 gave
 8.6 ps of drift and 5.7 ps of period jitter. Every other row of the specification (the ring rows at every
-corner, quadrature, random jitter, lock time, bandwidths, the model's agreement, the logic and its flow) is open,
-each with its reason in `signoff/pending`.
+corner, the quadrature spacing under mismatch, random jitter, lock time, bandwidths, the model's agreement, the
+logic and its flow) is open, each with its reason in `signoff/pending`. The loop and ring_core figures above were
+run before the converter's redesign and the removal of the ring's node capacitors, which move the band table
+about 7% lower.
 
 `doc/plots/lock_transient.png` shows the divider's phase error and vctrl over the `make loop` run at tt
 (`make plots` draws it again from that run).
