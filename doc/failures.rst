@@ -206,8 +206,9 @@ Transimpedance inverter on the mirror output
 Ring node capacitors
    The 8 um2 pair and its Miller capacitance load each ring output by more than the 32 fF of MIM node
    capacitance that can be given back. With the node capacitors removed, band 7 runs at 681 MHz at vctrl
-   0.85 V where it ran at 733 MHz with the first-cut converters (quad bench at tt, schematic), so the band
-   table sits about 7% lower and the quad bench uses vctrl 1.05 V.
+   0.85 V where it ran at 733 MHz with the first-cut converters (quad bench at tt, schematic). The ring_core
+   bench at tt now gives 368 to 1047 MHz over the bands against 397 to 1118 MHz, so the band table sits about
+   7% lower, and the quad bench uses vctrl 1.05 V.
 
 Spacing rows missed
    The first cut gave 67, 110 and 88 degrees at 3 sigma over 15 mismatch samples, and two of its converters

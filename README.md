@@ -40,8 +40,8 @@ an extracted layout.
 | period jitter, peak to peak, with injection | 20 ps | 25.9 ps, not met | `signoff run`, loop at tt, schematic |
 | supply power, four phases into 20 fF, with 0.5 mW for the logic | 10 mW | 7.08 mW (6.58 mW analog) | `signoff run`, loop at tt, schematic |
 | narrowest output pulse across the change to fallback | 70% | 97.5% | `signoff run`, loop at tt, schematic |
-| lowest and highest ring frequency, smallest band overlap | 480, 730, 20 MHz | 397, 1118, 35.8 MHz | `make bench-ring_core`, schematic |
-| Kvco over the bands | 90 to 110 MHz/V | 97 to 115 MHz/V | `make bench-ring_core`, schematic |
+| lowest and highest ring frequency, smallest band overlap | 480, 730, 20 MHz | 368, 1047, 36.9 MHz | `make bench-ring_core`, schematic |
+| Kvco over the bands | 90 to 110 MHz/V | 93 to 111 MHz/V | `make bench-ring_core`, schematic |
 | injection strength beta, switch resistance at the crossing | about 0.2 | 0.205, 2.9 kohm | `make bench-injection`, schematic |
 | largest terminal pair of the injection switch (tt, ff) | 1.98 V | 1.80 V, 1.885 V | `make bench-injection`, schematic |
 | pump current at N = 7, without and with boost | 25, 50 uA | 25.2, 50.1 uA | `make bench-charge_pump`, schematic |
@@ -58,9 +58,8 @@ the PDK's combined tt section, gives 5.3 ps from the same deck. The drift and th
 depend on the preset trim code, which the delay calibration of the logic will set: the same run at code 8 gave
 8.6 ps of drift and 5.7 ps of period jitter. Every other row of the specification (the ring rows at every
 corner, the quadrature spacing under mismatch, random jitter, lock time, bandwidths, the model's agreement, the
-logic and its flow) is open, each with its reason in `signoff/pending`. The loop and ring_core figures above were
-run before the converter's redesign and the removal of the ring's node capacitors, which move the band table
-about 7% lower.
+logic and its flow) is open, each with its reason in `signoff/pending`. The loop figures above were run before
+the converter's redesign and the removal of the ring's node capacitors, which moved the band table about 7% lower.
 
 `doc/plots/lock_transient.png` shows the divider's phase error and vctrl over the `make loop` run at tt
 (`make plots` draws it again from that run).
