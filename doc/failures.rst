@@ -180,14 +180,14 @@ Quadrature
 
 Converter edge moved by its own offsets
    Only the rising edge of each converter sets a phase, and in the first cut that edge moved by 69 ps (one
-   sigma, 24 converters in two mismatch runs at tt, each on an ideal 700 MHz ring node, schematic) while the
+   sigma, 12 converters in two mismatch runs at tt, each on an ideal 700 MHz ring node, schematic) while the
    mean of the rising and falling delays moved by only a few picoseconds. An offset at a node that slews
    slowly moves the two edges in opposite directions, so the mean hides it. In the first cut that node is the
    push-pull output, which swings between the rails with tens of microamperes and gates of 230 mV.
 
 Second pair with a mirror load
    An 8 um2 standard-vt input pair, source followers and a second pair with a PMOS mirror load gave 16 to 50 ps
-   on the rising edge and 550 to 800 ps of delay in the same runs. The mirror output again slewed across most
+   on the rising edge and 550 to 800 ps of delay in runs of the same kind. The mirror output again slewed across most
    of the supply, the followers' 10 uA sinks could not pull the second pair's gates down, so the followers
    followed only the peaks, and a standard-vt second pair left its tail in triode. A complementary
    self-biased amplifier and a differential cascode latch did not switch at all, because an nfet and a
