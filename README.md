@@ -41,15 +41,17 @@ each corner, and no figure comes from an extracted layout.
 | period jitter, peak to peak, with injection | 20 ps | 25.9 ps, not met | `signoff run`, loop at tt, schematic |
 | supply power, four phases into 20 fF, with 0.5 mW for the logic | 10 mW | 7.08 mW (6.58 mW analog) | `signoff run`, loop at tt, schematic |
 | narrowest output pulse across the change to fallback | 70% | 97.5% | `signoff run`, loop at tt, schematic |
-| lowest and highest ring frequency, smallest band overlap | 480, 730, 20 MHz | 397, 1118, 35.8 MHz | `make bench-ring_core`, schematic |
-| Kvco over the bands | 90 to 110 MHz/V | 97 to 115 MHz/V | `make bench-ring_core`, schematic |
+| lowest and highest ring frequency, smallest band overlap | 480, 730, 20 MHz | 368, 1047, 36.9 MHz | `make bench-ring_core`, schematic |
+| Kvco over the bands | 90 to 110 MHz/V | 93 to 111 MHz/V | `make bench-ring_core`, schematic |
 | injection strength beta, switch resistance at the crossing | about 0.2 | 0.205, 2.9 kohm | `make bench-injection`, schematic |
 | largest terminal pair of the injection switch (tt, ff) | 1.98 V | 1.80 V, 1.885 V | `make bench-injection`, schematic |
 | pump current at N = 7, without and with boost | 25, 50 uA | 25.2, 50.4 uA | `make bench-charge_pump`, schematic |
 | divider ratio at 1.1 GHz | 5, 6, 7 | 5.000, 6.000, 7.000 | `make bench-divider`, schematic |
 | PFD lock window | about 1 ns | 1.15 ns | `make bench-pfd`, schematic |
 | injection pulse width, trim step | 150 to 250 ps, 20 ps | 191 ps, 20.2 ps | `make bench-pulse_gen`, schematic |
-| converter delay, 700 MHz | 60 to 150 ps | 331 ps | `make bench-cml2cmos`, schematic |
+| converter delay, 700 MHz | 60 to 150 ps | 384 ps | `make bench-cml2cmos`, schematic |
+| spacing errors 0-90, 90-180, 180-270, mean +- 3 sigma over 30 samples | +-4 deg | -20.5 to 20.6, -21.7 to 25.9, -28.9 to 27.7 deg, not met | `signoff sim ... quad --samples 30`, schematic |
+| largest spacing error without mismatch (tt, ss, ff) | 4 deg | 0.03, 0.06, 0.09 deg | `signoff sim ... quad`, schematic |
 | tracking bandwidth with injection, N = 7 (tt, ss, ff) | 0.7 to 1.4 MHz | 1.01, 1.02, 1.09 MHz | `signoff sim ... blocks`, model fitted to schematic benches |
 | fallback bandwidth, N = 7 (tt, ss, ff) | 2.8 to 5.6 MHz | 4.72, 3.47, 5.91 MHz, not met at ff | `signoff sim ... blocks`, model fitted to schematic benches |
 
