@@ -39,6 +39,7 @@ signoff:
 
 plots: $(PYTHON)
 	$(PYTHON) doc/plots/lock_transient.py build/signoff/figil.sim.loop/spec/loop/tt/run/waves.txt doc/plots/lock_transient.png
+	$(PYTHON) doc/plots/tuning_curves.py build/signoff/figil.sim.ring/spec/ring/tt/run.log doc/plots/tuning_curves.png
 
 clean:
 	rm -rf build

@@ -1,0 +1,199 @@
+ring band sweep of ring_core with replica_bias, loaded as in the loop
+
+Vdd vdd 0 {vdd}
+Vc vc 0 {vc}
+Rc vc vctrl 10k
+
+.param vc=0.85 code0=0 code1=0 code2=0 code3=0
+Vb0 b0 0 {code0*vdd}
+Vb1 b1 0 {code1*vdd}
+Vb2 b2 0 {code2*vdd}
+Vb3 b3 0 {code3*vdd}
+Rb0 b0 band0 1k
+Rb1 b1 band1 1k
+Rb2 b2 band2 1k
+Rb3 b3 band3 1k
+
+* injection input at the pulse generator's rest
+* The rest level is fed as pulse_gen does, through its 100 k resistor, with its coupling capacitor
+* to a driver that idles low.
+Vrest rest 0 {vdd*2/3}
+XRi inj rest vdd sky130_fd_pr__res_high_po w=0.35 l=107
+XCc inj 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+Xbias vdd 0 vctrl band3 band2 band1 band0 vbn vbp vhold replica_bias
+Xring vdd 0 vbn vbp band3 band2 band1 band0 inj s0p s0n s1p s1n s2p s2n s3p s3n ring_core
+
+* two converters on every stage output
+Xconv0p vdd 0 s0p s0n c0p cml2cmos
+Xconv0n vdd 0 s0n s0p c0n cml2cmos
+Xconv1p vdd 0 s1p s1n c1p cml2cmos
+Xconv1n vdd 0 s1n s1p c1n cml2cmos
+Xconv2p vdd 0 s2p s2n c2p cml2cmos
+Xconv2n vdd 0 s2n s2p c2n cml2cmos
+Xconv3p vdd 0 s3p s3n c3p cml2cmos
+Xconv3n vdd 0 s3n s3p c3n cml2cmos
+
+* phase outputs into the PHY load, s3 into the dummies
+Xout0 vdd 0 c0p clk0 out_buffer
+Xout180 vdd 0 c0n clk180 out_buffer
+Xout90 vdd 0 c2p clk90 out_buffer
+Xout270 vdd 0 c2n clk270 out_buffer
+Xdummy3p vdd 0 c3p d3p out_buffer
+Xdummy3n vdd 0 c3n d3n out_buffer
+Cload0 clk0 0 20f
+Cload90 clk90 0 20f
+Cload180 clk180 0 20f
+Cload270 clk270 0 20f
+
+* divider at N = 7 and the early/late flop with its strobe low
+Rsel1 vdd n_sel1 1k
+Rsel0 0 n_sel0 1k
+Rstrobe 0 strobe 1k
+Xdiv vdd 0 c1p n_sel1 n_sel0 fb divider
+Xlate vdd 0 c1n strobe late retime_ff
+
+* start-up kick, gone before the counted cycles
+Ikick s0n 0 pulse(0 50u 0.2n 50p 50p 300p 1)
+
+* Newton tolerances as in the loop deck
+.option method=trap abstol=1e-10 vntol=1e-5
+
+.control
+let levels = vector(3)
+let levels[0] = 0.45
+let levels[1] = 0.85
+let levels[2] = 1.25
+let freqs = unitvec(48) * 0
+let fhold = unitvec(16) * 0
+let vholds = unitvec(16) * 0
+let fprev = unitvec(3) * 0
+let failed = 0
+
+let b = 0
+while b < 16
+  let c0 = b % 2
+  let c1 = floor(b / 2) % 2
+  let c2 = floor(b / 4) % 2
+  let c3 = floor(b / 8)
+  alterparam code0 = $&c0
+  alterparam code1 = $&c1
+  alterparam code2 = $&c2
+  alterparam code3 = $&c3
+
+  * the last pass runs at the vhold of this band
+  let j = 0
+  while j < 4
+    if j < 3
+      let v = levels[j]
+    else
+      let v = vholds[b]
+    end
+    alterparam vc = $&v
+    reset
+
+    * lowest frequency expected, from the band below or from a corner 30% slow
+    if j < 3
+      if b = 0
+        let fest = 0.7 * (370e6 + 100e6 * (v - 0.45))
+      else
+        let fest = 1e6 * fprev[j]
+      end
+    else
+      let fest = 1e6 * freqs[b * 3]
+    end
+
+    * The bias network rings for about 20 ns after the ring starts from its operating point,
+    * moving the frequency by up to 1%, so the count skips 8 ns and then spans at least 20 ns.
+    let tstep = 1 / (50 * fest)
+    let tcount = 20e-9
+    if 10 / fest > tcount
+      let tcount = 10 / fest
+    end
+    let tstop = 8e-9 + tcount + 1 / fest
+    tran $&tstep $&tstop
+
+    let ta = 0
+    let tb = 0
+    meas tran ta when v(s1p)=v(s1n) rise=1 td=8n
+    meas tran tb when v(s1p)=v(s1n) rise=3 td=8n
+    let f = 0
+    if tb > ta
+      let cycles = floor((tstop - ta) / ((tb - ta) / 2) - 0.2)
+      let last = cycles + 1
+      let tb = 0
+      meas tran tb when v(s1p)=v(s1n) rise=$&last td=8n
+      if tb > ta
+        let f = cycles / (tb - ta) / 1e6
+      end
+    end
+    if f = 0
+      let failed = failed + 1
+    end
+    if j < 3
+      if f > 0
+        let fprev[j] = f
+      end
+      let freqs[b * 3 + j] = f
+    else
+      let fhold[b] = f
+    end
+    if j = 0
+      meas tran vh avg v(vhold) from=8n to=$&tstop
+      let vholds[b] = vh
+    end
+    let j = j + 1
+  end
+  let b = b + 1
+end
+
+* range, overlap and gain
+let fbot = unitvec(16) * 0
+let fmid = unitvec(16) * 0
+let ftop = unitvec(16) * 0
+let b = 0
+while b < 16
+  let fbot[b] = freqs[b * 3]
+  let fmid[b] = freqs[b * 3 + 1]
+  let ftop[b] = freqs[b * 3 + 2]
+  let b = b + 1
+end
+let kvco = (ftop - fbot) / 0.8
+let gaps = unitvec(15) * 0
+let k = 0
+while k < 15
+  let gaps[k] = ftop[k] - fbot[k + 1]
+  let k = k + 1
+end
+
+let f_min_mhz = vecmin(fbot)
+let f_max_mhz = vecmax(ftop)
+let overlap_mhz = vecmin(gaps)
+let kvco_min = vecmin(kvco)
+let kvco_max = vecmax(kvco)
+let vhold_v = mean(vholds)
+let vhold_spread_mv = 1e3 * (vecmax(vholds) - vecmin(vholds))
+echo "f_min_mhz = $&f_min_mhz"
+echo "f_max_mhz = $&f_max_mhz"
+echo "overlap_mhz = $&overlap_mhz"
+echo "kvco_min = $&kvco_min"
+echo "kvco_max = $&kvco_max"
+echo "vhold_v = $&vhold_v"
+echo "vhold_spread_mv = $&vhold_spread_mv"
+echo "failed_runs = $&failed"
+
+* band table
+foreach n 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
+  let b = $n
+  let flow = fbot[b]
+  let fmiddle = fmid[b]
+  let fhigh = ftop[b]
+  let fh = fhold[b]
+  let kv = kvco[b]
+  echo "f_mhz_b{$n}_v045 = $&flow"
+  echo "f_mhz_b{$n}_v085 = $&fmiddle"
+  echo "f_mhz_b{$n}_v125 = $&fhigh"
+  echo "f_hold_mhz_b{$n} = $&fh"
+  echo "kvco_b{$n} = $&kv"
+end
+.endc
