@@ -127,7 +127,7 @@ def deck(corner, preset, netlist_text, reference, controls, end, step):
         f"save {' '.join(f'v({name})' for name in SAVED)} i(vdd)",
         f"tran {step:.3e} {end:.6e} 0 {step:.3e}",
         f"wrdata waves.txt {' '.join(f'v({name})' for name in SAVED)} i(vdd)",
-        "rusage totiter trantime traniter tranpoints",
+        "rusage totiter trantime traniter tranpoints rejected",
         ".endc",
     ]
     return "\n".join(lines)
@@ -183,11 +183,13 @@ def align(corner, preset, netlist_text, folder):
     return shift, delays[-1], seconds
 
 
-def run_loop(corner, preset, netlist_text, folder, shift):
+def run_loop(corner, preset, netlist_text, folder, shift, stop=None):
     vdd = corner.vdd
     edges = reference_edges(FIRST_EDGE * T_REF + shift, JUMP + AFTER_JUMP - FIRST_EDGE, JUMP - FIRST_EDGE)
     at = {cycle: edges[cycle - FIRST_EDGE] for cycle in (PUMP_ON, INJECT, INJECT + 1, JUMP, JUMP + 1)}
     end = at[JUMP] + AFTER_JUMP * T_REF
+    if stop is not None:
+        edges, end = [rise for rise in edges if rise + T_REF < stop], stop
     # The logic's moves: vctrl held at vhold until the pump starts, injection on mid-cycle, pump lowered at the
     # falling edge after the first pulse, and after the jump both undone once the pulse in flight has passed.
     # hold also keeps the operating point of vctrl where the solver's own start may lose the preset.
@@ -205,7 +207,8 @@ def run_loop(corner, preset, netlist_text, folder, shift):
 
 def cost(log):
     found = {}
-    for key, pattern in (("points", r"Transient timepoints\s*=\s*(\d+)"), ("cpu", r"Transient analysis time\s*=\s*([\d.eE+-]+)")):
+    for key, pattern in (("points", r"Transient timepoints\s*=\s*(\d+)"), ("cpu", r"Transient analysis time\s*=\s*([\d.eE+-]+)"),
+                         ("iterations", r"Transient iterations\s*=\s*(\d+)"), ("rejected", r"Rejected timepoints\s*=\s*(\d+)")):
         match = re.search(pattern, log)
         if not match:
             raise spice.SimulationError(f"ngspice's rusage gave no {key}")
@@ -264,11 +267,18 @@ def main(argv=None):
     behavioural = [name for name in arguments.behavioural.split(",") if name]
     netlist_text = read_netlist(behavioural)
 
-    shift, pfd_delay, align_seconds = align(corner, preset, netlist_text, folder)
-    log, seconds, at, end = run_loop(corner, preset, netlist_text, folder, shift)
-    figures = loop_figures(folder / "run" / "waves.txt", corner.vdd, at, end)
+    # FIGIL_LOOP_STOP_NS ends the run early and skips the alignment, to read the solver's rate alone
+    stop = os.environ.get("FIGIL_LOOP_STOP_NS")
+    if stop:
+        log, seconds, at, end = run_loop(corner, preset, netlist_text, folder, 0.0, float(stop) * 1e-9)
+        figures, align_seconds = {}, 0.0
+    else:
+        shift, pfd_delay, align_seconds = align(corner, preset, netlist_text, folder)
+        log, seconds, at, end = run_loop(corner, preset, netlist_text, folder, shift)
+        figures = loop_figures(folder / "run" / "waves.txt", corner.vdd, at, end)
     spent = cost(log)
     figures |= {"points": spent["points"], "cpu_s": spent["cpu"], "ms_per_point": 1e3 * spent["cpu"] / spent["points"],
+                "iterations_per_point": spent["iterations"] / spent["points"], "rejected_points": spent["rejected"],
                 "wall_s": seconds + align_seconds}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -67,7 +67,8 @@ let levels[2] = 1.25
 let freqs = unitvec(48) * 0
 let fhold = unitvec(16) * 0
 let vholds = unitvec(16) * 0
-let fprev = unitvec(3) * 0
+* lowest frequency expected at each level, first for a corner 30% slow, then from the band below
+let fprev = 0.7 * (370 + 100 * (levels - 0.45))
 let failed = 0
 
 let b = 0
@@ -92,15 +93,10 @@ while b < 16
     alterparam vc = $&v
     reset
 
-    * lowest frequency expected, from the band below or from a corner 30% slow
     if j < 3
-      if b = 0
-        let fest = 0.7 * (370e6 + 100e6 * (v - 0.45))
-      else
-        let fest = 1e6 * fprev[j]
-      end
+      let fest = 1e6 * fprev[j]
     else
-      let fest = 1e6 * freqs[b * 3]
+      let fest = 1e6 * fprev[0]
     end
 
     * The bias network rings for about 20 ns after the ring starts from its operating point,
@@ -119,7 +115,7 @@ while b < 16
     meas tran tb when v(s1p)=v(s1n) rise=3 td=8n
     let f = 0
     if tb > ta
-      let cycles = floor((tstop - ta) / ((tb - ta) / 2) - 0.2)
+      let cycles = floor(0.95 * (tstop - ta) / ((tb - ta) / 2) - 0.5)
       let last = cycles + 1
       let tb = 0
       meas tran tb when v(s1p)=v(s1n) rise=$&last td=8n

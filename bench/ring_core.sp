@@ -1,4 +1,4 @@
-ring_core band sweep with replica_bias
+ring_core with replica_bias at the bottom, middle and top band
 
 Vdd vdd 0 {vdd}
 Vring vddr 0 {vdd}
@@ -42,16 +42,21 @@ let levels = vector(3)
 let levels[0] = 0.45
 let levels[1] = 0.85
 let levels[2] = 1.25
-let fbot = vector(16)
-let fmid = vector(16)
-let ftop = vector(16)
-let swings = vector(16)
-let iring = vector(16)
+let bands = vector(3)
+let bands[0] = 0
+let bands[1] = 7
+let bands[2] = 15
+let fbot = vector(3)
+let fmid = vector(3)
+let ftop = vector(3)
+let swings = vector(3)
+let iring = vector(3)
 let fprev = vector(3)
 let failed = 0
 
-let b = 0
-while b < 16
+let i = 0
+while i < 3
+  let b = bands[i]
   let c0 = b % 2
   let c1 = floor(b / 2) % 2
   let c2 = floor(b / 4) % 2
@@ -67,8 +72,8 @@ while b < 16
     alterparam vc = $&v
     reset
 
-    * run length from the band below, which is slower, and for band 0 from a corner 30% slow
-    if b = 0
+    * run length from the lower band before, and for band 0 from a corner 30% slow
+    if i = 0
       let fest = 0.7 * (370e6 + 100e6 * (v - 0.45))
     else
       let fest = 1e6 * fprev[j]
@@ -97,37 +102,27 @@ while b < 16
       let fprev[j] = f
     end
     if j = 0
-      let fbot[b] = f
+      let fbot[i] = f
     end
     if j = 1
-      let fmid[b] = f
+      let fmid[i] = f
       meas tran hi max v(s1p) from=$&tw to=$&tstop
       meas tran lo min v(s1p) from=$&tw to=$&tstop
       meas tran ir avg i(Vring) from=$&tw to=$&tstop
-      let swings[b] = hi - lo
-      let iring[b] = -ir * 1e3
+      let swings[i] = hi - lo
+      let iring[i] = -ir * 1e3
     end
     if j = 2
-      let ftop[b] = f
+      let ftop[i] = f
     end
     let j = j + 1
   end
-  let b = b + 1
+  let i = i + 1
 end
 
 let kvco = (ftop - fbot) / 0.8
 let kvco_lo = (fmid - fbot) / 0.4
 let kvco_hi = (ftop - fmid) / 0.4
-let gaps = vector(15)
-let k = 0
-while k < 15
-  let gaps[k] = ftop[k] - fbot[k + 1]
-  let k = k + 1
-end
-
-let f_min_mhz = vecmin(fbot)
-let f_max_mhz = vecmax(ftop)
-let overlap_mhz = vecmin(gaps)
 let kvco_min = vecmin(kvco)
 let kvco_max = vecmax(kvco)
 let linearity_min = vecmin(kvco_hi / kvco_lo)
@@ -135,11 +130,8 @@ let linearity_max = vecmax(kvco_hi / kvco_lo)
 let swing_min_v = vecmin(swings)
 let swing_max_v = vecmax(swings)
 let iring_max_ma = vecmax(iring)
-let step = (fmid[15] - fmid[0]) / 15
-let iring7 = iring[7]
-echo "f_min_mhz = $&f_min_mhz"
-echo "f_max_mhz = $&f_max_mhz"
-echo "overlap_mhz = $&overlap_mhz"
+let step = (fmid[2] - fmid[0]) / 15
+let iring7 = iring[1]
 echo "kvco_min = $&kvco_min"
 echo "kvco_max = $&kvco_max"
 echo "kvco_slope_ratio_min = $&linearity_min"
@@ -150,19 +142,21 @@ echo "swing_max_v = $&swing_max_v"
 echo "iring_band7_ma = $&iring7"
 echo "iring_max_ma = $&iring_max_ma"
 echo "failed_runs = $&failed"
+let i = 0
 foreach n 0 7 15
-  let fb = fbot[$n]
-  let fm = fmid[$n]
-  let ft = ftop[$n]
-  let kv = kvco[$n]
-  let sw = swings[$n]
-  let ir = iring[$n]
+  let fb = fbot[i]
+  let fm = fmid[i]
+  let ft = ftop[i]
+  let kv = kvco[i]
+  let sw = swings[i]
+  let ir = iring[i]
   echo "f045_mhz_band$n = $&fb"
   echo "f085_mhz_band$n = $&fm"
   echo "f125_mhz_band$n = $&ft"
   echo "kvco_band$n = $&kv"
   echo "swing_v_band$n = $&sw"
   echo "iring_ma_band$n = $&ir"
+  let i = i + 1
 end
 print fbot fmid ftop
 .endc

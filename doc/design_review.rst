@@ -53,7 +53,7 @@ whether that test exists in the project now.
        reference; the fine range is at least 80 MHz
      - ``bench/ring_core.sp`` and ``bench/replica_bias.sp`` at tt; ring bench rows at every corner; cocotb search
        cases at band edges
-     - block benches yes; ring bench and cocotb no
+     - block benches and ring bench (``bench/ring.sp``) yes; cocotb no
    * - 5
      - Converter input pairs under 0.5 um2 give an offset sigma near 7 to 11 mV, 4 to 6 degrees of quadrature
        error at 3 sigma from two converters alone.
