@@ -174,3 +174,46 @@ Pulse width out of range at ss
 Strobe converter edge
    A converter copy wired for a rising output left up to 83 ps of rise/fall skew in the calibration. The copy is
    now wired like the data converter and followed by an inverter carrying retime_ff's d load.
+
+Ring bench
+----------
+
+Bias ringing after the start
+   Every point of the band sweep starts the ring from its operating point, and the bias network then rings for
+   about 20 ns and moves the frequency by up to 1% (band 0 at tt ran near 400 MHz at 10 ns and near 395 MHz at
+   22 ns). Ten cycles counted from 3 ns read up to 0.5% high, which is about 4 MHz/V of Kvco in the top bands.
+   The count now starts at 8 ns and spans at least 20 ns.
+
+Stepped vctrl in one run
+   A staircase of vctrl in one transient for each band was tried, to save the start of every point. The
+   frequency followed each step with a time constant of 10 to 20 ns, so each step needed longer than a fresh
+   start, and every level is a run of its own.
+
+Count past the end of the run
+   At ff the count of band 13 at 0.45 V was set from its first two periods, which ran about 1% fast, and its last
+   crossing fell after the end of the run. The vhold run after it took its length from the failed value and
+   stopped on a division by zero. The count now leaves 5% of the window spare, and each run takes its length
+   from the lowest frequency measured so far at that level.
+
+Deep n-well at ss
+   Over the first 10 ns of the ss loop, Newton took 16.5 iterations a point and rejected 338 points, because
+   the deep n-well under the injection switch, tied to vdd through a short res_high_po and to nothing else,
+   zigzagged under trap. The well's junction to the substrate (diode_ps2dn, 88 um2 and 38 um, estimated from
+   the well as it will be drawn) is now in ring_core, and the same 10 ns take 3.11 iterations a point with no
+   rejected point, against 3.25 at tt.
+
+Kvco across the corners
+   With the loads of the loop, the ring bench gives Kvco of 98 to 114 MHz/V at tt, 73 to 84 at ss and 121 to
+   145 at ff, against 90 to 110 in every band. The earlier 81 to 91 at ss and 110 to 136 at ff were taken on
+   the PDK's combined corners, which keep nominal resistors and capacitors. No fix is built yet, so the spread
+   is a listed miss.
+
+Lowest band at ff
+   Band 0 runs at 503 MHz at ff with vctrl at 0.45 V, above the 480 MHz that range_low allows, while tt and ss
+   reach 397 and 309 MHz. Band 0 must be slowed at ff without losing the top of the range at ss (855 MHz
+   against 730). That change belongs to ring_core and replica_bias, so range_low at ff is a listed miss.
+
+vhold across the corners
+   vhold is 0.570 V at tt, 12 MHz above the bottom of each band, but 0.483 V at ss, only 2.6 to 2.9 MHz above
+   it, which is less than the one count (10.9 MHz) that band search relies on. At ff it is 0.635 V, 22 to
+   26 MHz above. It is a listed miss of replica_bias.

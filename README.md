@@ -40,8 +40,8 @@ an extracted layout.
 | period jitter, peak to peak, with injection | 20 ps | 25.9 ps, not met | `signoff run`, loop at tt, schematic |
 | supply power, four phases into 20 fF, with 0.5 mW for the logic | 10 mW | 7.08 mW (6.58 mW analog) | `signoff run`, loop at tt, schematic |
 | narrowest output pulse across the change to fallback | 70% | 97.5% | `signoff run`, loop at tt, schematic |
-| lowest and highest ring frequency, smallest band overlap | 480, 730, 20 MHz | 397, 1118, 35.8 MHz | `make bench-ring_core`, schematic |
-| Kvco over the bands | 90 to 110 MHz/V | 97 to 115 MHz/V | `make bench-ring_core`, schematic |
+| lowest and highest ring frequency, smallest band overlap | 480, 730, 20 MHz | 397, 1113, 36.1 MHz | ring bench at tt, schematic |
+| Kvco over the bands | 90 to 110 MHz/V | 98 to 114 MHz/V, not met | ring bench at tt, schematic |
 | injection strength beta, switch resistance at the crossing | about 0.2 | 0.205, 2.9 kohm | `make bench-injection`, schematic |
 | largest terminal pair of the injection switch (tt, ff) | 1.98 V | 1.80 V, 1.885 V | `make bench-injection`, schematic |
 | pump current at N = 7, without and with boost | 25, 50 uA | 25.2, 50.1 uA | `make bench-charge_pump`, schematic |
@@ -54,9 +54,21 @@ The loop acquires in fallback and then settles with injection. Its lock at tt is
 the divider drifts by 4.73 ps over the window against the 5 ps of the lock criterion, and `make loop`, which loads
 the PDK's combined tt section, gives 5.3 ps from the same deck. The drift and the 25.9 ps of period jitter both
 depend on the preset trim code, which the delay calibration of the logic will set: the same run at code 8 gave
-8.6 ps of drift and 5.7 ps of period jitter. Every other row of the specification (the ring rows at every
-corner, quadrature, random jitter, lock time, bandwidths, the model's agreement, the logic and its flow) is open,
-each with its reason in `signoff/pending`.
+8.6 ps of drift and 5.7 ps of period jitter. Every other row of the specification (quadrature, random jitter,
+lock time, bandwidths, the model's agreement, the logic and its flow) is open, each with its reason in
+`signoff/pending`.
+
+The ring bench (`signoff sim signoff/figil.toml ring`, schematic) sweeps every band with the loop's own loads on
+the ring. Its range rows hold at every corner except range_low at ff, where band 0 starts at 503 MHz. Kvco
+spreads well beyond its 90 to 110 MHz/V with the corner.
+
+| corner | lowest, MHz | highest, MHz | smallest overlap, MHz | Kvco, MHz/V | vhold, V |
+|---|---|---|---|---|---|
+| tt | 397 | 1113 | 36.1 | 98 to 114 | 0.570 |
+| ss | 309 | 855 | 26.5 | 73 to 84 | 0.483 |
+| ff | 503, not met | 1422 | 37.2 | 121 to 145 | 0.635 |
+
+`doc/plots/tuning_curves.png` shows every band's frequency against vctrl from the ring bench at tt.
 
 `doc/plots/lock_transient.png` shows the divider's phase error and vctrl over the `make loop` run at tt
 (`make plots` draws it again from that run).
