@@ -143,8 +143,8 @@ Xdw pwell dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=40 perim=26
 * The pw2dn model has next to no series resistance, and tied straight to vdd it stalls trap
 * integration. The well tie is therefore drawn as a short res_high_po.
 XRd dnw vdd vss sky130_fd_pr__res_high_po w=2 l=2
-* The deep n-well's junction to the substrate must stay: without it the tied well rings under trap at ss.
-* Estimated as drawn, the 5 x 8 um p-well island with the n-well ring over 1.5 um of every edge, 8 x 11 um.
+* Keep the deep n-well's junction to the substrate, because without it the tied well rings under trap at ss.
+* It is sized for the well as drawn, the 5 x 8 um p-well island plus 1.5 um of n-well ring on every edge.
 Xds vss dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=88 perim=38
 
 * rest level and p-well bias
