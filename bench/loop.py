@@ -119,6 +119,7 @@ def deck(corner, preset, netlist_text, reference, controls, end, step):
     # Newton took 17 iterations a point at the default 1 pA and 1 uV; 100 pA and 10 uV are still far below
     # the pump's 3.6 uA unit and the ring's 0.4 V swing
     lines.append(".option method=trap abstol=1e-10 vntol=1e-5")
+    lines.append(".option klu")
     lines += [
         ".control",
         "set wr_singlescale",
