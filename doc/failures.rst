@@ -200,7 +200,8 @@ Deep n-well at ss
    the deep n-well under the injection switch, tied to vdd through a short res_high_po and to nothing else,
    zigzagged under trap. The well's junction to the substrate (diode_ps2dn, 88 um2 and 38 um, estimated from
    the well as it will be drawn) is now in ring_core, and the same 10 ns take 3.11 iterations a point with no
-   rejected point, against 3.25 at tt.
+   rejected point, against 3.25 at tt. The whole ss loop with KLU then finished at 9.0 ms a point, against
+   9.3 at tt in the same run.
 
 Kvco across the corners
    With the loads of the loop, the ring bench gives Kvco of 98 to 114 MHz/V at tt, 73 to 84 at ss and 121 to

@@ -76,6 +76,13 @@ spreads well beyond its 90 to 110 MHz/V with the corner.
 The tt loop run costs 3.9 to 4.6 ms a time point over 241,000 points, 16.5 to 19 minutes of wall time on one core (alone, and beside the ss and ff runs in signoff); the whole
 transistor deck has about 900 MOSFETs.
 
+The loop deck is solved with KLU. With the deep n-well's junction to the substrate in ring_core, the ss loop now
+finishes: `signoff sim signoff/figil.toml loop --corner tt,ss -j 2` on a loaded machine took 9.27 ms a point at
+tt (3.54 Newton iterations a point) and 9.01 ms a point at ss (3.22), about 38 minutes each. The tt figures of
+that run agree with the table above (locked, 4.62 ps of drift, -34.8 dBc, 26.1 ps, 7.07 mW). At ss the loop does
+not lock from its preset band (see `signoff/pending`), but the spur (-35.7 dBc) and the narrowest pulse (88.2%)
+meet their rows.
+
 ## Running
 
 The main job is the closed transistor loop at the typical corner:
