@@ -3,9 +3,8 @@ CORNER ?= tt
 CONFIG := signoff/figil.toml
 BLOCK_BENCHES := ring_core injection replica_bias cml2cmos out_buffer retime_ff divider pfd ref_buffer \
                  charge_pump loop_filter pulse_gen
-STAND_INS := ref_buffer,pulse_gen,ring_core,replica_bias,cml2cmos,out_buffer,divider,pfd,charge_pump,loop_filter,retime_ff
 
-.PHONY: all benches loop loop-behavioural cosim test test-quick signoff plots clean $(BLOCK_BENCHES:%=bench-%)
+.PHONY: all benches loop loop-whole cosim test test-quick signoff plots clean $(BLOCK_BENCHES:%=bench-%)
 
 all: test
 
@@ -19,13 +18,14 @@ $(BLOCK_BENCHES:%=bench-%): bench-%: $(PYTHON)
 
 benches: $(BLOCK_BENCHES:%=bench-%)
 
-# whole transistor loop at one corner, as signoff runs it
+# the loop bench at one corner, as signoff runs it: the settling run with the fitted oscillator, then the
+# short run on transistors alone
 loop: $(PYTHON)
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-# the same run plan with every block replaced by its stand-in
-loop-behavioural: $(PYTHON)
-	FIGIL_STAND_INS=$(STAND_INS) signoff sim $(CONFIG) loop --corner $(CORNER)
+# the whole transistor loop at one corner, outside CI
+loop-whole: $(PYTHON)
+	FIGIL_LOOP=whole signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # figil_ctrl in ngspice through d_cosim, clocked by bench sources
 cosim:
@@ -44,7 +44,7 @@ signoff:
 	signoff run $(CONFIG)
 
 plots: $(PYTHON)
-	$(PYTHON) doc/plots/lock_transient.py build/signoff/figil.sim.loop/spec/loop/tt/run/waves.txt doc/plots/lock_transient.png
+	$(PYTHON) doc/plots/lock_transient.py build/signoff/figil.sim.loop/spec/loop/tt/settling/waves.txt doc/plots/lock_transient.png
 	$(PYTHON) doc/plots/tuning_curves.py build/signoff/figil.sim.ring/spec/ring/tt/run.log doc/plots/tuning_curves.png
 
 clean:

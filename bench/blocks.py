@@ -50,12 +50,9 @@ def lock_time(fit_path):
     return {name: value for name, value in found.items() if name.startswith("lock_time_us")}
 
 
-def main():
-    corner = spice.corner_from_env()
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "blocks" / corner.name))
+def fit_corner(corner, folder):
+    """Run the block benches at the corner, two at a time, and fit the loop model to them."""
     folder.mkdir(parents=True, exist_ok=True)
-
-    # block benches
     logs = {}
     with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
         for name, text, seconds in pool.map(lambda name: run_deck(name, corner, folder), DECKS):
@@ -63,12 +60,17 @@ def main():
             print(f"note: {deck_path(name).name} ran in {seconds:.0f} s")
     figures = {name: spice.figures(text) for name, text in logs.items()}
     figures["corner"] = {"vdd": corner.vdd}
-
-    # fit
     fit = extract.fit_from_figures(corner.name, figures, logs["ring"])
+    fit.to_json(folder / "fit.json")
+    print(f"note: fit written to {folder / 'fit.json'}")
+    return fit
+
+
+def main():
+    corner = spice.corner_from_env()
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    fit = fit_corner(corner, folder)
     fit_path = folder / "fit.json"
-    fit.to_json(fit_path)
-    print(f"note: fit written to {fit_path}")
 
     # model
     results = {n: analysis.bandwidths(fit, n) for n in (5, 6, 7)}

@@ -1,50 +1,102 @@
 #!/usr/bin/env python3
-"""Closed FIGIL loop at one corner: lock in fallback, inject, settle, then a 2.5 ns reference jump."""
+"""Closed FIGIL loop at one corner, as the settling and short transistor runs or as one whole transistor run."""
 
 import argparse
 import os
 import re
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np  # noqa: E402
 
+from blocks import fit_corner  # noqa: E402
 from figil import measure, spice  # noqa: E402
+from model import analysis  # noqa: E402
 
 ROOT = spice.ROOT
 N = 7
 F_REF = 100e6
 T_REF = 1 / F_REF
+F_OUT = N * F_REF
 STEP_DELAY = 2.5e-9
 START_ERROR = 150e-12
-
-# run plan, in reference cycles
-FIRST_EDGE = 2
-PUMP_ON = 4
-INJECT = 70
-JUMP = 150
-AFTER_JUMP = 20
-WINDOW = 20
-PRE_RUN = 8
-
-# Band search keeps the highest band at or below 700 MHz at vhold (ring bench band table), and vctrl is set
-# for 700 MHz in that band. The calibration logic is not built yet: the tt trim of 4 extends the window offsets
-# of tt loop runs at codes 7 and 6 (43 and 36 ps, falling with the code) toward zero, and ss and ff keep the
-# middle code.
-PRESETS = {
-    "tt": {"band": 7, "trim": 4, "vctrl": 0.593},
-    "ss": {"band": 10, "trim": 8, "vctrl": 0.72},
-    "ff": {"band": 5, "trim": 8, "vctrl": 0.70},
-}
-
+# A pulse more than about 100 ps after the s1 crossing pushes the ring on toward the next crossing, so the run
+# started in lock begins with a step inside the injection bench's range of +-50 ps.
+SHORT_STEP = 40e-12
 PHASES = ["clk0", "clk90", "clk180", "clk270"]
-# figil_ctrl is not in this deck, so its share of the power budget is added
+SAVED = ["ref_in", "ref_pfd", "fb", "clk0", "clk90", "clk180", "clk270", "vctrl", "agree", "late", "inj_en"]
+OSCILLATOR = ["ring_core", "replica_bias"]
+
+# figil_ctrl is not in these decks, so its share of the power budget is added
 LOGIC_ALLOWANCE_MW = 0.5
 
-SAVED = ["ref_in", "ref_pfd", "fb", "clk0", "clk90", "clk180", "clk270", "vctrl", "agree", "late", "inj_en"]
+
+@dataclass(frozen=True)
+class Plan:
+    """A run in reference cycles: the pump and injection turn on, the jump, and the cycles after it."""
+    first_edge: int
+    pump_on: int
+    inject: int
+    jump: int
+    after_jump: int
+    window: int
+    steps_per_cycle: int
+
+
+# whole transistor loop: fallback acquisition from vhold, injection, the window, the jump
+WHOLE = Plan(first_edge=2, pump_on=4, inject=70, jump=150, after_jump=20, window=20, steps_per_cycle=200)
+# the same plan with the fitted oscillator, at the time step that frequency needs; it stops at the jump
+SETTLING = Plan(first_edge=2, pump_on=4, inject=40, jump=100, after_jump=0, window=20, steps_per_cycle=50)
+# transistors alone, started in lock and injected from the first edge: the step decays, the window, the jump
+SHORT = Plan(first_edge=2, pump_on=2, inject=2, jump=20, after_jump=4, window=6, steps_per_cycle=200)
+# open-loop runs that measure the ring's frequency at the preset and where the divider's edges fall
+OPEN = Plan(first_edge=2, pump_on=0, inject=0, jump=0, after_jump=0, window=4, steps_per_cycle=50)
+OPEN_CYCLES = 6
+
+# preset nodes are let go of before the first reference edge
+PRESET_RELEASE = 3e-9
+RING_RELEASE = 0.3e-9
+
+
+@dataclass(frozen=True)
+class Preset:
+    band: int
+    trim: int
+    vctrl: float
+
+
+class CornerFit:
+    """Codes, presets and stand-in parameters from the loop model fitted at this corner."""
+
+    def __init__(self, fit):
+        self.fit = fit
+        predicted = analysis.predict(fit, N)
+        if predicted["trim"] is None:
+            raise spice.SimulationError(f"the fitted model's calibration does not balance at {fit.corner}")
+        self.band, self.trim, self.vctrl = predicted["band"], predicted["trim"], predicted["vctrl"]
+        self.vhold = fit.vhold_v
+        self.kvco_hz_per_v = fit.band_kvco_hz_per_v[self.band]
+
+    def stand_ins(self):
+        """The oscillator stand-in at the searched band: f = f(0.45 V) + Kvco (vctrl - 0.45 V), and a pull whose
+        share over one pulse is the fitted beta, 1 - exp(-2 pull w) = beta."""
+        beta = self.fit.injection_share(0.0)
+        width = self.fit.sources["pulse_gen"]["width_thr_ps"] * 1e-12
+        return {
+            "ring_core": {"f_low": self.fit.ring_hz(self.band, 0.45), "f_band": 0.0, "kvco": self.kvco_hz_per_v,
+                          "pull": -np.log(1 - beta) / (2 * width)},
+            "replica_bias": {"vhold_level": self.vhold},
+        }
+
+    def step_response(self, cycles):
+        """The model's divider error after the starting step, as a share of the step."""
+        response = analysis.step_response(self.fit, N, True, -SHORT_STEP, cycles, trim=self.trim)
+        return response / response[0]
 
 
 def bits(value, count):
@@ -90,16 +142,15 @@ def filter_nodes(netlist_text):
     return sorted(nodes - {body[2], body[1], "0"})
 
 
-def deck(corner, preset, netlist_text, reference, controls, end, step):
-    vdd = corner.vdd
+def deck(vdd, preset, netlist_text, reference, controls, end, step):
     lines = [
         "Vdd vdd 0 {vdd}",
         f"Vref refsrc 0 {reference}",
         "Rref refsrc ref_in 50",
     ]
-    for index, bit in enumerate(bits(preset["band"], 4)):
+    for index, bit in enumerate(bits(preset.band, 4)):
         lines.append(f"Vband{3 - index} band{3 - index} 0 {bit * vdd}")
-    for index, bit in enumerate(bits(preset["trim"], 4)):
+    for index, bit in enumerate(bits(preset.trim, 4)):
         lines.append(f"Vtrim{3 - index} trim{3 - index} 0 {bit * vdd}")
     for index, bit in enumerate(bits(N - 5, 2)):
         lines.append(f"Vnsel{1 - index} n_sel{1 - index} 0 {bit * vdd}")
@@ -113,9 +164,13 @@ def deck(corner, preset, netlist_text, reference, controls, end, step):
         "Cload180 clk180 0 20f",
         "Cload270 clk270 0 20f",
     ]
-    preset_nodes = ["vctrl"] + [f"xdut.xfilter.{node}" for node in filter_nodes(netlist_text)]
-    lines.append(".ic " + " ".join(f"v({node})={preset['vctrl']}" for node in preset_nodes))
-    lines.append(f".ic v(xdut.s0p)={vdd} v(xdut.s0n)={vdd - 0.4}")
+    # The whole deck's operating point fails by gmin and source stepping, and ngspice's transient start then
+    # drops every .ic, so the bench pulls the preset nodes to their values through 100 ohm until they let go.
+    preset_nodes = {"vctrl": preset.vctrl} | {f"xdut.xfilter.{node}": preset.vctrl for node in filter_nodes(netlist_text)}
+    preset_nodes |= {"xdut.s0p": vdd, "xdut.s0n": vdd - 0.4}
+    for index, (node, value) in enumerate(preset_nodes.items()):
+        release = RING_RELEASE if node.startswith("xdut.s0") else PRESET_RELEASE
+        lines.append(f"Bpreset{index} {node} 0 I = (V({node}) - {value:.5f}) * 0.01 * (1 - u(time - {release:.3e}))")
     # Newton took 17 iterations a point at the default 1 pA and 1 uV; 100 pA and 10 uV are still far below
     # the pump's 3.6 uA unit and the ring's 0.4 V swing
     lines.append(".option method=trap abstol=1e-10 vntol=1e-5")
@@ -134,82 +189,45 @@ def deck(corner, preset, netlist_text, reference, controls, end, step):
     return "\n".join(lines)
 
 
-def read_netlist(behavioural):
-    """The cells as one text: signoff's netlist, or cells/, with any stand-ins from bench/behavioural."""
+def replace_cells(netlist_text, stand_ins):
+    """The netlist with each named cell replaced by its stand-in under bench/behavioural, parameters filled in."""
+    text = netlist_text
+    for name, parameters in stand_ins.items():
+        stand_in = (ROOT / "bench" / "behavioural" / f"{name}.spice").read_text()
+        for key, value in parameters.items():
+            stand_in, count = re.subn(rf"\b{key}=\S+", f"{key}={value:.6g}", stand_in)
+            if count != 1:
+                raise spice.SimulationError(f"the {name} stand-in has {count} parameters named {key}")
+        text, count = re.subn(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends[^\n]*\n?", "", text)
+        if count != 1:
+            raise spice.SimulationError(f"{name} is in the netlist {count} times")
+        text += stand_in
+    return text
+
+
+def read_netlist():
     given = os.environ.get("SIGNOFF_NETLIST")
     if not given:
         raise spice.SimulationError("SIGNOFF_NETLIST is not set; run the loop through signoff sim")
-    text = Path(given).read_text()
-    for name in behavioural:
-        stand_in = ROOT / "bench" / "behavioural" / f"{name}.spice"
-        text = re.sub(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends[^\n]*\n?", "", text)
-        text += stand_in.read_text()
-    return text + (spice.CELLS / "figil_analog.spice").read_text()
+    return Path(given).read_text() + (spice.CELLS / "figil_analog.spice").read_text()
 
 
-def simulate(corner, preset, netlist_text, folder, name, reference, controls, end, step):
-    body = deck(corner, preset, netlist_text, reference, controls, end, step)
+def simulate(corner, preset, netlist_text, folder, reference, controls, end, step):
+    body = deck(corner.vdd, preset, netlist_text, reference, controls, end, step)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(netlist_text)
-    text = f"* {name} at {corner.name}\n{spice.header(corner)}.include cells.spice\n.option num_threads=1\n{body}\n.end\n"
+    text = f"* {folder.name} at {corner.name}\n{spice.header(corner)}.include cells.spice\n.option num_threads=1\n{body}\n.end\n"
     started = time.monotonic()
-    log = spice.run(text, folder, name, minutes=60)
-    return log, time.monotonic() - started
-
-
-def rising(waves, name, vdd):
-    return measure.edges(waves["time"], waves[f"v({name})"], vdd / 2, "rising")
-
-
-def align(corner, preset, netlist_text, folder):
-    """Shift of the reference that makes its PFD edge lead the divider's by START_ERROR when the pump turns on.
-
-    The run before the jump is deterministic, so an open-loop run of the same start shows where the divider's
-    edges fall."""
-    vdd = corner.vdd
-    edges = reference_edges(FIRST_EDGE * T_REF, PRE_RUN)
-    end = edges[-1] + T_REF
-    controls = {"inj_en": logic_level([], vdd, 0), "boost": logic_level([], vdd, 1),
-                "pump_en": logic_level([], vdd, 1), "hold": logic_level([], vdd, 1)}
-    log, seconds = simulate(corner, preset, netlist_text, folder / "align", "align",
-                            reference_source(edges, vdd, end), controls, end, 20e-12)
-    waves = measure.read_waves(folder / "align" / "waves.txt", ["v(fb)", "v(ref_pfd)"])
-    fb, ref_pfd = rising(waves, "fb", vdd), rising(waves, "ref_pfd", vdd)
-    delays = [pfd - max(edge for edge in edges if edge <= pfd) for pfd in ref_pfd if pfd > edges[0]]
-    if len(fb) < 3 or not delays:
-        raise spice.SimulationError(f"the open-loop run gave {len(fb)} divider and {len(delays)} reference edges")
-    pfd_at_pump_on = edges[0] + (PUMP_ON - FIRST_EDGE) * T_REF + delays[-1]
-    target = min(fb, key=lambda edge: abs(edge - START_ERROR - pfd_at_pump_on))
-    shift = (target - START_ERROR - pfd_at_pump_on + T_REF / 2) % T_REF - T_REF / 2
-    return shift, delays[-1], seconds
-
-
-def run_loop(corner, preset, netlist_text, folder, shift, stop=None):
-    vdd = corner.vdd
-    edges = reference_edges(FIRST_EDGE * T_REF + shift, JUMP + AFTER_JUMP - FIRST_EDGE, JUMP - FIRST_EDGE)
-    at = {cycle: edges[cycle - FIRST_EDGE] for cycle in (PUMP_ON, INJECT, INJECT + 1, JUMP, JUMP + 1)}
-    end = at[JUMP] + AFTER_JUMP * T_REF
-    if stop is not None:
-        edges, end = [rise for rise in edges if rise + T_REF < stop], stop
-    # The logic's moves: vctrl held at vhold until the pump starts, injection on mid-cycle, pump lowered at the
-    # falling edge after the first pulse, and after the jump both undone once the pulse in flight has passed.
-    # hold also keeps the operating point of vctrl where the solver's own start may lose the preset.
-    controls = {
-        "pump_en": logic_level([], vdd, 1),
-        "inj_en": logic_level([(at[INJECT] + 3e-9, 1), (at[JUMP + 1] + 1e-9, 0)], vdd, 0),
-        "boost": logic_level([(at[INJECT + 1] + T_REF / 2, 0), (at[JUMP + 1] + 1e-9, 1)], vdd, 1),
-        "hold": logic_level([(at[PUMP_ON] - 3e-9, 0)], vdd, 1),
-    }
-    step = 1 / (N * F_REF) / 200
-    log, seconds = simulate(corner, preset, netlist_text, folder / "run", "loop", reference_source(edges, vdd, end),
-                            controls, end, step)
-    return log, seconds, at, end
+    log = spice.run(text, folder, folder.name, minutes=60)
+    spent = cost(log)
+    spent["wall_s"] = time.monotonic() - started
+    return spent
 
 
 def cost(log):
     found = {}
-    for key, pattern in (("points", r"Transient timepoints\s*=\s*(\d+)"), ("cpu", r"Transient analysis time\s*=\s*([\d.eE+-]+)"),
-                         ("iterations", r"Transient iterations\s*=\s*(\d+)"), ("rejected", r"Rejected timepoints\s*=\s*(\d+)")):
+    for key, pattern in (("points", r"Transient timepoints\s*=\s*(\d+)"), ("iterations", r"Transient iterations\s*=\s*(\d+)"),
+                         ("cpu", r"Transient analysis time\s*=\s*([\d.eE+-]+)"), ("rejected", r"Rejected timepoints\s*=\s*(\d+)")):
         match = re.search(pattern, log)
         if not match:
             raise spice.SimulationError(f"ngspice's rusage gave no {key}")
@@ -217,70 +235,243 @@ def cost(log):
     return found
 
 
-def loop_figures(path, vdd, at, end):
-    """The rows' figures over the last WINDOW reference cycles before the jump, and the narrowest pulse after it."""
-    waves = measure.read_waves(path, ["v(ref_pfd)", "v(fb)", "v(agree)", "v(late)", "i(vdd)"] + [f"v({name})" for name in PHASES])
-    time_axis = waves["time"]
-    window = measure.reference_window(rising(waves, "ref_pfd", vdd), stop=at[JUMP], cycles=WINDOW)
-    outputs = {name: rising(waves, name, vdd) for name in PHASES}
+def rising(waves, name, vdd):
+    return measure.edges(waves["time"], waves[f"v({name})"], vdd / 2, "rising")
 
-    error = measure.frequency(outputs["clk0"], window, N * F_REF).error_ppm
+
+def check_preset(waves, preset, at=PRESET_RELEASE + 1e-9, tolerance=5e-3):
+    """vctrl just after the preset lets go, read back in every run."""
+    start = float(np.interp(at, waves["time"], waves["v(vctrl)"]))
+    if abs(start - preset.vctrl) > tolerance:
+        raise spice.SimulationError(f"vctrl started at {start:.4f} V against its preset of {preset.vctrl:.4f} V")
+
+
+# runs
+
+def open_loop(corner, preset, netlist_text, folder, inject=False):
+    """Ring frequency at the preset, with the pump off, and the delay of the PFD's reference edge.
+
+    Returns (frequency in Hz, reference-to-ref_pfd delay, divider edges, cost)."""
+    vdd = corner.vdd
+    edges = reference_edges(OPEN.first_edge * T_REF, OPEN_CYCLES)
+    end = edges[-1] + T_REF
+    controls = {"inj_en": logic_level([], vdd, int(inject)), "boost": logic_level([], vdd, 0),
+                "pump_en": logic_level([], vdd, 0), "hold": logic_level([], vdd, 0)}
+    spent = simulate(corner, preset, netlist_text, folder, reference_source(edges, vdd, end), controls, end,
+                     T_REF / N / OPEN.steps_per_cycle)
+    waves = measure.read_waves(folder / "waves.txt", ["v(fb)", "v(ref_pfd)", "v(clk0)", "v(vctrl)"])
+    check_preset(waves, preset)
+    fb, ref_pfd, clk0 = (rising(waves, name, vdd) for name in ("fb", "ref_pfd", "clk0"))
+    delays = [pfd - max(edge for edge in edges if edge <= pfd) for pfd in ref_pfd if pfd > edges[0]]
+    counted = clk0[clk0 > edges[1]]
+    if len(fb) < 3 or not delays or counted.size < 2 * N:
+        raise spice.SimulationError(f"the open-loop run gave {len(fb)} divider, {len(delays)} reference and "
+                                    f"{counted.size} output edges")
+    hz = (counted.size - 1) / (counted[-1] - counted[0])
+    return hz, delays[-1], fb, spent
+
+
+def shift_for(fb, first_pfd, error):
+    """Shift of the reference that puts its PFD edge `error` ahead of the divider edge nearest to first_pfd."""
+    target = min(fb, key=lambda edge: abs(edge - error - first_pfd))
+    return (target - error - first_pfd + T_REF / 2) % T_REF - T_REF / 2
+
+
+def preset_in_lock(corner, fit, netlist_text, folder):
+    """The short run's vctrl and reference shift.
+
+    Two open-loop runs with injection, at the fitted vctrl and at one corrected by the fitted Kvco, place the
+    ring as the locked loop holds it, where the pulses' own pull is part of its frequency. The secant through
+    them gives vctrl for F_OUT, and the second run's divider edges give the shift. Where injection pins the
+    frequency, the secant's slope collapses and the fitted Kvco is used in its place."""
+    first = Preset(fit.band, fit.trim, fit.vctrl)
+    hz_first, _, _, spent_first = open_loop(corner, first, netlist_text, folder / "open_fitted", inject=True)
+    second = Preset(fit.band, fit.trim, first.vctrl + (F_OUT - hz_first) / fit.kvco_hz_per_v)
+    hz_second, pfd_delay, fb, spent_second = open_loop(corner, second, netlist_text, folder / "open_corrected", inject=True)
+    slope = (hz_second - hz_first) / (second.vctrl - first.vctrl)
+    if slope < 0.2 * fit.kvco_hz_per_v:
+        slope = fit.kvco_hz_per_v
+    preset = Preset(fit.band, fit.trim, second.vctrl + (F_OUT - hz_second) / slope)
+    shift = shift_for(fb, SHORT.first_edge * T_REF + pfd_delay, SHORT_STEP)
+    return preset, shift, {"open_error_ppm": (hz_first / F_OUT - 1) * 1e6, "corrected_error_ppm": (hz_second / F_OUT - 1) * 1e6,
+                           "vctrl_fitted": first.vctrl, "vctrl_lock": preset.vctrl, "kvco_open_mhz_per_v": slope / 1e6,
+                           "open_cpu_s": spent_first["cpu"] + spent_second["cpu"]}
+
+
+def whole_controls(plan, at, vdd):
+    """The logic's moves in the whole run: vctrl held at vhold until the pump starts, injection on mid-cycle, the
+    pump lowered at the falling edge after the first pulse, and after the jump both undone once the pulse in
+    flight has passed. hold also keeps the operating point of vctrl where the solver's own start may lose it."""
+    return {
+        "pump_en": logic_level([], vdd, 1),
+        "inj_en": logic_level([(at[plan.inject] + 3e-9, 1)] + ([(at[plan.jump + 1] + 1e-9, 0)] if plan.after_jump else []), vdd, 0),
+        "boost": logic_level([(at[plan.inject + 1] + T_REF / 2, 0)] + ([(at[plan.jump + 1] + 1e-9, 1)] if plan.after_jump else []), vdd, 1),
+        "hold": logic_level([(at[plan.pump_on] - 3e-9, 0)], vdd, 1),
+    }
+
+
+def short_controls(plan, at, vdd):
+    """Injection and the lowered pump from the first edge; after the jump, fallback once the pulse in flight has
+    passed. The pump waits for the first edge, because the PFD's state from the solver's start is arbitrary."""
+    return {
+        "pump_en": logic_level([(at[plan.first_edge] - 1e-9, 1)], vdd, 0),
+        "inj_en": logic_level([(at[plan.jump + 1] + 1e-9, 0)], vdd, 1),
+        "boost": logic_level([(at[plan.jump + 1] + 1e-9, 1)], vdd, 0),
+        "hold": logic_level([], vdd, 0),
+    }
+
+
+def closed_run(corner, preset, netlist_text, folder, plan, shift, controls_for):
+    vdd = corner.vdd
+    cycles = plan.jump + plan.after_jump - plan.first_edge + (1 if not plan.after_jump else 0)
+    edges = reference_edges(plan.first_edge * T_REF + shift, cycles, plan.jump - plan.first_edge)
+    at = {cycle: edges[cycle - plan.first_edge] for cycle in range(plan.first_edge, plan.first_edge + cycles)}
+    end = at[plan.jump] + plan.after_jump * T_REF + (0.2 * T_REF if not plan.after_jump else 0)
+    spent = simulate(corner, preset, netlist_text, folder, reference_source(edges, vdd, end), controls_for(plan, at, vdd),
+                     end, T_REF / N / plan.steps_per_cycle)
+    check_preset(measure.read_waves(folder / "waves.txt", ["v(vctrl)"]), preset)
+    return spent, at, end
+
+
+# figures
+
+def lock_figures(waves, vdd, stop, cycles):
+    """Frequency error and divider drift over the last `cycles` reference cycles before stop."""
+    window = measure.reference_window(rising(waves, "ref_pfd", vdd), stop=stop, cycles=cycles)
+    error = measure.frequency(rising(waves, "clk0", vdd), window, F_OUT).error_ppm
     try:
         drift = measure.drift(window, rising(waves, "fb", vdd))
     except measure.MeasurementError as problem:
         print(f"note: divider out of step with the reference: {problem}", file=sys.stderr)
         drift = None
+    locked = drift is not None and abs(error) <= 100 and drift.drift_ps <= 5
+    found = {"locked": float(locked), "freq_error_ppm": error}
+    if drift is not None:
+        found |= {"drift_ps": drift.drift_ps, "offset_ps": drift.mean_offset_ps}
+    return window, found
+
+
+def clock_figures(waves, vdd, window, change):
+    """Spur, period jitter and power over the window, and the narrowest pulse over the change."""
+    time_axis = waves["time"]
+    outputs = {name: rising(waves, name, vdd) for name in PHASES}
     spur = measure.worst({name: measure.reference_spur(edges, window).dbc for name, edges in outputs.items()}, "max")
     jitter = measure.worst({name: measure.period_jitter(edges, window) for name, edges in outputs.items()}, "max")
-
     inside = (time_axis >= window.start) & (time_axis <= window.stop)
     supply = -vdd * np.trapezoid(waves["i(vdd)"][inside], time_axis[inside]) / (window.stop - window.start)
-
-    change = measure.Window(np.array([at[JUMP] - T_REF, end]))
     pulses = {name: (outputs[name], measure.edges(time_axis, waves[f"v({name})"], vdd / 2, "falling")) for name in PHASES}
-    narrowest = measure.narrowest_pulse(pulses, change, N * F_REF)
-
-    after = (time_axis >= at[JUMP]) & (time_axis <= at[JUMP] + 2 * T_REF)
+    narrowest = measure.narrowest_pulse(pulses, change, F_OUT)
     samples = np.interp(window.reference[:-1] + T_REF / 2, time_axis, waves["v(late)"])
-    locked = drift is not None and abs(error) <= 100 and drift.drift_ps <= 5
-    figures = {"locked": float(locked), "freq_error_ppm": error}
-    if drift is not None:
-        figures |= {"drift_ps": drift.drift_ps, "offset_ps": drift.mean_offset_ps}
-    return figures | {
+    return {
         "spur_dbc": spur[1],
         "dj_pp_ps": jitter[1],
         "analog_power_mw": supply * 1e3,
         "power_mw": supply * 1e3 + LOGIC_ALLOWANCE_MW,
         "min_pulse_pct": narrowest.percent,
-        "agree_low_after_jump": float(waves["v(agree)"][after].min() < vdd / 2),
         "late_fraction": float(np.mean(samples > vdd / 2)),
     }
 
 
+def all_waves(path):
+    return measure.read_waves(path, ["v(ref_pfd)", "v(fb)", "v(agree)", "v(late)", "v(vctrl)", "i(vdd)"]
+                              + [f"v({name})" for name in PHASES])
+
+
+def whole_figures(path, vdd, plan, at, end):
+    waves = all_waves(path)
+    window, found = lock_figures(waves, vdd, at[plan.jump], plan.window)
+    change = measure.Window(np.array([at[plan.jump] - T_REF, end]))
+    after = (waves["time"] >= at[plan.jump]) & (waves["time"] <= at[plan.jump] + 2 * T_REF)
+    found |= clock_figures(waves, vdd, window, change)
+    found["agree_low_after_jump"] = float(waves["v(agree)"][after].min() < vdd / 2)
+    return found
+
+
+def short_figures(path, vdd, plan, at, end, fit):
+    """The short transistor run: the right count, a correction of the right sign, the step against the model.
+
+    The count is one divider edge within half a reference period of every reference edge and N output edges
+    between divider edges. The correction has the right sign when the first move of the divider's offset is
+    toward zero and the offset at the window's start is smaller than at the first edge."""
+    waves = all_waves(path)
+    reference = rising(waves, "ref_pfd", vdd)
+    steps = measure.reference_window(reference, stop=at[plan.jump], cycles=plan.jump - plan.first_edge - 1)
+    window, found = lock_figures(waves, vdd, at[plan.jump], plan.window)
+    fb = rising(waves, "fb", vdd)
+    clk0 = rising(waves, "clk0", vdd)
+    halves = np.concatenate([steps.reference - T_REF / 2, [steps.stop + T_REF / 2]])
+    per_reference = np.histogram(fb, bins=halves)[0]
+    inside = fb[(fb >= steps.start - T_REF / 2) & (fb <= steps.stop + T_REF / 2)]
+    per_divider = np.histogram(clk0, bins=inside)[0]
+    found["count_ok"] = float((per_reference == 1).all() and (per_divider == N).all())
+
+    try:
+        offsets = measure.drift(steps, fb).offsets
+    except measure.MeasurementError as problem:
+        print(f"note: divider out of step in the short run: {problem}", file=sys.stderr)
+        offsets = None
+    if offsets is None:
+        found |= {"sign_ok": 0.0}
+    else:
+        decay = offsets[: len(offsets) - plan.window]
+        found["sign_ok"] = float(abs(decay[-1]) < abs(decay[0]) and np.sign(decay[1] - decay[0]) == -np.sign(decay[0]))
+        found["step_error_pct"] = float(100 * np.max(np.abs(decay / decay[0] - fit.step_response(len(decay)))))
+        found["start_offset_ps"] = float(decay[0] * 1e12)
+        found["window_offset_ps"] = float(decay[-1] * 1e12)
+    change = measure.Window(np.array([at[plan.jump] - T_REF, end]))
+    found |= clock_figures(waves, vdd, window, change)
+    return found
+
+
+def run_pair(corner, fit, netlist_text, folder):
+    """The settling run with the fitted oscillator stand-in, then the short run on transistors alone."""
+    vdd = corner.vdd
+    figures = {}
+
+    behavioural = replace_cells(netlist_text, fit.stand_ins())
+    settling_preset = Preset(fit.band, fit.trim, fit.vhold)
+    _, pfd_delay, fb, _ = open_loop(corner, settling_preset, behavioural, folder / "settling_open")
+    shift = shift_for(fb, SETTLING.first_edge * T_REF + pfd_delay + (SETTLING.pump_on - SETTLING.first_edge) * T_REF, START_ERROR)
+    spent, at, end = closed_run(corner, settling_preset, behavioural, folder / "settling", SETTLING, shift, whole_controls)
+    _, settled = lock_figures(all_waves(folder / "settling" / "waves.txt"), vdd, at[SETTLING.jump], SETTLING.window)
+    figures |= {f"settling_{name}": value for name, value in settled.items()}
+    figures["settling_cpu_s"] = spent["cpu"]
+
+    preset, shift, found = preset_in_lock(corner, fit, netlist_text, folder)
+    figures |= found
+    spent, at, end = closed_run(corner, preset, netlist_text, folder / "short", SHORT, shift, short_controls)
+    short = short_figures(folder / "short" / "waves.txt", vdd, SHORT, at, end, fit)
+    renamed = {"locked": "short_locked", "freq_error_ppm": "short_freq_error_ppm", "drift_ps": "short_drift_ps",
+               "offset_ps": "short_offset_ps"}
+    figures |= {renamed.get(name, name): value for name, value in short.items()}
+    figures["drift_ps"] = settled.get("drift_ps", float("nan"))
+    figures["locked"] = float(settled["locked"] and short["count_ok"] and short["sign_ok"])
+    return figures, spent
+
+
+def run_whole(corner, fit, netlist_text, folder):
+    preset = Preset(fit.band, fit.trim, fit.vhold)
+    _, pfd_delay, fb, _ = open_loop(corner, preset, netlist_text, folder / "open")
+    shift = shift_for(fb, WHOLE.first_edge * T_REF + pfd_delay + (WHOLE.pump_on - WHOLE.first_edge) * T_REF, START_ERROR)
+    spent, at, end = closed_run(corner, preset, netlist_text, folder / "run", WHOLE, shift, whole_controls)
+    return whole_figures(folder / "run" / "waves.txt", corner.vdd, WHOLE, at, end), spent
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--behavioural", default=os.environ.get("FIGIL_STAND_INS", ""),
-                        help="comma-separated cells to replace by their fitted stand-ins")
+    parser.add_argument("--whole", action="store_true", default=os.environ.get("FIGIL_LOOP") == "whole",
+                        help="one whole transistor run in place of the settling and short runs")
     arguments = parser.parse_args(argv)
     corner = spice.corner_from_env()
-    preset = PRESETS[corner.name]
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / corner.name)
-    behavioural = [name for name in arguments.behavioural.split(",") if name]
-    netlist_text = read_netlist(behavioural)
-
-    # FIGIL_LOOP_STOP_NS ends the run early and skips the alignment, to read the solver's rate alone
-    stop = os.environ.get("FIGIL_LOOP_STOP_NS")
-    if stop:
-        log, seconds, at, end = run_loop(corner, preset, netlist_text, folder, 0.0, float(stop) * 1e-9)
-        figures, align_seconds = {}, 0.0
-    else:
-        shift, pfd_delay, align_seconds = align(corner, preset, netlist_text, folder)
-        log, seconds, at, end = run_loop(corner, preset, netlist_text, folder, shift)
-        figures = loop_figures(folder / "run" / "waves.txt", corner.vdd, at, end)
-    spent = cost(log)
-    figures |= {"points": spent["points"], "cpu_s": spent["cpu"], "ms_per_point": 1e3 * spent["cpu"] / spent["points"],
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    netlist_text = read_netlist()
+    fit = CornerFit(fit_corner(corner, folder / "fit"))
+    figures = {"band": fit.band, "trim": fit.trim}
+    found, spent = (run_whole if arguments.whole else run_pair)(corner, fit, netlist_text, folder)
+    figures |= found
+    figures |= {"points": spent["points"], "ms_per_point": 1e3 * spent["cpu"] / spent["points"],
                 "iterations_per_point": spent["iterations"] / spent["points"], "rejected_points": spent["rejected"],
-                "wall_s": seconds + align_seconds}
+                "cpu_s": spent["cpu"]}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

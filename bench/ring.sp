@@ -53,6 +53,31 @@ Rstrobe 0 strobe 1k
 Xdiv vdd 0 c1p n_sel1 n_sel0 fb divider
 Xlate vdd 0 c1n strobe late retime_ff
 
+* wires between the blocks, the estimates of figil_analog
+Cw_s0p s0p 0 4f
+Cw_s0n s0n 0 4f
+Cw_s1p s1p 0 4f
+Cw_s1n s1n 0 4f
+Cw_s2p s2p 0 4f
+Cw_s2n s2n 0 4f
+Cw_s3p s3p 0 4f
+Cw_s3n s3n 0 4f
+Cw_vbn vbn 0 8f
+Cw_vbp vbp 0 8f
+Cw_inj inj 0 6f
+Cw_c0p c0p 0 4f
+Cw_c0n c0n 0 4f
+Cw_c1p c1p 0 4f
+Cw_c1n c1n 0 4f
+Cw_c2p c2p 0 4f
+Cw_c2n c2n 0 4f
+Cw_c3p c3p 0 4f
+Cw_c3n c3n 0 4f
+Cw_clk0 clk0 0 8f
+Cw_clk90 clk90 0 8f
+Cw_clk180 clk180 0 8f
+Cw_clk270 clk270 0 8f
+
 * start-up kick, gone before the counted cycles
 Ikick s0n 0 pulse(0 50u 0.2n 50p 50p 300p 1)
 
