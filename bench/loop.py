@@ -51,7 +51,7 @@ class Plan:
 # whole transistor loop: fallback acquisition from vhold, injection, the window, the jump
 WHOLE = Plan(first_edge=2, pump_on=4, inject=70, jump=150, after_jump=20, window=20, steps_per_cycle=200)
 # the same plan with the fitted oscillator, at the time step that frequency needs; it stops at the jump
-SETTLING = Plan(first_edge=2, pump_on=4, inject=40, jump=100, after_jump=0, window=20, steps_per_cycle=50)
+SETTLING = Plan(first_edge=2, pump_on=4, inject=40, jump=150, after_jump=0, window=20, steps_per_cycle=50)
 # transistors alone, started in lock and injected from the first edge: the step decays, the window, the jump
 SHORT = Plan(first_edge=2, pump_on=2, inject=2, jump=20, after_jump=4, window=6, steps_per_cycle=200)
 # open-loop runs that measure the ring's frequency at the preset and where the divider's edges fall

@@ -55,7 +55,7 @@ Ikick s0n 0 pulse(0 50u 0.2n 50p 50p 300p 1)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p 14n 0 2p
+tran 4p 14n 0 4p
 wrdata quad.txt v(s0p) v(s0n) v(s2p) v(s2n) v(c0p) v(c0n) v(c2p) v(c2n) v(clk0) v(clk90) v(clk180) v(clk270)
 meas tran ta when v(s0p)=v(s0n) rise=1 td=6n
 meas tran tb when v(s0p)=v(s0n) rise=5 td=6n

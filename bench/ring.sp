@@ -125,9 +125,9 @@ while b < 16
     end
 
     * The bias network rings for about 20 ns after the ring starts from its operating point,
-    * moving the frequency by up to 1%, so the count skips 8 ns and then spans at least 20 ns.
+    * moving the frequency by up to 1%, so the count skips 8 ns and then spans at least 12 ns.
     let tstep = 1 / (50 * fest)
-    let tcount = 20e-9
+    let tcount = 12e-9
     if 10 / fest > tcount
       let tcount = 10 / fest
     end

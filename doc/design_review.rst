@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reading and arithmetic with no simulation, and a second
-pass over the plan and the specification added two cases. Each finding below states the failing case, how badly
+pass over the plan and the specification added two cases (S1 and S2). Each finding below states the failing case, how badly
 it hurts, the fix taken into the first cut, and the test or run that must show the fix. The last column says
 whether that test exists in the project now.
 
@@ -91,7 +91,7 @@ whether that test exists in the project now.
      - cost per point measured at tt and written in the README; two-run replacement above 30 minutes a corner
      - loop bench run time at tt
      - yes
-   * - 10
+   * - S1
      - At 1.89 V the outputs swing between 1.49 and 1.89 V, so a switch gate at common mode plus 1.1 V reaches
        2.79 V. An nfet_01v8_lvt with its bulk in the substrate then sees 2.79 V from gate to bulk, over the 1.98 V
        that any terminal pair may see, and ngspice does not flag it.
@@ -100,7 +100,7 @@ whether that test exists in the project now.
        p-well biased near 1 V; the injection bench reports every terminal pair, bulk and well included
      - ``bench/injection.sp`` at tt, ss and ff
      - yes (largest pair 1.885 V at ff)
-   * - 11
+   * - S2
      - The power row reads the supply power of the transistor loop, where the logic draws nothing, so the IP can
        pass at 9.7 mW analog and take 10.2 mW with its 0.5 mW of logic.
      - misses the power row unseen
@@ -108,3 +108,203 @@ whether that test exists in the project now.
        flow's power report exceeds that allowance
      - loop bench ``power_mw``; flow bench
      - loop yes; flow bench no (not built)
+
+Review of the first transistor loop
+-----------------------------------
+
+The first closed loop was reviewed after it landed, from its netlists, the tt lock transient, a clean-clone CI
+run, a shortened ss run changed one thing at a time, and a 15-sample mismatch run of the ring, converters and
+output buffers at tt. Each finding is a failing case seen in simulation, numbered as in that review. The fixes
+and covering runs below are what the project holds now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 16 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - exists
+   * - 10
+     - Spacing errors of 67, 110 and 88 degrees at 3 sigma over 15 samples at tt, and two samples where a
+       converter stopped switching. The converter's push-pull stage of minimum devices sets nearly all of it.
+     - misses the spacing rows
+     - cml2cmos redesigned with an 8 um2 input pair, lvt followers, a second pair and a transimpedance inverter;
+       every sample now switches, and the ring's node capacitors were removed to give back the larger input
+       load. The spacing errors fell to about 21 to 29 degrees at 3 sigma, still far over 4 degrees, with the
+       converters' rising-edge spread as the largest share.
+     - quad bench, 30 mismatch samples at tt and nominal at every corner (``bench/quad.sp``)
+     - yes; the spacing rows stay open
+   * - 11
+     - The ss loop could not finish: the deep n-well tied to vdd through a short resistor and to nothing else
+       zigzagged under trap, at 16.5 Newton iterations a point and eight times tt's CPU.
+     - blocks every loop row at ss
+     - the deep n-well's junction to the substrate (diode_ps2dn, sized from the well as it will be drawn) is in
+       ring_core, and the loop deck is solved with KLU; ss now runs at the cost of tt a point
+     - the loop bench prints points, Newton iterations and ms a point at every corner
+     - yes
+   * - 12
+     - The project's own runner loaded the kit's combined library, whose ss and ff keep nominal resistors and
+       capacitors, so ``make loop`` disagreed with signoff and band presets read off a bench missed in the loop.
+     - misses lock at the corners
+     - every make target, quick check and bench runs through ``signoff sim``; the runner's own model path is
+       gone; the loop takes band, trim and vctrl from the model fitted at its corner
+     - ``make loop`` and ``signoff run`` run the same bench
+     - yes
+   * - 13
+     - After injection started the divider offset crept by 0.23 ps a cycle with the early/late flop late on
+       every cycle, and lock held by 0.27 ps against 5 ps.
+     - lock_typical can fall with any change
+     - a pump whose enable and boost leave its bias running (settled within 0.7% 50 ns after either changes);
+       the trim comes from the model's calibration; the model traces the tail to its slowest closed-loop pole
+       (0.65 MHz) and to a pulse 69 ps from the crossing at the preset code
+     - charge_pump bench settling figures; loop bench ``drift_ps`` and ``late_fraction``
+     - yes; see finding 13a
+   * - 13a
+     - In open-loop runs of the whole transistor deck at tt with injection on and the pump off, each pulse
+       advanced the ring by about 8.5 ps whatever its place within 100 ps of the s1 crossing, where the
+       injection bench gives a pull of 0.2 of the error. The injected loop then holds lock only through the
+       pump, as in the first loop.
+     - the injection does not lock the ring in the loop
+     - not fixed; the cause is open
+     - loop bench short run (``sign_ok``, ``step_error_pct``) and the step_agreement row
+     - the run exists; the row is open
+   * - 14
+     - Fallback acquisition from a 150 ps start swung past 250 ps both ways with a period near 0.5 us.
+     - misses bw_fallback and step_agreement
+     - the model puts the swing on the start at vhold together with the old pump's 300 to 500 ns bias start;
+       the pump's bias now runs all the time
+     - blocks bench bw_fb_mhz; loop bench settling run
+     - yes
+   * - 15
+     - pytest re-ran the block benches for 19 minutes and signoff waited 60 minutes on ss, 80 minutes in all.
+     - the next landing can fail CI on time
+     - quick checks run each block bench once, at tt, through ``signoff sim``; the loop is the two-run
+       replacement at every corner
+     - the clean-clone CI time in the README
+     - yes
+   * - 16
+     - A quick check held the ring's range to 480 and 730 MHz, which the ring rows judge.
+     - a second judge of one row
+     - removed, with the quick check of the band overlap
+     - none
+     - n/a
+   * - 17
+     - Kvco spreads from about 75 MHz/V at ss to 145 MHz/V at ff, so the fallback bandwidth follows it.
+     - misses bw_fallback at ff
+     - not built; the model shows that a boosted pump current set from a measured Kvco keeps the fallback loop
+       at 4.0 to 4.9 MHz
+     - blocks bench ``bw_fb_mhz`` and ``bw_fb_mhz_kvco_pump_nN`` at every corner
+     - the run exists; the row is open at ff
+   * - 18
+     - Drawing the ring can slow it more than its node capacitors give back, with power, Kvco and the
+       bandwidths following.
+     - misses rows after the drawing
+     - the model refits from the benches at every run; figil_analog carries wire loads between blocks from a
+       floorplan sketch, and the ring bench carries the same
+     - ring, blocks and loop benches at every corner
+     - yes for the schematic; the drawing is not made
+   * - 19
+     - The forced trim code had no source, and four codes flip both jitter and lock.
+     - misses lock and period jitter
+     - the model's calibration carries the fitted delays (pulse_gen, ref_pfd, converter, divider, pump and flop
+       offsets), and the loop takes its trim from it and prints the late fraction
+     - blocks bench ``trim_n7``; loop bench ``trim`` and ``late_fraction``
+     - yes
+   * - 19a
+     - A fault in the pump's N scaling moves no row, since every row is judged at N = 7.
+     - the circuit fault would catch nothing
+     - the planted fault removes one plate of C1, which moves bw_injection at N = 7
+     - ``tests/faults/loop_filter_one_c1_plate.patch``, caught by the blocks bench
+     - yes
+   * - 20
+     - The whole loop over 2.5 us at 200 steps a cycle took 23 to 27 minutes at tt, and over 60 minutes under
+       load.
+     - CI over its time
+     - the loop bench runs the specification's two runs at every corner: the settling run with the oscillator
+       stand-in fitted at the corner, and a short transistor run started in lock; the whole loop stays
+       ``make loop-whole``
+     - loop bench at every corner
+     - yes
+   * - 21
+     - The quadrature budget had no margin.
+     - misses the spacing rows
+     - the budget is 4.0 ps root sum of squares with input pairs of at least 8 um2
+     - quad bench
+     - yes; the converter is far over its share
+   * - 22
+     - The fallback-only mode, a mode change by register, the crossings on the drawn ring and a review of the
+       redesigned converter were not named.
+     - parts of the specification untested
+     - cocotb cases for the fallback-only mode and both mode changes; the review below
+     - logic bench
+     - yes; the crossings are not run
+
+Review of the redesigned converter, pump and loop bench
+-------------------------------------------------------
+
+One reviewer read the specification, the plan and the changed parts (cml2cmos, charge_pump, ring_core,
+figil_analog, the loop bench and its stand-ins) by reading and arithmetic, with the pulse generator's logs of a
+sign-off run at the same commit, and showed six faults. None is fixed in this state of the design; each stays
+open with the run that will show its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 16 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - exists
+   * - R1
+     - pulse_gen's strobe and ref_pfd replicas each drive a converter copy through a CML stage with 6.5 kohm
+       loads, tuned for the first converter's 20 fF input. The 8 um2 pair puts about 55 fF there, so the strobe
+       path lags by about 150 ps: the pulse generator bench gives a sample error of +148.5, +173.7 and +129.3 ps
+       at tt, ss and ff, against -0.5 ps before. Calibration then balances with the pulse about 150 ps before
+       the crossing.
+     - misses period jitter and the spur at ff by arithmetic; lock at risk
+     - give the replica stages the old time constant at the new load (about 2.2 kohm loads and 180 uA tails),
+       and hold the sample error within half a trim step at every corner in a quick check
+     - pulse_gen bench ``sample_error_ps``; loop bench ``dj_pp_ps`` and ``late_fraction``
+     - the figure exists; not fixed
+   * - R2
+     - The short run's ``locked`` needs only the right count and a correction of the right sign, which the
+       pump's proportional path gives alone: the run passes with the injection dead, as finding 13a shows it is.
+     - a lock row can pass without injection
+     - hold pump_en low for the first edges of the short run, run steps of both signs, and require a decay near
+       the fitted injection strength
+     - loop bench short run; step_agreement row
+     - step_error_pct exists; the rest is not built
+   * - R3
+     - The settling run measures 0.4 us after injection starts, against the four tail time constants (1 us)
+       that the model asks for, and the oscillator stand-in has no aligned push, so neither run sees the drift
+       that a push of 4 to 9 ps a pulse would leave.
+     - lock margin
+     - move the jump to cycle 150 or later and give the stand-in the fitted aligned push
+     - loop bench settling run
+     - not fixed
+   * - R4
+     - The oscillator stand-in's differential slope at the crossing is 5.3 V/ns against about 1.8 V/ns on the
+       ring, so the divider edge comes about 20 ps earlier than the fitted converter delay assumes.
+     - lock margin
+     - stand-in gain fitted from the ring bench's slope
+     - loop bench settling run
+     - not fixed
+   * - R5
+     - The quad bench has no wire loads between blocks, and identical loads hide routing skew; 8 fF of route
+       difference between c0 and c2 costs about 4 degrees.
+     - spacing margin
+     - figil_analog's wire loads in the quad bench, a skewed case, and a matched-route rule for the converter
+       outputs and phases
+     - quad bench
+     - not fixed
+   * - R6
+     - The ring corner table and the loop figures in the README were taken before the converter's redesign.
+     - the record misleads
+     - figures restated from this state's sign-off run
+     - README
+     - yes

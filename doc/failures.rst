@@ -37,6 +37,39 @@ Closed loop too slow to run
    and 10 uV, far below the pump's 3.6 uA unit and the ring's 0.4 V swing, brought it to 4.5 iterations and
    3.9 ms a point, and the run plan was shortened to 1.25 us.
 
+Whole loop out of CI's time
+   The whole transistor loop at tt, 1.7 us at 200 steps a cycle, ran past the bench's 60 minutes on this machine
+   beside six other simulation jobs (``signoff sim signoff/figil.toml loop --corner tt``, with the converter and
+   pump before their redesign). The loop bench now runs the specification's two runs at every corner, and the
+   whole loop is ``make loop-whole``.
+
+Preset dropped by the transient start
+   The whole deck's operating point fails by gmin and source stepping, and ngspice's transient start then drops
+   every ``.ic``: an open-loop run preset to 0.62 V began with vctrl at 0.10 V. The bench now pulls vctrl, the
+   filter's inner nodes and one ring stage to their presets through 100 ohm until 3 ns (0.3 ns on the ring), and
+   every run reads vctrl back 1 ns later and fails if it is more than 5 mV off.
+
+Pump started before the first reference edge
+   With pump_en high from the start, the PFD's state from the solver's start ran the first-cut pump for 20 ns
+   before the first reference edge, and vctrl fell from 0.73 to 0.10 V. The short run now raises pump_en 1 ns
+   before the first edge, as the sequencer does after it has held vctrl.
+
+Injection started far from the crossing
+   A short run started with the divider 150 ps ahead of the reference put the pulse about 215 ps after the s1
+   crossing, far outside the injection bench's range of +-50 ps, and the divider offset ran from -181 to
+   -669 ps in 20 cycles without turning back. The short run now starts 40 ps from lock.
+
+Injection does not pull the ring in the loop deck
+   In open-loop runs of the whole transistor deck at tt (injection on, pump off, trim 7, the cells before the
+   converter and pump redesigns), the s1 crossing moved by about -8.5 ps a cycle whatever its place, from 24 ps
+   after the pulse centre to 104 ps before it, and the divider offset moved the same way. The injection bench
+   gives a pull of 0.2 of the error and a 4.3 ps move for an aligned pulse on the same ring. In the loop deck
+   each pulse therefore acts as a fixed kick, which the pump must hold the ring slow against, as in the first
+   loop (a 24.6 ps kick each reference cycle). The cause is not found. The two benches differ in the pulse
+   source (pulse_gen against a MIM-coupled source), in the repetition of the pulses and in the ring's bias
+   settling; each is to be tried in turn. The short run's ``sign_ok`` rests on the pump's correction, and its
+   ``step_error_pct`` compares the injected model with the transistors.
+
 Oscillator
 ----------
 
