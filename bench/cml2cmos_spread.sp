@@ -40,7 +40,7 @@ Xload3p vdd 0 o3p phase_load
 Xload3n vdd 0 o3n phase_load
 
 .option method=trap
-.tran 2p 7n 0 2p
+.tran 2p 8n 0 2p
 
 * rising delay of each converter against its own input crossing
 .meas tran rise_in_0p when v(p0)=v(n0) rise=1 td=5n

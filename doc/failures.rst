@@ -356,3 +356,47 @@ Spacing rows missed
    converters' delay differences give 27 to 36 ps, the ring 2.7 to 3.6 ps and the out_buffers 3.6 to 4.7 ps.
    Without mismatch the largest spacing error is 0.03, 0.06 and 0.09 degrees at tt, ss and ff, so
    spacing_corners is met.
+
+Converter timed by the differential crossing (attempt 2)
+   The second design drops the single-ended gain stage. An 8 um2 standard-vt pair and a 2 um2 second pair,
+   both resistor-loaded and fully differential, drive two self-biased inverters through 50 fF MIM capacitors.
+   About 1 Mohm from each inverter output to its input holds that input at the inverter's own threshold, a
+   weak cross-coupled pair keeps the two sides together, and the output is taken after one more inverter.
+   In the cml2cmos_spread bench (eight converters on ideal 700 MHz ring nodes, 10 mismatch samples at tt,
+   schematic) the rising edge moves by 4.5 to 5.4 ps one sigma against 20 to 25 ps for the first redesign.
+   The differential crossing after the first pair moves by 2.0 ps, after the second pair by 3.4 ps, and
+   between the inverter outputs by 2.8 ps, so the single-ended output inverter adds the rest.
+
+Latch stronger than the inverters
+   With the main inverters at L = 0.3 and the cross-coupled pair at minimum length, the latch held its state
+   against the 0.3 V coupled into the inverter inputs, and one converter of each pair did not switch. At
+   minimum length for both, the latch still fought the inverters and the edge sigma rose from 6 to 9 ps. The
+   latch now has L = 0.5, which only aligns the two sides.
+
+Slow stages and small inverters
+   With 44 uA in each pair and 7 k and 10 k loads the converter took 480 ps and its edge moved by 9 to 10 ps.
+   Twice the current at half the load gave 350 ps and 6 ps. The main inverters set the next share: at 1 um
+   and 2 um (nfet, pfet) the edge moved by 11 ps, at 2 um and 4 um by 6 ps, and at 4 um and 8 um by 5 ps,
+   because a wider inverter drives its output past the output inverter's threshold faster. A 100 fF coupling
+   capacitor loaded the second pair more than it added swing and gained nothing.
+
+Start-up memory of the coupling
+   The feedback resistor and coupling capacitor hold the inverter inputs for about 50 ns, so a level held for
+   10 ns in pulse_gen does not drift back across the threshold. The converter therefore settles slowly after
+   the ring starts, and in the cml2cmos_spread bench the converters whose input first rose lag those whose
+   input first fell by 8 ps at 5 ns and by 5 ps at 20 ns. A 340 kohm resistor halved the settling time but
+   made the lag 15 ps at 5 ns. The quad bench measures from 6 ns, so part of its spacing_180 mean comes
+   from this lag and not from a steady-state error.
+
+Power
+   The two 88 uA pairs alone take 320 uW, and the cml2cmos bench at tt gives 590 uW at 700 MHz into
+   out_buffer against 180 uW, with 347 ps of delay against 60 to 150 ps. Both stay a listed miss.
+
+Spacing rows with the crossing-timed converter
+   Over 28 of the 30 mismatch samples at tt (quad bench, schematic; samples 28 and 30 had not finished) the
+   3 sigma spans are -4.6 to 5.4, -6.8 to 5.8 and -6.4 to 6.1 degrees for spacing_90, spacing_180 and
+   spacing_270, against -20.5 to 20.6, -21.7 to 25.9 and -28.9 to 27.7 with the first redesign. Of each
+   spacing's sigma of 6.7 to 8.5 ps the converters give 6.9 to 8.6 ps, the ring 3.1 to 3.5 ps and the
+   out_buffers 3.0 to 4.0 ps, so the buffers are now a visible share and must be sized up next. Without
+   mismatch the largest spacing error at tt is 0.22 degrees, against 0.03 before, which is the start-up lag
+   above. The rows stay a listed miss.
