@@ -393,10 +393,10 @@ Power
    out_buffer against 180 uW, with 347 ps of delay against 60 to 150 ps. Both stay a listed miss.
 
 Spacing rows with the crossing-timed converter
-   Over 28 of the 30 mismatch samples at tt (quad bench, schematic; samples 28 and 30 had not finished) the
-   3 sigma spans are -4.6 to 5.4, -6.8 to 5.8 and -6.4 to 6.1 degrees for spacing_90, spacing_180 and
-   spacing_270, against -20.5 to 20.6, -21.7 to 25.9 and -28.9 to 27.7 with the first redesign. Of each
-   spacing's sigma of 6.7 to 8.5 ps the converters give 6.9 to 8.6 ps, the ring 3.1 to 3.5 ps and the
-   out_buffers 3.0 to 4.0 ps, so the buffers are now a visible share and must be sized up next. Without
-   mismatch the largest spacing error at tt is 0.22 degrees, against 0.03 before, which is the start-up lag
-   above. The rows stay a listed miss.
+   Over 29 of the 30 mismatch samples at tt (quad bench, schematic; sample 28 had not finished) the 3 sigma
+   spans are -4.5 to 5.3, -6.7 to 5.7 and -6.3 to 6.0 degrees for spacing_90, spacing_180 and spacing_270,
+   against -20.5 to 20.6, -21.7 to 25.9 and -28.9 to 27.7 with the first redesign. Of each spacing's sigma of
+   6.6 to 8.3 ps the converters give 7.1 to 8.6 ps, the ring 3.2 to 3.7 ps and the out_buffers 2.9 to 4.0 ps,
+   so the buffers are now a visible share and must be sized up next. Without mismatch the largest spacing
+   error is 0.22 degrees at tt and at ss, against 0.03 and 0.06 before, which is the start-up lag above. The
+   rows stay a listed miss.
