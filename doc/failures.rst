@@ -390,7 +390,9 @@ Start-up memory of the coupling
 
 Power
    The two 88 uA pairs alone take 320 uW, and the cml2cmos bench at tt gives 590 uW at 700 MHz into
-   out_buffer against 180 uW, with 347 ps of delay against 60 to 150 ps. Both stay a listed miss.
+   out_buffer against 180 uW, with 347 ps of delay against 60 to 150 ps. Both stay a listed miss. The
+   converter swings fully at 1.1 GHz and through a 10 ns held level at tt and at ss, 1.71 V and -40 C, where
+   it takes 498 ps, and its duty cycle is 49 to 50% (cml2cmos bench, schematic).
 
 Spacing rows with the crossing-timed converter
    Over 29 of the 30 mismatch samples at tt (quad bench, schematic; sample 28 had not finished) the 3 sigma
@@ -398,5 +400,5 @@ Spacing rows with the crossing-timed converter
    against -20.5 to 20.6, -21.7 to 25.9 and -28.9 to 27.7 with the first redesign. Of each spacing's sigma of
    6.6 to 8.3 ps the converters give 7.1 to 8.6 ps, the ring 3.2 to 3.7 ps and the out_buffers 2.9 to 4.0 ps,
    so the buffers are now a visible share and must be sized up next. Without mismatch the largest spacing
-   error is 0.22 degrees at tt and at ss, against 0.03 and 0.06 before, which is the start-up lag above. The
-   rows stay a listed miss.
+   error is 0.22, 0.22 and 0.14 degrees at tt, ss and ff, against 0.03, 0.06 and 0.09 before, most likely
+   from the start-up lag above, so spacing_corners stays met. The three spacing rows stay a listed miss.

@@ -51,7 +51,7 @@ each corner, and no figure comes from an extracted layout.
 | injection pulse width, trim step | 150 to 250 ps, 20 ps | 191 ps, 20.2 ps | `make bench-pulse_gen`, schematic |
 | converter delay, 700 MHz | 60 to 150 ps | 347 ps, not met | `make bench-cml2cmos`, schematic |
 | spacing errors 0-90, 90-180, 180-270, mean +- 3 sigma over 29 samples | +-4 deg | -4.5 to 5.3, -6.7 to 5.7, -6.3 to 6.0 deg, not met | `signoff sim ... quad --samples 30`, schematic |
-| largest spacing error without mismatch (tt, ss, ff) | 4 deg | 0.03, 0.06, 0.09 deg | `signoff sim ... quad`, schematic |
+| largest spacing error without mismatch (tt, ss, ff) | 4 deg | 0.22, 0.22, 0.14 deg | `signoff sim ... quad`, schematic |
 | tracking bandwidth with injection, N = 7 (tt, ss, ff) | 0.7 to 1.4 MHz | 1.01, 1.02, 1.09 MHz | `signoff sim ... blocks`, model fitted to schematic benches |
 | fallback bandwidth, N = 7 (tt, ss, ff) | 2.8 to 5.6 MHz | 4.72, 3.47, 5.91 MHz, not met at ff | `signoff sim ... blocks`, model fitted to schematic benches |
 
