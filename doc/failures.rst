@@ -345,7 +345,6 @@ Fallback bandwidth over its row at ff
    held level 0.4 V higher, which resolves Kvco to about 3% at N = 7 and adds about 10 us to the lock time. The
    option is `index_by_kvco` of `model.analysis.bandwidths`, and the blocks bench prints it as
    `bw_fb_mhz_kvco_pump_nN`.
-=======
 Quadrature
 ----------
 
@@ -480,3 +479,10 @@ Spacing rows with the crossing-timed converter
    so the buffers are now a visible share and must be sized up next. Without mismatch the largest spacing
    error is 0.22, 0.22 and 0.14 degrees at tt, ss and ff, against 0.03, 0.06 and 0.09 before, most likely
    from the start-up lag above, so spacing_corners stays met. The three spacing rows stay a listed miss.
+
+Second converter not adopted
+   Ten copies of the crossing-timed converter would take about 5.9 mW, 3.2 mW more than the first redesign,
+   which puts the loop's supply power over its 10 mW row by the figures above. The cell in ``cells/`` is
+   therefore still the first redesign, and the second design with its cml2cmos_spread bench is kept in the
+   history, in the merge of the branch that holds commit 1c8ab13. Its stage currents must come down without
+   giving back the edge spread before it can replace the first.

@@ -11,7 +11,7 @@ def finite(found, *names):
         assert math.isfinite(found[name]), f"{name} failed"
 
 
-# listed miss: the converter takes about 350 ps and 590 uW at tt (signoff/pending)
+# listed miss: the converter takes about 335 ps and 255 uW at tt (signoff/pending)
 @pytest.mark.xfail(reason="cml2cmos delay and power over their bounds, listed in signoff/pending", strict=False)
 @pytest.mark.bench
 def test_cml2cmos_toggles_with_even_duty():

@@ -49,9 +49,9 @@ each corner, and no figure comes from an extracted layout.
 | divider ratio at 1.1 GHz | 5, 6, 7 | 5.000, 6.000, 7.000 | `make bench-divider`, schematic |
 | PFD lock window | about 1 ns | 1.15 ns | `make bench-pfd`, schematic |
 | injection pulse width, trim step | 150 to 250 ps, 20 ps | 191 ps, 20.2 ps | `make bench-pulse_gen`, schematic |
-| converter delay, 700 MHz | 60 to 150 ps | 347 ps, not met | `make bench-cml2cmos`, schematic |
-| spacing errors 0-90, 90-180, 180-270, mean +- 3 sigma over 29 samples | +-4 deg | -4.5 to 5.3, -6.7 to 5.7, -6.3 to 6.0 deg, not met | `signoff sim ... quad --samples 30`, schematic |
-| largest spacing error without mismatch (tt, ss, ff) | 4 deg | 0.22, 0.22, 0.14 deg | `signoff sim ... quad`, schematic |
+| converter delay, 700 MHz | 60 to 150 ps | 384 ps | `make bench-cml2cmos`, schematic |
+| spacing errors 0-90, 90-180, 180-270, mean +- 3 sigma over 30 samples | +-4 deg | -20.5 to 20.6, -21.7 to 25.9, -28.9 to 27.7 deg, not met | `signoff sim ... quad --samples 30`, schematic |
+| largest spacing error without mismatch (tt, ss, ff) | 4 deg | 0.03, 0.06, 0.09 deg | `signoff sim ... quad`, schematic |
 | tracking bandwidth with injection, N = 7 (tt, ss, ff) | 0.7 to 1.4 MHz | 1.01, 1.02, 1.09 MHz | `signoff sim ... blocks`, model fitted to schematic benches |
 | fallback bandwidth, N = 7 (tt, ss, ff) | 2.8 to 5.6 MHz | 4.72, 3.47, 5.91 MHz, not met at ff | `signoff sim ... blocks`, model fitted to schematic benches |
 
