@@ -345,6 +345,7 @@ Fallback bandwidth over its row at ff
    held level 0.4 V higher, which resolves Kvco to about 3% at N = 7 and adds about 10 us to the lock time. The
    option is `index_by_kvco` of `model.analysis.bandwidths`, and the blocks bench prints it as
    `bw_fb_mhz_kvco_pump_nN`.
+
 Quadrature
 ----------
 
@@ -432,7 +433,6 @@ vhold across the corners
    vhold is 0.570 V at tt, 12 MHz above the bottom of each band, but 0.483 V at ss, only 2.6 to 2.9 MHz above
    it, which is less than the one count (10.9 MHz) that band search relies on. At ff it is 0.635 V, 22 to
    26 MHz above. It is a listed miss of replica_bias.
-=======
 
 Converter timed by the differential crossing (attempt 2)
    The second design drops the single-ended gain stage. An 8 um2 standard-vt pair and a 2 um2 second pair,
