@@ -6,7 +6,7 @@ import os
 import re
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -30,7 +30,7 @@ START_ERROR = 150e-12
 SHORT_STEP = 40e-12
 PHASES = ["clk0", "clk90", "clk180", "clk270"]
 SAVED = ["ref_in", "ref_pfd", "fb", "clk0", "clk90", "clk180", "clk270", "vctrl", "agree", "late", "inj_en"]
-OSCILLATOR = ["ring_core", "replica_bias"]
+STAND_IN_MARK = "* fitted stand-in"
 
 # figil_ctrl is not in these decks, so its share of the power budget is added
 LOGIC_ALLOWANCE_MW = 0.5
@@ -58,8 +58,7 @@ SHORT = Plan(first_edge=2, pump_on=2, inject=2, jump=20, after_jump=4, window=6,
 OPEN = Plan(first_edge=2, pump_on=0, inject=0, jump=0, after_jump=0, window=4, steps_per_cycle=50)
 OPEN_CYCLES = 6
 
-# preset nodes are let go of before the first reference edge
-PRESET_RELEASE = 3e-9
+# the ring's preset is let go of at once, vctrl's by default at Preset.release
 RING_RELEASE = 0.3e-9
 
 
@@ -68,6 +67,7 @@ class Preset:
     band: int
     trim: int
     vctrl: float
+    release: float = 3e-9
 
 
 class CornerFit:
@@ -142,7 +142,7 @@ def filter_nodes(netlist_text):
     return sorted(nodes - {body[2], body[1], "0"})
 
 
-def deck(vdd, preset, netlist_text, reference, controls, end, step):
+def deck(vdd, preset, netlist_text, reference, controls, end, step, skip_op=False):
     lines = [
         "Vdd vdd 0 {vdd}",
         f"Vref refsrc 0 {reference}",
@@ -169,7 +169,7 @@ def deck(vdd, preset, netlist_text, reference, controls, end, step):
     preset_nodes = {"vctrl": preset.vctrl} | {f"xdut.xfilter.{node}": preset.vctrl for node in filter_nodes(netlist_text)}
     preset_nodes |= {"xdut.s0p": vdd, "xdut.s0n": vdd - 0.4}
     for index, (node, value) in enumerate(preset_nodes.items()):
-        release = RING_RELEASE if node.startswith("xdut.s0") else PRESET_RELEASE
+        release = RING_RELEASE if node.startswith("xdut.s0") else preset.release
         lines.append(f"Bpreset{index} {node} 0 I = (V({node}) - {value:.5f}) * 0.01 * (1 - u(time - {release:.3e}))")
     # Newton took 17 iterations a point at the default 1 pA and 1 uV; 100 pA and 10 uV are still far below
     # the pump's 3.6 uA unit and the ring's 0.4 V swing
@@ -181,7 +181,7 @@ def deck(vdd, preset, netlist_text, reference, controls, end, step):
         "set wr_vecnames",
         "option numdgt=12",
         f"save {' '.join(f'v({name})' for name in SAVED)} i(vdd)",
-        f"tran {step:.3e} {end:.6e} 0 {step:.3e}",
+        f"tran {step:.3e} {end:.6e} 0 {step:.3e}{' uic' if skip_op else ''}",
         f"wrdata waves.txt {' '.join(f'v({name})' for name in SAVED)} i(vdd)",
         "rusage totiter trantime traniter tranpoints rejected",
         ".endc",
@@ -213,7 +213,9 @@ def read_netlist():
 
 
 def simulate(corner, preset, netlist_text, folder, reference, controls, end, step):
-    body = deck(corner.vdd, preset, netlist_text, reference, controls, end, step)
+    # With the oscillator stand-in, ngspice's transient start never settled at tt and ff under signoff's
+    # settings, so those runs start from the presets and the stand-in's own initial state.
+    body = deck(corner.vdd, preset, netlist_text, reference, controls, end, step, skip_op=STAND_IN_MARK in netlist_text)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(netlist_text)
     text = f"* {folder.name} at {corner.name}\n{spice.header(corner)}.include cells.spice\n.option num_threads=1\n{body}\n.end\n"
@@ -239,9 +241,9 @@ def rising(waves, name, vdd):
     return measure.edges(waves["time"], waves[f"v({name})"], vdd / 2, "rising")
 
 
-def check_preset(waves, preset, at=PRESET_RELEASE + 1e-9, tolerance=5e-3):
+def check_preset(waves, preset, tolerance=5e-3):
     """vctrl just after the preset lets go, read back in every run."""
-    start = float(np.interp(at, waves["time"], waves["v(vctrl)"]))
+    start = float(np.interp(preset.release + 0.3e-9, waves["time"], waves["v(vctrl)"]))
     if abs(start - preset.vctrl) > tolerance:
         raise spice.SimulationError(f"vctrl started at {start:.4f} V against its preset of {preset.vctrl:.4f} V")
 
@@ -311,21 +313,25 @@ def whole_controls(plan, at, vdd):
 
 
 def short_controls(plan, at, vdd):
-    """Injection and the lowered pump from the first edge; after the jump, fallback once the pulse in flight has
-    passed. The pump waits for the first edge, because the PFD's state from the solver's start is arbitrary."""
+    """Injection and the lowered pump from the start, with the pump's units held off until just before the first
+    edge; after the jump, fallback once the pulse in flight has passed. Enabling the units after the solver's
+    start with vctrl free dumped the pump's internal charge and pulled vctrl from 0.65 to 0.10 V at ss."""
     return {
-        "pump_en": logic_level([(at[plan.first_edge] - 1e-9, 1)], vdd, 0),
+        "pump_en": logic_level([], vdd, 1),
         "inj_en": logic_level([(at[plan.jump + 1] + 1e-9, 0)], vdd, 1),
         "boost": logic_level([(at[plan.jump + 1] + 1e-9, 1)], vdd, 0),
-        "hold": logic_level([], vdd, 0),
+        "hold": logic_level([(at[plan.first_edge] - 1e-9, 0)], vdd, 1),
     }
 
 
-def closed_run(corner, preset, netlist_text, folder, plan, shift, controls_for):
+def closed_run(corner, preset, netlist_text, folder, plan, shift, controls_for, hold_to_first=False):
+    """A closed run; with hold_to_first the preset holds vctrl until half a nanosecond before the first edge."""
     vdd = corner.vdd
     cycles = plan.jump + plan.after_jump - plan.first_edge + (1 if not plan.after_jump else 0)
     edges = reference_edges(plan.first_edge * T_REF + shift, cycles, plan.jump - plan.first_edge)
     at = {cycle: edges[cycle - plan.first_edge] for cycle in range(plan.first_edge, plan.first_edge + cycles)}
+    if hold_to_first:
+        preset = replace(preset, release=at[plan.first_edge] - 0.5e-9)
     end = at[plan.jump] + plan.after_jump * T_REF + (0.2 * T_REF if not plan.after_jump else 0)
     spent = simulate(corner, preset, netlist_text, folder, reference_source(edges, vdd, end), controls_for(plan, at, vdd),
                      end, T_REF / N / plan.steps_per_cycle)
@@ -439,7 +445,7 @@ def run_pair(corner, fit, netlist_text, folder):
 
     preset, shift, found = preset_in_lock(corner, fit, netlist_text, folder)
     figures |= found
-    spent, at, end = closed_run(corner, preset, netlist_text, folder / "short", SHORT, shift, short_controls)
+    spent, at, end = closed_run(corner, preset, netlist_text, folder / "short", SHORT, shift, short_controls, True)
     short = short_figures(folder / "short" / "waves.txt", vdd, SHORT, at, end, fit)
     renamed = {"locked": "short_locked", "freq_error_ppm": "short_freq_error_ppm", "drift_ps": "short_drift_ps",
                "offset_ps": "short_offset_ps"}

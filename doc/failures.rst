@@ -49,6 +49,13 @@ Preset dropped by the transient start
    filter's inner nodes and one ring stage to their presets through 100 ohm until 3 ns (0.3 ns on the ring), and
    every run reads vctrl back 1 ns later and fails if it is more than 5 mV off.
 
+Stand-in deck stuck in its transient start
+   Under signoff's start-up file (``ngbehavior=hsa``), the decks with the oscillator stand-in failed their
+   operating point by gmin and source stepping and then stayed in ngspice's transient start for more than
+   15 minutes at tt and ff, where the same deck without that file started in a second; at ss it went through.
+   Runs with the stand-in now skip the operating point (``uic``) and start from the bench presets and the
+   stand-in's own initial state, which holds vctrl at vhold and starts the ring within a cycle.
+
 Pump started before the first reference edge
    With pump_en high from the start, the PFD's state from the solver's start ran the first-cut pump for 20 ns
    before the first reference edge, and vctrl fell from 0.73 to 0.10 V. The short run now raises pump_en 1 ns
