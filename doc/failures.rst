@@ -56,6 +56,21 @@ Stand-in deck stuck in its transient start
    Runs with the stand-in now skip the operating point (``uic``) and start from the bench presets and the
    stand-in's own initial state, which holds vctrl at vhold and starts the ring within a cycle.
 
+Settling run at tt without its operating point
+   With the operating point skipped, the settling run at tt (band 8, trim 6, fitted in the clean-clone CI run
+   of 2e98380, run outside signoff with its settings) did not lock: right after vhold was released the
+   divider lagged by a further 350 ps a cycle while vctrl fell from 0.570 to 0.552 V, and the loop then swung
+   vctrl between 0.28 and 1.30 V with 4992 rejected time points. The same plan with its operating point
+   locked at ss with 0.54 ps of drift. The pump's bias and dummy node, which start from zero without an
+   operating point, are the first suspects; the fix is open, so lock_typical is missed in this state.
+
+Pump enabled into a free vctrl
+   In the short run at ss, with the pump's units held off by hold until 1 ns before the first edge and vctrl
+   held by its preset until 0.5 ns before it, vctrl still fell by 25 mV within 0.3 ns of its release, about
+   0.2 mA against the pump's 25 uA. The first attempt, with pump_en rising 1 ns before the first edge and
+   vctrl free, pulled vctrl from 0.65 to 0.10 V within 20 ns. The cause in the pump or the PFD's state at the
+   start is open.
+
 Pump started before the first reference edge
    With pump_en high from the start, the PFD's state from the solver's start ran the first-cut pump for 20 ns
    before the first reference edge, and vctrl fell from 0.73 to 0.10 V. The short run now raises pump_en 1 ns
