@@ -424,8 +424,12 @@ def short_figures(path, vdd, plan, at, end, fit):
         found["step_error_pct"] = float(100 * np.max(np.abs(decay / decay[0] - fit.step_response(len(decay)))))
         found["start_offset_ps"] = float(decay[0] * 1e12)
         found["window_offset_ps"] = float(decay[-1] * 1e12)
-    change = measure.Window(np.array([at[plan.jump] - T_REF, end]))
-    found |= clock_figures(waves, vdd, window, change)
+    # spur, jitter and power are the locked loop's, so a run that lost count gives none
+    if found["count_ok"]:
+        change = measure.Window(np.array([at[plan.jump] - T_REF, end]))
+        found |= clock_figures(waves, vdd, window, change)
+    else:
+        print("note: the short run lost count, so it gives no spur, jitter, power or pulse figures", file=sys.stderr)
     return found
 
 

@@ -69,7 +69,9 @@ Pump enabled into a free vctrl
    held by its preset until 0.5 ns before it, vctrl still fell by 25 mV within 0.3 ns of its release, about
    0.2 mA against the pump's 25 uA. The first attempt, with pump_en rising 1 ns before the first edge and
    vctrl free, pulled vctrl from 0.65 to 0.10 V within 20 ns. The cause in the pump or the PFD's state at the
-   start is open.
+   start is open. In the clean-clone run that short run still printed a spur of -43.8 dBc and 21.6 ps of
+   period jitter with the divider out of step, so the bench now gives spur, jitter, power and pulse figures
+   only from a short run that keeps the right count.
 
 Pump started before the first reference edge
    With pump_en high from the start, the PFD's state from the solver's start ran the first-cut pump for 20 ns

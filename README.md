@@ -47,7 +47,7 @@ No figure comes from an extracted layout, because ring_core is not drawn.
 | band, trim and vctrl that search and calibration reach, N = 7 | | 8, 6, 0.769 V | 13, 7, 0.618 V | 5, 5, 0.689 V | blocks bench, model, CI run |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic bench, CI run |
 | settling run locked, drift over 20 cycles | 1, 5 ps | not run | 1, 0.54 ps | not run | loop bench, stand-in oscillator, CI run |
-| short run: spur, period jitter, power with 0.5 mW for the logic | -32 dBc, 20 ps, 10 mW | | -43.8 dBc, 21.6 ps, 7.27 mW | | loop bench, transistors, CI run (divider out of step) |
+| short run: spur, period jitter, power with 0.5 mW for the logic | -32 dBc, 20 ps, 10 mW | | -43.8 dBc, 21.6 ps, 7.27 mW | | loop bench, transistors, CI run; the divider was out of step, and the bench now gives no such figures for a run that lost count |
 
 The loop is not locked in this state. In the CI run the settling runs at tt and ff stayed in ngspice's transient
 start, and ss's short run lost vctrl when the pump was enabled. The runs with the oscillator stand-in now skip
