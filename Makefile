@@ -1,5 +1,9 @@
 PYTHON ?= .venv/bin/python
 CORNER ?= tt
+# pytest workers; CI gives the tests three cores beside the sign-off runs
+JOBS ?= auto
+# settling runs for the lock-transient plot: the sign-off run's, or make loop CORNER=... runs' (build/signoff/figil.sim.loop/spec/loop)
+LOOP_RUNS ?= build/signoff/figil/spec/loop
 CONFIG := signoff/figil.toml
 BLOCK_BENCHES := ring_core injection replica_bias cml2cmos out_buffer retime_ff divider pfd ref_buffer \
                  charge_pump loop_filter pulse_gen
@@ -35,7 +39,7 @@ cosim:
 
 # measurement tests and the block benches' quick checks
 test: $(PYTHON)
-	$(PYTHON) -m pytest -q -n auto --dist loadfile
+	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadfile
 
 test-quick: $(PYTHON)
 	$(PYTHON) -m pytest -q -m "not bench"
@@ -44,7 +48,7 @@ signoff:
 	signoff run $(CONFIG)
 
 plots: $(PYTHON)
-	$(PYTHON) doc/plots/lock_transient.py build/signoff/figil.sim.loop/spec/loop/tt/settling/waves.txt doc/plots/lock_transient.png
+	$(PYTHON) doc/plots/lock_transient.py doc/plots/lock_transient.png $(foreach c,tt ss ff,$(c)=$(LOOP_RUNS)/$(c)/settling/waves.txt)
 	$(PYTHON) doc/plots/tuning_curves.py build/signoff/figil.sim.ring/spec/ring/tt/run.log doc/plots/tuning_curves.png
 
 clean:

@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
 """Block benches at one corner, the loop model fitted to them, and the logic's lock against the fit."""
 
+import fcntl
+import hashlib
 import os
+import re
 import subprocess
 import sys
 import time
@@ -17,6 +20,8 @@ from model.fit import FitError  # noqa: E402
 ROOT = spice.ROOT
 RUNS_AT_ONCE = 2
 LOGIC = ROOT / "bench" / "logic" / "run.py"
+# block deck logs by content, shared by the benches of one run and by its fault copies (relative to the tree)
+CACHE = ROOT / "build" / "deck_cache"
 
 # longest decks first, so the two runs end together
 DECKS = ["ring", "pulse_gen", "injection", "cml2cmos", "divider", "retime_ff", "pfd", "replica_bias",
@@ -30,10 +35,62 @@ def deck_path(name):
     return ROOT / "bench" / f"{name}.sp"
 
 
+def subcircuits(netlist_text):
+    """{name: text} of every .subckt in a netlist."""
+    return {match[1].lower(): match[0] for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends[^\n]*$", netlist_text)}
+
+
+def instantiated(text):
+    """Names of the subcircuits that a deck or a subcircuit instantiates (last word of each x line)."""
+    joined = re.sub(r"\n\+", " ", text)
+    names = set()
+    for line in joined.split("\n"):
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) > 2 and words[0][0].lower() == "x":
+            names.add(words[-1].lower())
+    return names
+
+
+def cells_of(deck_text, netlist_text):
+    """The netlist's subcircuits that a deck reaches, directly or through other subcircuits, in a fixed order."""
+    known = subcircuits(netlist_text)
+    reached, waiting = set(), instantiated(deck_text) & known.keys()
+    while waiting:
+        name = waiting.pop()
+        reached.add(name)
+        waiting |= (instantiated(known[name]) & known.keys()) - reached
+    return "\n".join(known[name] for name in sorted(reached))
+
+
+def cache_key(body, corner):
+    """A hash of everything an ngspice run of the deck reads: its body, signoff's corner header, the cells it
+    reaches, the start-up file and ngspice's version."""
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    startup = Path(os.environ.get("SPICE_USERINIT_DIR", "/nonexistent")) / ".spiceinit"
+    version = subprocess.run(["ngspice", "--version"], capture_output=True, text=True).stdout
+    parts = [body, corner.name, header, cells_of(body, netlist_text), startup.read_text() if startup.exists() else "", version]
+    return hashlib.sha256("\0".join(parts).encode()).hexdigest()[:24]
+
+
 def run_deck(name, corner, folder):
+    """Run one block deck at the corner, or read its log where the same deck already ran on the same cells and
+    corner: the blocks and loop benches fit the same corner, and a planted fault changes only its own cells.
+    A lock on the entry makes a second bench wait for the first one's run."""
     path = deck_path(name)
     began = time.monotonic()
-    text = spice.run(spice.compose(spice.deck_body(path), corner, f"{name} block bench"), folder, name, minutes=30)
+    body = spice.deck_body(path)
+    CACHE.mkdir(parents=True, exist_ok=True)
+    entry = CACHE / f"{name}-{cache_key(body, corner)}.log"
+    with open(entry.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if entry.exists():
+            text = entry.read_text()
+            (Path(folder) / f"{name}.log").write_text(text)
+            print(f"note: {path.name} at {corner.name} read from {entry.relative_to(ROOT)}, the same deck on the same cells")
+        else:
+            text = spice.run(spice.compose(body, corner, f"{name} block bench"), folder, name, minutes=30)
+            entry.write_text(text)
     return name, text, time.monotonic() - began
 
 

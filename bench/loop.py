@@ -26,11 +26,14 @@ F_OUT = N * F_REF
 STEP_DELAY = 2.5e-9
 START_ERROR = 150e-12
 # A pulse more than about 100 ps after the s1 crossing pushes the ring on toward the next crossing, so the run
-# started in lock begins with a step inside the injection bench's range of +-50 ps.
-SHORT_STEP = 40e-12
+# started in lock begins with a step inside the injection bench's range of +-50 ps. The divider leads: a divider
+# edge from before the first reference edge leaves the PFD's dn flop set, and with the divider ahead the next
+# reference edge clears it and pairs each later reference edge with the divider edge just before it. With the
+# reference ahead, that left-over dn pairs every reference edge with the divider edge of the next cycle and the
+# pump runs down for most of each cycle.
+SHORT_STEP = -40e-12
 PHASES = ["clk0", "clk90", "clk180", "clk270"]
 SAVED = ["ref_in", "ref_pfd", "fb", "clk0", "clk90", "clk180", "clk270", "vctrl", "agree", "late", "inj_en"]
-STAND_IN_MARK = "* fitted stand-in"
 
 # figil_ctrl is not in these decks, so its share of the power budget is added
 LOGIC_ALLOWANCE_MW = 0.5
@@ -53,10 +56,14 @@ WHOLE = Plan(first_edge=2, pump_on=4, inject=70, jump=150, after_jump=20, window
 # the same plan with the fitted oscillator, at the time step that frequency needs; it stops at the jump
 SETTLING = Plan(first_edge=2, pump_on=4, inject=40, jump=150, after_jump=0, window=20, steps_per_cycle=50)
 # transistors alone, started in lock and injected from the first edge: the step decays, the window, the jump
-SHORT = Plan(first_edge=2, pump_on=2, inject=2, jump=20, after_jump=4, window=6, steps_per_cycle=200)
+# (the divider's first count after the operating point is irregular and ends before 15 ns, so the first edge,
+# and the priming edge a period before it, come after that)
+SHORT = Plan(first_edge=3, pump_on=3, inject=3, jump=21, after_jump=4, window=6, steps_per_cycle=200)
 # open-loop runs that measure the ring's frequency at the preset and where the divider's edges fall
-OPEN = Plan(first_edge=2, pump_on=0, inject=0, jump=0, after_jump=0, window=4, steps_per_cycle=50)
+OPEN = Plan(first_edge=3, pump_on=0, inject=0, jump=0, after_jump=0, window=4, steps_per_cycle=50)
 OPEN_CYCLES = 6
+# the preset holds vctrl this long after hold opens, and takes the hold switch's charge
+PRESET_AFTER_HOLD = 1e-9
 
 # the ring's preset is let go of at once, vctrl's by default at Preset.release
 RING_RELEASE = 0.3e-9
@@ -84,13 +91,17 @@ class CornerFit:
 
     def stand_ins(self):
         """The oscillator stand-in at the searched band: f = f(0.45 V) + Kvco (vctrl - 0.45 V), and a pull whose
-        share over one pulse is the fitted beta, 1 - exp(-2 pull w) = beta."""
+        share over one pulse is the fitted beta, 1 - exp(-2 pull w) = beta; and the early/late flop as its input
+        load alone, since its transistors, sampling at the balance that calibration sets, sat metastable for
+        cycles there and the solver's step fell to femtoseconds. The divider stays on transistors: its XSPICE
+        stand-in tripled the points of the run with its events."""
         beta = self.fit.injection_share(0.0)
         width = self.fit.sources["pulse_gen"]["width_thr_ps"] * 1e-12
         return {
             "ring_core": {"f_low": self.fit.ring_hz(self.band, 0.45), "f_band": 0.0, "kvco": self.kvco_hz_per_v,
                           "pull": -np.log(1 - beta) / (2 * width)},
             "replica_bias": {"vhold_level": self.vhold},
+            "retime_ff": {},
         }
 
     def step_response(self, cycles):
@@ -112,9 +123,11 @@ def reference_edges(first, cycles, jump_at=None):
     return [first + k * T_REF + (STEP_DELAY if jump_at is not None and k >= jump_at else 0.0) for k in range(cycles)]
 
 
-def reference_source(edges, vdd, end):
+def reference_source(edges, vdd, end, prime=False):
+    """The reference as a piecewise-linear source; with prime, one more edge a reference period before the first,
+    so that the PFD has seen a reference edge and is idle when the pump is let go half a period before the first."""
     points = [(0.0, 0.0)]
-    for rise in edges:
+    for rise in ([edges[0] - T_REF] if prime else []) + list(edges):
         points += [(rise - 50e-12, 0.0), (rise + 50e-12, vdd), (rise + T_REF / 2 - 50e-12, vdd), (rise + T_REF / 2 + 50e-12, 0.0)]
     points.append((end, 0.0))
     return pwl(points)
@@ -142,7 +155,7 @@ def filter_nodes(netlist_text):
     return sorted(nodes - {body[2], body[1], "0"})
 
 
-def deck(vdd, preset, netlist_text, reference, controls, end, step, skip_op=False):
+def deck(vdd, preset, netlist_text, reference, controls, end, step):
     lines = [
         "Vdd vdd 0 {vdd}",
         f"Vref refsrc 0 {reference}",
@@ -181,7 +194,7 @@ def deck(vdd, preset, netlist_text, reference, controls, end, step, skip_op=Fals
         "set wr_vecnames",
         "option numdgt=12",
         f"save {' '.join(f'v({name})' for name in SAVED)} i(vdd)",
-        f"tran {step:.3e} {end:.6e} 0 {step:.3e}{' uic' if skip_op else ''}",
+        f"tran {step:.3e} {end:.6e} 0 {step:.3e}",
         f"wrdata waves.txt {' '.join(f'v({name})' for name in SAVED)} i(vdd)",
         "rusage totiter trantime traniter tranpoints rejected",
         ".endc",
@@ -213,9 +226,7 @@ def read_netlist():
 
 
 def simulate(corner, preset, netlist_text, folder, reference, controls, end, step):
-    # With the oscillator stand-in, ngspice's transient start never settled at tt and ff under signoff's
-    # settings, so those runs start from the presets and the stand-in's own initial state.
-    body = deck(corner.vdd, preset, netlist_text, reference, controls, end, step, skip_op=STAND_IN_MARK in netlist_text)
+    body = deck(corner.vdd, preset, netlist_text, reference, controls, end, step)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(netlist_text)
     text = f"* {folder.name} at {corner.name}\n{spice.header(corner)}.include cells.spice\n.option num_threads=1\n{body}\n.end\n"
@@ -250,17 +261,25 @@ def check_preset(waves, preset, tolerance=5e-3):
 
 # runs
 
-def open_loop(corner, preset, netlist_text, folder, inject=False):
+def open_loop(corner, preset, netlist_text, folder, inject=False, boost=0, cycles=OPEN_CYCLES,
+              steps_per_cycle=OPEN.steps_per_cycle):
     """Ring frequency at the preset, with the pump off, and the delay of the PFD's reference edge.
 
-    Returns (frequency in Hz, reference-to-ref_pfd delay, divider edges, cost)."""
+    Until half a reference period before the first edge the controls are those of the short run (pump enabled
+    under hold, the preset on vctrl), so that both start from the same operating point and the divider's first,
+    irregular count ends alike in both; then hold and pump_en fall together, which keeps the pump's units idle
+    throughout. That count ends alike only at the same time step: a run at the short run's step, where the two
+    differed by a divider period at 4x the step. Returns (frequency in Hz, reference-to-ref_pfd delay, divider
+    edges, cost)."""
     vdd = corner.vdd
-    edges = reference_edges(OPEN.first_edge * T_REF, OPEN_CYCLES)
+    edges = reference_edges(OPEN.first_edge * T_REF, cycles)
     end = edges[-1] + T_REF
-    controls = {"inj_en": logic_level([], vdd, int(inject)), "boost": logic_level([], vdd, 0),
-                "pump_en": logic_level([], vdd, 0), "hold": logic_level([], vdd, 0)}
-    spent = simulate(corner, preset, netlist_text, folder, reference_source(edges, vdd, end), controls, end,
-                     T_REF / N / OPEN.steps_per_cycle)
+    release = edges[0] - T_REF / 2
+    preset = replace(preset, release=release + PRESET_AFTER_HOLD)
+    controls = {"inj_en": logic_level([], vdd, int(inject)), "boost": logic_level([], vdd, boost),
+                "pump_en": logic_level([(release, 0)], vdd, 1), "hold": logic_level([(release, 0)], vdd, 1)}
+    spent = simulate(corner, preset, netlist_text, folder, reference_source(edges, vdd, end, prime=True), controls, end,
+                     T_REF / N / steps_per_cycle)
     waves = measure.read_waves(folder / "waves.txt", ["v(fb)", "v(ref_pfd)", "v(clk0)", "v(vctrl)"])
     check_preset(waves, preset)
     fb, ref_pfd, clk0 = (rising(waves, name, vdd) for name in ("fb", "ref_pfd", "clk0"))
@@ -282,22 +301,21 @@ def shift_for(fb, first_pfd, error):
 def preset_in_lock(corner, fit, netlist_text, folder):
     """The short run's vctrl and reference shift.
 
-    Two open-loop runs with injection, at the fitted vctrl and at one corrected by the fitted Kvco, place the
-    ring as the locked loop holds it, where the pulses' own pull is part of its frequency. The secant through
-    them gives vctrl for F_OUT, and the second run's divider edges give the shift. Where injection pins the
-    frequency, the secant's slope collapses and the fitted Kvco is used in its place."""
+    An open-loop run with injection at the fitted vctrl places the ring as the locked loop holds it, where the
+    pulses' own pull is part of its frequency, and the fitted Kvco corrects vctrl for F_OUT. A second run at that
+    vctrl starts exactly as the short run does, so its divider edges give the shift. Both run at the short run's
+    time step: at 50 points a cycle the free-running ring ran 1100 ppm slower than at 200, and injection moved
+    it by 940 ppm against 240."""
     first = Preset(fit.band, fit.trim, fit.vctrl)
-    hz_first, _, _, spent_first = open_loop(corner, first, netlist_text, folder / "open_fitted", inject=True)
-    second = Preset(fit.band, fit.trim, first.vctrl + (F_OUT - hz_first) / fit.kvco_hz_per_v)
-    hz_second, pfd_delay, fb, spent_second = open_loop(corner, second, netlist_text, folder / "open_corrected", inject=True)
-    slope = (hz_second - hz_first) / (second.vctrl - first.vctrl)
-    if slope < 0.2 * fit.kvco_hz_per_v:
-        slope = fit.kvco_hz_per_v
-    preset = Preset(fit.band, fit.trim, second.vctrl + (F_OUT - hz_second) / slope)
+    hz_first, _, _, spent_first = open_loop(corner, first, netlist_text, folder / "open_fitted", inject=True,
+                                            steps_per_cycle=SHORT.steps_per_cycle)
+    preset = Preset(fit.band, fit.trim, first.vctrl + (F_OUT - hz_first) / fit.kvco_hz_per_v)
+    hz_lock, pfd_delay, fb, spent_lock = open_loop(corner, preset, netlist_text, folder / "open_lock", inject=True,
+                                                   cycles=4, steps_per_cycle=SHORT.steps_per_cycle)
     shift = shift_for(fb, SHORT.first_edge * T_REF + pfd_delay, SHORT_STEP)
-    return preset, shift, {"open_error_ppm": (hz_first / F_OUT - 1) * 1e6, "corrected_error_ppm": (hz_second / F_OUT - 1) * 1e6,
-                           "vctrl_fitted": first.vctrl, "vctrl_lock": preset.vctrl, "kvco_open_mhz_per_v": slope / 1e6,
-                           "open_cpu_s": spent_first["cpu"] + spent_second["cpu"]}
+    return preset, shift, {"open_error_ppm": (hz_first / F_OUT - 1) * 1e6, "preset_error_ppm": (hz_lock / F_OUT - 1) * 1e6,
+                           "vctrl_fitted": first.vctrl, "vctrl_lock": preset.vctrl,
+                           "open_cpu_s": spent_first["cpu"] + spent_lock["cpu"]}
 
 
 def whole_controls(plan, at, vdd):
@@ -313,27 +331,30 @@ def whole_controls(plan, at, vdd):
 
 
 def short_controls(plan, at, vdd):
-    """Injection and the lowered pump from the start, with the pump's units held off until just before the first
-    edge; after the jump, fallback once the pulse in flight has passed. Enabling the units after the solver's
-    start with vctrl free dumped the pump's internal charge and pulled vctrl from 0.65 to 0.10 V at ss."""
+    """Injection and the lowered pump from the start, with the pump's units held off until half a reference period
+    before the first edge, after the priming reference edge has left the PFD idle; after the jump, fallback once the
+    pulse in flight has passed. Enabling the units while a divider edge had set the PFD's dn flop, with no
+    reference edge yet, ran the pump down until the first reference edge."""
     return {
         "pump_en": logic_level([], vdd, 1),
         "inj_en": logic_level([(at[plan.jump + 1] + 1e-9, 0)], vdd, 1),
         "boost": logic_level([(at[plan.jump + 1] + 1e-9, 1)], vdd, 0),
-        "hold": logic_level([(at[plan.first_edge] - 1e-9, 0)], vdd, 1),
+        "hold": logic_level([(at[plan.first_edge] - T_REF / 2, 0)], vdd, 1),
     }
 
 
 def closed_run(corner, preset, netlist_text, folder, plan, shift, controls_for, hold_to_first=False):
-    """A closed run; with hold_to_first the preset holds vctrl until half a nanosecond before the first edge."""
+    """A closed run; with hold_to_first the reference is primed a period before the first edge, and the preset
+    holds vctrl until a nanosecond after the pump is let go, which takes the hold switch's charge."""
     vdd = corner.vdd
     cycles = plan.jump + plan.after_jump - plan.first_edge + (1 if not plan.after_jump else 0)
     edges = reference_edges(plan.first_edge * T_REF + shift, cycles, plan.jump - plan.first_edge)
     at = {cycle: edges[cycle - plan.first_edge] for cycle in range(plan.first_edge, plan.first_edge + cycles)}
     if hold_to_first:
-        preset = replace(preset, release=at[plan.first_edge] - 0.5e-9)
+        preset = replace(preset, release=at[plan.first_edge] - T_REF / 2 + PRESET_AFTER_HOLD)
     end = at[plan.jump] + plan.after_jump * T_REF + (0.2 * T_REF if not plan.after_jump else 0)
-    spent = simulate(corner, preset, netlist_text, folder, reference_source(edges, vdd, end), controls_for(plan, at, vdd),
+    spent = simulate(corner, preset, netlist_text, folder, reference_source(edges, vdd, end, prime=hold_to_first),
+                     controls_for(plan, at, vdd),
                      end, T_REF / N / plan.steps_per_cycle)
     check_preset(measure.read_waves(folder / "waves.txt", ["v(vctrl)"]), preset)
     return spent, at, end
@@ -440,7 +461,8 @@ def run_pair(corner, fit, netlist_text, folder):
 
     behavioural = replace_cells(netlist_text, fit.stand_ins())
     settling_preset = Preset(fit.band, fit.trim, fit.vhold)
-    _, pfd_delay, fb, _ = open_loop(corner, settling_preset, behavioural, folder / "settling_open")
+    _, pfd_delay, fb, _ = open_loop(corner, settling_preset, behavioural, folder / "settling_open", boost=1,
+                                    steps_per_cycle=SETTLING.steps_per_cycle)
     shift = shift_for(fb, SETTLING.first_edge * T_REF + pfd_delay + (SETTLING.pump_on - SETTLING.first_edge) * T_REF, START_ERROR)
     spent, at, end = closed_run(corner, settling_preset, behavioural, folder / "settling", SETTLING, shift, whole_controls)
     _, settled = lock_figures(all_waves(folder / "settling" / "waves.txt"), vdd, at[SETTLING.jump], SETTLING.window)
@@ -461,7 +483,8 @@ def run_pair(corner, fit, netlist_text, folder):
 
 def run_whole(corner, fit, netlist_text, folder):
     preset = Preset(fit.band, fit.trim, fit.vhold)
-    _, pfd_delay, fb, _ = open_loop(corner, preset, netlist_text, folder / "open")
+    _, pfd_delay, fb, _ = open_loop(corner, preset, netlist_text, folder / "open", boost=1,
+                                    steps_per_cycle=WHOLE.steps_per_cycle)
     shift = shift_for(fb, WHOLE.first_edge * T_REF + pfd_delay + (WHOLE.pump_on - WHOLE.first_edge) * T_REF, START_ERROR)
     spent, at, end = closed_run(corner, preset, netlist_text, folder / "run", WHOLE, shift, whole_controls)
     return whole_figures(folder / "run" / "waves.txt", corner.vdd, WHOLE, at, end), spent

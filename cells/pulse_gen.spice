@@ -170,9 +170,9 @@ XMsm4n mark_p mark_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=
 XMsm4p mark_p mark_n vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMsca cstrobe_n mark_p sc_tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt pair like the ring
 XMscb cstrobe_p mark_n sc_tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRsca vdd cstrobe_n vss sky130_fd_pr__res_high_po w=0.35 l=6.3 $ 6.5 k, 0.4 V and a ring-like edge
-XRscb vdd cstrobe_p vss sky130_fd_pr__res_high_po w=0.35 l=6.3
-XRsct sc_tail vss vss sky130_fd_pr__res_high_po w=0.35 l=16.8 $ about 60 uA
+XRsca vdd cstrobe_n vss sky130_fd_pr__res_high_po w=0.35 l=2.13 $ 2.2 k, 0.4 V at 180 uA: the old time constant into the converter's 8 um2 pair
+XRscb vdd cstrobe_p vss sky130_fd_pr__res_high_po w=0.35 l=2.13
+XRsct sc_tail vss vss sky130_fd_pr__res_high_po w=0.35 l=5.6 $ about 180 uA
 * The copy is wired like the data converter, so its output falls as the data does. An inverter
 * with the input of retime_ff d restores the rising strobe, and the marker leads by its delay.
 Xconvs vdd vss cstrobe_n cstrobe_p strobe_b cml2cmos
@@ -190,9 +190,9 @@ XMrm4n rmark_p rmark_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 a
 XMrm4p rmark_p rmark_n vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrca cref_n rmark_p rc_tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt pair like the ring
 XMrcb cref_p rmark_n rc_tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRrca vdd cref_n vss sky130_fd_pr__res_high_po w=0.35 l=6.3 $ 6.5 k, 0.4 V and a ring-like edge
-XRrcb vdd cref_p vss sky130_fd_pr__res_high_po w=0.35 l=6.3
-XRrct rc_tail vss vss sky130_fd_pr__res_high_po w=0.35 l=16.8 $ about 60 uA
+XRrca vdd cref_n vss sky130_fd_pr__res_high_po w=0.35 l=2.13 $ 2.2 k, 0.4 V at 180 uA: the old time constant into the converter's 8 um2 pair
+XRrcb vdd cref_p vss sky130_fd_pr__res_high_po w=0.35 l=2.13
+XRrct rc_tail vss vss sky130_fd_pr__res_high_po w=0.35 l=5.6 $ about 180 uA
 Xconvr vdd vss cref_p cref_n rclock cml2cmos
 
 * divider output flop replica

@@ -52,26 +52,50 @@ Preset dropped by the transient start
 Stand-in deck stuck in its transient start
    Under signoff's start-up file (``ngbehavior=hsa``), the decks with the oscillator stand-in failed their
    operating point by gmin and source stepping and then stayed in ngspice's transient start for more than
-   15 minutes at tt and ff, where the same deck without that file started in a second; at ss it went through.
-   Runs with the stand-in now skip the operating point (``uic``) and start from the bench presets and the
-   stand-in's own initial state, which holds vctrl at vhold and starts the ring within a cycle.
+   15 minutes at tt and ff. The cause: the stand-in's phase turned during that transient start, which then
+   never settled; with the stand-in's frequency set to zero the same deck started at once. The stand-in now
+   holds its phase still until 0.1 ns (an internal source), and the runs with it keep their operating point.
+   The first fix, skipping the operating point (``uic``), is gone: it started the pump's bias and dummy node
+   from zero, and the tt settling run then swung vctrl between 0.28 and 1.30 V without locking (band 8,
+   trim 6, run outside signoff with its settings on the fit of the clean-clone CI run of 2e98380).
 
-Settling run at tt without its operating point
-   With the operating point skipped, the settling run at tt (band 8, trim 6, fitted in the clean-clone CI run
-   of 2e98380, run outside signoff with its settings) did not lock: right after vhold was released the
-   divider lagged by a further 350 ps a cycle while vctrl fell from 0.570 to 0.552 V, and the loop then swung
-   vctrl between 0.28 and 1.30 V with 4992 rejected time points. The same plan with its operating point
-   locked at ss with 0.54 ps of drift. The pump's bias and dummy node, which start from zero without an
-   operating point, are the first suspects; the fix is open, so lock_typical is missed in this state.
+Early/late flop metastable in the settling run
+   With its operating point back, the tt settling run held the divider within 1.7 ps of the reference from
+   0.93 us on, until the early/late flop, which samples at the balance that calibration sets, went metastable:
+   the solver's step fell to femtoseconds, the offset wandered to -15.6 ps and the run missed lock with
+   12.4 ps of drift. In the settling run the flop is now its input load alone (nothing there reads late), and
+   the same run locked with 2.85 ps of drift (run outside signoff with its settings, on the fit of
+   ``signoff sim signoff/figil.toml blocks --corner tt``). An XSPICE divider stand-in was tried too: its
+   events tripled the run's points, so the divider stays on transistors.
 
 Pump enabled into a free vctrl
-   In the short run at ss, with the pump's units held off by hold until 1 ns before the first edge and vctrl
-   held by its preset until 0.5 ns before it, vctrl still fell by 25 mV within 0.3 ns of its release, about
-   0.2 mA against the pump's 25 uA. The first attempt, with pump_en rising 1 ns before the first edge and
-   vctrl free, pulled vctrl from 0.65 to 0.10 V within 20 ns. The cause in the pump or the PFD's state at the
-   start is open. In the clean-clone run that short run still printed a spur of -43.8 dBc and 21.6 ps of
-   period jitter with the divider out of step, so the bench now gives spur, jitter, power and pulse figures
-   only from a short run that keeps the right count.
+   In the short run, vctrl fell by 25 to 35 mV within 0.3 ns of its release and then by 0.35 V in 7 ns. The
+   cause: the divider had run before the first reference edge and left the PFD's dn flop set, and with the
+   reference 40 ps ahead of the divider that left-over dn paired each reference edge with the next cycle's
+   divider edge, so the pump ran down for most of every cycle. The short run now starts with the divider
+   40 ps ahead, adds a priming reference edge a period before the first, and lets hold go half a period
+   before the first edge, with the preset on vctrl for 1 ns more to take the hold switch's charge.
+
+Short run a divider period out of step
+   The open-loop run that gives the short run's reference shift ran at 50 points a cycle, the short run at
+   200. The divider's first count after the operating point took five output periods in one and six in the
+   other, so the short run started 1.4 ns from its intended offset. The open-loop runs now start from the
+   short run's controls and run at its step, and the divider's edges then agree.
+
+Time step and the ring's frequency
+   At 50 points a cycle the free-running transistor ring in the loop deck ran 1764 ppm below 700 MHz at the
+   fitted vctrl of tt, and at 200 points 621 ppm below; injection moved it by 940 ppm at 50 points and by
+   240 ppm at 200. Much of the fixed kick of the next entry is therefore the solver's, at the open-loop runs'
+   coarse step. The open-loop runs that set the short run's preset now run at the short run's step. The ring
+   bench still runs at 50 points a cycle, so the fitted bands sit about 0.1% low.
+
+Short run's first move away from lock
+   With the count right at tt, ss and ff, the short runs' divider offset first moved further from zero, by 16,
+   3 and 9 ps over four cycles, before the pump brought it back (-52 to -34 ps at tt over 18 cycles), so
+   ``sign_ok`` was 0 at every corner. Injection pulls the ring toward its own alignment, which the pulse
+   generator's replica stages put about 150 ps from the PFD's zero (review R1). Those stages now have
+   2.2 kohm loads and 180 uA tails, and the pulse generator bench gives a sample error of +18.9, +13.5 and
+   +25.2 ps at tt, ss and ff.
 
 Pump started before the first reference edge
    With pump_en high from the start, the PFD's state from the solver's start ran the first-cut pump for 20 ns

@@ -5,8 +5,10 @@
 * band code and free-running frequency
 Bcode code 0 V = u(V(band3)-V(vdd)/2)*8 + u(V(band2)-V(vdd)/2)*4 + u(V(band1)-V(vdd)/2)*2 + u(V(band0)-V(vdd)/2)
 Rcode code 0 1meg
-Bomega omega 0 V = 2*pi*(f_low + f_band*V(code) + kvco*(V(vbn)-0.45)) * 1e-9
+Bomega omega 0 V = V(run) * 2*pi*(f_low + f_band*V(code) + kvco*(V(vbn)-0.45)) * 1e-9
 Romega omega 0 1meg
+* the phase holds still until 0.1 ns: a turning phase kept ngspice's transient operating point from ever settling
+Vrun run 0 pwl(0 0 0.1n 0 0.2n 1)
 
 * injection pull toward the s1 crossing while inj is high
 Bgate gate 0 V = 0.5*(1 + tanh((V(inj)-2.0)/0.1))
