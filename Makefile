@@ -49,7 +49,7 @@ signoff:
 
 plots: $(PYTHON)
 	$(PYTHON) doc/plots/lock_transient.py doc/plots/lock_transient.png $(foreach c,tt ss ff,$(c)=$(LOOP_RUNS)/$(c)/settling/waves.txt)
-	$(PYTHON) doc/plots/tuning_curves.py build/signoff/figil.sim.ring/spec/ring/tt/run.log doc/plots/tuning_curves.png
+	$(PYTHON) doc/plots/tuning_curves.py build/signoff/figil.sim.ring/spec/ring/tt/ring.log doc/plots/tuning_curves.png
 
 clean:
 	rm -rf build

@@ -18,14 +18,14 @@ from model import analysis, extract  # noqa: E402
 from model.fit import FitError  # noqa: E402
 
 ROOT = spice.ROOT
-RUNS_AT_ONCE = 2
+# the ring deck alone takes about as long as three of the others, so three run at once
+RUNS_AT_ONCE = 3
 LOGIC = ROOT / "bench" / "logic" / "run.py"
 # block deck logs by content, shared by the benches of one run and by its fault copies (relative to the tree)
 CACHE = ROOT / "build" / "deck_cache"
 
-# longest decks first, so the two runs end together
-DECKS = ["ring", "pulse_gen", "injection", "cml2cmos", "divider", "retime_ff", "pfd", "replica_bias",
-         "charge_pump", "loop_filter"]
+# longest decks first, so the runs end together
+DECKS = spice.BLOCK_DECKS
 
 
 def deck_path(name):
@@ -89,7 +89,7 @@ def run_deck(name, corner, folder):
             (Path(folder) / f"{name}.log").write_text(text)
             print(f"note: {path.name} at {corner.name} read from {entry.relative_to(ROOT)}, the same deck on the same cells")
         else:
-            text = spice.run(spice.compose(body, corner, f"{name} block bench"), folder, name, minutes=30)
+            text = spice.run(spice.compose(body, corner, f"{name} block bench"), folder, name, minutes=60)
             entry.write_text(text)
     return name, text, time.monotonic() - began
 
@@ -108,7 +108,7 @@ def lock_time(fit_path):
 
 
 def fit_corner(corner, folder):
-    """Run the block benches at the corner, two at a time, and fit the loop model to them."""
+    """Run the block benches at the corner, RUNS_AT_ONCE at a time, and fit the loop model to them."""
     folder.mkdir(parents=True, exist_ok=True)
     logs = {}
     with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:

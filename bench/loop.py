@@ -6,6 +6,7 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -454,28 +455,40 @@ def short_figures(path, vdd, plan, at, end, fit):
     return found
 
 
-def run_pair(corner, fit, netlist_text, folder):
-    """The settling run with the fitted oscillator stand-in, then the short run on transistors alone."""
-    vdd = corner.vdd
-    figures = {}
-
+def settling_run(corner, fit, netlist_text, folder):
+    """The settling run with the fitted oscillator stand-in: fallback from vhold, injection, lock before the jump."""
     behavioural = replace_cells(netlist_text, fit.stand_ins())
     settling_preset = Preset(fit.band, fit.trim, fit.vhold)
     _, pfd_delay, fb, _ = open_loop(corner, settling_preset, behavioural, folder / "settling_open", boost=1,
                                     steps_per_cycle=SETTLING.steps_per_cycle)
     shift = shift_for(fb, SETTLING.first_edge * T_REF + pfd_delay + (SETTLING.pump_on - SETTLING.first_edge) * T_REF, START_ERROR)
     spent, at, end = closed_run(corner, settling_preset, behavioural, folder / "settling", SETTLING, shift, whole_controls)
-    _, settled = lock_figures(all_waves(folder / "settling" / "waves.txt"), vdd, at[SETTLING.jump], SETTLING.window)
-    figures |= {f"settling_{name}": value for name, value in settled.items()}
+    _, settled = lock_figures(all_waves(folder / "settling" / "waves.txt"), corner.vdd, at[SETTLING.jump], SETTLING.window)
+    figures = {f"settling_{name}": value for name, value in settled.items()}
     figures["settling_cpu_s"] = spent["cpu"]
+    return figures, settled
 
-    preset, shift, found = preset_in_lock(corner, fit, netlist_text, folder)
-    figures |= found
+
+def short_run(corner, fit, netlist_text, folder):
+    """The short run on transistors alone, from the preset that its two open-loop runs find."""
+    preset, shift, figures = preset_in_lock(corner, fit, netlist_text, folder)
     spent, at, end = closed_run(corner, preset, netlist_text, folder / "short", SHORT, shift, short_controls, True)
-    short = short_figures(folder / "short" / "waves.txt", vdd, SHORT, at, end, fit)
+    short = short_figures(folder / "short" / "waves.txt", corner.vdd, SHORT, at, end, fit)
     renamed = {"locked": "short_locked", "freq_error_ppm": "short_freq_error_ppm", "drift_ps": "short_drift_ps",
                "offset_ps": "short_offset_ps"}
     figures |= {renamed.get(name, name): value for name, value in short.items()}
+    return figures, short, spent
+
+
+def run_pair(corner, fit, netlist_text, folder):
+    """The settling run and the short run, side by side: each needs only the fit, and each is one ngspice run at
+    a time, so the pair takes the longer of the two in place of their sum."""
+    with ThreadPoolExecutor(2) as pool:
+        settling = pool.submit(settling_run, corner, fit, netlist_text, folder)
+        shorter = pool.submit(short_run, corner, fit, netlist_text, folder)
+        settling_figures, settled = settling.result()
+        short_found, short, spent = shorter.result()
+    figures = settling_figures | short_found
     figures["drift_ps"] = settled.get("drift_ps", float("nan"))
     figures["locked"] = float(settled["locked"] and short["count_ok"] and short["sign_ok"])
     return figures, spent

@@ -270,7 +270,9 @@ open with the run that will show its fix.
      - give the replica stages the old time constant at the new load (about 2.2 kohm loads and 180 uA tails),
        and hold the sample error within half a trim step at every corner in a quick check
      - pulse_gen bench ``sample_error_ps``; loop bench ``dj_pp_ps`` and ``late_fraction``
-     - the figure exists; not fixed
+     - fixed in the cell: the replica stages have 2.2 kohm loads (l = 2.13) and 180 uA tails (l = 5.6), and the
+       pulse generator bench gives +18.9, +13.5 and +25.2 ps at tt, ss and ff (``signoff sim`` at each corner,
+       schematic), about half a trim step; the quick check is not added
    * - R2
      - The short run's ``locked`` needs only the right count and a correction of the right sign, which the
        pump's proportional path gives alone: the run passes with the injection dead, as finding 13a shows it is.

@@ -43,6 +43,17 @@ Whole loop out of CI's time
    pump before their redesign). The loop bench now runs the specification's two runs at every corner, and the
    whole loop is ``make loop-whole``.
 
+Ring deck over its time under CI's load
+   In a clean-clone ``.ci/run`` of 7ccb868, about 17 simulation jobs shared the 8 cores from the start: the loop
+   bench's fits at three corners (two decks each), figil's ring bench and the quad bench's samples, ring_core's
+   ring bench at three corners and three pytest workers. The loop bench's ring deck, about 10 minutes alone at
+   tt, passed its 30-minute limit at every corner, and the run was stopped there. Each block deck now has 60
+   minutes and the loop and blocks benches 90, as limits on a stuck run only. The work was cut too: the settling
+   and short runs of the loop bench now run side by side, the quick checks of the ten block decks that the
+   blocks bench runs read that bench's logs (one run of each deck for the fit and the checks, shared with a
+   sign-off run in the same tree through the deck cache), ring_core's configuration runs only the top of each
+   band (``bench/ring_top.sp``), and CI gives the tests and that configuration a lower priority than figil's.
+
 Preset dropped by the transient start
    The whole deck's operating point fails by gmin and source stepping, and ngspice's transient start then drops
    every ``.ic``: an open-loop run preset to 0.62 V began with vctrl at 0.10 V. The bench now pulls vctrl, the

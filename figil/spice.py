@@ -1,5 +1,6 @@
 """Runs the project's ngspice decks, always on signoff's corners."""
 
+import fcntl
 import math
 import os
 import re
@@ -14,6 +15,11 @@ VALUE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})(?!\s*bytes)(?:\s|$)")
 FAILED = re.compile(r"^\s*(\w+)\s*=\s*failed|^\s*meas\w*\s.*\bfailed\b|Error: measure\s+(\w+)", re.I)
 ERROR = re.compile(r"^\s*(error|fatal)\b(?!:\s*measure)|could not find a valid modelname|singular matrix|timestep too small|"
                    r"no such vector|unknown subckt|too few nodes|simulation\(s\) aborted", re.I)
+
+
+# the block decks that the blocks bench runs at its corner and fits the loop model to, longest first
+BLOCK_DECKS = ("ring", "pulse_gen", "injection", "cml2cmos", "divider", "retime_ff", "pfd", "replica_bias",
+               "charge_pump", "loop_filter")
 
 
 class SimulationError(RuntimeError):
@@ -103,19 +109,25 @@ def figures(text):
     return found
 
 
-def sim(bench, corner="tt", config="signoff/figil.toml", samples=0, minutes=60):
-    """Run one bench of a configuration at one corner through signoff sim; {run folder name: figures}.
-
-    The nominal run's folder is named by the corner, a mismatch sample's by the corner and its seed."""
+def signoff_sim(bench, corner="tt", config="signoff/figil.toml", samples=0, minutes=60):
+    """Run `signoff sim` on one bench at one corner; its completed process. signoff sim exits non-zero when a
+    row is not met or not printed, so the caller reads the exit code and the run's own outputs."""
     command = ["signoff", "sim", config, bench, "--corner", corner]
     if samples:
         command += ["--samples", str(samples)]
     try:
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=minutes * 60)
+        return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=minutes * 60)
     except FileNotFoundError:
         raise SimulationError("signoff is not installed") from None
     except subprocess.TimeoutExpired:
         raise SimulationError(f"signoff sim {bench} ran over {minutes} minutes") from None
+
+
+def sim(bench, corner="tt", config="signoff/figil.toml", samples=0, minutes=60):
+    """Run one bench of a configuration at one corner through signoff sim; {run folder name: figures}.
+
+    The nominal run's folder is named by the corner, a mismatch sample's by the corner and its seed."""
+    done = signoff_sim(bench, corner, config, samples, minutes)
     if done.returncode != 0:
         raise SimulationError(f"signoff sim {bench} --corner {corner} failed: {(done.stdout + done.stderr)[-2000:]}")
     runs = ROOT / "build" / "signoff" / f"{Path(config).stem}.sim.{bench}" / "spec" / bench
@@ -125,8 +137,38 @@ def sim(bench, corner="tt", config="signoff/figil.toml", samples=0, minutes=60):
     return {log.parent.name: figures(log.read_text()) for log in logs}
 
 
+def blocks_run(corner="tt", minutes=90):
+    """The fit folder of one `signoff sim signoff/figil.toml blocks` run at the corner, made once for a test session.
+
+    The blocks bench runs every deck of BLOCK_DECKS at the corner through signoff's header and netlist, and keeps
+    each log there; the quick checks of those blocks read them, so a block deck runs once for the fit and the
+    checks together (and, through the blocks bench's deck cache, once for a sign-off run in the same tree). The
+    workers of one pytest session share the run: a lock file makes the others wait, and a stamp names the session."""
+    session = os.environ.get("PYTEST_XDIST_TESTRUNUID") or f"process {os.getpid()}"
+    stamp = ROOT / "build" / f"blocks-{corner}.session"
+    stamp.parent.mkdir(parents=True, exist_ok=True)
+    folder = ROOT / "build" / "signoff" / "figil.sim.blocks" / "spec" / "blocks" / corner
+    with open(stamp.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not (stamp.exists() and stamp.read_text() == session):
+            stamp.unlink(missing_ok=True)
+            # the blocks bench's own rows (the noise estimate among them) are signoff's to judge; here the
+            # fit must have been written, which happens only after every block deck ran without an error
+            signoff_sim("blocks", corner, minutes=minutes)
+            if not (folder / "fit.json").exists():
+                raise SimulationError(f"the blocks bench at {corner} wrote no fit; see {folder / 'command.log'}")
+            stamp.write_text(session)
+    return folder
+
+
 def sim_bench(bench, corner="tt", minutes=60):
-    """Figures of one nominal bench run at one corner, through signoff sim."""
+    """Figures of one nominal bench run at one corner, through signoff sim: a block deck's from the blocks
+    bench's run, any other bench's from its own."""
+    if bench in BLOCK_DECKS:
+        log = blocks_run(corner) / f"{bench}.log"
+        if not log.exists():
+            raise SimulationError(f"the blocks bench at {corner} left no log of {bench} in {log.parent}")
+        return figures(log.read_text())
     return sim(bench, corner, minutes=minutes)[corner]
 
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Tuning curves of the 16 bands, ring frequency against vctrl, drawn from the run.log of a ring bench run
-(signoff sim signoff/figil.toml ring --corner tt)."""
+"""Tuning curves of the 16 bands, ring frequency against vctrl, drawn from the ngspice log of a ring bench run
+(signoff sim signoff/figil.toml ring --corner tt, which leaves it as ring.log in the run folder)."""
 
 import re
 import sys
