@@ -46,13 +46,36 @@ Whole loop out of CI's time
 Ring deck over its time under CI's load
    In a clean-clone ``.ci/run`` of 7ccb868, about 17 simulation jobs shared the 8 cores from the start: the loop
    bench's fits at three corners (two decks each), figil's ring bench and the quad bench's samples, ring_core's
-   ring bench at three corners and three pytest workers. The loop bench's ring deck, about 10 minutes alone at
-   tt, passed its 30-minute limit at every corner, and the run was stopped there. Each block deck now has 60
+   ring bench at three corners and three pytest workers. The loop bench's ring deck, 17 to 19 minutes at tt
+   beside four other jobs, passed its 30-minute limit at every corner, and the run was stopped there. Each block deck now has 60
    minutes and the loop and blocks benches 90, as limits on a stuck run only. The work was cut too: the settling
    and short runs of the loop bench now run side by side, the quick checks of the ten block decks that the
    blocks bench runs read that bench's logs (one run of each deck for the fit and the checks, shared with a
    sign-off run in the same tree through the deck cache), ring_core's configuration runs only the top of each
    band (``bench/ring_top.sp``), and CI gives the tests and that configuration a lower priority than figil's.
+
+Starved checks at the lower priority
+   In the next clean-clone run (62c67d8, 100 minutes), the ring_core bench of the quick checks and ring_core's
+   configuration ran at nice 10 beside figil's sign-off and passed signoff's default 30 minutes a run: four
+   quick checks failed and range_high_drawn's schematic item gave no value. Both benches now have 90 minutes.
+
+Quad samples and the ff settling run over CI's time
+   In the same run each of the quad bench's 33 decks (30 mismatch samples at tt, the nominal at three corners)
+   took about 15 minutes of processor time: a 14 ns run of the ring with every converter and buffer needs 23
+   Newton iterations a point and about 1.3 ps a step (ngspice's rusage on a 3 ns copy of a sample deck, run
+   alone), against 3.5 iterations a point in the loop decks. Tighter absolute tolerances, KLU and a larger
+   iteration limit left it unchanged, and the gear method cut the iterations by a quarter. With the loop
+   bench's settling run at ff still running at 43 minutes, the ff loop bench passed its 90 minutes and was
+   stopped, and the whole run took 100 minutes. The quad deck's solver load is open.
+
+Short run's preset off the lock frequency at ss
+   In that run the ss short run kept the right count but its divider offset went from -24 to +31 ps, so
+   ``sign_ok`` was 0. The open-loop run with injection at the fitted vctrl gave -2565 ppm, and the fitted Kvco's
+   correction of 22 mV gave +687 ppm. Injection holds a ring that is 687 ppm fast (7 ps a cycle) about 50 ps
+   late of the PFD's zero with the fitted share of 0.13, and the pump takes longer than the run's 12 cycles to
+   move it. At tt the same step gave -381 and -266 ppm, and the short run's offset went from -38 to +10 ps
+   (``sign_ok`` 1). The short run's preset now comes from three open-loop runs: the second step follows the
+   secant through the first two where its slope lies within half to twice the fitted Kvco.
 
 Preset dropped by the transient start
    The whole deck's operating point fails by gmin and source stepping, and ngspice's transient start then drops

@@ -77,19 +77,27 @@ The loop bench at one corner, as sign-off runs it, and the whole transistor loop
 
 The loop bench first fits the model to the block benches at its corner (the same fit as the blocks bench) and
 takes band, trim and vctrl from the model's band search and calibration. It then makes the specification's two
-runs. The settling run replaces ring_core and replica_bias by the stand-ins under `bench/behavioural/`, fitted at
-the corner, starts without an operating point, holds vctrl at vhold, locks in fallback from a 150 ps phase error, enables injection at 0.4 us and
-measures lock over the 20 reference cycles before 1.5 us. The short run has every block as transistors. Two open-loop runs with
-injection on place vctrl where the ring runs at 700 MHz, and the run starts with the divider 40 ps from the
-reference, injection on and the pump lowered. It checks one divider edge a reference cycle and seven output
-edges a divider cycle, and that the offset moves toward zero, measures spur, period jitter and power over six
-cycles, and then delays the reference by 2.5 ns and follows the change to fallback for four cycles. `loop.locked`
-is 1 when the settling run holds lock and the short run shows the right count and a correction of the right
-sign. figil_ctrl is not in these decks yet; their control bits come from bench sources that follow its
-sequence.
+runs, side by side. The settling run replaces ring_core, replica_bias and the early/late flop by the stand-ins
+under `bench/behavioural/`, fitted at the corner (the flop by its input load alone), holds vctrl at vhold, locks
+in fallback from a 150 ps phase error, enables injection at 0.4 us and measures lock over the 20 reference cycles
+before 1.5 us, at 50 points a ring cycle. The short run has every block as transistors, at 200 points a cycle.
+Two open-loop runs with injection on place vctrl where the ring runs at 700 MHz, and the run starts with the
+divider 40 ps ahead of the reference, a priming reference edge a period before the first, injection on and the
+pump lowered. It checks one divider edge a reference cycle and seven output edges a divider cycle, and that the
+offset moves toward zero, measures spur, period jitter and power over six cycles, and then delays the reference
+by 2.5 ns and follows the change to fallback for four cycles. `loop.locked` is 1 when the settling run holds lock
+and the short run shows the right count and a correction of the right sign. figil_ctrl is not in these decks
+yet; their control bits come from bench sources that follow its sequence.
+
+The block decks that the fit reads run once a corner and tree: the blocks bench keeps each deck's log under
+`build/deck_cache/`, named by a hash of all that the run reads (the deck, signoff's corner header, the cells it
+reaches, the start-up file and ngspice's version), and the loop bench, the ring bench (`bench/ring.py`, which
+runs `bench/ring.sp` this way) and a fault's copy read the log where it exists, or wait while another bench
+makes it.
 
 The tests are the measurement code's and the model's tests, the logic bench's own checks and the block benches'
-quick checks, each bench once at tt:
+quick checks, each bench once at tt. The quick checks of the ten block decks that the fit reads take their
+figures from one `signoff sim signoff/figil.toml blocks --corner tt` run; the others run their own bench:
 
     make test
 
