@@ -70,7 +70,10 @@ def cache_key(body, corner):
     startup = Path(os.environ.get("SPICE_USERINIT_DIR", "/nonexistent")) / ".spiceinit"
     version = subprocess.run(["ngspice", "--version"], capture_output=True, text=True).stdout
     parts = [body, corner.name, header, cells_of(body, netlist_text), startup.read_text() if startup.exists() else "", version]
-    return hashlib.sha256("\0".join(parts).encode()).hexdigest()[:24]
+    # signoff's start-up file and the deck name the tree's root (ngspice's sourcepath, $ROOT), which differs
+    # between a clone, another clone and a fault's copy of the same files
+    text = "\0".join(parts).replace(str(ROOT), "$ROOT")
+    return hashlib.sha256(text.encode()).hexdigest()[:24]
 
 
 def run_deck(name, corner, folder):
