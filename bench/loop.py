@@ -303,35 +303,22 @@ def preset_in_lock(corner, fit, netlist_text, folder):
     """The short run's vctrl and reference shift.
 
     An open-loop run with injection at the fitted vctrl places the ring as the locked loop holds it, where the
-    pulses' own pull is part of its frequency, and the fitted Kvco corrects vctrl for F_OUT. A second run there
-    gives the ring's own slope with injection on, and the secant through both runs sets vctrl again: with the
-    fitted Kvco alone the ss preset ran 687 ppm fast, which injection holds about 50 ps from the PFD's zero (7 ps a
-    cycle over the fitted share of 0.13), so
-    the offset moved away from zero in the short run. Where the secant's slope lies outside half to twice the
-    fitted Kvco (at tt a 2.6 mV step moved the ring by a third of what Kvco gives, as the pulses pull it), the
-    fitted Kvco sets the second step too. A third run at that vctrl starts exactly as the short run
-    does, so its divider edges give the shift. All run at the short run's time step: at 50 points a cycle the
-    free-running ring ran 1100 ppm slower than at 200, and injection moved it by 940 ppm against 240."""
-    spent = 0.0
-    vctrl = [fit.vctrl]
-    hz = []
-    for run in ("open_fitted", "open_secant"):
-        found, _, _, cost_of = open_loop(corner, Preset(fit.band, fit.trim, vctrl[-1]), netlist_text, folder / run,
-                                         inject=True, steps_per_cycle=SHORT.steps_per_cycle)
-        hz.append(found)
-        spent += cost_of["cpu"]
-        slope = fit.kvco_hz_per_v
-        if len(hz) == 2 and vctrl[1] != vctrl[0] and 0.5 < (hz[1] - hz[0]) / (vctrl[1] - vctrl[0]) / slope < 2:
-            slope = (hz[1] - hz[0]) / (vctrl[1] - vctrl[0])
-        vctrl.append(vctrl[-1] + (F_OUT - hz[-1]) / slope)
-    preset = Preset(fit.band, fit.trim, vctrl[-1])
+    pulses' own pull is part of its frequency, and the fitted Kvco corrects vctrl for F_OUT. A second run at that
+    vctrl starts exactly as the short run does, so its divider edges give the shift. Both run at the short run's
+    time step: at 50 points a cycle the free-running ring ran 1100 ppm slower than at 200, and injection moved
+    it by 940 ppm against 240. A secant through a third run brought the ss preset from 687 to 12 ppm, but the
+    ss short run still ran away from zero (the trim, not the preset, sets where injection holds the ring), so
+    it was taken out again for the time it cost."""
+    first = Preset(fit.band, fit.trim, fit.vctrl)
+    hz_first, _, _, spent_first = open_loop(corner, first, netlist_text, folder / "open_fitted", inject=True,
+                                            steps_per_cycle=SHORT.steps_per_cycle)
+    preset = Preset(fit.band, fit.trim, first.vctrl + (F_OUT - hz_first) / fit.kvco_hz_per_v)
     hz_lock, pfd_delay, fb, spent_lock = open_loop(corner, preset, netlist_text, folder / "open_lock", inject=True,
                                                    cycles=4, steps_per_cycle=SHORT.steps_per_cycle)
     shift = shift_for(fb, SHORT.first_edge * T_REF + pfd_delay, SHORT_STEP)
-    return preset, shift, {"open_error_ppm": (hz[0] / F_OUT - 1) * 1e6, "secant_error_ppm": (hz[1] / F_OUT - 1) * 1e6,
-                           "preset_error_ppm": (hz_lock / F_OUT - 1) * 1e6,
-                           "vctrl_fitted": vctrl[0], "vctrl_secant": vctrl[1], "vctrl_lock": preset.vctrl,
-                           "open_cpu_s": spent + spent_lock["cpu"]}
+    return preset, shift, {"open_error_ppm": (hz_first / F_OUT - 1) * 1e6, "preset_error_ppm": (hz_lock / F_OUT - 1) * 1e6,
+                           "vctrl_fitted": first.vctrl, "vctrl_lock": preset.vctrl,
+                           "open_cpu_s": spent_first["cpu"] + spent_lock["cpu"]}
 
 
 def whole_controls(plan, at, vdd):

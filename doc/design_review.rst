@@ -168,9 +168,12 @@ and covering runs below are what the project holds now.
        injection bench gives a pull of 0.2 of the error. The injected loop then holds lock only through the
        pump, as in the first loop.
      - the injection does not lock the ring in the loop
-     - not fixed; the cause is open
+     - much of the fixed kick was the solver's: at 50 points a cycle injection moved the free-running ring by
+       940 ppm and at 200 points by 240 ppm, so the open-loop runs that set the short run's preset now run at
+       its 200 points; the tt short run then follows the injected model within 18.8% (``signoff sim`` loop
+       run on 7cb1585, schematic)
      - loop bench short run (``sign_ok``, ``step_error_pct``) and the step_agreement row
-     - the run exists; the row is open
+     - yes; met at tt, open at ss (222%, trim about two steps from the transistors' balance) and ff
    * - 14
      - Fallback acquisition from a 150 ps start swung past 250 ps both ways with a period near 0.5 us.
      - misses bw_fallback and step_agreement
@@ -271,8 +274,10 @@ open with the run that will show its fix.
        and hold the sample error within half a trim step at every corner in a quick check
      - pulse_gen bench ``sample_error_ps``; loop bench ``dj_pp_ps`` and ``late_fraction``
      - fixed in the cell: the replica stages have 2.2 kohm loads (l = 2.13) and 180 uA tails (l = 5.6), and the
-       pulse generator bench gives +18.9, +13.5 and +25.2 ps at tt, ss and ff (``signoff sim`` at each corner,
-       schematic), about half a trim step; the quick check is not added
+       pulse generator bench gives +18.9, +13.5 and +25.2 ps at tt, ss and ff against trim steps of 20.2,
+       32.3 and 13.8 ps (the loop bench's fits in the clean-clone CI run of 62c67d8, schematic): 0.9, 0.4 and
+       1.8 steps, so half a step is not reached; the quick check is not added. The tt short run of that CI
+       run had the right count and sign, spur -62.1 dBc and 1.24 ps of period jitter
    * - R2
      - The short run's ``locked`` needs only the right count and a correction of the right sign, which the
        pump's proportional path gives alone: the run passes with the injection dead, as finding 13a shows it is.
@@ -288,7 +293,7 @@ open with the run that will show its fix.
      - lock margin
      - move the jump to cycle 150 or later and give the stand-in the fitted aligned push
      - loop bench settling run
-     - not fixed
+     - the jump is at cycle 150, 1.1 us after injection starts; the aligned push is not built
    * - R4
      - The oscillator stand-in's differential slope at the crossing is 5.3 V/ns against about 1.8 V/ns on the
        ring, so the divider edge comes about 20 ps earlier than the fitted converter delay assumes.

@@ -63,10 +63,15 @@ Quad samples and the ff settling run over CI's time
    In the same run each of the quad bench's 33 decks (30 mismatch samples at tt, the nominal at three corners)
    took about 15 minutes of processor time: a 14 ns run of the ring with every converter and buffer needs 23
    Newton iterations a point and about 1.3 ps a step (ngspice's rusage on a 3 ns copy of a sample deck, run
-   alone), against 3.5 iterations a point in the loop decks. Tighter absolute tolerances, KLU and a larger
+   alone), against 3.5 iterations a point in the loop decks. With the converters, buffers, divider and flop
+   taken out, ring_core and replica_bias alone needed the same 23 iterations a point over 8 ns, so the load is
+   the ring's in this deck's conditions, not its loads'. Tighter absolute tolerances, KLU and a larger
    iteration limit left it unchanged, and the gear method cut the iterations by a quarter. With the loop
    bench's settling run at ff still running at 43 minutes, the ff loop bench passed its 90 minutes and was
-   stopped, and the whole run took 100 minutes. The quad deck's solver load is open.
+   stopped, and the whole run was stopped after 132 minutes. The quad deck's solver load is open. Run alone
+   on the cached fit (``signoff sim signoff/figil.toml loop --corner ff`` on 7cb1585), the ff settling run
+   took 36 minutes of processor time, 24.9 ms a point, and missed lock by its drift: 6.09 ps over the last
+   20 cycles against 5, with the frequency 7.6 ppm off.
 
 Short run's preset off the lock frequency at ss
    In that run the ss short run kept the right count but its divider offset went from -24 to +31 ps, so
@@ -74,8 +79,22 @@ Short run's preset off the lock frequency at ss
    correction of 22 mV gave +687 ppm. Injection holds a ring that is 687 ppm fast (7 ps a cycle) about 50 ps
    late of the PFD's zero with the fitted share of 0.13, and the pump takes longer than the run's 12 cycles to
    move it. At tt the same step gave -381 and -266 ppm, and the short run's offset went from -38 to +10 ps
-   (``sign_ok`` 1). The short run's preset now comes from three open-loop runs: the second step follows the
-   secant through the first two where its slope lies within half to twice the fitted Kvco.
+   (``sign_ok`` 1). In 7cb1585 the short run's preset came from three open-loop runs, the second step
+   following the secant through the first two where its slope lay within half to twice the fitted Kvco.
+
+   That did not mend ss, and the third run is taken out again for the time it costs. With the secant the ss preset ran 12 ppm from 700 MHz, and the offset still went from
+   -24 to +54 ps in the short run, with the early/late flop reading late on every cycle (``late_fraction`` 1;
+   ``signoff sim signoff/figil.toml loop --corner ss`` on 7cb1585, schematic). The cause is the trim, not the
+   preset: injection holds the ring where the pulse sits, and at ss the model's calibrated code (6) puts that
+   place some 50 ps from the PFD's zero, where the flop is not balanced, so the fitted delays of finding 19
+   disagree with the transistors at ss by about two trim steps (32 ps each). The ff short run went the same
+   way, from -11 to +39 ps with the flop late on every cycle. At tt the same run gave -38 to +3 ps, spur
+   -70.4 dBc, 0.50 ps of period jitter and a step error of 18.8% against the model.
+
+Deck cache missed in another tree
+   The block deck cache's key held signoff's start-up file, which names the tree's root (ngspice's sourcepath),
+   so a fault's copy and another clone ran every block deck again. The key now reads the root as ``$ROOT``; the
+   30 logs of the clean-clone run of 62c67d8 matched their old keys and were read under the new ones.
 
 Preset dropped by the transient start
    The whole deck's operating point fails by gmin and source stepping, and ngspice's transient start then drops

@@ -30,8 +30,10 @@ one sample a reference edge, fitted at each corner from the block benches.
 ## Results
 
 Every figure below is schematic and comes from signoff's own corners. "CI run" means the clean-clone `.ci/run`
-on commit 2e98380, whose loop bench did not finish at tt and ff (see below); the loop bench has changed since.
-No figure comes from an extracted layout, because ring_core is not drawn.
+on commit 62c67d8, which was stopped after 132 minutes (see Sign-off); "loop run" means
+`signoff sim signoff/figil.toml loop --corner C` on 7cb1585, which read the same block deck logs and set the
+short run's preset by a secant through a third open-loop run (taken out since, as it did not mend ss). The spacing figures are from the CI run on 2e98380, as the quad bench did not
+finish in the later one. No figure comes from an extracted layout, because ring_core is not drawn.
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
@@ -39,30 +41,40 @@ No figure comes from an extracted layout, because ring_core is not drawn.
 | highest ring frequency (range_high) | 730 MHz | 1027 | 811 | 1276 | ring bench, CI run |
 | smallest band overlap | 20 MHz | 36.9 | 26.6 | 38.6 | ring bench, CI run |
 | Kvco over the bands | 90 to 110 MHz/V (plan) | 93 to 108 | 71 to 82 | 114 to 135 | ring bench, CI run |
-| spacing errors 0-90, 90-180, 180-270, mean +- 3 sigma, 30 samples | +-4 deg | -21.9 to 18.0, -20.4 to 19.7, -18.7 to 21.5, not met | | | quad bench, CI run |
-| largest spacing error without mismatch | 4 deg | 0.03 | 0.06 | 0.09 | quad bench, CI run |
+| spacing errors 0-90, 90-180, 180-270, mean +- 3 sigma, 30 samples | +-4 deg | -21.9 to 18.0, -20.4 to 19.7, -18.7 to 21.5, not met | | | quad bench, CI run on 2e98380 |
+| largest spacing error without mismatch | 4 deg | 0.03 | 0.06 | 0.09 | quad bench, CI run on 2e98380 |
 | tracking bandwidth with injection, N = 7 | 0.7 to 1.4 MHz | 1.00 | 1.03 | 1.13 | blocks bench, model fitted in the CI run |
 | fallback bandwidth, N = 7 | 2.8 to 5.6 MHz | 4.47 | 3.38 | 5.64, not met | blocks bench, model fitted in the CI run |
-| lock time from reset, worst of N = 5, 6, 7 | 25 us | 5.7 | 5.8 | 6.4 | blocks bench, figil_ctrl against the fitted model, CI run |
-| band, trim and vctrl that search and calibration reach, N = 7 | | 8, 6, 0.769 V | 13, 7, 0.618 V | 5, 5, 0.689 V | blocks bench, model, CI run |
+| lock time from reset, worst of N = 5, 6, 7 | 25 us | 5.7 | 6.5 | 6.4 | blocks bench, figil_ctrl against the fitted model, CI run |
+| band, trim and vctrl that search and calibration reach, N = 7 | | 8, 6, 0.769 V | 13, 6, 0.618 V | 5, 5, 0.689 V | blocks bench, model, CI run |
+| pulse_gen sample error, trim step | half a step (plan) | +18.9, 20.2 ps | +13.5, 32.3 ps | +25.2, 13.8 ps | pulse_gen bench in the loop bench's fit, CI run |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic bench, CI run |
-| settling run locked, drift over 20 cycles | 1, 5 ps | not run | 1, 0.54 ps | not run | loop bench, stand-in oscillator, CI run |
-| short run: spur, period jitter, power with 0.5 mW for the logic | -32 dBc, 20 ps, 10 mW | | -43.8 dBc, 21.6 ps, 7.27 mW | | loop bench, transistors, CI run; the divider was out of step, and the bench now gives no such figures for a run that lost count |
+| settling run locked, drift over 20 cycles | 1, 5 ps | 1, 0.02 ps | 1, 0.45 ps | 0, 6.09 ps | loop bench, stand-in oscillator, CI run (ff: loop run) |
+| short run: right count, correction toward zero | 1, 1 | 1, 1 | 1, 0 (offset -24 to +54 ps) | 1, 0 (-11 to +39 ps) | loop bench, transistors, loop run |
+| loop locked (lock_typical at tt, lock_corners) | 1 | 1, met | 0 | 0 | loop bench, loop run |
+| short run: spur, period jitter | -32 dBc, 20 ps | -70.4 dBc, 0.50 ps | -46.7 dBc, 6.8 ps | -42.6 dBc, 11.9 ps | loop bench, transistors, loop run |
+| short run: power with 0.5 mW for the logic, narrowest pulse over the jump | 10 mW, 70% | 8.50 mW, 96.8% | 7.72 mW, 96.2% | 9.89 mW, 97.2% | loop bench, transistors, loop run |
+| step response, model against transistors | 20% | 18.8 | 222 | 503 | loop bench, loop run |
 
-The loop is not locked in this state. In the CI run the settling runs at tt and ff stayed in ngspice's transient
-start, and ss's short run lost vctrl when the pump was enabled. The runs with the oscillator stand-in now skip
-the operating point, and the short run holds the pump and vctrl until its first edge, but in runs outside
-signoff with signoff's settings the tt settling run still did not lock and the ss short run still lost 25 mV
-of vctrl at its start. lock_typical, which the previous state met on the whole transistor loop, is therefore
-missed, and so are the other loop rows. The causes are recorded in `doc/failures.rst`, together with finding
-13a: in the whole transistor deck each injection pulse moves the ring by a fixed step whatever its place near
-the crossing, where the injection bench shows a pull of 0.2 of the error.
+The loop locks at tt: the settling run with the oscillator stand-in holds the divider within 0.02 ps over 20
+cycles, and the short transistor run keeps the count and brings its offset from -38 to +3 ps, close to the
+model's injected response (18.8% at most apart). In the CI run the same tt rows were met with the two-run
+preset (spur -62.1 dBc, 1.24 ps, 8.50 mW, 19.3%). At ss the short run keeps the count but runs away to
++54 ps with the early/late flop late on every cycle: the model's calibrated trim is about two steps from the
+transistors' balance there (`doc/failures.rst`). At ff the settling run did not end within the loop bench's
+90 minutes in the CI run; in the loop run it took 36 minutes of processor time and missed lock by its drift
+(6.09 ps against 5), and the short run, like ss's, kept the count but ran from -11 to +39 ps with the flop
+late on every cycle. lock_corners and step_agreement are therefore missed at ss and ff; spur, period jitter,
+no_runt and power are met in the loop runs at every corner, but not yet in one sign-off run.
 
-The quick checks of `make test` in the CI run gave 191 passed and 2 listed misses (xfail), in 11 minutes.
+The quick checks of `make test` in the CI run gave 187 passed, 2 listed misses (xfail) and 4 errors, the
+ring_core bench's checks, whose run passed signoff's default 30 minutes at the lower priority; that bench now
+has 90 minutes.
 
-`doc/plots/tuning_curves.png` shows every band's frequency against vctrl at tt from the ring bench before the
-converter's redesign, which lowered the bands by about 7%. `doc/plots/lock_transient.png` is still the whole
-transistor loop of the previous state.
+`doc/plots/tuning_curves.png` shows every band's frequency against vctrl at tt from the ring bench of the CI
+run on 62c67d8 (schematic). `doc/plots/lock_transient.png` shows the settling runs (oscillator stand-in, other
+blocks schematic) at tt and ss from that CI run and at ff from the loop run on 7cb1585. Both come from
+the scripts under `doc/plots/` (which `make plots` runs), given those runs' logs.
 
 ## Running
 
@@ -112,13 +124,18 @@ parts that are not met or not built yet are listed with their reasons in `signof
 `.ci/run` installs what the project uses, runs `make test`, runs `signoff run` on every configuration in
 `signoff/` and prints that list.
 
-In the CI run on 2e98380 pytest took 11 minutes and the sign-off of `signoff/figil.toml` 59 minutes, ending in
-ERROR on the loop rows: the settling runs at tt and ff sat in ngspice's transient start and were stopped by hand
-after 24 minutes. The `signoff/ring_core.toml` run was stopped while its ring bench ran, 78 minutes into the
-whole run. A whole `.ci/run` within 60 minutes on 8 cores is not reached: the loop and blocks benches each fit
-the model from every block bench at their corner (about 25 minutes each under load), and the quad bench runs
-31 decks. The two configurations now run side by side, and the filter fault, which would rerun the blocks bench
-at every corner, is kept out of `[[fault]]` for that reason and listed in `signoff/pending`.
+`.ci/run` runs `make test` beside the sign-off runs, with the tests and the ring_core configuration at nice 10
+so that figil's loop bench, the longest chain (its fit, then its two runs side by side), takes the cores first.
+
+The clean-clone `.ci/run` on 62c67d8 (8 cores, beside one to three other ngspice jobs for most of its time and
+six in its last 30 minutes) was stopped after 132 minutes, so it did not give a verdict. By then pytest had ended after 50 minutes with 4 errors (above), the
+ring_core configuration had failed because its ring bench passed 30 minutes at the lower priority, the loop
+bench at ff had passed its 90 minutes in its settling run, one quad sample had passed 30 minutes, and the
+filter fault's copy was running every block deck again, because the deck cache's key named the tree's root.
+Those four are changed (90 minutes for the starved benches, 60 for each quad run, a key without the root),
+but the work itself does not fit: each of the quad bench's 33 runs takes about 15 minutes of processor time,
+the settling run at ff about 33 minutes and each corner's block fit about 50. A whole `.ci/run` within 60
+minutes on 8 cores is not reached, and it is listed in `signoff/pending` (budget:ci_time).
 
 ## Layout of the repository
 
