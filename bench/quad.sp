@@ -55,7 +55,10 @@ Ikick s0n 0 pulse(0 50u 0.2n 50p 50p 300p 1)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 4p 14n 0 4p
+* A 10 ps step limit: at 4 ps ngspice took 1.3 ps steps at 23 Newton iterations a point, at 10 ps it needs a
+* fifth of the points and iterations, and the nominal tt and first mismatch sample's spacing errors moved by
+* 0.02 degree at most (0.08 ps), the converter delay by 0.13 ps
+tran 10p 14n 0 10p
 wrdata quad.txt v(s0p) v(s0n) v(s2p) v(s2n) v(c0p) v(c0n) v(c2p) v(c2n) v(clk0) v(clk90) v(clk180) v(clk270)
 meas tran ta when v(s0p)=v(s0n) rise=1 td=6n
 meas tran tb when v(s0p)=v(s0n) rise=5 td=6n

@@ -66,7 +66,12 @@ Quad samples and the ff settling run over CI's time
    alone), against 3.5 iterations a point in the loop decks. With the converters, buffers, divider and flop
    taken out, ring_core and replica_bias alone needed the same 23 iterations a point over 8 ns, so the load is
    the ring's in this deck's conditions, not its loads'. Tighter absolute tolerances, KLU and a larger
-   iteration limit left it unchanged, and the gear method cut the iterations by a quarter. With the loop
+   iteration limit left it unchanged, and the gear method cut the iterations by a quarter. The step limit
+   was the cause: the deck capped the step at 4 ps, and with a 10 ps cap the 3 ns copy took 470 points at
+   13 iterations a point against 2110 at 23. The whole nominal tt deck and the first mismatch sample, rerun
+   at 10 ps with signoff's start-up file, gave spacing errors within 0.02 degree (0.08 ps) of the 4 ps runs
+   of that CI run and the converter delay within 0.13 ps, in 2.7 to 3.2 minutes with two runs at once. The
+   quad bench now steps at 10 ps; the figures of the spacing rows are still those of the 4 ps runs. With the loop
    bench's settling run at ff still running at 43 minutes, the ff loop bench passed its 90 minutes and was
    stopped, and the whole run was stopped after 132 minutes. The quad deck's solver load is open. Run alone
    on the cached fit (``signoff sim signoff/figil.toml loop --corner ff`` on 7cb1585), the ff settling run

@@ -133,9 +133,11 @@ ring_core configuration had failed because its ring bench passed 30 minutes at t
 bench at ff had passed its 90 minutes in its settling run, one quad sample had passed 30 minutes, and the
 filter fault's copy was running every block deck again, because the deck cache's key named the tree's root.
 Those four are changed (90 minutes for the starved benches, 60 for each quad run, a key without the root),
-but the work itself does not fit: each of the quad bench's 33 runs takes about 15 minutes of processor time,
-the settling run at ff about 33 minutes and each corner's block fit about 50. A whole `.ci/run` within 60
-minutes on 8 cores is not reached, and it is listed in `signoff/pending` (budget:ci_time).
+and the quad deck's step limit is now 10 ps, where two of its runs gave the same spacing errors within
+0.02 degree in about a fifth of the points. The rest of the work is unchanged: the settling run at ff takes
+about 36 minutes of processor time alone and each corner's block fit about 50. No clean-clone `.ci/run` has
+been run on this state, so a whole run within 60 minutes on 8 cores is not shown, and it is listed in
+`signoff/pending` (budget:ci_time).
 
 ## Layout of the repository
 
