@@ -32,7 +32,8 @@ one sample a reference edge, fitted at each corner from the block benches.
 Every figure below is schematic and comes from signoff's own corners. "CI run" means the clean-clone `.ci/run`
 on commit 62c67d8, which was stopped after 132 minutes (see Sign-off); "loop run" means
 `signoff sim signoff/figil.toml loop --corner C` on 7cb1585, which read the same block deck logs and set the
-short run's preset by a secant through a third open-loop run (taken out since, as it did not mend ss). The spacing figures are from the CI run on 2e98380, as the quad bench did not
+short run's preset by a secant through a third open-loop run (taken out since, as it did not mend ss). The
+spacing figures are from the CI run on 2e98380 at the quad bench's former 4 ps step, as the quad bench did not
 finish in the later one. No figure comes from an extracted layout, because ring_core is not drawn.
 
 | figure | limit | tt | ss | ff | run |
