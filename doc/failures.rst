@@ -71,7 +71,10 @@ Quad samples and the ff settling run over CI's time
    13 iterations a point against 2110 at 23. The whole nominal tt deck and the first mismatch sample, rerun
    at 10 ps with signoff's start-up file, gave spacing errors within 0.02 degree (0.08 ps) of the 4 ps runs
    of that CI run and the converter delay within 0.13 ps, in 2.7 to 3.2 minutes with two runs at once. The
-   quad bench now steps at 10 ps; the figures of the spacing rows are still those of the 4 ps runs. With the loop
+   quad bench now steps at 10 ps. ``signoff sim signoff/figil.toml quad --corner tt`` on 68f7633 ran all 31
+   tt runs in 18.6 minutes (135 minutes of processor time, 4.3 a run against about 15) and gave 3 sigma spans
+   of -21.86 to 17.99, -20.39 to 19.73 and -18.73 to 21.44 degrees, against -21.9 to 18.0, -20.4 to 19.7 and
+   -18.7 to 21.5 at 4 ps. With the loop
    bench's settling run at ff still running at 43 minutes, the ff loop bench passed its 90 minutes and was
    stopped, and the whole run was stopped after 132 minutes. The quad deck's solver load is open. Run alone
    on the cached fit (``signoff sim signoff/figil.toml loop --corner ff`` on 7cb1585), the ff settling run

@@ -42,7 +42,7 @@ finish in the later one. No figure comes from an extracted layout, because ring_
 | highest ring frequency (range_high) | 730 MHz | 1027 | 811 | 1276 | ring bench, CI run |
 | smallest band overlap | 20 MHz | 36.9 | 26.6 | 38.6 | ring bench, CI run |
 | Kvco over the bands | 90 to 110 MHz/V (plan) | 93 to 108 | 71 to 82 | 114 to 135 | ring bench, CI run |
-| spacing errors 0-90, 90-180, 180-270, mean +- 3 sigma, 30 samples | +-4 deg | -21.9 to 18.0, -20.4 to 19.7, -18.7 to 21.5, not met | | | quad bench, CI run on 2e98380 |
+| spacing errors 0-90, 90-180, 180-270, mean +- 3 sigma, 30 samples | +-4 deg | -21.9 to 18.0, -20.4 to 19.7, -18.7 to 21.5, not met | | | quad bench, CI run on 2e98380; the same to 0.1 degree at the 10 ps step (signoff sim quad on 68f7633) |
 | largest spacing error without mismatch | 4 deg | 0.03 | 0.06 | 0.09 | quad bench, CI run on 2e98380 |
 | tracking bandwidth with injection, N = 7 | 0.7 to 1.4 MHz | 1.00 | 1.03 | 1.13 | blocks bench, model fitted in the CI run |
 | fallback bandwidth, N = 7 | 2.8 to 5.6 MHz | 4.47 | 3.38 | 5.64, not met | blocks bench, model fitted in the CI run |
@@ -134,8 +134,9 @@ ring_core configuration had failed because its ring bench passed 30 minutes at t
 bench at ff had passed its 90 minutes in its settling run, one quad sample had passed 30 minutes, and the
 filter fault's copy was running every block deck again, because the deck cache's key named the tree's root.
 Those four are changed (90 minutes for the starved benches, 60 for each quad run, a key without the root),
-and the quad deck's step limit is now 10 ps, where two of its runs gave the same spacing errors within
-0.02 degree in about a fifth of the points. The rest of the work is unchanged: the settling run at ff takes
+and the quad deck's step limit is now 10 ps: `signoff sim signoff/figil.toml quad --corner tt` on 68f7633 ran
+its 31 tt runs in 18.6 minutes (4.3 processor minutes a run against about 15) with the same spacing spans
+within 0.1 degree. The rest of the work is unchanged: the settling run at ff takes
 about 36 minutes of processor time alone and each corner's block fit about 50. No clean-clone `.ci/run` has
 been run on this state, so a whole run within 60 minutes on 8 cores is not shown, and it is listed in
 `signoff/pending` (budget:ci_time).
