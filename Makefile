@@ -5,7 +5,7 @@ JOBS ?= auto
 # settling runs for the lock-transient plot: the sign-off run's, or make loop CORNER=... runs' (build/signoff/figil.sim.loop/spec/loop)
 LOOP_RUNS ?= build/signoff/figil/spec/loop
 CONFIG := signoff/figil.toml
-BLOCK_BENCHES := ring_core injection replica_bias cml2cmos out_buffer retime_ff divider pfd ref_buffer \
+BLOCK_BENCHES := ring injection replica_bias cml2cmos out_buffer retime_ff divider pfd ref_buffer \
                  charge_pump loop_filter pulse_gen
 
 .PHONY: all benches loop loop-whole cosim test test-quick signoff plots clean $(BLOCK_BENCHES:%=bench-%)

@@ -18,8 +18,8 @@ from model import analysis, extract  # noqa: E402
 from model.fit import FitError  # noqa: E402
 
 ROOT = spice.ROOT
-# the ring deck alone takes about as long as three of the others, so three run at once
-RUNS_AT_ONCE = 3
+# four decks at once (the ring sweep counts as one, though it runs as four)
+RUNS_AT_ONCE = 4
 LOGIC = ROOT / "bench" / "logic" / "run.py"
 # block deck logs by content, shared by the benches of one run and by its fault copies (relative to the tree)
 CACHE = ROOT / "build" / "deck_cache"
@@ -29,9 +29,6 @@ DECKS = spice.BLOCK_DECKS
 
 
 def deck_path(name):
-    if name == "ring":
-        built = ROOT / "bench" / "ring.sp"
-        return built if built.exists() else ROOT / "bench" / "ring_core.sp"
     return ROOT / "bench" / f"{name}.sp"
 
 
@@ -76,6 +73,67 @@ def cache_key(body, corner):
     return hashlib.sha256(text.encode()).hexdigest()[:24]
 
 
+# The ring sweep is the longest block deck (about 15 processor minutes at tt for its 64 transients), so it runs as
+# four runs of four bands side by side, and the whole sweep's figures come from their band tables.
+RING_PARTS = ((0, 4), (4, 8), (8, 12), (12, 16))
+
+
+def ring_part(body, first, last):
+    """The ring deck's body sweeping bands first to last - 1."""
+    for old, new in (("let band_first = 0\n", f"let band_first = {first}\n"), ("let band_last = 16\n", f"let band_last = {last}\n")):
+        if body.count(old) != 1:
+            raise spice.SimulationError(f"bench/ring.sp has {body.count(old)} lines {old.strip()!r}, one expected")
+        body = body.replace(old, new)
+    return body
+
+
+def ring_summary(figures):
+    """Range, overlap, gain, vhold, swing and current of the whole sweep from its 16 bands' table."""
+    def column(key):
+        values = [figures.get(key.format(band=f"{band:02d}")) for band in range(16)]
+        if any(value is None for value in values):
+            raise spice.SimulationError(f"the ring sweep printed no {key.format(band='NN')} for some band")
+        return values
+    bottom, top = column("f_mhz_b{band}_v045"), column("f_mhz_b{band}_v125")
+    kvco, vhold = column("kvco_b{band}"), column("vhold_v_b{band}")
+    swing, current = column("swing_v_b{band}"), column("iring_ma_b{band}")
+    return {
+        "f_min_mhz": min(bottom),
+        "f_max_mhz": max(top),
+        "overlap_mhz": min(top[band] - bottom[band + 1] for band in range(15)),
+        "kvco_min": min(kvco),
+        "kvco_max": max(kvco),
+        "vhold_v": sum(vhold) / len(vhold),
+        "vhold_spread_mv": 1e3 * (max(vhold) - min(vhold)),
+        "swing_min_v": min(swing),
+        "swing_max_v": max(swing),
+        "iring_max_ma": max(current),
+    }
+
+
+def run_ring(body, corner, folder):
+    """The ring sweep as its four runs side by side; one log of their band tables and the whole sweep's figures."""
+    def part(bands):
+        first, last = bands
+        name = f"ring_b{first:02d}_{last - 1:02d}"
+        text = spice.run(spice.compose(ring_part(body, first, last), corner, f"ring block bench, bands {first} to {last - 1}"),
+                         folder, name, minutes=60)
+        return name, text
+    with ThreadPoolExecutor(len(RING_PARTS)) as pool:
+        logs = list(pool.map(part, RING_PARTS))
+    figures, failed, lines = {}, 0.0, []
+    for name, text in logs:
+        found = spice.figures(text)
+        if "failed_runs" not in found:
+            raise spice.SimulationError(f"{name} printed no failed_runs")
+        failed += found.pop("failed_runs")
+        figures |= found
+        lines += [f"* {name}"] + [f"{key} = {value:.8g}" for key, value in found.items()]
+    summary = ring_summary(figures) | {"failed_runs": failed}
+    lines += ["* the whole sweep"] + [f"{key} = {value:.8g}" for key, value in summary.items()]
+    return "\n".join(lines) + "\n"
+
+
 def run_deck(name, corner, folder):
     """Run one block deck at the corner, or read its log where the same deck already ran on the same cells and
     corner: the blocks and loop benches fit the same corner, and a planted fault changes only its own cells.
@@ -92,7 +150,11 @@ def run_deck(name, corner, folder):
             (Path(folder) / f"{name}.log").write_text(text)
             print(f"note: {path.name} at {corner.name} read from {entry.relative_to(ROOT)}, the same deck on the same cells")
         else:
-            text = spice.run(spice.compose(body, corner, f"{name} block bench"), folder, name, minutes=60)
+            if name == "ring":
+                text = run_ring(body, corner, folder)
+                (Path(folder) / "ring.log").write_text(text)
+            else:
+                text = spice.run(spice.compose(body, corner, f"{name} block bench"), folder, name, minutes=60)
             entry.write_text(text)
     return name, text, time.monotonic() - began
 

@@ -1,5 +1,7 @@
 cml2cmos converter on a ring output at 500, 700 and 1100 MHz, into out_buffer and into the divider
 .option method=trap
+* KLU: the quad deck ran in 2.9 against 4.3 minutes with spacing errors within 0.03 degree
+.option klu
 
 Vdd vdd 0 {vdd}
 

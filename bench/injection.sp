@@ -38,6 +38,8 @@ cw_inj inj 0 2f
 Ikick s0n 0 pulse(0 50u 0.2n 50p 50p 300p 1)
 
 .option method=trap
+* KLU: the quad deck ran in 2.9 against 4.3 minutes with spacing errors within 0.03 degree
+.option klu
 .save v(s1p) v(s1n) v(inj) v(xring.pwell) v(xring.dnw) v(drive) @m.xring.xmi1.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xring.xmi1.msky130_fd_pr__nfet_01v8_lvt[cgg]
 
 .control
@@ -75,7 +77,8 @@ while k < 3
   alterparam amp = 1
   alterparam tpulse = $&start
   reset
-  tran 20p 40n
+  * the crossing after 27 ns comes by 29 ns at the slowest corner
+  tran 20p 30n
   meas tran tafter when v(s1p)=v(s1n) rise=1 td=27n
   let moved[k] = tafter - reference
   if k = 0

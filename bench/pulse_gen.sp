@@ -1,5 +1,7 @@
 pulse_gen: injection pulse, trim sweep, strobe and ref_pfd timing, enable retiming, terminal voltages and power
 .option method=trap
+* KLU: the quad deck ran in 2.9 against 4.3 minutes with spacing errors within 0.03 degree
+.option klu
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0

@@ -1,5 +1,7 @@
 retime_ff early/late decision against the d-to-clk offset
 .option method=trap
+* KLU: the quad deck ran in 2.9 against 4.3 minutes with spacing errors within 0.03 degree
+.option klu
 
 Vdd vdd 0 {vdd}
 

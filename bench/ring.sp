@@ -1,6 +1,8 @@
 ring band sweep of ring_core with replica_bias, loaded as in the loop
 
 Vdd vdd 0 {vdd}
+* the ring's own supply, for its current
+Vring vddr 0 {vdd}
 Vc vc 0 {vc}
 Rc vc vctrl 10k
 
@@ -22,7 +24,7 @@ XRi inj rest vdd sky130_fd_pr__res_high_po w=0.35 l=107
 XCc inj 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 Xbias vdd 0 vctrl band3 band2 band1 band0 vbn vbp vhold replica_bias
-Xring vdd 0 vbn vbp band3 band2 band1 band0 inj s0p s0n s1p s1n s2p s2n s3p s3n ring_core
+Xring vddr 0 vbn vbp band3 band2 band1 band0 inj s0p s0n s1p s1n s2p s2n s3p s3n ring_core
 
 * two converters on every stage output
 Xconv0p vdd 0 s0p s0n c0p cml2cmos
@@ -83,21 +85,29 @@ Ikick s0n 0 pulse(0 50u 0.2n 50p 50p 300p 1)
 
 * Newton tolerances as in the loop deck
 .option method=trap abstol=1e-10 vntol=1e-5
+.option klu
 
 .control
+* the bands this run sweeps: all 16 here; the blocks bench runs the sweep as four runs of four bands side by
+* side, and computes the range, overlap and gain from their band tables (bench/blocks.py, ring_summary)
+let band_first = 0
+let band_last = 16
 let levels = vector(3)
 let levels[0] = 0.45
 let levels[1] = 0.85
 let levels[2] = 1.25
 let freqs = unitvec(48) * 0
 let fhold = unitvec(16) * 0
+let swings = unitvec(16) * 0
+let iring = unitvec(16) * 0
 let vholds = unitvec(16) * 0
-* lowest frequency expected at each level, first for a corner 30% slow, then from the band below
-let fprev = 0.7 * (370 + 100 * (levels - 0.45))
+* lowest frequency expected at each level, first for a corner 30% slow (bands about 40 MHz apart), then from
+* the band below
+let fprev = 0.7 * (370 + 40 * band_first + 100 * (levels - 0.45))
 let failed = 0
 
-let b = 0
-while b < 16
+let b = band_first
+while b < band_last
   let c0 = b % 2
   let c1 = floor(b / 2) % 2
   let c2 = floor(b / 4) % 2
@@ -163,58 +173,43 @@ while b < 16
       meas tran vh avg v(vhold) from=8n to=$&tstop
       let vholds[b] = vh
     end
+    * swing of one output and the ring's current at the middle of the fine range
+    if j = 1
+      meas tran hi max v(s1p) from=8n to=$&tstop
+      meas tran lo min v(s1p) from=8n to=$&tstop
+      meas tran ir avg i(Vring) from=8n to=$&tstop
+      let swings[b] = hi - lo
+      let iring[b] = -ir * 1e3
+    end
     let j = j + 1
   end
   let b = b + 1
 end
 
-* range, overlap and gain
-let fbot = unitvec(16) * 0
-let fmid = unitvec(16) * 0
-let ftop = unitvec(16) * 0
-let b = 0
-while b < 16
-  let fbot[b] = freqs[b * 3]
-  let fmid[b] = freqs[b * 3 + 1]
-  let ftop[b] = freqs[b * 3 + 2]
-  let b = b + 1
-end
-let kvco = (ftop - fbot) / 0.8
-let gaps = unitvec(15) * 0
-let k = 0
-while k < 15
-  let gaps[k] = ftop[k] - fbot[k + 1]
-  let k = k + 1
-end
-
-let f_min_mhz = vecmin(fbot)
-let f_max_mhz = vecmax(ftop)
-let overlap_mhz = vecmin(gaps)
-let kvco_min = vecmin(kvco)
-let kvco_max = vecmax(kvco)
-let vhold_v = mean(vholds)
-let vhold_spread_mv = 1e3 * (vecmax(vholds) - vecmin(vholds))
-echo "f_min_mhz = $&f_min_mhz"
-echo "f_max_mhz = $&f_max_mhz"
-echo "overlap_mhz = $&overlap_mhz"
-echo "kvco_min = $&kvco_min"
-echo "kvco_max = $&kvco_max"
-echo "vhold_v = $&vhold_v"
-echo "vhold_spread_mv = $&vhold_spread_mv"
+* band table of the bands swept, and the count of runs that gave no frequency
 echo "failed_runs = $&failed"
-
-* band table
 foreach n 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   let b = $n
-  let flow = fbot[b]
-  let fmiddle = fmid[b]
-  let fhigh = ftop[b]
-  let fh = fhold[b]
-  let kv = kvco[b]
-  echo "f_mhz_b{$n}_v045 = $&flow"
-  echo "f_mhz_b{$n}_v085 = $&fmiddle"
-  echo "f_mhz_b{$n}_v125 = $&fhigh"
-  echo "f_hold_mhz_b{$n} = $&fh"
-  echo "kvco_b{$n} = $&kv"
+  if b >= band_first
+    if b < band_last
+      let flow = freqs[b * 3]
+      let fmiddle = freqs[b * 3 + 1]
+      let fhigh = freqs[b * 3 + 2]
+      let fh = fhold[b]
+      let kv = (fhigh - flow) / 0.8
+      let vh = vholds[b]
+      let sw = swings[b]
+      let ir = iring[b]
+      echo "f_mhz_b{$n}_v045 = $&flow"
+      echo "f_mhz_b{$n}_v085 = $&fmiddle"
+      echo "f_mhz_b{$n}_v125 = $&fhigh"
+      echo "f_hold_mhz_b{$n} = $&fh"
+      echo "kvco_b{$n} = $&kv"
+      echo "vhold_v_b{$n} = $&vh"
+      echo "swing_v_b{$n} = $&sw"
+      echo "iring_ma_b{$n} = $&ir"
+    end
+  end
 end
 .endc
+.end

@@ -85,6 +85,8 @@ Ikick s0n 0 pulse(0 50u 0.2n 50p 50p 300p 1)
 
 * Newton tolerances as in the loop deck
 .option method=trap abstol=1e-10 vntol=1e-5
+* KLU: the quad deck ran in 2.9 against 4.3 minutes with spacing errors within 0.03 degree
+.option klu
 
 .control
 let ftop = unitvec(16) * 0

@@ -139,9 +139,13 @@ XMi0 s0p rest s0n pwell sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 nf=1 ad=0.145 a
 XMi1 s1p inj s1n pwell sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ beta near 0.2, no larger
 XMi2 s2p rest s2n pwell sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dummy, held off at the rest level
 XMi3 s3p rest s3n pwell sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dummy, held off at the rest level
-Xdw pwell dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=40 perim=26
-* The pw2dn model has next to no series resistance, and tied straight to vdd it stalls trap
-* integration. The well tie is therefore drawn as a short res_high_po.
+* The isolated p-well's junction to the deep n-well, 40 um2 and 26 um, as its capacitance: about 10 fF at
+* the 0.8 V of reverse bias it sits at (the pw2dn model's cj and cjsw at tt), beside the 10x10 um XCw. The
+* kit's pw2dn diode in its place, with next to no series resistance on this high-ohmic node, took ngspice
+* 21 to 26 Newton iterations a point in the injection and quad decks (injection deck: 7183 points, 1646 rejected, in
+* 209 s against 2033 points and none rejected in 10 s for the free-running run; beta 0.195 against 0.191).
+Cdw pwell dnw 10f
+* The well tie is drawn as a short res_high_po: the pw2dn model tied straight to vdd stalled trap integration.
 XRd dnw vdd vss sky130_fd_pr__res_high_po w=2 l=2
 * Keep the deep n-well's junction to the substrate, because without it the tied well rings under trap at ss.
 * It is sized for the well as drawn, the 5 x 8 um p-well island plus 1.5 um of n-well ring on every edge.

@@ -81,6 +81,22 @@ Quad samples and the ff settling run over CI's time
    took 36 minutes of processor time, 24.9 ms a point, and missed lock by its drift: 6.09 ps over the last
    20 cycles against 5, with the frequency 7.6 ppm off.
 
+Well junction stalling every ring deck
+   The clean-clone ``.ci/run`` of 4100b9e ended after 98 minutes with exit 1: the ring_core bench of the
+   quick checks passed its 60 minutes at nice 10. Its cost had one cause shared with the quad and injection
+   decks. The isolated p-well's junction to the deep n-well was the kit's pw2dn diode, which has next to no
+   series resistance, on a node fed through 100 kohm: the injection deck's free-running run (the deck that
+   signoff composed at tt, run alone outside signoff) took 7183 points at 25.8 Newton iterations a point, with
+   1646 points rejected, in 209 s. With only that diode left out it took 513 points at 3.8 iterations a point
+   over its first 10 ns, against 1185 at 21; without the substrate diode instead it still took 10.6. The
+   junction is now its capacitance, 10 fF at its 0.8 V of reverse bias from the model's cj and cjsw at tt
+   beside the 200 fF of the well's MIM capacitor, and the well's junction to the substrate stays the kit's
+   diode. The free-running run then took 2033 points, none rejected, in 10 s; the whole injection deck ran
+   in about 45 s against about 12 minutes, with beta 0.191 against 0.195 and the ring at 676.1 against
+   675.7 MHz, and the nominal tt quad deck in 24 s against 258 s, with the largest spacing error 0.032
+   against 0.033 degree (``signoff sim signoff/figil.toml quad --corner tt --samples 0``, schematic). The
+   ring deck, whose options already loosened the absolute tolerances, was not slowed by it.
+
 Short run's preset off the lock frequency at ss
    In that run the ss short run kept the right count but its divider offset went from -24 to +31 ps, so
    ``sign_ok`` was 0. The open-loop run with injection at the fitted vctrl gave -2565 ppm, and the fitted Kvco's

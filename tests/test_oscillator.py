@@ -6,7 +6,8 @@ from figil.spice import sim_bench
 
 @pytest.fixture(scope="module")
 def ring():
-    return sim_bench("ring_core")
+    # the ring sweep of every band at 0.45, 0.85 and 1.25 V, loaded as in the loop (bench/ring.sp)
+    return sim_bench("ring")
 
 
 @pytest.fixture(scope="module")
@@ -41,7 +42,8 @@ def test_kvco_in_sane_band(ring):
 
 @pytest.mark.bench
 def test_band_code_raises_frequency(ring):
-    assert figure(ring, "f085_mhz_band0") < figure(ring, "f085_mhz_band7") < figure(ring, "f085_mhz_band15")
+    middle = [figure(ring, f"f_mhz_b{band:02d}_v085") for band in range(16)]
+    assert all(lower < higher for lower, higher in zip(middle, middle[1:]))
 
 
 @pytest.mark.bench
