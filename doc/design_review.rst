@@ -51,7 +51,7 @@ whether that test exists in the project now.
      - misses lock at corners, can hang the sequencer
      - vctrl is held at ``vhold`` one count above the bottom of the fine range, taken from the V-to-I's own
        reference; the fine range is at least 80 MHz
-     - ``bench/ring_core.sp`` and ``bench/replica_bias.sp`` at tt; ring bench rows at every corner; cocotb search
+     - ``bench/ring.sp`` (the ring quick checks, which ``bench/ring_core.sp`` held before) and ``bench/replica_bias.sp`` at tt; ring bench rows at every corner; cocotb search
        cases at band edges
      - block benches yes; cocotb yes, on ss-like and ff-like tables scaled from the nominal fit; ring bench yes (``bench/ring.sp``)
    * - 5

@@ -115,6 +115,38 @@ Short run's preset off the lock frequency at ss
    way, from -11 to +39 ps with the flop late on every cycle. At tt the same run gave -38 to +3 ps, spur
    -70.4 dBc, 0.50 ps of period jitter and a step error of 18.8% against the model.
 
+Settling run's drift at ff from the reference path's timing
+   The ff settling run on 7cb1585 missed lock by its drift, 6.09 ps peak to peak over the last 20 cycles,
+   though its divider offset had no trend after cycle 85 (between -10 and +2 ps). Read from its waves, the
+   divider's period stays within 1 ps of 10 ns over those cycles, while ref_pfd's edge, which the reference
+   source places exactly every 10 ns, moves by -2.5 to +3.1 ps from cycle to cycle; at tt both are periodic to
+   0.01 ps and clk0 sits a fixed 1164.5 ps after ref_pfd. At ff the oscillator stand-in is not yet exactly
+   periodic, so the 28.6 ps steps (50 a ring cycle) fall differently in each cycle on the transistor
+   reference path (ref_buffer and pulse_gen's replica stages), and its timing error shows as drift. Linear
+   and cubic interpolation of the edges gave the same offsets within 0.2 ps. Not mended: a finer step over
+   the window, or a tighter truncation tolerance, is the next attempt, at a cost that was not measured. In the
+   clean-clone run of 4db1373 the ff settling run missed by 9.15 ps, with ref_pfd's period off 10 ns by -8.4
+   to +9.8 ps over the window and the divider's by -0.9 to +2.3 ps.
+
+Met rows left on the pending list
+   The clean-clone run of 4db1373 ended SIGNOFF FAIL for figil because spur, period jitter and no_runt, which
+   stood pending while the ff loop bench ran out of time, were met at every corner in it (-47.9 dBc, 6.43 ps
+   and 96.0% at their worst), and signoff fails a pending row under which nothing fails. The three rows are
+   removed.
+
+Feedback path slower in the loop than its block benches at ss
+   To find which fitted delay puts the model's trim off at ss, the ss open-loop deck of the clean-clone run of
+   4db1373 (``open_fitted``, composed by the loop bench from signoff's ss header, at the model's band 13,
+   trim 6 and vctrl 0.618 V) was run again outside signoff with injection off and the s1 outputs, c1p, c1n,
+   strobe and ref saved. In the loop the s1 converter takes 591.6 ps from the s1 crossing to c1p and the
+   divider 223.9 ps from c1p to fb, against 571.4 and 191.6 ps in the converter and divider benches that the
+   model is fitted to, and ref_pfd comes 1858.2 ps after ref against 1842.6 in the pulse_gen bench. In a loop
+   locked in fallback the s1 crossing therefore sits at 1034.5 ps after ref, against the model's 1071.5 ps:
+   37 ps, more than one trim step (32.3 ps) of the two seen in the short run; the strobe's and the flop's
+   shares were not measured in this run. The block benches drive the converter and the divider with ideal edges and load them
+   unlike the loop. The next attempt takes the feedback delay from the ring deck, which loads the
+   converters and the divider as in the loop, in place of the two block benches' sum.
+
 Deck cache missed in another tree
    The block deck cache's key held signoff's start-up file, which names the tree's root (ngspice's sourcepath),
    so a fault's copy and another clone ran every block deck again. The key now reads the root as ``$ROOT``; the

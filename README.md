@@ -30,52 +30,47 @@ one sample a reference edge, fitted at each corner from the block benches.
 ## Results
 
 Every figure below is schematic and comes from signoff's own corners. "CI run" means the clean-clone `.ci/run`
-on commit 62c67d8, which was stopped after 132 minutes (see Sign-off); "loop run" means
-`signoff sim signoff/figil.toml loop --corner C` on 7cb1585, which read the same block deck logs and set the
-short run's preset by a secant through a third open-loop run (taken out since, as it did not mend ss). The
-spacing figures are from the CI run on 2e98380 at the quad bench's former 4 ps step, as the quad bench did not
-finish in the later one. No figure comes from an extracted layout, because ring_core is not drawn.
+on commit 4db1373 (71 minutes, see Sign-off). No figure comes from an extracted layout, because ring_core is not
+drawn.
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
 | lowest ring frequency (range_low) | 480 MHz | 362 | 290 | 446 | ring bench, CI run |
 | highest ring frequency (range_high) | 730 MHz | 1027 | 811 | 1276 | ring bench, CI run |
-| smallest band overlap | 20 MHz | 36.9 | 26.6 | 38.6 | ring bench, CI run |
+| smallest band overlap | 20 MHz | 36.7 | 26.7 | 39.1 | ring bench, CI run |
 | Kvco over the bands | 90 to 110 MHz/V (plan) | 93 to 108 | 71 to 82 | 114 to 135 | ring bench, CI run |
-| spacing errors 0-90, 90-180, 180-270, mean +- 3 sigma, 30 samples | +-4 deg | -21.9 to 18.0, -20.4 to 19.7, -18.7 to 21.5, not met | | | quad bench, CI run on 2e98380; the same to 0.1 degree at the 10 ps step (signoff sim quad on 68f7633) |
-| largest spacing error without mismatch | 4 deg | 0.03 | 0.06 | 0.09 | quad bench, CI run on 2e98380 |
-| tracking bandwidth with injection, N = 7 | 0.7 to 1.4 MHz | 1.00 | 1.03 | 1.13 | blocks bench, model fitted in the CI run |
-| fallback bandwidth, N = 7 | 2.8 to 5.6 MHz | 4.47 | 3.38 | 5.64, not met | blocks bench, model fitted in the CI run |
+| spacing errors 0-90, 90-180, 180-270, 3 sigma span, 30 samples | +-4 deg | -20.5 to 20.5, -21.7 to 25.8, -28.8 to 27.6, not met | | | quad bench, CI run |
+| largest spacing error without mismatch | 4 deg | 0.03 | 0.06 | 0.10 | quad bench, CI run |
+| tracking bandwidth with injection, N = 7 | 0.7 to 1.4 MHz | 1.02 | 1.03 | 1.17 | blocks bench, model fitted in the CI run |
+| fallback bandwidth, N = 7 | 2.8 to 5.6 MHz | 4.45 | 3.38 | 5.64, not met | blocks bench, model fitted in the CI run |
 | lock time from reset, worst of N = 5, 6, 7 | 25 us | 5.7 | 6.5 | 6.4 | blocks bench, figil_ctrl against the fitted model, CI run |
-| band, trim and vctrl that search and calibration reach, N = 7 | | 8, 6, 0.769 V | 13, 6, 0.618 V | 5, 5, 0.689 V | blocks bench, model, CI run |
+| band, trim and vctrl that search and calibration reach, N = 7 | | 8, 6, 0.770 V | 13, 6, 0.618 V | 5, 5, 0.689 V | blocks bench, model, CI run |
 | pulse_gen sample error, trim step | half a step (plan) | +18.9, 20.2 ps | +13.5, 32.3 ps | +25.2, 13.8 ps | pulse_gen bench in the loop bench's fit, CI run |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic bench, CI run |
-| settling run locked, drift over 20 cycles | 1, 5 ps | 1, 0.02 ps | 1, 0.45 ps | 0, 6.09 ps | loop bench, stand-in oscillator, CI run (ff: loop run) |
-| short run: right count, correction toward zero | 1, 1 | 1, 1 | 1, 0 (offset -24 to +54 ps) | 1, 0 (-11 to +39 ps) | loop bench, transistors, loop run |
-| loop locked (lock_typical at tt, lock_corners) | 1 | 1, met | 0 | 0 | loop bench, loop run |
-| short run: spur, period jitter | -32 dBc, 20 ps | -70.4 dBc, 0.50 ps | -46.7 dBc, 6.8 ps | -42.6 dBc, 11.9 ps | loop bench, transistors, loop run |
-| short run: power with 0.5 mW for the logic, narrowest pulse over the jump | 10 mW, 70% | 8.50 mW, 96.8% | 7.72 mW, 96.2% | 9.89 mW, 97.2% | loop bench, transistors, loop run |
-| step response, model against transistors | 20% | 18.8 | 222 | 503 | loop bench, loop run |
+| settling run locked, drift over 20 cycles | 1, 5 ps | 1, 0.04 ps | 1, 0.44 ps | 0, 9.15 ps | loop bench, stand-in oscillator, CI run |
+| short run: right count, correction toward zero | 1, 1 | 1, 1 (-38.1 to +6.1 ps) | 1, 0 (-24.6 to +27.7 ps) | 1, 1 (-36.9 to +19.3 ps) | loop bench, transistors, CI run |
+| loop locked (lock_typical at tt, lock_corners) | 1 | 1, met | 0 | 0 | loop bench, CI run |
+| short run: spur, period jitter | -32 dBc, 20 ps | -66.3 dBc, 0.79 ps | -52.4 dBc, 3.45 ps | -47.9 dBc, 6.43 ps | loop bench, transistors, CI run |
+| short run: power with 0.5 mW for the logic, narrowest pulse over the jump | 10 mW (tt), 70% | 8.50 mW, 96.9% | 7.73 mW, 96.0% | 9.90 mW, 97.0% | loop bench, transistors, CI run |
+| step response, model against transistors | 20% | 12.0 | 109.9 | 69.5 | loop bench, CI run |
 
-The loop locks at tt: the settling run with the oscillator stand-in holds the divider within 0.02 ps over 20
-cycles, and the short transistor run keeps the count and brings its offset from -38 to +3 ps, close to the
-model's injected response (18.8% at most apart). In the CI run the same tt rows were met with the two-run
-preset (spur -62.1 dBc, 1.24 ps, 8.50 mW, 19.3%). At ss the short run keeps the count but runs away to
-+54 ps with the early/late flop late on every cycle: the model's calibrated trim is about two steps from the
-transistors' balance there (`doc/failures.rst`). At ff the settling run did not end within the loop bench's
-90 minutes in the CI run; in the loop run it took 36 minutes of processor time and missed lock by its drift
-(6.09 ps against 5), and the short run, like ss's, kept the count but ran from -11 to +39 ps with the flop
-late on every cycle. lock_corners and step_agreement are therefore missed at ss and ff; spur, period jitter,
-no_runt and power are met in the loop runs at every corner, but not yet in one sign-off run.
+The loop locks at tt: the settling run with the oscillator stand-in holds the divider within 0.04 ps over 20
+cycles, and the short transistor run keeps the count and brings its offset from -38.1 to +6.1 ps, within 12% of
+the model's injected response. Spur, period jitter, the narrowest pulse over the 2.5 ns jump and power are met
+at every corner in the sign-off run. At ss the short run keeps the count but its offset goes from -24.6 to
++27.7 ps with the early/late flop late on every cycle: the model's calibrated trim is off the transistors'
+balance there, and a run of the ss loop deck with its internal nodes saved shows the converter and divider
+taking 52 ps longer in the loop than in the block benches the model is fitted to (`doc/failures.rst`). At ff
+the short run keeps count and sign, but the settling run misses lock by its drift, 9.15 ps against 5 ps, which
+comes from cycle-to-cycle scatter of the reference path's timing at the settling run's 50 steps a ring cycle,
+not from a trend. lock_corners and step_agreement therefore stay open.
 
-The quick checks of `make test` in the CI run gave 187 passed, 2 listed misses (xfail) and 4 errors, the
-ring_core bench's checks, whose run passed signoff's default 30 minutes at the lower priority; that bench now
-has 90 minutes.
+The quick checks of `make test` in the CI run gave 191 passed and 2 listed misses (xfail).
 
 `doc/plots/tuning_curves.png` shows every band's frequency against vctrl at tt from the ring bench of the CI
-run on 62c67d8 (schematic). `doc/plots/lock_transient.png` shows the settling runs (oscillator stand-in, other
-blocks schematic) at tt and ss from that CI run and at ff from the loop run on 7cb1585. Both come from
-the scripts under `doc/plots/` (which `make plots` runs), given those runs' logs.
+run (schematic). `doc/plots/lock_transient.png` shows the settling runs (oscillator stand-in, other blocks
+schematic) at tt, ss and ff from that run. Both come from the scripts under `doc/plots/` (which `make plots`
+runs), given those runs' logs.
 
 ## Running
 
@@ -106,11 +101,13 @@ The block decks that the fit reads run once a corner and tree: the blocks bench 
 `build/deck_cache/`, named by a hash of all that the run reads (the deck, signoff's corner header, the cells it
 reaches, the start-up file and ngspice's version), and the loop bench, the ring bench (`bench/ring.py`, which
 runs `bench/ring.sp` this way) and a fault's copy read the log where it exists, or wait while another bench
-makes it.
+makes it. The ring sweep, the longest of them, runs as four runs of four bands side by side, and the blocks
+bench computes the range, overlap, gain and swing of all 16 bands from their band tables.
 
 The tests are the measurement code's and the model's tests, the logic bench's own checks and the block benches'
-quick checks, each bench once at tt. The quick checks of the ten block decks that the fit reads take their
-figures from one `signoff sim signoff/figil.toml blocks --corner tt` run; the others run their own bench:
+quick checks, each bench once at tt. The quick checks of the ten block decks that the fit reads (the ring
+sweep among them) take their figures from one `signoff sim signoff/figil.toml blocks --corner tt` run; the
+output buffer and reference buffer run their own bench:
 
     make test
 
@@ -125,21 +122,18 @@ parts that are not met or not built yet are listed with their reasons in `signof
 `.ci/run` installs what the project uses, runs `make test`, runs `signoff run` on every configuration in
 `signoff/` and prints that list.
 
-`.ci/run` runs `make test` beside the sign-off runs, with the tests and the ring_core configuration at nice 10
-so that figil's loop bench, the longest chain (its fit, then its two runs side by side), takes the cores first.
+`.ci/run` runs `make test` beside the sign-off runs, all at one priority: the tests' blocks run at tt and
+figil's fits at tt share the deck cache, so a lower priority for the tests could leave the sign-off run
+waiting on a starved run of the same deck.
 
-The clean-clone `.ci/run` on 62c67d8 (8 cores, beside one to three other ngspice jobs for most of its time and
-six in its last 30 minutes) was stopped after 132 minutes, so it did not give a verdict. By then pytest had ended after 50 minutes with 4 errors (above), the
-ring_core configuration had failed because its ring bench passed 30 minutes at the lower priority, the loop
-bench at ff had passed its 90 minutes in its settling run, one quad sample had passed 30 minutes, and the
-filter fault's copy was running every block deck again, because the deck cache's key named the tree's root.
-Those four are changed (90 minutes for the starved benches, 60 for each quad run, a key without the root),
-and the quad deck's step limit is now 10 ps: `signoff sim signoff/figil.toml quad --corner tt` on 68f7633 ran
-its 31 tt runs in 18.6 minutes (4.3 processor minutes a run against about 15) with the same spacing spans
-within 0.1 degree. The rest of the work is unchanged: the settling run at ff takes
-about 36 minutes of processor time alone and each corner's block fit about 50. No clean-clone `.ci/run` has
-been run on this state, so a whole run within 60 minutes on 8 cores is not shown, and it is listed in
-`signoff/pending` (budget:ci_time).
+The clean-clone `.ci/run` on 4db1373 (8 cores, empty HOME) took 71 minutes and ended with exit 1, against the
+60 minutes aimed at: pytest took 26.5 minutes, figil's spec stage 64 and its two faults 6.8 after it, and
+ring_core's configuration 20 beside them. figil's verdict was SIGNOFF FAIL only because three pending rows
+(spur, period jitter, no_runt) were met at every corner; they are removed since, and every other failed item
+was on the pending list, so the same run now gives SIGNOFF OPEN. No whole run was made after that change.
+ring_core's configuration ended SIGNOFF OPEN. The longest chain is the loop bench's: its fit took about 27
+minutes with 26 simulation jobs sharing the cores, and its settling run 24 to 33 minutes of processor time
+(ff the longest); a whole run within 60 minutes is listed in `signoff/pending` (budget:ci_time).
 
 ## Layout of the repository
 
