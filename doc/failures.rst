@@ -57,7 +57,8 @@ Ring deck over its time under CI's load
 Starved checks at the lower priority
    In the next clean-clone run (62c67d8, 100 minutes), the ring_core bench of the quick checks and ring_core's
    configuration ran at nice 10 beside figil's sign-off and passed signoff's default 30 minutes a run: four
-   quick checks failed and range_high_drawn's schematic item gave no value. Both benches now have 90 minutes.
+   quick checks failed and range_high_drawn's schematic item gave no value. Both benches then had 90 minutes;
+   the ring_core bench is gone since (its checks read the ring sweep) and CI runs everything at one priority.
 
 Quad samples and the ff settling run over CI's time
    In the same run each of the quad bench's 33 decks (30 mismatch samples at tt, the nominal at three corners)
@@ -76,7 +77,7 @@ Quad samples and the ff settling run over CI's time
    of -21.86 to 17.99, -20.39 to 19.73 and -18.73 to 21.44 degrees, against -21.9 to 18.0, -20.4 to 19.7 and
    -18.7 to 21.5 at 4 ps. With the loop
    bench's settling run at ff still running at 43 minutes, the ff loop bench passed its 90 minutes and was
-   stopped, and the whole run was stopped after 132 minutes. The quad deck's solver load is open. Run alone
+   stopped, and the whole run was stopped after 132 minutes. The quad deck's solver load was the well junction's model (below). Run alone
    on the cached fit (``signoff sim signoff/figil.toml loop --corner ff`` on 7cb1585), the ff settling run
    took 36 minutes of processor time, 24.9 ms a point, and missed lock by its drift: 6.09 ps over the last
    20 cycles against 5, with the frequency 7.6 ppm off.
