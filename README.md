@@ -130,7 +130,7 @@ The clean-clone `.ci/run` on 4db1373 (8 cores, empty HOME) took 71 minutes and e
 60 minutes aimed at: pytest took 26.5 minutes, figil's spec stage 64 and its two faults 6.8 after it, and
 ring_core's configuration 20 beside them. figil's verdict was SIGNOFF FAIL only because three pending rows
 (spur, period jitter, no_runt) were met at every corner; they are removed since, and every other failed item
-was on the pending list, so the same run now gives SIGNOFF OPEN. No whole run was made after that change.
+was on the pending list, so the same figures would give SIGNOFF OPEN; a whole run after that change was started and had not ended when this was written.
 ring_core's configuration ended SIGNOFF OPEN. The longest chain is the loop bench's: its fit took about 27
 minutes with 26 simulation jobs sharing the cores, and its settling run 24 to 33 minutes of processor time
 (ff the longest); a whole run within 60 minutes is listed in `signoff/pending` (budget:ci_time).
