@@ -34,7 +34,12 @@ START_ERROR = 150e-12
 # pump runs down for most of each cycle.
 SHORT_STEP = -40e-12
 PHASES = ["clk0", "clk90", "clk180", "clk270"]
-SAVED = ["ref_in", "ref_pfd", "fb", "clk0", "clk90", "clk180", "clk270", "vctrl", "agree", "late", "inj_en"]
+SAVED = ["ref_in", "ref_pfd", "fb", "clk0", "clk90", "clk180", "clk270", "vctrl", "agree", "late", "inj_en", "xdut.c1p"]
+# The converters on s0, s2 and s3 and the six out_buffers drive only the phases. Behind the oscillator stand-in's
+# outputs, which are sources, and the ideal supply they act on nothing that the loop sees, so the settling run
+# leaves them out (138 of about 820 transistors) and counts the ring's cycles on c1p; the short run keeps them.
+OUTPUT_PATH = ("xconv0p", "xconv0n", "xconv2p", "xconv2n", "xconv3p", "xconv3n",
+               "xout0", "xout180", "xout90", "xout270", "xdummy3p", "xdummy3n")
 
 # figil_ctrl is not in these decks, so its share of the power budget is added
 LOGIC_ALLOWANCE_MW = 0.5
@@ -54,8 +59,11 @@ class Plan:
 
 # whole transistor loop: fallback acquisition from vhold, injection, the window, the jump
 WHOLE = Plan(first_edge=2, pump_on=4, inject=70, jump=150, after_jump=20, window=20, steps_per_cycle=200)
-# the same plan with the fitted oscillator, at the time step that frequency needs; it stops at the jump
-SETTLING = Plan(first_edge=2, pump_on=4, inject=40, jump=150, after_jump=0, window=20, steps_per_cycle=50)
+# the same plan with the fitted oscillator; it stops at the jump. At 50 steps a ring cycle the transistor
+# reference path's delay (ref to ref_pfd) moved by 8 to 11 ps from cycle to cycle at ff, and by 5 ps at 71; at
+# 100 it holds within 0.2 ps (as at 200) and the run costs about 1.2 times the 50-step run, which rejected a
+# sixth of its steps (ff settling deck over 300 ns, injection from 104 ns, run outside signoff on its header)
+SETTLING = Plan(first_edge=2, pump_on=4, inject=40, jump=150, after_jump=0, window=20, steps_per_cycle=100)
 # transistors alone, started in lock and injected from the first edge: the step decays, the window, the jump
 # (the divider's first count after the operating point is irregular and ends before 15 ns, so the first edge,
 # and the priming edge a period before it, come after that)
@@ -219,6 +227,29 @@ def replace_cells(netlist_text, stand_ins):
     return text
 
 
+def without_output_path(netlist_text):
+    """The netlist with figil_analog's OUTPUT_PATH instances taken out, and each net that only they drove held at
+    vss through 1 kohm, so that its wire load and the deck's phase loads keep a path to ground."""
+    body = re.search(r"(?ims)^\.subckt\s+figil_analog\s.*?^\.ends[^\n]*$", netlist_text)
+    if not body:
+        raise spice.SimulationError("figil_analog is not in the netlist")
+    lines = re.sub(r"\n\+", " ", body[0]).split("\n")
+    kept, removed = [], set()
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() in OUTPUT_PATH:
+            removed.add(words[0].lower())
+        else:
+            kept.append(line)
+    if removed != set(OUTPUT_PATH):
+        raise spice.SimulationError(f"figil_analog lacks {sorted(set(OUTPUT_PATH) - removed)}")
+    driven = {"vdd", "vss", "s0p", "s0n", "s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "c1p", "c1n"}
+    orphans = sorted({word for line in lines if line.split() and line.split()[0].lower() in OUTPUT_PATH
+                      for word in line.split()[1:-1]} - driven)
+    kept[-1:-1] = [f"Rheld_{net} {net} vss 1k" for net in orphans]
+    return netlist_text[:body.start()] + "\n".join(kept) + netlist_text[body.end():]
+
+
 def read_netlist():
     given = os.environ.get("SIGNOFF_NETLIST")
     if not given:
@@ -263,7 +294,7 @@ def check_preset(waves, preset, tolerance=5e-3):
 # runs
 
 def open_loop(corner, preset, netlist_text, folder, inject=False, boost=0, cycles=OPEN_CYCLES,
-              steps_per_cycle=OPEN.steps_per_cycle):
+              steps_per_cycle=OPEN.steps_per_cycle, clock="clk0"):
     """Ring frequency at the preset, with the pump off, and the delay of the PFD's reference edge.
 
     Until half a reference period before the first edge the controls are those of the short run (pump enabled
@@ -281,9 +312,9 @@ def open_loop(corner, preset, netlist_text, folder, inject=False, boost=0, cycle
                 "pump_en": logic_level([(release, 0)], vdd, 1), "hold": logic_level([(release, 0)], vdd, 1)}
     spent = simulate(corner, preset, netlist_text, folder, reference_source(edges, vdd, end, prime=True), controls, end,
                      T_REF / N / steps_per_cycle)
-    waves = measure.read_waves(folder / "waves.txt", ["v(fb)", "v(ref_pfd)", "v(clk0)", "v(vctrl)"])
+    waves = measure.read_waves(folder / "waves.txt", ["v(fb)", "v(ref_pfd)", f"v({clock})", "v(vctrl)"])
     check_preset(waves, preset)
-    fb, ref_pfd, clk0 = (rising(waves, name, vdd) for name in ("fb", "ref_pfd", "clk0"))
+    fb, ref_pfd, clk0 = (rising(waves, name, vdd) for name in ("fb", "ref_pfd", clock))
     delays = [pfd - max(edge for edge in edges if edge <= pfd) for pfd in ref_pfd if pfd > edges[0]]
     counted = clk0[clk0 > edges[1]]
     if len(fb) < 3 or not delays or counted.size < 2 * N:
@@ -365,10 +396,10 @@ def closed_run(corner, preset, netlist_text, folder, plan, shift, controls_for, 
 
 # figures
 
-def lock_figures(waves, vdd, stop, cycles):
-    """Frequency error and divider drift over the last `cycles` reference cycles before stop."""
+def lock_figures(waves, vdd, stop, cycles, clock="clk0"):
+    """Frequency error (on the output `clock`) and divider drift over the last `cycles` reference cycles before stop."""
     window = measure.reference_window(rising(waves, "ref_pfd", vdd), stop=stop, cycles=cycles)
-    error = measure.frequency(rising(waves, "clk0", vdd), window, F_OUT).error_ppm
+    error = measure.frequency(rising(waves, clock, vdd), window, F_OUT).error_ppm
     try:
         drift = measure.drift(window, rising(waves, "fb", vdd))
     except measure.MeasurementError as problem:
@@ -459,13 +490,14 @@ def short_figures(path, vdd, plan, at, end, fit):
 
 def settling_run(corner, fit, netlist_text, folder):
     """The settling run with the fitted oscillator stand-in: fallback from vhold, injection, lock before the jump."""
-    behavioural = replace_cells(netlist_text, fit.stand_ins())
+    behavioural = without_output_path(replace_cells(netlist_text, fit.stand_ins()))
     settling_preset = Preset(fit.band, fit.trim, fit.vhold)
     _, pfd_delay, fb, _ = open_loop(corner, settling_preset, behavioural, folder / "settling_open", boost=1,
-                                    steps_per_cycle=SETTLING.steps_per_cycle)
+                                    steps_per_cycle=SETTLING.steps_per_cycle, clock="xdut.c1p")
     shift = shift_for(fb, SETTLING.first_edge * T_REF + pfd_delay + (SETTLING.pump_on - SETTLING.first_edge) * T_REF, START_ERROR)
     spent, at, end = closed_run(corner, settling_preset, behavioural, folder / "settling", SETTLING, shift, whole_controls)
-    _, settled = lock_figures(all_waves(folder / "settling" / "waves.txt"), corner.vdd, at[SETTLING.jump], SETTLING.window)
+    waves = measure.read_waves(folder / "settling" / "waves.txt", ["v(ref_pfd)", "v(fb)", "v(xdut.c1p)"])
+    _, settled = lock_figures(waves, corner.vdd, at[SETTLING.jump], SETTLING.window, clock="xdut.c1p")
     figures = {f"settling_{name}": value for name, value in settled.items()}
     figures["settling_cpu_s"] = spent["cpu"]
     return figures, settled

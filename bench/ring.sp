@@ -53,6 +53,11 @@ Rsel1 vdd n_sel1 1k
 Rsel0 0 n_sel0 1k
 Rstrobe 0 strobe 1k
 Xdiv vdd 0 c1p n_sel1 n_sel0 fb divider
+* fb into the pfd's input inverter (its XM24 and XM25, with about 2 fF on its output) and figil_analog's fb
+* wire, so that the divider's edge is loaded as in the loop
+XMfbn fbb fb 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfbp fbb fb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Cfbb fbb 0 2f
 Xlate vdd 0 c1n strobe late retime_ff
 
 * wires between the blocks, the estimates of figil_analog
@@ -70,6 +75,7 @@ Cw_inj inj 0 6f
 Cw_c0p c0p 0 4f
 Cw_c0n c0n 0 4f
 Cw_c1p c1p 0 4f
+Cw_fb fb 0 5f
 Cw_c1n c1n 0 4f
 Cw_c2p c2p 0 4f
 Cw_c2n c2n 0 4f
@@ -101,6 +107,7 @@ let fhold = unitvec(16) * 0
 let swings = unitvec(16) * 0
 let iring = unitvec(16) * 0
 let vholds = unitvec(16) * 0
+let tfbs = unitvec(16) * 0
 * lowest frequency expected at each level, first for a corner 30% slow (bands about 40 MHz apart), then from
 * the band below
 let fprev = 0.7 * (370 + 40 * band_first + 100 * (levels - 0.45))
@@ -142,6 +149,12 @@ while b < band_last
       let tcount = 10 / fest
     end
     let tstop = 8e-9 + tcount + 1 / fest
+    * the vhold pass also times a divider edge after 15 ns, when the divider's first, irregular count is over
+    if j = 3
+      if tstop < 15e-9 + 8 / fest
+        let tstop = 15e-9 + 8 / fest
+      end
+    end
     tran $&tstep $&tstop
 
     let ta = 0
@@ -168,6 +181,37 @@ while b < band_last
       let freqs[b * 3 + j] = f
     else
       let fhold[b] = f
+    end
+    * The feedback delay, from the s1 crossing to the divider's rising edge through the s1 converter and the
+    * divider as the loop loads them, at vhold, which the model's calibration takes in place of the sum of the
+    * converter and divider benches' delays (those drive ideal edges into other loads). The divider's clock
+    * edge is the c1p edge in the 0.9 periods before fb, and the crossing the one before that. Timed at
+    * 0.85 V as well, it moved by about 1 ps at tt and ss.
+    if j = 3
+      let delay = 0
+      if f > 0
+        let half = v(vdd)[0] / 2
+        let period = 1e-6 / f
+        let tfb = 0
+        let tclk = 0
+        let tx = 0
+        meas tran tfb when v(fb)=$&half rise=1 td=15n
+        if tfb > 0
+          let clock_from = tfb - 0.9 * period
+          meas tran tclk when v(c1p)=$&half rise=1 td=$&clock_from
+          if tclk > 0
+            let cross_from = tclk - 0.9 * period
+            meas tran tx when v(s1p)=v(s1n) rise=1 td=$&cross_from
+            if tx > 0
+              let delay = 1e12 * (tfb - tx)
+            end
+          end
+        end
+      end
+      if delay = 0
+        let failed = failed + 1
+      end
+      let tfbs[b] = delay
     end
     if j = 0
       meas tran vh avg v(vhold) from=8n to=$&tstop
@@ -206,6 +250,8 @@ foreach n 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
       echo "f_hold_mhz_b{$n} = $&fh"
       echo "kvco_b{$n} = $&kv"
       echo "vhold_v_b{$n} = $&vh"
+      let tf = tfbs[b]
+      echo "t_fb_ps_b{$n} = $&tf"
       echo "swing_v_b{$n} = $&sw"
       echo "iring_ma_b{$n} = $&ir"
     end

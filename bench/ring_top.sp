@@ -1,12 +1,14 @@
-ring_core's highest frequency: every band at the top of the fine range, loaded as in the loop
-* The ring_core configuration's one row needs only the fastest band at 1.25 V; bench/ring.sp is the
-* whole band sweep that the range rows of figil read. The circuit below is that bench's.
+ring_core's highest frequency: the fastest band at the top of the fine range, loaded as in the loop
+* The ring_core configuration's one row needs only the fastest band at 1.25 V: band 15, with every load finger
+* in (f_max_mhz is its frequency, never above the largest of the 16 bands). bench/ring.sp is the whole band
+* sweep that the range rows of figil read, and its quick check holds the bands' order; the circuit below is
+* that bench's. Sweeping all 16 bands here took 13 to 20 processor minutes a corner.
 
 Vdd vdd 0 {vdd}
 Vc vc 0 {vc}
 Rc vc vctrl 10k
 
-.param vc=0.85 code0=0 code1=0 code2=0 code3=0
+.param vc=1.25 code0=1 code1=1 code2=1 code3=1
 Vb0 b0 0 {code0*vdd}
 Vb1 b1 0 {code1*vdd}
 Vb2 b2 0 {code2*vdd}
@@ -89,63 +91,31 @@ Ikick s0n 0 pulse(0 50u 0.2n 50p 50p 300p 1)
 .option klu
 
 .control
-let ftop = unitvec(16) * 0
-let failed = 0
-* lowest frequency expected, first for a corner 30% slow, then from the band below
-let fprev = 0.7 * 450
-alterparam vc = 1.25
+* as in bench/ring.sp: skip the bias network's 20 ns of ringing by 8 ns, count over 12 ns; the step is 50 a
+* cycle at 1300 MHz, above the fastest corner's 1276 MHz
+let fest = 1300e6
+let tstep = 1 / (50 * fest)
+let tstop = 8e-9 + 12e-9 + 1 / fest
+tran $&tstep $&tstop
 
-let b = 0
-while b < 16
-  let c0 = b % 2
-  let c1 = floor(b / 2) % 2
-  let c2 = floor(b / 4) % 2
-  let c3 = floor(b / 8)
-  alterparam code0 = $&c0
-  alterparam code1 = $&c1
-  alterparam code2 = $&c2
-  alterparam code3 = $&c3
-  reset
-
-  * as in bench/ring.sp: skip the bias network's 20 ns of ringing by 8 ns, count over at least 12 ns
-  let fest = 1e6 * fprev
-  let tstep = 1 / (50 * fest)
-  let tcount = 12e-9
-  if 10 / fest > tcount
-    let tcount = 10 / fest
-  end
-  let tstop = 8e-9 + tcount + 1 / fest
-  tran $&tstep $&tstop
-
-  let ta = 0
+let ta = 0
+let tb = 0
+meas tran ta when v(s1p)=v(s1n) rise=1 td=8n
+meas tran tb when v(s1p)=v(s1n) rise=3 td=8n
+let f = 0
+let failed = 1
+if tb > ta
+  let cycles = floor(0.95 * (tstop - ta) / ((tb - ta) / 2) - 0.5)
+  let last = cycles + 1
   let tb = 0
-  meas tran ta when v(s1p)=v(s1n) rise=1 td=8n
-  meas tran tb when v(s1p)=v(s1n) rise=3 td=8n
-  let f = 0
+  meas tran tb when v(s1p)=v(s1n) rise=$&last td=8n
   if tb > ta
-    let cycles = floor(0.95 * (tstop - ta) / ((tb - ta) / 2) - 0.5)
-    let last = cycles + 1
-    let tb = 0
-    meas tran tb when v(s1p)=v(s1n) rise=$&last td=8n
-    if tb > ta
-      let f = cycles / (tb - ta) / 1e6
-    end
+    let f = cycles / (tb - ta) / 1e6
+    let failed = 0
   end
-  if f = 0
-    let failed = failed + 1
-  else
-    let fprev = f
-  end
-  let ftop[b] = f
-  let b = b + 1
 end
-
-let f_max_mhz = vecmax(ftop)
-echo "f_max_mhz = $&f_max_mhz"
+echo "f_max_mhz = $&f"
+echo "f_mhz_b15_v125 = $&f"
 echo "failed_runs = $&failed"
-foreach n 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
-  let b = $n
-  let fhigh = ftop[b]
-  echo "f_mhz_b{$n}_v125 = $&fhigh"
-end
 .endc
+.end

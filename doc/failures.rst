@@ -98,6 +98,17 @@ Well junction stalling every ring deck
    against 0.033 degree (``signoff sim signoff/figil.toml quad --corner tt --samples 0``, schematic). The
    ring deck, whose options already loosened the absolute tolerances, was not slowed by it.
 
+CI over its hour in the run of 4db1373
+   That run took 71 minutes against 60: figil's spec stage 64 (its fits about 27 with 26 simulation jobs on
+   8 cores, then the settling run, 24 to 33 minutes of analysis time) and its two faults 6.8 after it. Three
+   changes cut the load ahead of the settling runs and the settling runs' own work. ring_core's configuration
+   swept all 16 bands at 1.25 V for a row that reads the highest frequency, 13 to 20 minutes a corner under
+   that load; it now runs band 15, the fastest, alone (1276 MHz at ff, as in the sweep), and figil's ring
+   sweep still holds the bands' order. ``make test`` and the other configurations start only once figil's
+   three fits are written, so they take the cores that the settling and short runs leave and read the tt
+   block decks from the deck cache. The settling run leaves out the output path (below, in the ff drift
+   entry), which pays for its finer step.
+
 Short run's preset off the lock frequency at ss
    In that run the ss short run kept the right count but its divider offset went from -24 to +31 ps, so
    ``sign_ok`` was 0. The open-loop run with injection at the fitted vctrl gave -2565 ppm, and the fitted Kvco's
@@ -129,6 +140,19 @@ Settling run's drift at ff from the reference path's timing
    clean-clone run of 4db1373 the ff settling run missed by 9.15 ps, with ref_pfd's period off 10 ns by -8.4
    to +9.8 ps over the window and the divider's by -0.9 to +2.3 ps.
 
+   Mended by the step. The ff settling deck of that run, run again outside signoff on its own header over
+   300 ns with injection from 104 ns, gave a reference path delay (ref_in to ref_pfd) that moved by 11.2 ps
+   peak to peak at 50 steps a ring cycle, 5.3 ps at 71 and 0.17 ps at 100 (0.00 over its last 15 cycles);
+   the open-loop deck gave a mean of 1224.5 ps at 50, 1217.5 at 100 and 1214.3 at 200. At 50 steps ngspice
+   rejected 2594 of 14916 points and took 76128 Newton iterations, at 100 it rejected 108 of 21477 and took
+   90044, about 1.2 times the work; trtol=1 at 50 steps took 152686 and the gear method 109933. The settling
+   run now steps at 100 points a ring cycle. To pay for it, it leaves out the output path (the converters on
+   s0, s2 and s3 and the six out_buffers, 138 of about 820 transistors): behind the stand-in's outputs, which
+   are sources, and the ideal supply, they act on nothing that the loop sees, and the run counts the ring's
+   cycles on c1p. With both changes the ff settling run locked with 0.16 ps of drift over 20 cycles in 1632 s
+   of ngspice's analysis time beside six other runs (``signoff sim signoff/figil.toml loop --corner ff``,
+   schematic), against 1985 s in the CI run.
+
 Met rows left on the pending list
    The clean-clone run of 4db1373 ended SIGNOFF FAIL for figil because spur, period jitter and no_runt, which
    stood pending while the ff loop bench ran out of time, were met at every corner in it (-47.9 dBc, 6.43 ps
@@ -147,6 +171,23 @@ Feedback path slower in the loop than its block benches at ss
    shares were not measured in this run. The block benches drive the converter and the divider with ideal edges and load them
    unlike the loop. The next attempt takes the feedback delay from the ring deck, which loads the
    converters and the divider as in the loop, in place of the two block benches' sum.
+
+   Done: the ring deck now times, in every band, the delay from the s1 crossing to the divider's rising edge,
+   with the divider's output loaded by the PFD's input inverter and the 5 fF wire of ``figil_analog``, and the
+   model's calibration takes it in place of the two benches' sum. At ss band 13 it gave 822.9 ps at vhold
+   (788.7 before fb had its load), against 815.5 in the loop deck and 763.0 from the two benches. The model's
+   trim went from 6 to 4 at ss, from 5 to 2 at ff and from 6 to 3 at tt. The ss loop then locked (settling drift
+   0.43 ps; short run from -31.2 to -1.6 ps with the right count and sign, step error 12.5%), and so did ff
+   (0.16 ps; -18.1 to +10.7 ps, step error 91.1%), but the tt short run came to rest at -13.3 ps and its step
+   error rose from 12.0 to 53.6% (spur -45.9 dBc against -66.3, period jitter 7.3 ps against 0.8). The delay
+   is timed at vhold (0.57 V at tt) and the loop locks at 0.77 V, so the deck was run with the delay timed at
+   0.85 V too: it moved by about 1 ps (619.4 against 620.3 ps at tt band 8, 822.9 against 821.7 at ss band 13),
+   so vctrl is not the cause, and that second timing was taken out again. Read from the short runs' rest
+   points (tt: +6 ps at trim 6, -13 at trim 3; ff: +19 at trim 5, +11 at trim 2), the balance lies near trim 5
+   at tt and below trim 2 at ff, so the fitted delays still disagree with the transistors there by one to
+   three trim steps; the loaded feedback delay is kept because it is the loop's own path (within 7 ps of the
+   loop deck at ss) and it brought the ss short run to the right sign. Not mended: the reference path's and the flop's
+   delays in the loop were not timed at tt or ff (step_agreement stays on the pending list).
 
 Deck cache missed in another tree
    The block deck cache's key held signoff's start-up file, which names the tree's root (ngspice's sourcepath),

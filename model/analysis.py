@@ -47,15 +47,15 @@ def lock_vctrl(fit: Fit, n, band, scale=1.0):
     return v
 
 
-def crossing_s(fit: Fit):
-    """t_c = t_ref_pfd - t_offset - t_conv - t_div, the s1 crossing after ref in a loop locked in fallback."""
-    return fit.ref_pfd_delay_s - fit.pump_offset_s - fit.feedback_delay_s()
+def crossing_s(fit: Fit, band):
+    """t_c = t_ref_pfd - t_offset - t_fb(band), the s1 crossing after ref in a loop locked in fallback."""
+    return fit.ref_pfd_delay_s - fit.pump_offset_s - fit.feedback_delay_s(band)
 
 
 def late_at(fit: Fit, n, trim):
     """The flop reads late when the crossing nearest the strobe, t_pulse + t_flop, lies after it."""
     period = 1 / (n * fit.f_ref_hz)
-    behind = crossing_s(fit) - (fit.pulse_s(trim) + fit.flop_offset_s)
+    behind = crossing_s(fit, search_band(fit, n)) - (fit.pulse_s(trim) + fit.flop_offset_s)
     behind -= period * round(behind / period)
     return behind > 0
 

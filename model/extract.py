@@ -65,6 +65,18 @@ def ring_bands(figures, log_text, vhold):
     return hold, kvco
 
 
+def feedback_delays(figures):
+    """Each band's delay from the s1 crossing to the divider's rising edge, timed in the ring deck at vhold with
+    the converters and the divider loaded as in the loop; none when the deck prints none of them."""
+    names = [f"t_fb_ps_b{band:02d}" for band in range(BANDS)]
+    if not any(name in figures.get("ring", {}) for name in names):
+        return []
+    delays = [need(figures, "ring", name) * 1e-12 for name in names]
+    if min(delays) <= 0:
+        raise FitError("the ring deck timed no divider edge in some band")
+    return delays
+
+
 def flop_threshold_s(figures):
     """The clock-minus-data offset at the flop's pins that divides its decisions, from the retime_ff sweep.
 
@@ -149,6 +161,7 @@ def fit_from_figures(corner, figures, ring_log):
         converter_delay_s=converter + skew / 2,
         divider_delay_s=divider,
         pump_offset_s=need(figures, "charge_pump", "t_offset_ps") * 1e-12,
+        band_feedback_delay_s=feedback_delays(figures),
         flop_offset_s=flop,
         sources=sources,
     )

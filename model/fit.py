@@ -20,7 +20,10 @@ class Fit:
     f = f_hold + kvco (v - vhold) with v limited to the fine range. Pump currents are those at N = 7,
     and the pump scales them by N / 7. Delays are from the rising edge of the buffered reference
     (ref). A pulse moves the s1 crossing, late by e against the pulse centre, by
-    -beta(e) e + t_inj, with t_inj the move of an aligned pulse."""
+    -beta(e) e + t_inj, with t_inj the move of an aligned pulse. The feedback delay, from the s1 crossing to
+    the divider's rising edge, is each band's from the ring deck at vhold where band_feedback_delay_s holds them
+    (the loaded converters and divider; it moved by about 1 ps from vhold to 0.85 V at tt and ss), and
+    t_conv + t_div from the converter and divider benches where it is empty."""
 
     corner: str
     f_ref_hz: float
@@ -47,6 +50,7 @@ class Fit:
     pump_offset_s: float
     flop_offset_s: float
     injection_offset_s: float = 0.0
+    band_feedback_delay_s: list = field(default_factory=list)
     sources: dict = field(default_factory=dict)
 
     @classmethod
@@ -102,6 +106,8 @@ class Fit:
             raise FitError(f"the band table must have {BANDS} frequencies and {BANDS} gains")
         if any(later <= earlier for earlier, later in zip(self.band_f_hold_hz, self.band_f_hold_hz[1:])):
             raise FitError("band frequencies must rise with the band code")
+        if self.band_feedback_delay_s and (len(self.band_feedback_delay_s) != BANDS or min(self.band_feedback_delay_s) <= 0):
+            raise FitError(f"the feedback delays must be {BANDS} positive times, one a band, or none")
         if len(self.injection_errors_s) != len(self.injection_shares) or len(self.injection_errors_s) < 1:
             raise FitError("the injection table needs one share for each error")
         if any(later <= earlier for earlier, later in zip(self.injection_errors_s, self.injection_errors_s[1:])):
@@ -130,7 +136,7 @@ class Fit:
         if not isinstance(data, dict):
             raise FitError(f"{path} does not hold a fit")
         names = {item.name for item in fields(cls)}
-        missing = sorted(names - set(data) - {"sources", "injection_offset_s"})
+        missing = sorted(names - set(data) - {"sources", "injection_offset_s", "band_feedback_delay_s"})
         unknown = sorted(set(data) - names)
         if missing or unknown:
             raise FitError(f"{path}: missing {missing}, unknown {unknown}")
@@ -166,6 +172,8 @@ class Fit:
         """t_pulse = t_base + trim t_step, the pulse centre after the edge of ref."""
         return self.pulse_delay_s + trim * self.trim_step_s
 
-    def feedback_delay_s(self):
-        """t_fb = t_conv + t_div, from the s1 crossing to the divider's rising edge."""
+    def feedback_delay_s(self, band):
+        """t_fb from the s1 crossing to the divider's rising edge in this band: the ring deck's, or t_conv + t_div."""
+        if self.band_feedback_delay_s:
+            return self.band_feedback_delay_s[band]
         return self.converter_delay_s + self.divider_delay_s

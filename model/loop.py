@@ -100,10 +100,10 @@ class Plant:
         self.v1 = self.v2 = vctrl
         self.time = self.next_edge
         f = fit.ring_hz(controls.band, vctrl, self.scale)
-        crossing = fit.ref_pfd_delay_s + phase_error_s - fit.feedback_delay_s()
+        crossing = fit.ref_pfd_delay_s + phase_error_s - fit.feedback_delay_s(controls.band)
         self.phase = -f * crossing
         self.divider_next = 0.0 if crossing > 0 else float(controls.n)
-        self.pending = [] if crossing > 0 else [self.time + crossing + fit.feedback_delay_s()]
+        self.pending = [] if crossing > 0 else [self.time + crossing + fit.feedback_delay_s(controls.band)]
         self.pfd_state = 0
 
     def free_run(self, seconds):
@@ -204,7 +204,7 @@ class Plant:
                     crossings.append(float(np.interp(target, phases, times)) if target >= phases[0] else float(times[0]))
                     break
             self.divider_next += controls.n
-        self.pending += [begin + at + fit.feedback_delay_s() for at in crossings]
+        self.pending += [begin + at + fit.feedback_delay_s(controls.band) for at in crossings]
 
         # phase-frequency detector
         events = [(edge, -1) for edge in self.pending if begin <= edge < end]

@@ -97,3 +97,25 @@ def test_garbled_or_short_band_table_fails():
     garbled = TABLE.replace("3.800000e+02", "3.8x0e+02")
     with pytest.raises(FitError):
         extract.band_table_from_print(garbled)
+
+
+def test_feedback_delay_from_the_ring_deck_by_band():
+    fit = extract.fit_from_figures("tt", figures(), TABLE)
+    assert fit.feedback_delay_s(3) == pytest.approx((320 + 140) * 1e-12, rel=1e-6, abs=0)
+    values = figures()
+    values["ring"] = {f"t_fb_ps_b{band:02d}": 500.0 + band for band in range(16)}
+    loaded = extract.fit_from_figures("tt", values, TABLE)
+    assert loaded.feedback_delay_s(3) == pytest.approx(503e-12, rel=1e-6, abs=0)
+    assert loaded.feedback_delay_s(15) == pytest.approx(515e-12, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("value", [0.0, float("nan"), None])
+def test_feedback_delay_missing_in_one_band_fails(value):
+    values = figures()
+    values["ring"] = {f"t_fb_ps_b{band:02d}": 500.0 for band in range(16)}
+    if value is None:
+        del values["ring"]["t_fb_ps_b07"]
+    else:
+        values["ring"]["t_fb_ps_b07"] = value
+    with pytest.raises(FitError):
+        extract.fit_from_figures("tt", values, TABLE)

@@ -84,11 +84,15 @@ The loop bench at one corner, as sign-off runs it, and the whole transistor loop
     make loop-whole CORNER=tt
 
 The loop bench first fits the model to the block benches at its corner (the same fit as the blocks bench) and
-takes band, trim and vctrl from the model's band search and calibration. It then makes the specification's two
+takes band, trim and vctrl from the model's band search and calibration. The calibration takes the feedback delay (s1 crossing to
+divider edge) from the ring deck, which loads the converters and the divider as in the loop, timed at vhold
+and 0.85 V in every band. It then makes the specification's two
 runs, side by side. The settling run replaces ring_core, replica_bias and the early/late flop by the stand-ins
 under `bench/behavioural/`, fitted at the corner (the flop by its input load alone), holds vctrl at vhold, locks
 in fallback from a 150 ps phase error, enables injection at 0.4 us and measures lock over the 20 reference cycles
-before 1.5 us, at 50 points a ring cycle. The short run has every block as transistors, at 200 points a cycle.
+before 1.5 us, at 100 points a ring cycle. It leaves out the output path (the converters on s0, s2 and s3 and the
+out_buffers), which behind the stand-in's outputs acts on nothing that the loop sees, and counts the ring's
+cycles on c1p. The short run has every block as transistors, at 200 points a cycle.
 Two open-loop runs with injection on place vctrl where the ring runs at 700 MHz, and the run starts with the
 divider 40 ps ahead of the reference, a priming reference edge a period before the first, injection on and the
 pump lowered. It checks one divider edge a reference cycle and seven output edges a divider cycle, and that the
@@ -122,9 +126,10 @@ parts that are not met or not built yet are listed with their reasons in `signof
 `.ci/run` installs what the project uses, runs `make test`, runs `signoff run` on every configuration in
 `signoff/` and prints that list.
 
-`.ci/run` runs `make test` beside the sign-off runs, all at one priority: the tests' blocks run at tt and
-figil's fits at tt share the deck cache, so a lower priority for the tests could leave the sign-off run
-waiting on a starved run of the same deck.
+`.ci/run` starts figil's sign-off first. Its loop bench's fits at the three corners fill the cores and its
+settling runs after them are the longest path, so `make test` and the other configurations start once the
+three fits are written (or figil's run has ended), on the cores that the settling and short runs leave; the
+tests' block decks at tt then come from the deck cache that the tt fit filled. Everything runs at one priority.
 
 The clean-clone `.ci/run` on 4db1373 (8 cores, empty HOME) took 71 minutes and ended with exit 1, against the
 60 minutes aimed at: pytest took 26.5 minutes, figil's spec stage 64 and its two faults 6.8 after it, and
