@@ -212,8 +212,10 @@ and covering runs below are what the project holds now.
    * - 19
      - The forced trim code had no source, and four codes flip both jitter and lock.
      - misses lock and period jitter
-     - the model's calibration carries the fitted delays (pulse_gen, ref_pfd, converter, divider, pump and flop
-       offsets), and the loop takes its trim from it and prints the late fraction
+     - the model's calibration carries the fitted delays (pulse_gen, ref_pfd, the feedback path from the s1
+       crossing to the divider's edge as the ring deck times it with the loop's loads, pump and flop offsets),
+       and the loop takes its trim from it and prints the late fraction; the step error against the model
+       still misses at tt and ff (step_agreement on the pending list)
      - blocks bench ``trim_n7``; loop bench ``trim`` and ``late_fraction``
      - yes
    * - 19a

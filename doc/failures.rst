@@ -109,6 +109,15 @@ CI over its hour in the run of 4db1373
    block decks from the deck cache. The settling run leaves out the output path (below, in the ff drift
    entry), which pays for its finer step.
 
+   Not enough: the clean-clone run of 22a224b took 67 minutes. The fits still took about 24 minutes, since
+   the three corners' block decks (seven runs a corner with the ring sweep's four) and the quad samples are
+   most of the load, and the settling runs at 100 points a ring cycle took 32 to 34 minutes after them,
+   1897 to 1999 s of ngspice's analysis time against 1507 to 1632 s in the loop runs of signoff sim with
+   fewer runs beside them; the faults took 6.2 minutes. pytest, started after the fits, ran in 66 s. Trying
+   the default tolerances against 100 pA and 10 uV on the pulse_gen and charge_pump decks, as composed by that
+   run at tt and run alone, changed neither's time (302 against 303 s, 297 against 285 s), so the block decks
+   are not held up by Newton as the loop deck was.
+
 Short run's preset off the lock frequency at ss
    In that run the ss short run kept the right count but its divider offset went from -24 to +31 ps, so
    ``sign_ok`` was 0. The open-loop run with injection at the fitted vctrl gave -2565 ppm, and the fitted Kvco's

@@ -30,7 +30,7 @@ one sample a reference edge, fitted at each corner from the block benches.
 ## Results
 
 Every figure below is schematic and comes from signoff's own corners. "CI run" means the clean-clone `.ci/run`
-on commit 4db1373 (71 minutes, see Sign-off). No figure comes from an extracted layout, because ring_core is not
+on commit 22a224b (67 minutes, see Sign-off). No figure comes from an extracted layout, because ring_core is not
 drawn.
 
 | figure | limit | tt | ss | ff | run |
@@ -43,29 +43,31 @@ drawn.
 | largest spacing error without mismatch | 4 deg | 0.03 | 0.06 | 0.10 | quad bench, CI run |
 | tracking bandwidth with injection, N = 7 | 0.7 to 1.4 MHz | 1.02 | 1.03 | 1.17 | blocks bench, model fitted in the CI run |
 | fallback bandwidth, N = 7 | 2.8 to 5.6 MHz | 4.45 | 3.38 | 5.64, not met | blocks bench, model fitted in the CI run |
-| lock time from reset, worst of N = 5, 6, 7 | 25 us | 5.7 | 6.5 | 6.4 | blocks bench, figil_ctrl against the fitted model, CI run |
-| band, trim and vctrl that search and calibration reach, N = 7 | | 8, 6, 0.770 V | 13, 6, 0.618 V | 5, 5, 0.689 V | blocks bench, model, CI run |
+| lock time from reset, worst of N = 5, 6, 7 | 25 us | 8.2 | 7.8 | 9.3 | blocks bench, figil_ctrl against the fitted model, CI run |
+| band, trim and vctrl that search and calibration reach, N = 7 | | 8, 3, 0.774 V | 13, 4, 0.628 V | 5, 2, 0.688 V | blocks bench, model, CI run |
+| feedback delay, s1 crossing to divider edge: loaded ring deck, converter and divider benches | | 619.4, 572.3 ps | 822.9, 763.0 ps | 473.1, 434.6 ps | ring and block benches in the fit, CI run |
 | pulse_gen sample error, trim step | half a step (plan) | +18.9, 20.2 ps | +13.5, 32.3 ps | +25.2, 13.8 ps | pulse_gen bench in the loop bench's fit, CI run |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic bench, CI run |
-| settling run locked, drift over 20 cycles | 1, 5 ps | 1, 0.04 ps | 1, 0.44 ps | 0, 9.15 ps | loop bench, stand-in oscillator, CI run |
-| short run: right count, correction toward zero | 1, 1 | 1, 1 (-38.1 to +6.1 ps) | 1, 0 (-24.6 to +27.7 ps) | 1, 1 (-36.9 to +19.3 ps) | loop bench, transistors, CI run |
-| loop locked (lock_typical at tt, lock_corners) | 1 | 1, met | 0 | 0 | loop bench, CI run |
-| short run: spur, period jitter | -32 dBc, 20 ps | -66.3 dBc, 0.79 ps | -52.4 dBc, 3.45 ps | -47.9 dBc, 6.43 ps | loop bench, transistors, CI run |
-| short run: power with 0.5 mW for the logic, narrowest pulse over the jump | 10 mW (tt), 70% | 8.50 mW, 96.9% | 7.73 mW, 96.0% | 9.90 mW, 97.0% | loop bench, transistors, CI run |
-| step response, model against transistors | 20% | 12.0 | 109.9 | 69.5 | loop bench, CI run |
+| settling run locked, drift over 20 cycles | 1, 5 ps | 1, 0.18 ps | 1, 0.43 ps | 1, 0.16 ps | loop bench, stand-in oscillator, CI run |
+| short run: right count, correction toward zero | 1, 1 | 1, 1 (-35.4 to -13.3 ps) | 1, 1 (-31.2 to -1.6 ps) | 1, 1 (-18.1 to +10.7 ps) | loop bench, transistors, CI run |
+| loop locked (lock_typical at tt, lock_corners) | 1 | 1, met | 1, met | 1, met | loop bench, CI run |
+| short run: spur, period jitter | -32 dBc, 20 ps | -45.9 dBc, 7.31 ps | -45.2 dBc, 7.62 ps | -39.4 dBc, 15.4 ps | loop bench, transistors, CI run |
+| short run: power with 0.5 mW for the logic, narrowest pulse over the jump | 10 mW (tt), 70% | 8.49 mW, 97.4% | 7.72 mW, 96.4% | 9.89 mW, 97.6% | loop bench, transistors, CI run |
+| step response, model against transistors | 20% | 53.6, not met | 12.5 | 91.1, not met | loop bench, CI run |
 
-The loop locks at tt: the settling run with the oscillator stand-in holds the divider within 0.04 ps over 20
-cycles, and the short transistor run keeps the count and brings its offset from -38.1 to +6.1 ps, within 12% of
-the model's injected response. Spur, period jitter, the narrowest pulse over the 2.5 ns jump and power are met
-at every corner in the sign-off run. At ss the short run keeps the count but its offset goes from -24.6 to
-+27.7 ps with the early/late flop late on every cycle: the model's calibrated trim is off the transistors'
-balance there, and a run of the ss loop deck with its internal nodes saved shows the converter and divider
-taking 52 ps longer in the loop than in the block benches the model is fitted to (`doc/failures.rst`). At ff
-the short run keeps count and sign, but the settling run misses lock by its drift, 9.15 ps against 5 ps, which
-comes from cycle-to-cycle scatter of the reference path's timing at the settling run's 50 steps a ring cycle,
-not from a trend. lock_corners and step_agreement therefore stay open.
+The loop locks at every corner. The settling runs with the oscillator stand-in hold the divider within 0.16 to
+0.43 ps over 20 cycles, and the short transistor runs keep the count and move the offset toward zero. Spur,
+period jitter, the narrowest pulse over the 2.5 ns jump and power are met at every corner. Two changes brought
+ss and ff in: the model's calibration now takes the feedback delay from the ring deck, which loads the
+converters and the divider as in the loop (at ss it was 60 ps longer than the two block benches' sum, and the
+short run's sign was wrong), and the settling run steps at 100 points a ring cycle, where the transistor
+reference path keeps its delay to 0.2 ps (at 50 it scattered by 8 to 11 ps at ff and showed as drift). The
+step response still misses the model at tt and ff: the short runs come to rest 13 ps early at tt and 11 ps
+late at ff where the model decays to zero, and at tt the figure was 12.0% with the block benches' feedback
+delay, spur -66.3 dBc and 0.79 ps of period jitter (CI run of 4db1373); step_agreement stays open
+(`doc/failures.rst`).
 
-The quick checks of `make test` in the CI run gave 191 passed and 2 listed misses (xfail).
+The quick checks of `make test` in the CI run gave 195 passed and 2 listed misses (xfail).
 
 `doc/plots/tuning_curves.png` shows every band's frequency against vctrl at tt from the ring bench of the CI
 run (schematic). `doc/plots/lock_transient.png` shows the settling runs (oscillator stand-in, other blocks
@@ -131,14 +133,12 @@ settling runs after them are the longest path, so `make test` and the other conf
 three fits are written (or figil's run has ended), on the cores that the settling and short runs leave; the
 tests' block decks at tt then come from the deck cache that the tt fit filled. Everything runs at one priority.
 
-The clean-clone `.ci/run` on 4db1373 (8 cores, empty HOME) took 71 minutes and ended with exit 1, against the
-60 minutes aimed at: pytest took 26.5 minutes, figil's spec stage 64 and its two faults 6.8 after it, and
-ring_core's configuration 20 beside them. figil's verdict was SIGNOFF FAIL only because three pending rows
-(spur, period jitter, no_runt) were met at every corner; they are removed since, and every other failed item
-was on the pending list, so the same figures would give SIGNOFF OPEN; a whole run after that change was started and had not ended when this was written.
-ring_core's configuration ended SIGNOFF OPEN. The longest chain is the loop bench's: its fit took about 27
-minutes with 26 simulation jobs sharing the cores, and its settling run 24 to 33 minutes of processor time
-(ff the longest); a whole run within 60 minutes is listed in `signoff/pending` (budget:ci_time).
+The clean-clone `.ci/run` on 22a224b (8 cores, empty HOME) took 67 minutes, against the 60 minutes aimed at,
+and ended with exit 0: figil SIGNOFF OPEN (spec stage 61 minutes, its two faults caught in 6.2 after it) and
+ring_core SIGNOFF OPEN. pytest ran in 66 s once figil's fits were written. The longest chain is the loop
+bench's: its fits took about 24 minutes with 21 simulation jobs and the quad samples sharing the cores, and its
+settling runs 32 to 34 minutes after them (ngspice's analysis time 1897 to 1999 s beside the short runs and the
+tests). A whole run within 60 minutes is listed in `signoff/pending` (budget:ci_time).
 
 ## Layout of the repository
 
