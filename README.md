@@ -86,22 +86,22 @@ The loop bench at one corner, as sign-off runs it, and the whole transistor loop
     make loop-whole CORNER=tt
 
 The loop bench first fits the model to the block benches at its corner (the same fit as the blocks bench) and
-takes band, trim and vctrl from the model's band search and calibration. The calibration takes the feedback delay (s1 crossing to
-divider edge) from the ring deck, which loads the converters and the divider as in the loop, timed at vhold
-and 0.85 V in every band. It then makes the specification's two
-runs, side by side. The settling run replaces ring_core, replica_bias and the early/late flop by the stand-ins
-under `bench/behavioural/`, fitted at the corner (the flop by its input load alone), holds vctrl at vhold, locks
-in fallback from a 150 ps phase error, enables injection at 0.4 us and measures lock over the 20 reference cycles
-before 1.5 us, at 100 points a ring cycle. It leaves out the output path (the converters on s0, s2 and s3 and the
-out_buffers), which behind the stand-in's outputs acts on nothing that the loop sees, and counts the ring's
-cycles on c1p. The short run has every block as transistors, at 200 points a cycle.
-Two open-loop runs with injection on place vctrl where the ring runs at 700 MHz, and the run starts with the
-divider 40 ps ahead of the reference, a priming reference edge a period before the first, injection on and the
-pump lowered. It checks one divider edge a reference cycle and seven output edges a divider cycle, and that the
-offset moves toward zero, measures spur, period jitter and power over six cycles, and then delays the reference
-by 2.5 ns and follows the change to fallback for four cycles. `loop.locked` is 1 when the settling run holds lock
-and the short run shows the right count and a correction of the right sign. figil_ctrl is not in these decks
-yet; their control bits come from bench sources that follow its sequence.
+takes band, trim and vctrl from the model's band search and calibration. The calibration takes the feedback delay
+(s1 crossing to divider edge) from the ring deck, which loads the converters and the divider as in the loop, timed
+at vhold in every band. It then makes the specification's two runs, side by side. The settling run
+replaces ring_core, replica_bias and the early/late flop by the stand-ins under `bench/behavioural/`, fitted at
+the corner (the flop by its input load alone), holds vctrl at vhold, locks in fallback from a 150 ps phase error,
+enables injection at 0.4 us and measures lock over the 20 reference cycles before 1.5 us, at 100 points a ring
+cycle. It leaves out the output path (the converters on s0, s2 and s3 and the out_buffers), which behind the
+stand-in's outputs acts on nothing that the loop sees, and counts the ring's cycles on c1p. The short run has
+every block as transistors, at 200 points a cycle. Two open-loop runs with injection on place vctrl where the ring
+runs at 700 MHz, and the run starts with the divider 40 ps ahead of the reference, a priming reference edge a
+period before the first, injection on and the pump lowered. It checks one divider edge a reference cycle and seven
+output edges a divider cycle, and that the offset moves toward zero, measures spur, period jitter and power over
+six cycles, and then delays the reference by 2.5 ns and follows the change to fallback for four cycles.
+`loop.locked` is 1 when the settling run holds lock and the short run shows the right count and a correction of
+the right sign. figil_ctrl is not in these decks yet; their control bits come from bench sources that follow its
+sequence.
 
 The block decks that the fit reads run once a corner and tree: the blocks bench keeps each deck's log under
 `build/deck_cache/`, named by a hash of all that the run reads (the deck, signoff's corner header, the cells it
