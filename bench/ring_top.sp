@@ -1,8 +1,8 @@
 ring_core's highest frequency: the fastest band at the top of the fine range, loaded as in the loop
-* The ring_core configuration's one row needs only the fastest band at 1.25 V: band 15, with every load finger
-* in (f_max_mhz is its frequency, never above the largest of the 16 bands). bench/ring.sp is the whole band
-* sweep that the range rows of figil read, and its quick check holds the bands' order; the circuit below is
-* that bench's. Sweeping all 16 bands here took 13 to 20 processor minutes a corner.
+* The ring_core configuration's one row needs only the fastest band at 1.25 V: band 15, with every band finger
+* switched in (f_max_mhz is its frequency, never above the largest of the 16 bands). bench/ring.sp is the whole
+* band sweep that the range rows of figil read, and its quick check holds the bands' order; the circuit below
+* is that bench's. Sweeping all 16 bands here took 13 to 20 minutes a corner under CI's load.
 
 Vdd vdd 0 {vdd}
 Vc vc 0 {vc}

@@ -118,6 +118,12 @@ CI over its hour in the run of 4db1373
    run at tt and run alone, changed neither's time (302 against 303 s, 297 against 285 s), so the block decks
    are not held up by Newton as the loop deck was.
 
+Bench slips while the settling run lost its output path
+   The first ff run of the loop bench without the output path stopped after its open-loop run: that run
+   counted the ring's cycles on clk0, which no buffer drove any more. The open-loop and settling runs now
+   count on c1p. A first edit of the ring deck's vhold pass left an ``if`` without its ``end``, and ngspice
+   ran nothing ("incomplete or empty netlist"); the bench failed on it, as it should, and the block was closed.
+
 Short run's preset off the lock frequency at ss
    In that run the ss short run kept the right count but its divider offset went from -24 to +31 ps, so
    ``sign_ok`` was 0. The open-loop run with injection at the fitted vctrl gave -2565 ppm, and the fitted Kvco's
@@ -185,12 +191,14 @@ Feedback path slower in the loop than its block benches at ss
    with the divider's output loaded by the PFD's input inverter and the 5 fF wire of ``figil_analog``, and the
    model's calibration takes it in place of the two benches' sum. At ss band 13 it gave 822.9 ps at vhold
    (788.7 before fb had its load), against 815.5 in the loop deck and 763.0 from the two benches. The model's
-   trim went from 6 to 4 at ss, from 5 to 2 at ff and from 6 to 3 at tt. The ss loop then locked (settling drift
+   trim went from 6 to 4 at ss, from 5 to 2 at ff and from 6 to 3 at tt. In loop runs of signoff sim at each
+   corner, whose figures the clean-clone CI run of 22a224b repeated, the ss loop then locked (settling drift
    0.43 ps; short run from -31.2 to -1.6 ps with the right count and sign, step error 12.5%), and so did ff
    (0.16 ps; -18.1 to +10.7 ps, step error 91.1%), but the tt short run came to rest at -13.3 ps and its step
    error rose from 12.0 to 53.6% (spur -45.9 dBc against -66.3, period jitter 7.3 ps against 0.8). The delay
    is timed at vhold (0.57 V at tt) and the loop locks at 0.77 V, so the deck was run with the delay timed at
-   0.85 V too: it moved by about 1 ps (619.4 against 620.3 ps at tt band 8, 822.9 against 821.7 at ss band 13),
+   0.85 V too: it moved by about 1 ps (619.4 against 620.3 ps at tt band 8, 822.9 against 821.7 at ss band 13,
+   in the fits of loop runs of signoff sim on a tree with that second timing, schematic),
    so vctrl is not the cause, and that second timing was taken out again. Read from the short runs' rest
    points (tt: +6 ps at trim 6, -13 at trim 3; ff: +19 at trim 5, +11 at trim 2), the balance lies near trim 5
    at tt and below trim 2 at ff, so the fitted delays still disagree with the transistors there by one to

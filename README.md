@@ -61,7 +61,8 @@ period jitter, the narrowest pulse over the 2.5 ns jump and power are met at eve
 ss and ff in: the model's calibration now takes the feedback delay from the ring deck, which loads the
 converters and the divider as in the loop (at ss it was 60 ps longer than the two block benches' sum, and the
 short run's sign was wrong), and the settling run steps at 100 points a ring cycle, where the transistor
-reference path keeps its delay to 0.2 ps (at 50 it scattered by 8 to 11 ps at ff and showed as drift). The
+reference path keeps its delay to 0.2 ps (at 50 it scattered by 8 to 11 ps at ff and showed as drift; the ff
+settling deck of the CI run of 4db1373 run again outside signoff on its own header, schematic). The
 step response still misses the model at tt and ff: the short runs come to rest 13 ps early at tt and 11 ps
 late at ff where the model decays to zero, and at tt the figure was 12.0% with the block benches' feedback
 delay, spur -66.3 dBc and 0.79 ps of period jitter (CI run of 4db1373); step_agreement stays open
