@@ -231,7 +231,6 @@ def main():
         "c2_pf": fit.c2_f * 1e12,
         "crossing_ps": analysis.crossing_s(fit, results[7]["band"]) * 1e12,
         "feedback_delay_ps_n7": fit.feedback_delay_s(results[7]["band"]) * 1e12,
-        "feedback_benches_ps": (fit.converter_delay_s + fit.divider_delay_s) * 1e12,
         "pulse_code0_ps": fit.pulse_delay_s * 1e12,
         "flop_offset_ps": fit.flop_offset_s * 1e12,
     })

@@ -59,11 +59,13 @@ class Plan:
 
 # whole transistor loop: fallback acquisition from vhold, injection, the window, the jump
 WHOLE = Plan(first_edge=2, pump_on=4, inject=70, jump=150, after_jump=20, window=20, steps_per_cycle=200)
-# the same plan with the fitted oscillator; it stops at the jump. At 50 steps a ring cycle the transistor
-# reference path's delay (ref to ref_pfd) moved by 8 to 11 ps from cycle to cycle at ff, and by 5 ps at 71; at
-# 100 it holds within 0.2 ps (as at 200) and the run costs about 1.2 times the 50-step run, which rejected a
-# sixth of its steps (ff settling deck over 300 ns, injection from 104 ns, run outside signoff on its header)
-SETTLING = Plan(first_edge=2, pump_on=4, inject=40, jump=150, after_jump=0, window=20, steps_per_cycle=100)
+# the settling run with the fitted oscillator, from the model's lock vctrl and the starting phase error: fallback
+# takes the error through zero within nine cycles, injection starts at cycle 12, and the run stops at the jump
+# 1.1 us later, past the four tail time constants (1 us) of the injected loop. With the output path in the deck, at 50 steps
+# a ring cycle the transistor reference path's delay (ref to ref_pfd) moved by 8 to 11 ps from cycle to cycle at
+# ff, and by 5 ps at 71; without it, it moves by 1.7 ps at 50 and 0.15 ps at 70, as at 100 (ff settling deck over
+# 300 ns, injection from 104 ns, run outside signoff on its header), and the run costs 0.7 times the 100-step run
+SETTLING = Plan(first_edge=2, pump_on=4, inject=12, jump=122, after_jump=0, window=20, steps_per_cycle=70)
 # transistors alone, started in lock and injected from the first edge: the step decays, the window, the jump
 # (the divider's first count after the operating point is irregular and ends before 15 ns, so the first edge,
 # and the priming edge a period before it, come after that)
@@ -76,6 +78,8 @@ PRESET_AFTER_HOLD = 1e-9
 
 # the ring's preset is let go of at once, vctrl's by default at Preset.release
 RING_RELEASE = 0.3e-9
+# in the settling and whole runs hold opens this long before the reference edge of the pump's first cycle
+HOLD_BEFORE_PUMP = 3e-9
 
 
 @dataclass(frozen=True)
@@ -360,7 +364,7 @@ def whole_controls(plan, at, vdd):
         "pump_en": logic_level([], vdd, 1),
         "inj_en": logic_level([(at[plan.inject] + 3e-9, 1)] + ([(at[plan.jump + 1] + 1e-9, 0)] if plan.after_jump else []), vdd, 0),
         "boost": logic_level([(at[plan.inject + 1] + T_REF / 2, 0)] + ([(at[plan.jump + 1] + 1e-9, 1)] if plan.after_jump else []), vdd, 1),
-        "hold": logic_level([(at[plan.pump_on] - 3e-9, 0)], vdd, 1),
+        "hold": logic_level([(at[plan.pump_on] - HOLD_BEFORE_PUMP, 0)], vdd, 1),
     }
 
 
@@ -377,15 +381,18 @@ def short_controls(plan, at, vdd):
     }
 
 
-def closed_run(corner, preset, netlist_text, folder, plan, shift, controls_for, hold_to_first=False):
+def closed_run(corner, preset, netlist_text, folder, plan, shift, controls_for, hold_to_first=False, hold_to_pump=False):
     """A closed run; with hold_to_first the reference is primed a period before the first edge, and the preset
-    holds vctrl until a nanosecond after the pump is let go, which takes the hold switch's charge."""
+    holds vctrl until a nanosecond after the pump is let go, which takes the hold switch's charge; with
+    hold_to_pump the preset holds vctrl until a nanosecond after hold opens before the pump's first cycle."""
     vdd = corner.vdd
     cycles = plan.jump + plan.after_jump - plan.first_edge + (1 if not plan.after_jump else 0)
     edges = reference_edges(plan.first_edge * T_REF + shift, cycles, plan.jump - plan.first_edge)
     at = {cycle: edges[cycle - plan.first_edge] for cycle in range(plan.first_edge, plan.first_edge + cycles)}
     if hold_to_first:
         preset = replace(preset, release=at[plan.first_edge] - T_REF / 2 + PRESET_AFTER_HOLD)
+    if hold_to_pump:
+        preset = replace(preset, release=at[plan.pump_on] - HOLD_BEFORE_PUMP + PRESET_AFTER_HOLD)
     end = at[plan.jump] + plan.after_jump * T_REF + (0.2 * T_REF if not plan.after_jump else 0)
     spent = simulate(corner, preset, netlist_text, folder, reference_source(edges, vdd, end, prime=hold_to_first),
                      controls_for(plan, at, vdd),
@@ -489,13 +496,16 @@ def short_figures(path, vdd, plan, at, end, fit):
 
 
 def settling_run(corner, fit, netlist_text, folder):
-    """The settling run with the fitted oscillator stand-in: fallback from vhold, injection, lock before the jump."""
+    """The settling run with the fitted oscillator stand-in: from the model's lock vctrl and the starting phase
+    error, fallback, injection, lock before the jump. Acquisition from vhold is the whole run's (make loop-whole)
+    and the model's."""
     behavioural = without_output_path(replace_cells(netlist_text, fit.stand_ins()))
-    settling_preset = Preset(fit.band, fit.trim, fit.vhold)
-    _, pfd_delay, fb, _ = open_loop(corner, settling_preset, behavioural, folder / "settling_open", boost=1,
+    settling_preset = Preset(fit.band, fit.trim, fit.vctrl)
+    _, pfd_delay, fb, _ = open_loop(corner, settling_preset, behavioural, folder / "settling_open", boost=1, cycles=4,
                                     steps_per_cycle=SETTLING.steps_per_cycle, clock="xdut.c1p")
     shift = shift_for(fb, SETTLING.first_edge * T_REF + pfd_delay + (SETTLING.pump_on - SETTLING.first_edge) * T_REF, START_ERROR)
-    spent, at, end = closed_run(corner, settling_preset, behavioural, folder / "settling", SETTLING, shift, whole_controls)
+    spent, at, end = closed_run(corner, settling_preset, behavioural, folder / "settling", SETTLING, shift, whole_controls,
+                                hold_to_pump=True)
     waves = measure.read_waves(folder / "settling" / "waves.txt", ["v(ref_pfd)", "v(fb)", "v(xdut.c1p)"])
     _, settled = lock_figures(waves, corner.vdd, at[SETTLING.jump], SETTLING.window, clock="xdut.c1p")
     figures = {f"settling_{name}": value for name, value in settled.items()}

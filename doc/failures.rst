@@ -118,6 +118,26 @@ CI over its hour in the run of 4db1373
    run at tt and run alone, changed neither's time (302 against 303 s, 297 against 285 s), so the block decks
    are not held up by Newton as the loop deck was.
 
+   Three more cuts followed. The settling run starts from the model's lock vctrl, held until hold opens
+   before the pump's first cycle, with the 150 ps phase error: fallback takes the error through zero within
+   nine cycles, injection starts at cycle 12 in place of 40, and the jump stays 1.1 us after injection (120
+   reference cycles against 148). Acquisition from vhold is left to the whole run (``make loop-whole``) and
+   the model. The run steps at 70 points a ring cycle: the 8 to 11 ps scatter of the reference path at 50
+   points came with the output path in the deck, and without it the ff settling deck of the 22a224b run,
+   cut to 300 ns with injection from 104 ns and run outside signoff on its header, moved that delay by 1.7 ps
+   peak to peak at 50 points, 0.15 ps at 70 and 0.25 ps at 100, with 11793, 15353 and 21487 time points. The mean delay sat 10 ps later at 50 points and 7 ps later at 70 than at 100. In the
+   loop runs of ``signoff sim signoff/figil.toml loop`` at the three corners side by side, on the block decks
+   of that CI run from the deck cache, the settling runs took 1162, 1085 and 1304 s of analysis time at tt,
+   ss and ff against 1957, 1897 and 2040 in CI, and locked with 0.20, 0.13 and 0.13 ps of drift. The fit no
+   longer runs the converter and divider benches: the model takes the feedback delay from the ring deck, and
+   the two decks run only as the quick checks' own benches at tt (341 processor seconds a corner saved).
+
+Device bypass
+   ngspice's device bypass (``.option bypass=1``) cut the analysis time of the ff settling deck above by 23%
+   (242 against 316 s, the same points), but vctrl fell from its 0.635 V preset to 0.1 V when hold opened
+   before the pump's first cycle, where the run without it held 0.62 to 0.68 V. The cause was not looked
+   for; no deck uses the option.
+
 Bench slips while the settling run lost its output path
    The first ff run of the loop bench without the output path stopped after its open-loop run: that run
    counted the ring's cycles on clk0, which no buffer drove any more. The open-loop and settling runs now

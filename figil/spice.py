@@ -17,11 +17,11 @@ ERROR = re.compile(r"^\s*(error|fatal)\b(?!:\s*measure)|could not find a valid m
                    r"no such vector|unknown subckt|too few nodes|simulation\(s\) aborted", re.I)
 
 
-# the block decks that the blocks bench runs at its corner and fits the loop model to, longest first: in one
-# signoff sim blocks run at tt, pulse_gen took 453 s, charge_pump 372, the ring's four runs 276, cml2cmos 224,
-# replica_bias 214, divider 159, pfd 154, retime_ff 149 and injection 64
-BLOCK_DECKS = ("pulse_gen", "charge_pump", "ring", "cml2cmos", "pfd", "replica_bias", "divider", "retime_ff",
-               "injection", "loop_filter")
+# the block decks that the blocks bench runs at its corner and fits the loop model to, longest first: alone at
+# tt, pulse_gen took 380 processor seconds, charge_pump 374, the ring's four runs 864 together, replica_bias 199,
+# pfd 140, retime_ff 121 and injection 36. The converter and divider benches drive ideal edges into other
+# loads, so the fit takes the feedback delay from the ring deck and they run as the quick checks' own benches.
+BLOCK_DECKS = ("pulse_gen", "charge_pump", "ring", "replica_bias", "pfd", "retime_ff", "injection", "loop_filter")
 
 
 class SimulationError(RuntimeError):

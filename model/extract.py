@@ -67,10 +67,8 @@ def ring_bands(figures, log_text, vhold):
 
 def feedback_delays(figures):
     """Each band's delay from the s1 crossing to the divider's rising edge, timed in the ring deck at vhold with
-    the converters and the divider loaded as in the loop; none when the deck prints none of them."""
+    the converters and the divider loaded as in the loop."""
     names = [f"t_fb_ps_b{band:02d}" for band in range(BANDS)]
-    if not any(name in figures.get("ring", {}) for name in names):
-        return []
     delays = [need(figures, "ring", name) * 1e-12 for name in names]
     if min(delays) <= 0:
         raise FitError("the ring deck timed no divider edge in some band")
@@ -124,10 +122,6 @@ def fit_from_figures(corner, figures, ring_log):
     ref_pfd = centre_8 + need(figures, "pulse_gen", "ref_pfd_to_centre_ps") * 1e-12
     strobe = need(figures, "pulse_gen", "strobe_to_centre_ps") * 1e-12
 
-    converter = need(figures, "cml2cmos", "t_conv_ps_div_700") * 1e-12
-    skew = need(figures, "cml2cmos", "skew_ps_div_700") * 1e-12
-    divider = need(figures, "divider", "t_clk_fb_ps") * 1e-12
-
     # take the data converter's delay from the pulse_gen bench, because that converter carries the flop and
     # not the divider, and its output falls at a rising s1 crossing
     data = need(figures, "pulse_gen", "conv_fall_ps") * 1e-12
@@ -158,10 +152,8 @@ def fit_from_figures(corner, figures, ring_log):
         trim_step_s=step,
         pulse_delay_s=base,
         ref_pfd_delay_s=ref_pfd,
-        converter_delay_s=converter + skew / 2,
-        divider_delay_s=divider,
-        pump_offset_s=need(figures, "charge_pump", "t_offset_ps") * 1e-12,
         band_feedback_delay_s=feedback_delays(figures),
+        pump_offset_s=need(figures, "charge_pump", "t_offset_ps") * 1e-12,
         flop_offset_s=flop,
         sources=sources,
     )

@@ -21,9 +21,8 @@ class Fit:
     and the pump scales them by N / 7. Delays are from the rising edge of the buffered reference
     (ref). A pulse moves the s1 crossing, late by e against the pulse centre, by
     -beta(e) e + t_inj, with t_inj the move of an aligned pulse. The feedback delay, from the s1 crossing to
-    the divider's rising edge, is each band's from the ring deck at vhold where band_feedback_delay_s holds them
-    (the loaded converters and divider; it moved by about 1 ps from vhold to 0.85 V at tt and ss), and
-    t_conv + t_div from the converter and divider benches where it is empty."""
+    the divider's rising edge, is each band's from the ring deck at vhold (band_feedback_delay_s), through the
+    converter and the divider as the loop loads them; it moved by about 1 ps from vhold to 0.85 V at tt and ss."""
 
     corner: str
     f_ref_hz: float
@@ -45,12 +44,10 @@ class Fit:
     trim_step_s: float
     pulse_delay_s: float
     ref_pfd_delay_s: float
-    converter_delay_s: float
-    divider_delay_s: float
+    band_feedback_delay_s: list
     pump_offset_s: float
     flop_offset_s: float
     injection_offset_s: float = 0.0
-    band_feedback_delay_s: list = field(default_factory=list)
     sources: dict = field(default_factory=dict)
 
     @classmethod
@@ -83,8 +80,7 @@ class Fit:
             trim_step_s=20e-12,
             pulse_delay_s=ref_pfd - converter - divider - 8.5 * 20e-12,
             ref_pfd_delay_s=ref_pfd,
-            converter_delay_s=converter,
-            divider_delay_s=divider,
+            band_feedback_delay_s=[converter + divider] * BANDS,
             pump_offset_s=0.0,
             flop_offset_s=0.0,
         )
@@ -106,8 +102,8 @@ class Fit:
             raise FitError(f"the band table must have {BANDS} frequencies and {BANDS} gains")
         if any(later <= earlier for earlier, later in zip(self.band_f_hold_hz, self.band_f_hold_hz[1:])):
             raise FitError("band frequencies must rise with the band code")
-        if self.band_feedback_delay_s and (len(self.band_feedback_delay_s) != BANDS or min(self.band_feedback_delay_s) <= 0):
-            raise FitError(f"the feedback delays must be {BANDS} positive times, one a band, or none")
+        if len(self.band_feedback_delay_s) != BANDS or min(self.band_feedback_delay_s) <= 0:
+            raise FitError(f"the feedback delays must be {BANDS} positive times, one a band")
         if len(self.injection_errors_s) != len(self.injection_shares) or len(self.injection_errors_s) < 1:
             raise FitError("the injection table needs one share for each error")
         if any(later <= earlier for earlier, later in zip(self.injection_errors_s, self.injection_errors_s[1:])):
@@ -136,7 +132,7 @@ class Fit:
         if not isinstance(data, dict):
             raise FitError(f"{path} does not hold a fit")
         names = {item.name for item in fields(cls)}
-        missing = sorted(names - set(data) - {"sources", "injection_offset_s", "band_feedback_delay_s"})
+        missing = sorted(names - set(data) - {"sources", "injection_offset_s"})
         unknown = sorted(set(data) - names)
         if missing or unknown:
             raise FitError(f"{path}: missing {missing}, unknown {unknown}")
@@ -173,7 +169,5 @@ class Fit:
         return self.pulse_delay_s + trim * self.trim_step_s
 
     def feedback_delay_s(self, band):
-        """t_fb from the s1 crossing to the divider's rising edge in this band: the ring deck's, or t_conv + t_div."""
-        if self.band_feedback_delay_s:
-            return self.band_feedback_delay_s[band]
-        return self.converter_delay_s + self.divider_delay_s
+        """t_fb from the s1 crossing to the divider's rising edge in this band, the ring deck's."""
+        return self.band_feedback_delay_s[band]

@@ -19,8 +19,7 @@ def figures():
         "injection": {"beta_late": 0.17, "beta_early": 0.24, "aligned_shift_ps": -4.0},
         "pulse_gen": {"step_ps": 20.0, "delay_ps_code0": 630.0, "delay_ps_code8": 790.0, "ref_pfd_to_centre_ps": 490.0,
                       "strobe_to_centre_ps": 330.0, "conv_fall_ps": 280.0},
-        "cml2cmos": {"t_conv_ps_div_700": 300.0, "skew_ps_div_700": 40.0},
-        "divider": {"t_clk_fb_ps": 140.0},
+        "ring": {f"t_fb_ps_b{band:02d}": 500.0 + band for band in range(16)},
         "retime_ff": {"offset_ps_m5": -5.0, "q_m5": 0.0, "offset_ps_m1": -1.0, "q_m1": 0.0,
                       "offset_ps_p1": 1.0, "q_p1": 1.0, "offset_ps_p5": 5.0, "q_p5": 1.0},
         "pfd": {"window_delay_ps": 1150.0},
@@ -38,7 +37,7 @@ def test_fit_from_block_figures():
     assert fit.injection_share(-50e-12) == pytest.approx(0.17, rel=1e-6, abs=0)
     assert fit.injection_share(50e-12) == pytest.approx(0.24, rel=1e-6, abs=0)
     assert fit.ref_pfd_delay_s == pytest.approx(1280e-12, rel=1e-6, abs=0)
-    assert fit.converter_delay_s == pytest.approx(320e-12, rel=1e-6, abs=0)
+    assert fit.feedback_delay_s(3) == pytest.approx(503e-12, rel=1e-6, abs=0)
     assert fit.flop_offset_s == pytest.approx((330 - 280 + 0) * 1e-12, rel=1e-6, abs=0)
     values = figures()
     values["retime_ff"]["offset_ps_p5"] = 7.0
@@ -64,7 +63,6 @@ def test_flop_threshold_either_way_round_and_across_a_dead_band():
 
 def test_ring_deck_band_figures_are_preferred():
     values = figures()
-    values["ring"] = {}
     for band in range(16):
         values["ring"][f"f_hold_mhz_b{band:02d}"] = 400.0 + 40 * band
         values["ring"][f"kvco_b{band:02d}"] = 90.0
@@ -100,11 +98,7 @@ def test_garbled_or_short_band_table_fails():
 
 
 def test_feedback_delay_from_the_ring_deck_by_band():
-    fit = extract.fit_from_figures("tt", figures(), TABLE)
-    assert fit.feedback_delay_s(3) == pytest.approx((320 + 140) * 1e-12, rel=1e-6, abs=0)
-    values = figures()
-    values["ring"] = {f"t_fb_ps_b{band:02d}": 500.0 + band for band in range(16)}
-    loaded = extract.fit_from_figures("tt", values, TABLE)
+    loaded = extract.fit_from_figures("tt", figures(), TABLE)
     assert loaded.feedback_delay_s(3) == pytest.approx(503e-12, rel=1e-6, abs=0)
     assert loaded.feedback_delay_s(15) == pytest.approx(515e-12, rel=1e-6, abs=0)
 
@@ -112,7 +106,6 @@ def test_feedback_delay_from_the_ring_deck_by_band():
 @pytest.mark.parametrize("value", [0.0, float("nan"), None])
 def test_feedback_delay_missing_in_one_band_fails(value):
     values = figures()
-    values["ring"] = {f"t_fb_ps_b{band:02d}": 500.0 for band in range(16)}
     if value is None:
         del values["ring"]["t_fb_ps_b07"]
     else:

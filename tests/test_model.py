@@ -125,7 +125,7 @@ def test_calibration_balances_and_fails_beyond_range():
     trim = analysis.calibrate(fit, 7)
     assert trim == 9
     assert analysis.late_at(fit, 7, 0) and not analysis.late_at(fit, 7, 15)
-    later = nominal(converter_delay_s=fit.converter_delay_s - 60e-12)
+    later = nominal(band_feedback_delay_s=[delay - 60e-12 for delay in fit.band_feedback_delay_s])
     assert analysis.calibrate(later, 7) == trim + 3
     assert analysis.calibrate(nominal(flop_offset_s=400e-12), 7) is None
 
