@@ -179,7 +179,9 @@ and covering runs below are what the project holds now.
      - misses bw_fallback and step_agreement
      - the model puts the swing on the start at vhold together with the old pump's 300 to 500 ns bias start;
        the pump's bias now runs all the time
-     - blocks bench bw_fb_mhz; loop bench settling run
+     - blocks bench bw_fb_mhz; loop bench settling run from a 150 ps phase error at the model's lock vctrl;
+       acquisition from vhold in the model and in the settling runs of the CI run of 22a224b, on the same cells
+       (``make loop-whole`` passes the loop bench's 60 minutes a run and has no result)
      - yes
    * - 15
      - pytest re-ran the block benches for 19 minutes and signoff waited 60 minutes on ss, 80 minutes in all.
@@ -295,7 +297,8 @@ open with the run that will show its fix.
      - lock margin
      - move the jump to cycle 150 or later and give the stand-in the fitted aligned push
      - loop bench settling run
-     - the jump is at cycle 150, 1.1 us after injection starts; the aligned push is not built
+     - the jump is 1.1 us after injection starts (cycles 12 and 122 since the run starts from the model's
+       lock vctrl); the aligned push is not built
    * - R4
      - The oscillator stand-in's differential slope at the crossing is 5.3 V/ns against about 1.8 V/ns on the
        ring, so the divider edge comes about 20 ps earlier than the fitted converter delay assumes.

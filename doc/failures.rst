@@ -121,8 +121,8 @@ CI over its hour in the run of 4db1373
    Three more cuts followed. The settling run starts from the model's lock vctrl, held until hold opens
    before the pump's first cycle, with the 150 ps phase error: fallback takes the error through zero within
    nine cycles, injection starts at cycle 12 in place of 40, and the jump stays 1.1 us after injection (120
-   reference cycles against 148). Acquisition from vhold is left to the whole run (``make loop-whole``) and
-   the model. The run steps at 70 points a ring cycle: the 8 to 11 ps scatter of the reference path at 50
+   reference cycles against 148). Acquisition from vhold is left to the model; the settling runs of the
+   22a224b run, on the same cells, acquired from vhold at every corner. The run steps at 70 points a ring cycle: the 8 to 11 ps scatter of the reference path at 50
    points came with the output path in the deck, and without it the ff settling deck of the 22a224b run,
    cut to 300 ns with injection from 104 ns and run outside signoff on its header, moved that delay by 1.7 ps
    peak to peak at 50 points, 0.15 ps at 70 and 0.25 ps at 100, with 11793, 15353 and 21487 time points. The mean delay sat 10 ps later at 50 points and 7 ps later at 70 than at 100. In the
@@ -130,7 +130,11 @@ CI over its hour in the run of 4db1373
    of that CI run from the deck cache, the settling runs took 1162, 1085 and 1304 s of analysis time at tt,
    ss and ff against 1957, 1897 and 2040 in CI, and locked with 0.20, 0.13 and 0.13 ps of drift. The fit no
    longer runs the converter and divider benches: the model takes the feedback delay from the ring deck, and
-   the two decks run only as the quick checks' own benches at tt (341 processor seconds a corner saved).
+   the two decks run only as the quick checks' own benches at tt (341 processor seconds a corner saved). The
+   clean-clone run of 53ac4e4 took 56 minutes: fits 18.6 to 20.3 minutes, settling runs of 1196 to 1374 s of
+   analysis time (drift 0.20, 0.13 and 0.13 ps), the ff short run ending the spec stage at 48.6 minutes, and
+   the faults 7.5 minutes, the filter fault's pump deck taking 407 to 439 s at the three corners against 323
+   to 359 s in the run of 22a224b.
 
 Device bypass
    ngspice's device bypass (``.option bypass=1``) cut the analysis time of the ff settling deck above by 23%

@@ -30,7 +30,7 @@ one sample a reference edge, fitted at each corner from the block benches.
 ## Results
 
 Every figure below is schematic and comes from signoff's own corners. "CI run" means the clean-clone `.ci/run`
-on commit 22a224b (67 minutes, see Sign-off). No figure comes from an extracted layout, because ring_core is not
+on commit 53ac4e4 (56 minutes, see Sign-off). No figure comes from an extracted layout, because ring_core is not
 drawn.
 
 | figure | limit | tt | ss | ff | run |
@@ -45,24 +45,25 @@ drawn.
 | fallback bandwidth, N = 7 | 2.8 to 5.6 MHz | 4.45 | 3.38 | 5.64, not met | blocks bench, model fitted in the CI run |
 | lock time from reset, worst of N = 5, 6, 7 | 25 us | 8.2 | 7.8 | 9.3 | blocks bench, figil_ctrl against the fitted model, CI run |
 | band, trim and vctrl that search and calibration reach, N = 7 | | 8, 3, 0.774 V | 13, 4, 0.628 V | 5, 2, 0.688 V | blocks bench, model, CI run |
-| feedback delay, s1 crossing to divider edge: loaded ring deck, converter and divider benches | | 619.4, 572.3 ps | 822.9, 763.0 ps | 473.1, 434.6 ps | ring and block benches in the fit, CI run |
+| feedback delay, s1 crossing to divider edge, in the band that search reaches | | 619.4 ps | 822.9 ps | 473.1 ps | ring deck in the fit, CI run |
 | pulse_gen sample error, trim step | half a step (plan) | +18.9, 20.2 ps | +13.5, 32.3 ps | +25.2, 13.8 ps | pulse_gen bench in the loop bench's fit, CI run |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic bench, CI run |
-| settling run locked, drift over 20 cycles | 1, 5 ps | 1, 0.18 ps | 1, 0.43 ps | 1, 0.16 ps | loop bench, stand-in oscillator, CI run |
+| settling run locked, drift over 20 cycles | 1, 5 ps | 1, 0.20 ps | 1, 0.13 ps | 1, 0.13 ps | loop bench, stand-in oscillator, CI run |
 | short run: right count, correction toward zero | 1, 1 | 1, 1 (-35.4 to -13.3 ps) | 1, 1 (-31.2 to -1.6 ps) | 1, 1 (-18.1 to +10.7 ps) | loop bench, transistors, CI run |
 | loop locked (lock_typical at tt, lock_corners) | 1 | 1, met | 1, met | 1, met | loop bench, CI run |
 | short run: spur, period jitter | -32 dBc, 20 ps | -45.9 dBc, 7.31 ps | -45.2 dBc, 7.62 ps | -39.4 dBc, 15.4 ps | loop bench, transistors, CI run |
 | short run: power with 0.5 mW for the logic, narrowest pulse over the jump | 10 mW (tt), 70% | 8.49 mW, 97.4% | 7.72 mW, 96.4% | 9.89 mW, 97.6% | loop bench, transistors, CI run |
 | step response, model against transistors | 20% | 53.6, not met | 12.5 | 91.1, not met | loop bench, CI run |
 
-The loop locks at every corner. The settling runs with the oscillator stand-in hold the divider within 0.16 to
-0.43 ps over 20 cycles, and the short transistor runs keep the count and move the offset toward zero. Spur,
+The loop locks at every corner. The settling runs with the oscillator stand-in hold the divider within 0.13 to
+0.20 ps over 20 cycles, and the short transistor runs keep the count and move the offset toward zero. Spur,
 period jitter, the narrowest pulse over the 2.5 ns jump and power are met at every corner. Two changes brought
-ss and ff in: the model's calibration now takes the feedback delay from the ring deck, which loads the
-converters and the divider as in the loop (at ss it was 60 ps longer than the two block benches' sum, and the
-short run's sign was wrong), and the settling run steps at 100 points a ring cycle, where the transistor
-reference path keeps its delay to 0.2 ps (at 50 it scattered by 8 to 11 ps at ff and showed as drift; the ff
-settling deck of the CI run of 4db1373 run again outside signoff on its own header, schematic). The
+ss and ff in (CI run of 22a224b): the model's calibration takes the feedback delay from the ring deck, which
+loads the converters and the divider as in the loop (at ss it was 60 ps longer than the converter and divider
+benches' sum, and the short run's sign was wrong), and the settling run leaves out the output path, whose
+converters had made the transistor reference path's delay scatter by 8 to 11 ps from cycle to cycle at ff at
+50 points a ring cycle (the ff settling deck of the CI run of 4db1373 run again outside signoff on its own
+header, schematic). Without it the settling run now steps at 70 points a ring cycle. The
 step response still misses the model at tt and ff: the short runs come to rest 13 ps early at tt and 11 ps
 late at ff where the model decays to zero, and at tt the figure was 12.0% with the block benches' feedback
 delay, spur -66.3 dBc and 0.79 ps of period jitter (CI run of 4db1373); step_agreement stays open
@@ -91,10 +92,13 @@ takes band, trim and vctrl from the model's band search and calibration. The cal
 (s1 crossing to divider edge) from the ring deck, which loads the converters and the divider as in the loop, timed
 at vhold in every band. It then makes the specification's two runs, side by side. The settling run
 replaces ring_core, replica_bias and the early/late flop by the stand-ins under `bench/behavioural/`, fitted at
-the corner (the flop by its input load alone), holds vctrl at vhold, locks in fallback from a 150 ps phase error,
-enables injection at 0.4 us and measures lock over the 20 reference cycles before 1.5 us, at 100 points a ring
-cycle. It leaves out the output path (the converters on s0, s2 and s3 and the out_buffers), which behind the
-stand-in's outputs acts on nothing that the loop sees, and counts the ring's cycles on c1p. The short run has
+the corner (the flop by its input load alone), holds vctrl at the model's lock vctrl until the pump starts,
+locks in fallback from a 150 ps phase error, enables injection at 0.12 us and measures lock over the 20 reference
+cycles before 1.22 us, 1.1 us after injection starts, at 70 points a ring cycle. Acquisition from vhold is left
+to the model; the settling runs of the CI run of 22a224b, on the same cells, acquired from vhold at every corner
+(drift 0.18, 0.43 and 0.16 ps). It leaves out the output path (the converters on s0, s2 and s3 and the
+out_buffers), which behind the stand-in's outputs acts on nothing that the loop sees, and counts the ring's
+cycles on c1p. The short run has
 every block as transistors, at 200 points a cycle. Two open-loop runs with injection on place vctrl where the ring
 runs at 700 MHz, and the run starts with the divider 40 ps ahead of the reference, a priming reference edge a
 period before the first, injection on and the pump lowered. It checks one divider edge a reference cycle and seven
@@ -112,9 +116,9 @@ makes it. The ring sweep, the longest of them, runs as four runs of four bands s
 bench computes the range, overlap, gain and swing of all 16 bands from their band tables.
 
 The tests are the measurement code's and the model's tests, the logic bench's own checks and the block benches'
-quick checks, each bench once at tt. The quick checks of the ten block decks that the fit reads (the ring
+quick checks, each bench once at tt. The quick checks of the eight block decks that the fit reads (the ring
 sweep among them) take their figures from one `signoff sim signoff/figil.toml blocks --corner tt` run; the
-output buffer and reference buffer run their own bench:
+converter, divider, output buffer and reference buffer run their own bench:
 
     make test
 
@@ -134,12 +138,13 @@ settling runs after them are the longest path, so `make test` and the other conf
 three fits are written (or figil's run has ended), on the cores that the settling and short runs leave; the
 tests' block decks at tt then come from the deck cache that the tt fit filled. Everything runs at one priority.
 
-The clean-clone `.ci/run` on 22a224b (8 cores, empty HOME) took 67 minutes, against the 60 minutes aimed at,
-and ended with exit 0: figil SIGNOFF OPEN (spec stage 61 minutes, its two faults caught in 6.2 after it) and
-ring_core SIGNOFF OPEN. pytest ran in 66 s once figil's fits were written. The longest chain is the loop
-bench's: its fits took about 24 minutes with 21 simulation jobs and the quad samples sharing the cores, and its
-settling runs 32 to 34 minutes after them (ngspice's analysis time 1897 to 1999 s beside the short runs and the
-tests). A whole run within 60 minutes is listed in `signoff/pending` (budget:ci_time).
+The clean-clone `.ci/run` on 53ac4e4 (8 cores, empty HOME) took 56 minutes, within the 60 minutes aimed at,
+and ended with exit 0: figil SIGNOFF OPEN (spec stage 48.6 minutes, its two faults caught in 7.5 after it) and
+ring_core SIGNOFF OPEN. pytest ran in 4.0 minutes once figil's fits were written (195 passed, 2 listed misses).
+The longest chain is the loop bench's: its fits took 18.6 to 20.3 minutes with the quad samples sharing the
+cores, then the settling runs (1196 to 1374 s of ngspice's analysis time) beside the short runs, of which the
+ff short run ended last, 48.6 minutes in. The margin is 4 minutes; the filter fault, which runs the pump,
+pfd and replica_bias decks again at every corner (the pump's 407 to 439 s the longest), is the next to cut.
 
 ## Layout of the repository
 
