@@ -17,8 +17,9 @@ ERROR = re.compile(r"^\s*(error|fatal)\b(?!:\s*measure)|could not find a valid m
                    r"no such vector|unknown subckt|too few nodes|simulation\(s\) aborted", re.I)
 
 
-# the block decks that the blocks bench runs at its corner and fits the loop model to, longest first: alone at
-# tt, pulse_gen took 380 processor seconds, charge_pump 374, the ring's four runs 864 together, replica_bias 199,
+# the block decks that the blocks bench runs at its corner and fits the loop model to, longest first: in one
+# signoff sim blocks run at tt on 85bc481 with nothing beside it (each ngspice run timed by /usr/bin/time),
+# pulse_gen took 380 processor seconds, charge_pump 374, the ring's four runs 864 together, replica_bias 199,
 # pfd 140, retime_ff 121 and injection 36. The converter and divider benches drive ideal edges into other
 # loads, so the fit takes the feedback delay from the ring deck and they run as the quick checks' own benches.
 BLOCK_DECKS = ("pulse_gen", "charge_pump", "ring", "replica_bias", "pfd", "retime_ff", "injection", "loop_filter")

@@ -66,8 +66,8 @@ class Plant:
     The ring's phase is counted in its own cycles, one a rising s1 crossing, and a divider edge
     follows every Nth crossing by the band's feedback delay t_fb. Between events the filter relaxes
     without current, and the pump's charge of a cycle, q = I (t_up - t_dn + t_offset), lands on C2 as
-    one impulse at the centre of its pulses. At each pulse with injection the ring's nearest crossing, late by e,
-    is moved by m(e) = -beta(e) e + t_inj. The frequency follows vctrl within the cycle."""
+    one impulse at the centre of its pulses. At each pulse with injection the ring's nearest crossing,
+    late by e, is moved by m(e) = -beta(e) e + t_inj. The frequency follows vctrl within the cycle."""
 
     def __init__(self, fit: Fit, seed=0):
         self.fit = fit

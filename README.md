@@ -98,9 +98,8 @@ cycles before 1.22 us, 1.1 us after injection starts, at 70 points a ring cycle.
 to the model; the settling runs of the CI run of 22a224b, on the same cells, acquired from vhold at every corner
 (drift 0.18, 0.43 and 0.16 ps). It leaves out the output path (the converters on s0, s2 and s3 and the
 out_buffers), which behind the stand-in's outputs acts on nothing that the loop sees, and counts the ring's
-cycles on c1p. The short run has
-every block as transistors, at 200 points a cycle. Two open-loop runs with injection on place vctrl where the ring
-runs at 700 MHz, and the run starts with the divider 40 ps ahead of the reference, a priming reference edge a
+cycles on c1p. The short run has every block as transistors, at 200 points a cycle. Two open-loop runs with
+injection on place vctrl where the ring runs at 700 MHz, and the run starts with the divider 40 ps ahead of the reference, a priming reference edge a
 period before the first, injection on and the pump lowered. It checks one divider edge a reference cycle and seven
 output edges a divider cycle, and that the offset moves toward zero, measures spur, period jitter and power over
 six cycles, and then delays the reference by 2.5 ns and follows the change to fallback for four cycles.
