@@ -135,6 +135,11 @@ CI over its hour in the run of 4db1373
    analysis time (drift 0.20, 0.13 and 0.13 ps), the ff short run ending the spec stage at 48.6 minutes, and
    the faults 7.5 minutes, the filter fault's pump deck taking 407 to 439 s at the three corners against 323
    to 359 s in the run of 22a224b.
+   The clean-clone run of d2b114a, the same code with ``../shared`` beside the clone, gave the same figures
+   in 60 minutes and 10 s: its fits took 21.3 to 24.1 minutes and the ff short run ended the spec stage at
+   51.8. Counting the ring's frequency in the short run's first open-loop run over four reference cycles in
+   place of six would save about 100 s on that chain, but at ff that count read 497 ppm above the six-cycle
+   count (the ring's frequency still moves in the first cycles with injection on), so it was not taken.
 
 Device bypass
    ngspice's device bypass (``.option bypass=1``) cut the analysis time of the ff settling deck above by 23%

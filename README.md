@@ -30,7 +30,8 @@ one sample a reference edge, fitted at each corner from the block benches.
 ## Results
 
 Every figure below is schematic and comes from signoff's own corners. "CI run" means the clean-clone `.ci/run`
-on commit 53ac4e4 (56 minutes, see Sign-off). No figure comes from an extracted layout, because ring_core is not
+on commit 53ac4e4 (56 minutes, see Sign-off); the run on d2b114a, whose code differs only in comments, gave the
+same figures. No figure comes from an extracted layout, because ring_core is not
 drawn.
 
 | figure | limit | tt | ss | ff | run |
@@ -137,13 +138,17 @@ settling runs after them are the longest path, so `make test` and the other conf
 three fits are written (or figil's run has ended), on the cores that the settling and short runs leave; the
 tests' block decks at tt then come from the deck cache that the tt fit filled. Everything runs at one priority.
 
-The clean-clone `.ci/run` on 53ac4e4 (8 cores, empty HOME) took 56 minutes, within the 60 minutes aimed at,
-and ended with exit 0: figil SIGNOFF OPEN (spec stage 48.6 minutes, its two faults caught in 7.5 after it) and
-ring_core SIGNOFF OPEN. pytest ran in 4.0 minutes once figil's fits were written (195 passed, 2 listed misses).
-The longest chain is the loop bench's: its fits took 18.6 to 20.3 minutes with the quad samples sharing the
-cores, then the settling runs (1196 to 1374 s of ngspice's analysis time) beside the short runs, of which the
-ff short run ended last, 48.6 minutes in. The margin is 4 minutes; the filter fault, which runs the pump,
-pfd and replica_bias decks again at every corner (the pump's 407 to 439 s the longest), is the next to cut.
+The clean-clone `.ci/run` on 53ac4e4 (8 cores, empty HOME, no `../shared` beside the clone, so signoff's lock
+check was not applicable) took 56 minutes and ended with exit 0: figil SIGNOFF OPEN (spec stage 48.6 minutes,
+its two faults caught in 7.5 after it) and ring_core SIGNOFF OPEN. pytest ran in 4.0 minutes once figil's fits
+were written (195 passed, 2 listed misses). The clean-clone run on d2b114a with `../shared` beside it (lock
+PASS in both configurations) ended the same way with the same figures, but took 60 minutes and 10 seconds
+(printed as 60): its fits took 21.3 to 24.1 minutes against 18.6 to 20.3, its spec stage 51.8 minutes and its
+faults 7.8. So the run sits at the 60 minutes aimed at, with no margin for a slower machine (budget:ci_time in
+`signoff/pending`). The longest chain is the loop bench's: the fits, with the quad samples sharing the cores,
+then the ff short run beside the settling runs (1196 to 1374 s of ngspice's analysis time in the two runs), then the filter
+fault, which runs the pump, pfd and replica_bias decks again at every corner (the pump's 400 to 440 s the
+longest).
 
 ## Layout of the repository
 
