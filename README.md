@@ -146,9 +146,9 @@ PASS in both configurations) ended the same way with the same figures, but took 
 (printed as 60): its fits took 21.3 to 24.1 minutes against 18.6 to 20.3, its spec stage 51.8 minutes and its
 faults 7.8. So the run sits at the 60 minutes aimed at, with no margin for a slower machine (budget:ci_time in
 `signoff/pending`). The longest chain is the loop bench's: the fits, with the quad samples sharing the cores,
-then the ff short run beside the settling runs (1196 to 1374 s of ngspice's analysis time in the two runs), then the filter
-fault, which runs the pump, pfd and replica_bias decks again at every corner (the pump's 400 to 440 s the
-longest).
+then the ff short run beside the settling runs (1196 to 1374 s of ngspice's analysis time in the two runs),
+then the filter fault, which runs the pump, pfd and replica_bias decks again at every corner (the pump's 400
+to 440 s the longest).
 
 ## Layout of the repository
 
