@@ -562,6 +562,7 @@ def main(argv=None):
     figures |= {"points": spent["points"], "ms_per_point": 1e3 * spent["cpu"] / spent["points"],
                 "iterations_per_point": spent["iterations"] / spent["points"], "rejected_points": spent["rejected"],
                 "cpu_s": spent["cpu"]}
+    figures |= {"processor_s": spice.processor_s(), "total_points": spice.tally()["points"]}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -1,10 +1,11 @@
 """Runs the project's ngspice decks, always on signoff's corners."""
 
-import fcntl
 import math
 import os
+import resource
 import re
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,16 +14,18 @@ CELLS = ROOT / "cells"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})(?!\s*bytes)(?:\s|$)")
 FAILED = re.compile(r"^\s*(\w+)\s*=\s*failed|^\s*meas\w*\s.*\bfailed\b|Error: measure\s+(\w+)", re.I)
+MEASURE_ERROR = re.compile(r"^\s*Error: measure\s+(\w+)", re.I | re.M)
+MAY_FAIL = re.compile(r"^\*\s*may fail:\s*(.*)$", re.I | re.M)
+ROWS = re.compile(r"^\s*No\. of Data Rows\s*:\s*(\d+)", re.M)
 ERROR = re.compile(r"^\s*(error|fatal)\b(?!:\s*measure)|could not find a valid modelname|singular matrix|timestep too small|"
                    r"no such vector|unknown subckt|too few nodes|simulation\(s\) aborted", re.I)
 
 
-# the block decks that the blocks bench runs at its corner and fits the loop model to, longest first: in one
-# signoff sim blocks run at tt on 85bc481 with nothing beside it (each ngspice run timed by /usr/bin/time),
-# pulse_gen took 380 processor seconds, charge_pump 374, the ring's four runs 864 together, replica_bias 199,
-# pfd 140, retime_ff 121 and injection 36. The converter and divider benches drive ideal edges into other
-# loads, so the fit takes the feedback delay from the ring deck and they run as the quick checks' own benches.
+# the block decks that the fit reads, longest first
 BLOCK_DECKS = ("pulse_gen", "charge_pump", "ring", "replica_bias", "pfd", "retime_ff", "injection", "loop_filter")
+
+_tally_lock = threading.Lock()
+_tally = {"processor_s": 0.0, "points": 0, "runs": 0}
 
 
 class SimulationError(RuntimeError):
@@ -74,8 +77,14 @@ def deck_body(path):
     return text.replace("$ROOT", str(ROOT))
 
 
+def may_fail(deck_text):
+    """Measures that a deck lists as allowed to fail (lines '* may fail: name name')."""
+    return {name.lower() for line in MAY_FAIL.findall(deck_text) for name in line.split()}
+
+
 def run(deck_text, folder, name="run", minutes=30):
-    """Run ngspice in batch on a whole deck; returns the log text. Any error raises."""
+    """Run ngspice in batch on a whole deck; returns the log text. Any error, and any failed measure that the deck
+    does not list under '* may fail:', raises. Prints the run's processor seconds and points."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -83,18 +92,48 @@ def run(deck_text, folder, name="run", minutes=30):
     deck.write_text(deck_text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60, env=environment)
+        with open(log, "w") as output:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+                                       stderr=subprocess.STDOUT, env=environment)
+            expired = threading.Event()
+            timer = threading.Timer(minutes * 60, lambda: (expired.set(), process.kill()))
+            timer.start()
+            try:
+                _, status, usage = os.wait4(process.pid, 0)
+            finally:
+                timer.cancel()
+            process.returncode = os.waitstatus_to_exitcode(status)
     except FileNotFoundError:
         raise SimulationError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice ran over {minutes} minutes on {deck}") from None
-    text = done.stdout + done.stderr
-    log.write_text(text)
+    text = log.read_text(errors="replace")
+    processor_s = usage.ru_utime + usage.ru_stime
+    points = sum(int(rows) for rows in ROWS.findall(text))
+    with _tally_lock:
+        _tally["processor_s"] += processor_s
+        _tally["points"] += points
+        _tally["runs"] += 1
+    print(f"note: {folder.name}/{name}: {processor_s:.1f} processor s, {points} points", flush=True)
+    if expired.is_set():
+        raise SimulationError(f"ngspice ran over {minutes} minutes on {deck}")
     bad = [line.strip() for line in text.split("\n") if ERROR.search(line)]
-    if done.returncode != 0 or bad:
-        raise SimulationError(f"ngspice failed on {deck}: {(bad or [f'exit code {done.returncode}'])[0]}")
+    if process.returncode != 0 or bad:
+        raise SimulationError(f"ngspice failed on {deck}: {(bad or [f'exit code {process.returncode}'])[0]}")
+    unexpected = sorted(set(name.lower() for name in MEASURE_ERROR.findall(text)) - may_fail(deck_text))
+    if unexpected:
+        raise SimulationError(f"measures failed on {deck}: {', '.join(unexpected)}")
     return text
+
+
+def tally():
+    """Processor seconds, points and ngspice runs of this process so far."""
+    with _tally_lock:
+        return dict(_tally)
+
+
+def processor_s():
+    """User and system seconds of this process and every child it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def figures(text):
@@ -140,38 +179,8 @@ def sim(bench, corner="tt", config="signoff/figil.toml", samples=0, minutes=60):
     return {log.parent.name: figures(log.read_text()) for log in logs}
 
 
-def blocks_run(corner="tt", minutes=90):
-    """The fit folder of one `signoff sim signoff/figil.toml blocks` run at the corner, made once for a test session.
-
-    The blocks bench runs every deck of BLOCK_DECKS at the corner through signoff's header and netlist, and keeps
-    each log there; the quick checks of those blocks read them, so a block deck runs once for the fit and the
-    checks together (and, through the blocks bench's deck cache, once for a sign-off run in the same tree). The
-    workers of one pytest session share the run: a lock file makes the others wait, and a stamp names the session."""
-    session = os.environ.get("PYTEST_XDIST_TESTRUNUID") or f"process {os.getpid()}"
-    stamp = ROOT / "build" / f"blocks-{corner}.session"
-    stamp.parent.mkdir(parents=True, exist_ok=True)
-    folder = ROOT / "build" / "signoff" / "figil.sim.blocks" / "spec" / "blocks" / corner
-    with open(stamp.with_suffix(".lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not (stamp.exists() and stamp.read_text() == session):
-            stamp.unlink(missing_ok=True)
-            # the blocks bench's own rows (the noise estimate among them) are signoff's to judge; here the
-            # fit must have been written, which happens only after every block deck ran without an error
-            signoff_sim("blocks", corner, minutes=minutes)
-            if not (folder / "fit.json").exists():
-                raise SimulationError(f"the blocks bench at {corner} wrote no fit; see {folder / 'command.log'}")
-            stamp.write_text(session)
-    return folder
-
-
 def sim_bench(bench, corner="tt", minutes=60):
-    """Figures of one nominal bench run at one corner, through signoff sim: a block deck's from the blocks
-    bench's run, any other bench's from its own."""
-    if bench in BLOCK_DECKS:
-        log = blocks_run(corner) / f"{bench}.log"
-        if not log.exists():
-            raise SimulationError(f"the blocks bench at {corner} left no log of {bench} in {log.parent}")
-        return figures(log.read_text())
+    """Figures of one nominal run of a bench of signoff/figil.toml at one corner, through signoff sim."""
     return sim(bench, corner, minutes=minutes)[corner]
 
 
