@@ -7,8 +7,9 @@ LOOP_RUNS ?= build/signoff/figil/spec/loop
 CONFIG := signoff/figil.toml
 BLOCK_BENCHES := ring injection replica_bias cml2cmos out_buffer retime_ff divider pfd ref_buffer \
                  charge_pump loop_filter pulse_gen
+SWEEPS := $(patsubst bench/%.sp,%,$(wildcard bench/*_sweep.sp))
 
-.PHONY: all benches loop loop-whole cosim test test-quick signoff plots clean $(BLOCK_BENCHES:%=bench-%)
+.PHONY: all benches $(SWEEPS:%=sweep-%) loop loop-whole cosim test test-quick signoff plots clean $(BLOCK_BENCHES:%=bench-%)
 
 all: test
 
@@ -26,6 +27,10 @@ benches: $(BLOCK_BENCHES:%=bench-%)
 # short run on transistors alone
 loop: $(PYTHON)
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# characterisation sweeps that no fit reads: make sweep-pulse_gen_sweep CORNER=ss
+$(SWEEPS:%=sweep-%): sweep-%:
+	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 # the whole transistor loop at one corner, outside CI
 loop-whole: $(PYTHON)

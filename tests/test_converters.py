@@ -11,23 +11,49 @@ def finite(found, *names):
         assert math.isfinite(found[name]), f"{name} failed"
 
 
-# listed miss: the converter takes about 335 ps and 255 uW at tt (signoff/pending)
-@pytest.mark.xfail(reason="cml2cmos delay and power over their bounds, listed in signoff/pending", strict=False)
+@pytest.fixture(scope="module")
+def converter():
+    return sim_bench("cml2cmos")
+
+
 @pytest.mark.bench
-def test_cml2cmos_toggles_with_even_duty():
-    found = sim_bench("cml2cmos")
-    for load in ("buf", "div"):
-        for freq in (500, 700, 1100):
-            tag = f"{load}_{freq}"
-            finite(found, f"t_conv_ps_{tag}", f"duty_pct_{tag}", f"swing_pct_{tag}", f"power_uw_{tag}")
-            assert found[f"swing_pct_{tag}"] > 90, tag
-        for freq in (500, 700):
-            assert 45 <= found[f"duty_pct_{load}_{freq}"] <= 55, load
-        assert 60 <= found[f"t_conv_ps_{load}_700"] <= 150, load
-    finite(found, "t_conv_ps_slow", "swing_pct_slow")
-    assert found["swing_pct_slow"] > 90
+@pytest.mark.parametrize("load", ["buf", "div"])
+def test_cml2cmos_toggles_with_full_swing(converter, load):
+    for freq in (500, 700, 1100):
+        tag = f"{load}_{freq}"
+        finite(converter, f"t_conv_ps_{tag}", f"duty_pct_{tag}", f"swing_pct_{tag}")
+        assert converter[f"swing_pct_{tag}"] > 90, tag
+
+
+@pytest.mark.bench
+@pytest.mark.parametrize("load", ["buf", "div"])
+def test_cml2cmos_duty(converter, load):
+    for freq in (500, 700):
+        finite(converter, f"duty_pct_{load}_{freq}")
+        assert 45 <= converter[f"duty_pct_{load}_{freq}"] <= 55, f"{load}_{freq}"
+
+
+@pytest.mark.bench
+def test_cml2cmos_swings_at_low_supply_and_cold(converter):
+    finite(converter, "t_conv_ps_slow", "swing_pct_slow")
+    assert converter["swing_pct_slow"] > 90
+
+
+# listed misses: the converter takes about 385 ps and 265 uW at tt (signoff/pending, tests:cml2cmos_delay)
+@pytest.mark.xfail(reason="cml2cmos delay over its bound, listed in signoff/pending", strict=False)
+@pytest.mark.bench
+@pytest.mark.parametrize("load", ["buf", "div"])
+def test_cml2cmos_delay(converter, load):
+    finite(converter, f"t_conv_ps_{load}_700")
+    assert 60 <= converter[f"t_conv_ps_{load}_700"] <= 150, load
+
+
+@pytest.mark.xfail(reason="cml2cmos power over its bound, listed in signoff/pending", strict=False)
+@pytest.mark.bench
+def test_cml2cmos_power(converter):
+    finite(converter, "power_uw_buf_700")
     # nine copies share 1.6 mW
-    assert found["power_uw_buf_700"] < 180
+    assert converter["power_uw_buf_700"] < 180
 
 
 @pytest.mark.bench
