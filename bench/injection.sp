@@ -1,4 +1,4 @@
-injection switch on s1: strength, on-resistance and terminal voltages
+injection switch on s1: strength, aligned shift and terminal voltages
 
 Vdd vdd 0 {vdd}
 Vc vc 0 {vc}
@@ -40,7 +40,7 @@ Ikick s0n 0 pulse(0 50u 0.2n 50p 50p 300p 1)
 .option method=trap
 * KLU: the quad deck ran in 2.9 against 4.3 minutes with spacing errors within 0.03 degree
 .option klu
-.save v(s1p) v(s1n) v(inj) v(xring.pwell) v(xring.dnw) v(drive) @m.xring.xmi1.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xring.xmi1.msky130_fd_pr__nfet_01v8_lvt[cgg]
+.save v(s1p) v(s1n) v(inj) v(xring.pwell) v(xring.dnw)
 
 .control
 let shifts = vector(3)
@@ -49,24 +49,19 @@ let shifts[1] = 50e-12
 let shifts[2] = -50e-12
 let moved = vector(3)
 let vmax = vector(7) * 0
+let failures = 0
 let start = 0
 let crossing = 0
 let reference = 0
-let gon_saved = 0
-let peak_saved = 0
-let cgg_on_saved = 0
-let cgg_rest_saved = 0
-let f_ring_mhz = 0
 let k = 0
 
 * free-running reference run
+* the crossing after 27 ns comes by 29 ns at the slowest corner
 alterparam amp = 0
 reset
-tran 20p 40n
+tran 20p 30n
 meas tran tc when v(s1p)=v(s1n) rise=1 td=19n
 meas tran tref1 when v(s1p)=v(s1n) rise=1 td=27n
-meas tran tref2 when v(s1p)=v(s1n) rise=11 td=19n
-let f_ring_mhz = 10e-6 / (tref2 - tc)
 let crossing = tc
 let reference = tref1
 
@@ -77,20 +72,14 @@ while k < 3
   alterparam amp = 1
   alterparam tpulse = $&start
   reset
-  * the crossing after 27 ns comes by 29 ns at the slowest corner
   tran 20p 30n
+  let tafter = 0
   meas tran tafter when v(s1p)=v(s1n) rise=1 td=27n
-  let moved[k] = tafter - reference
-  if k = 0
-    meas tran gon find @m.xring.xmi1.msky130_fd_pr__nfet_01v8_lvt[gds] at=$&crossing
-    meas tran vinj_peak max v(inj)
-    meas tran cgg_on max @m.xring.xmi1.msky130_fd_pr__nfet_01v8_lvt[cgg]
-    meas tran cgg_rest find @m.xring.xmi1.msky130_fd_pr__nfet_01v8_lvt[cgg] at=15n
-    let gon_saved = gon
-    let peak_saved = vinj_peak
-    let cgg_on_saved = cgg_on
-    let cgg_rest_saved = cgg_rest
+  if tafter = 0
+    let failures = failures + 1
   end
+  let moved[k] = tafter - reference
+
   let pw = v(xring.pwell)
   let vgs = abs(v(inj) - v(s1n))
   let vgd = abs(v(inj) - v(s1p))
@@ -127,9 +116,6 @@ let beta_late = (moved[1] - moved[0]) / shifts[1]
 let beta_early = (moved[2] - moved[0]) / shifts[2]
 let beta = (beta_late + beta_early) / 2
 let offset_ps = moved[0] * 1e12
-let r_switch_ohm = 1 / gon_saved
-let cgg_rest_ff = cgg_rest_saved * 1e15
-let cgg_on_ff = cgg_on_saved * 1e15
 let v_gs_max = vmax[0]
 let v_gd_max = vmax[1]
 let v_gb_max = vmax[2]
@@ -138,15 +124,17 @@ let v_sb_max = vmax[4]
 let v_ds_max = vmax[5]
 let v_well_max = vmax[6]
 let v_terminal_max = vecmax(vmax)
-echo "f_ring_mhz = $&f_ring_mhz"
-echo "inj_peak_v = $&peak_saved"
-echo "beta = $&beta"
-echo "beta_late = $&beta_late"
-echo "beta_early = $&beta_early"
-echo "aligned_shift_ps = $&offset_ps"
-echo "r_switch_ohm = $&r_switch_ohm"
-echo "cgg_rest_ff = $&cgg_rest_ff"
-echo "cgg_on_ff = $&cgg_on_ff"
+if failures > 0
+  echo "beta = failed"
+  echo "beta_late = failed"
+  echo "beta_early = failed"
+  echo "aligned_shift_ps = failed"
+else
+  echo "beta = $&beta"
+  echo "beta_late = $&beta_late"
+  echo "beta_early = $&beta_early"
+  echo "aligned_shift_ps = $&offset_ps"
+end
 echo "v_gs_max = $&v_gs_max"
 echo "v_gd_max = $&v_gd_max"
 echo "v_gb_max = $&v_gb_max"
@@ -155,4 +143,5 @@ echo "v_sb_max = $&v_sb_max"
 echo "v_ds_max = $&v_ds_max"
 echo "v_well_max = $&v_well_max"
 echo "v_terminal_max = $&v_terminal_max"
+rusage time
 .endc

@@ -1,4 +1,4 @@
-replica_bias against vctrl and band, and vhold settling through the charge pump hold switch
+replica_bias at band 7, and vctrl settling through the charge pump hold switch
 
 Vdd vdd 0 {vdd}
 Vring vddr 0 {vdd}
@@ -7,7 +7,7 @@ Vc vc 0 {vc}
 Rc vc vctrl {rc}
 .ic v(vctrl)={vc} v(xfilter.vz)={vc} v(xfilter.rmid)={vc}
 
-.param vc=0.85 rc=10k hold_on=0 code0=0 code1=0 code2=0 code3=0
+.param vc=0.85 rc=10k hold_start=0 hold_on=0 code0=1 code1=1 code2=1 code3=0
 Vb0 b0 0 {code0*vdd}
 Vb1 b1 0 {code1*vdd}
 Vb2 b2 0 {code2*vdd}
@@ -35,85 +35,59 @@ Rboost low boost 1k
 Rsel1 high nsel1 1k
 Rsel0 low nsel0 1k
 Renable low enable 1k
-Vhold hold_drive 0 pulse(0 {hold_on*vdd} 10n 100p 100p 1u 2u)
+Vhold hold_drive 0 pulse({hold_start*vdd} {hold_on*vdd} 10n 100p 100p 1u 2u)
 Rhold hold_drive hold 1k
 
 .option method=trap
 * KLU: the quad deck ran in 2.9 against 4.3 minutes with spacing errors within 0.03 degree
 .option klu
-.save all @m.xbias.xmf3.msky130_fd_pr__pfet_01v8_lvt[id]
+.save v(vctrl) v(vhold) @m.xbias.xmf3.msky130_fd_pr__pfet_01v8_lvt[id]
 
 .control
-foreach n 0 7 15
-  let b = $n
-  let c0 = b % 2
-  let c1 = floor(b / 2) % 2
-  let c2 = floor(b / 4) % 2
-  let c3 = floor(b / 8)
-  alterparam code0 = $&c0
-  alterparam code1 = $&c1
-  alterparam code2 = $&c2
-  alterparam code3 = $&c3
-  reset
-  dc Vc 0.3 1.4 0.05
-  let ifine = @m.xbias.xmf3.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
-  let drop = v(vdd) - v(xbias.rd)
-  meas dc i045 find ifine at=0.45
-  meas dc i085 find ifine at=0.85
-  meas dc i125 find ifine at=1.25
-  meas dc vbn045 find v(vbn) at=0.45
-  meas dc vbn125 find v(vbn) at=1.25
-  meas dc vbp045 find v(vbp) at=0.45
-  meas dc vbp125 find v(vbp) at=1.25
-  meas dc drop045 find drop at=0.45
-  meas dc drop125 find drop at=1.25
-  meas dc vh find v(vhold) at=0.85
-  meas dc idd find i(Vdd) at=0.85
-  let power_uw = -idd * 1e6 * v(vdd)[0]
-  let gain_ua_per_v = (i125 - i045) / 0.8
-  let slope_ratio = ((i125 - i085) / 0.4) / ((i085 - i045) / 0.4)
-  echo "i_fine_045_ua_band$n = $&i045"
-  echo "i_fine_085_ua_band$n = $&i085"
-  echo "i_fine_125_ua_band$n = $&i125"
-  echo "vi_gain_ua_per_v_band$n = $&gain_ua_per_v"
-  echo "vi_slope_ratio_band$n = $&slope_ratio"
-  echo "vbn_045_v_band$n = $&vbn045"
-  echo "vbn_125_v_band$n = $&vbn125"
-  echo "vbp_045_v_band$n = $&vbp045"
-  echo "vbp_125_v_band$n = $&vbp125"
-  echo "drop_045_v_band$n = $&drop045"
-  echo "drop_125_v_band$n = $&drop125"
-  echo "vhold_v_band$n = $&vh"
-  echo "bias_power_085_uw_band$n = $&power_uw"
-end
+* v-to-i ends and hold level
+dc Vc 0.45 1.25 0.4
+let ifine = @m.xbias.xmf3.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
+meas dc i045 find ifine at=0.45
+meas dc i125 find ifine at=1.25
+meas dc vh find v(vhold) at=0.85
+echo "i_fine_045_ua_band7 = $&i045"
+echo "i_fine_125_ua_band7 = $&i125"
+echo "vhold_v_band7 = $&vh"
+
+* held vctrl
+* Take the settled value from an operating point with hold asserted, because the filter's 100 ns
+* zero time constant still leaves millivolts on vctrl at the end of any affordable transient.
+alterparam rc = 1e12
+alterparam hold_start = 1
+alterparam hold_on = 1
+reset
+op
+let vheld = v(vctrl)
+set held = $&vheld
 
 * hold from the top and from the bottom of the control range
-alterparam code0 = 1
-alterparam code1 = 1
-alterparam code2 = 1
-alterparam code3 = 0
-alterparam rc = 1e12
-alterparam hold_on = 1
+alterparam hold_start = 0
 foreach start 1.25 0.3
   alterparam vc = $start
   reset
-  tran 1n 400n
-  meas tran vfinal avg v(vctrl) from=380n to=400n
-  let error = abs(v(vctrl) - vfinal)
-  meas tran tin when error=0.01 fall=last
-  meas tran vstart find v(vctrl) at=9n
-  let settle_ns = (tin - 10e-9) * 1e9
-  meas tran vzend find v(xfilter.vz) at=110n
-  let vz_error_mv = (vzend - vfinal) * 1e3
+  * The top start ends on the filter's 100 ns tail and settles last (163 ns after hold at ss),
+  * so it runs longer on a coarser step. The bottom start slews in a few ns and takes the finer step.
   if $start > 1
-    echo "hold_settle_ns_from_top = $&settle_ns"
-    echo "hold_start_v_from_top = $&vstart"
-    echo "filter_vz_error_mv_at_100ns_from_top = $&vz_error_mv"
-    echo "vhold_held_v = $&vfinal"
+    tran 2n 250n
+    set side = top
   else
-    echo "hold_settle_ns_from_bottom = $&settle_ns"
-    echo "hold_start_v_from_bottom = $&vstart"
-    echo "filter_vz_error_mv_at_100ns_from_bottom = $&vz_error_mv"
+    tran 1n 150n
+    set side = bottom
+  end
+  let error = abs(v(vctrl) - $held)
+  let tin = 0
+  meas tran tin when error=0.01 fall=last
+  if tin > 0
+    let settle_ns = (tin - 10e-9) * 1e9
+    echo "hold_settle_ns_from_$side = $&settle_ns"
+  else
+    echo "hold_settle_ns_from_$side = failed"
   end
 end
+rusage time
 .endc
