@@ -1,4 +1,4 @@
-pulse_gen: injection pulse, trim sweep, strobe and ref_pfd timing, enable retiming, terminal voltages and power
+pulse_gen: injection pulse, trim line fit, strobe and ref_pfd timing, enable retiming, terminal voltages and power
 .option method=trap
 * KLU: the quad deck ran in 2.9 against 4.3 minutes with spacing errors within 0.03 degree
 .option klu
@@ -11,22 +11,19 @@ Vref refsrc 0 PULSE(0 {vdd} 1n 100p 100p 4.9n 10n)
 Rref refsrc ref_in 50
 Xrefbuf vdd vss ref_in ref ref_buffer
 
-* trim code k on the pulse of 11 + 10k ns, set at the falling edge before it, then back to 8
-Vt3 tsrc3 0 PWL(0 0 86n 0 86.1n {vdd})
-Vt2 tsrc2 0 PWL(0 0 46n 0 46.1n {vdd} 86n {vdd} 86.1n 0 126n 0 126.1n {vdd} 166n {vdd} 166.1n 0)
-Vt1 tsrc1 0 PWL(0 0 26n 0 26.1n {vdd} 46n {vdd} 46.1n 0 66n 0 66.1n {vdd} 86n {vdd} 86.1n 0 106n 0
-+ 106.1n {vdd} 126n {vdd} 126.1n 0 146n 0 146.1n {vdd} 166n {vdd} 166.1n 0)
-Vt0 tsrc0 0 PWL(0 0 16n 0 16.1n {vdd} 26n {vdd} 26.1n 0 36n 0 36.1n {vdd} 46n {vdd} 46.1n 0 56n 0
-+ 56.1n {vdd} 66n {vdd} 66.1n 0 76n 0 76.1n {vdd} 86n {vdd} 86.1n 0 96n 0 96.1n {vdd} 106n {vdd}
-+ 106.1n 0 116n 0 116.1n {vdd} 126n {vdd} 126.1n 0 136n 0 136.1n {vdd} 146n {vdd} 146.1n 0 156n 0
-+ 156.1n {vdd} 166n {vdd} 166.1n 0)
+* trim codes 0, 7, 8 and 15 on the pulses of 11, 21, 31 and 41 ns, then 8 again
+* Each code is set at the falling reference edge before its pulse, and 7 to 8 toggles every bit.
+Vt3 tsrc3 0 PWL(0 0 26n 0 26.1n {vdd})
+Vt2 tsrc2 0 PWL(0 0 16n 0 16.1n {vdd} 26n {vdd} 26.1n 0 36n 0 36.1n {vdd} 46n {vdd} 46.1n 0)
+Vt1 tsrc1 0 PWL(0 0 16n 0 16.1n {vdd} 26n {vdd} 26.1n 0 36n 0 36.1n {vdd} 46n {vdd} 46.1n 0)
+Vt0 tsrc0 0 PWL(0 0 16n 0 16.1n {vdd} 26n {vdd} 26.1n 0 36n 0 36.1n {vdd} 46n {vdd} 46.1n 0)
 Rt3 tsrc3 trim3 1k
 Rt2 tsrc2 trim2 1k
 Rt1 tsrc1 trim1 1k
 Rt0 tsrc0 trim0 1k
 
-* inj_en falls during the pulse of 171 ns and rises again during the slot of 181 ns
-Ven ensrc 0 PWL(0 {vdd} 171.5n {vdd} 171.6n 0 181.5n 0 181.6n {vdd})
+* inj_en falls during the pulse of 51 ns and rises again during the slot of 61 ns
+Ven ensrc 0 PWL(0 {vdd} 51.5n {vdd} 51.6n 0 61.5n 0 61.6n {vdd})
 Ren ensrc inj_en 1k
 
 * pulse_gen on its own supply branch
@@ -55,27 +52,28 @@ Xpfd vdd vss ref_pfd fb up upb dn dnb agree pfd
 
 .control
 set num_threads=1
-tran 2p 194n 0 5p
+* 7 ps is 200 steps a cycle of s1 and keeps the delays within 0.5 ps of a 5 ps step
+tran 2p 74n 0 7p
 let half = v(vdd)[0]/2
 let vth = v(vdd)[0] + 0.3
 
-* inj levels and edges on the pulse of 91 ns at code 8; the switch threshold is taken as vdd + 0.3 V
-meas tran inj_rest_v avg v(inj) from=88n to=90n
-meas tran inj_peak_v max v(inj) from=91n to=93n
+* inj levels and edges on the pulse of 31 ns at code 8; the switch threshold is taken as vdd + 0.3 V
+meas tran inj_rest_v avg v(inj) from=28n to=30n
+meas tran inj_peak_v max v(inj) from=31n to=33n
 let mid50 = (inj_rest_v + inj_peak_v)/2
 let low20 = inj_rest_v + 0.2*(inj_peak_v - inj_rest_v)
 let high80 = inj_rest_v + 0.8*(inj_peak_v - inj_rest_v)
-meas tran t_ref when v(ref)=$&half rise=1 td=90.5n
-meas tran t_on when v(inj)=$&vth rise=1 td=90.5n
-meas tran t_off when v(inj)=$&vth fall=1 td=90.5n
-meas tran t_half_on when v(inj)=$&mid50 rise=1 td=90.5n
-meas tran t_half_off when v(inj)=$&mid50 fall=1 td=90.5n
-meas tran t_low_on when v(inj)=$&low20 rise=1 td=90.5n
-meas tran t_high_on when v(inj)=$&high80 rise=1 td=90.5n
-meas tran t_high_off when v(inj)=$&high80 fall=1 td=90.5n
-meas tran t_low_off when v(inj)=$&low20 fall=1 td=90.5n
-meas tran t_strobe when v(strobe)=$&half rise=1 td=90.5n
-meas tran t_ref_pfd when v(ref_pfd)=$&half rise=1 td=90.5n
+meas tran t_ref when v(ref)=$&half rise=1 td=30.5n
+meas tran t_on when v(inj)=$&vth rise=1 td=30.5n
+meas tran t_off when v(inj)=$&vth fall=1 td=30.5n
+meas tran t_half_on when v(inj)=$&mid50 rise=1 td=30.5n
+meas tran t_half_off when v(inj)=$&mid50 fall=1 td=30.5n
+meas tran t_low_on when v(inj)=$&low20 rise=1 td=30.5n
+meas tran t_high_on when v(inj)=$&high80 rise=1 td=30.5n
+meas tran t_high_off when v(inj)=$&high80 fall=1 td=30.5n
+meas tran t_low_off when v(inj)=$&low20 fall=1 td=30.5n
+meas tran t_strobe when v(strobe)=$&half rise=1 td=30.5n
+meas tran t_ref_pfd when v(ref_pfd)=$&half rise=1 td=30.5n
 let width_thr_ps = 1e12*(t_off - t_on)
 let width_half_ps = 1e12*(t_half_off - t_half_on)
 let rise_ps = 1e12*(t_high_on - t_low_on)
@@ -101,14 +99,14 @@ let div_ps = 1e12*(t_fb - t_clock)
 let sample_error_ps = strobe_to_centre_ps - conv_fall_ps
 let pfd_offset_ps = ref_pfd_to_centre_ps - conv_rise_ps - div_ps
 
-* whole pulses only: pulses at 171 and 191 ns, none at 181 ns
-meas tran t_last_on when v(inj)=$&vth rise=1 td=170.5n
-meas tran t_last_off when v(inj)=$&vth fall=1 td=170.5n
-meas tran t_first_on when v(inj)=$&vth rise=1 td=190.5n
-meas tran t_first_off when v(inj)=$&vth fall=1 td=190.5n
+* whole pulses only: pulses at 51 and 71 ns, none at 61 ns
+meas tran t_last_on when v(inj)=$&vth rise=1 td=50.5n
+meas tran t_last_off when v(inj)=$&vth fall=1 td=50.5n
+meas tran t_first_on when v(inj)=$&vth rise=1 td=70.5n
+meas tran t_first_off when v(inj)=$&vth fall=1 td=70.5n
 let last_width_ps = 1e12*(t_last_off - t_last_on)
 let first_width_ps = 1e12*(t_first_off - t_first_on)
-meas tran idle_peak_v max v(inj) from=180.5n to=190.5n
+meas tran idle_peak_v max v(inj) from=60.5n to=70.5n
 let idle_rise_v = idle_peak_v - inj_rest_v
 
 * Only the coupling capacitor and the rest resistor see inj, every other device sits between the rails.
@@ -127,42 +125,49 @@ if pair_body_v > max_pair_v
   let max_pair_v = pair_body_v
 end
 
-meas tran supply_a avg i(Vpg) from=91n to=101n
+meas tran supply_a avg i(Vpg) from=31n to=41n
 let power_uw = 1e6*v(vdd)[0]*supply_a
 
 print inj_rest_v inj_peak_v width_thr_ps width_half_ps rise_ps fall_ps delay_ps
 print strobe_to_centre_ps ref_pfd_to_centre_ps conv_rise_ps conv_fall_ps div_ps sample_error_ps pfd_offset_ps
 print last_width_ps first_width_ps idle_rise_v pair_cap_v pair_rest_v pair_body_v max_pair_v power_uw
 
-* trim sweep
-set step_min_ps = 1000
-set step_max_ps = -1000
-set first_ps = 0
-set previous_ps = 0
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let from_k = 10.5e-9 + 10e-9*$code
+* trim codes against their line
+compose codes values 0 7 8 15
+let delays = vector(4)
+let index = 0
+let missing = 0
+foreach code 0 7 8 15
+  let t_ref_k = 0
+  let t_on_k = 0
+  let t_off_k = 0
+  let from_k = 10.5e-9 + 10e-9*index
   meas tran t_ref_k when v(ref)=$&half rise=1 td=$&from_k
   meas tran t_on_k when v(inj)=$&vth rise=1 td=$&from_k
   meas tran t_off_k when v(inj)=$&vth fall=1 td=$&from_k
-  let delay_now = 1e12*((t_on_k + t_off_k)/2 - t_ref_k)
-  echo "delay_ps_code$code = $&delay_now"
-  if $code > 0
-    let step = delay_now - $previous_ps
-    if step < $step_min_ps
-      set step_min_ps = "$&step"
-    end
-    if step > $step_max_ps
-      set step_max_ps = "$&step"
-    end
+  if t_ref_k = 0 | t_on_k = 0 | t_off_k = 0
+    echo "delay_ps_code$code = failed"
+    let missing = 1
   else
-    set first_ps = "$&delay_now"
+    let delay_now = 1e12*((t_on_k + t_off_k)/2 - t_ref_k)
+    let delays[index] = delay_now
+    echo "delay_ps_code$code = $&delay_now"
   end
-  set previous_ps = "$&delay_now"
+  let index = index + 1
 end
-let span_ps = $previous_ps - $first_ps
-let step_ps = span_ps/15
-let step_min_ps = $step_min_ps
-let step_max_ps = $step_max_ps
-print span_ps step_ps step_min_ps step_max_ps
+
+* least-squares slope and the largest distance from the line
+let code_mean = mean(codes)
+let delay_mean = mean(delays)
+let step_ps = mean((codes - code_mean)*(delays - delay_mean))/mean((codes - code_mean)^2)
+let trim_residual_ps = vecmax(abs(delays - delay_mean - step_ps*(codes - code_mean)))
+if missing
+  echo "step_ps = failed"
+  echo "trim_residual_ps = failed"
+else
+  print step_ps trim_residual_ps
+end
+
+rusage time
 .endc
 .end

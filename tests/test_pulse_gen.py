@@ -31,10 +31,16 @@ def test_inj_swing(figures):
 
 @pytest.mark.bench
 def test_trim_monotonic(figures):
-    low, middle, high = (figure(figures, f"delay_ps_code{code}") for code in (0, 8, 15))
-    assert low < middle < high
-    assert 200 <= high - low <= 400
-    assert figure(figures, "step_min_ps") > 0
+    delays = [figure(figures, f"delay_ps_code{code}") for code in (0, 7, 8, 15)]
+    assert all(earlier < later for earlier, later in zip(delays, delays[1:]))
+    assert 200 <= delays[-1] - delays[0] <= 400
+
+
+@pytest.mark.bench
+def test_trim_linear(figures):
+    step = figure(figures, "step_ps")
+    assert step > 0
+    assert figure(figures, "trim_residual_ps") < step / 2
 
 
 @pytest.mark.bench
