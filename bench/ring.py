@@ -3,9 +3,9 @@
 
 The blocks and loop benches fit the model to the same deck, and run it themselves through run_ring."""
 
+import math
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -13,33 +13,37 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from figil import spice  # noqa: E402
 
 DECK = spice.ROOT / "bench" / "ring.sp"
-# The sweep runs as four runs of four bands side by side, and the whole sweep's figures come from their tables.
-RING_PARTS = ((0, 4), (4, 8), (8, 12), (12, 16))
-
-
-def ring_part(body, first, last):
-    """The ring deck's body sweeping bands first to last - 1."""
-    for old, new in (("let band_first = 0\n", f"let band_first = {first}\n"), ("let band_last = 16\n", f"let band_last = {last}\n")):
-        if body.count(old) != 1:
-            raise spice.SimulationError(f"bench/ring.sp has {body.count(old)} lines {old.strip()!r}, one expected")
-        body = body.replace(old, new)
-    return body
+BANDS = 16
+COLUMNS = ("f_mhz_b{band}_v045", "f_mhz_b{band}_v125", "f_hold_mhz_b{band}", "kvco_b{band}", "vhold_v_b{band}",
+           "t_fb_ps_b{band}", "swing_v_b{band}", "iring_ma_b{band}")
 
 
 def ring_summary(figures):
-    """Range, overlap, gain, vhold, swing and current of the whole sweep from its 16 bands' table."""
+    """Range, overlap, gain, vhold, swing and current of the whole sweep from its band table. A failed run, or a
+    band figure that is missing, not finite, zero or negative, raises SimulationError."""
+    failed = figures.get("failed_runs")
+    if failed is None or not math.isfinite(failed):
+        raise spice.SimulationError("the ring sweep printed no count of failed runs")
+    if failed > 0:
+        raise spice.SimulationError(f"{failed:.0f} runs of the ring sweep gave no frequency or feedback delay")
+
     def column(key):
-        values = [figures.get(key.format(band=f"{band:02d}")) for band in range(16)]
-        if any(value is None for value in values):
-            raise spice.SimulationError(f"the ring sweep printed no {key.format(band='NN')} for some band")
+        values = []
+        for band in range(BANDS):
+            name = key.format(band=f"{band:02d}")
+            value = figures.get(name)
+            if value is None:
+                raise spice.SimulationError(f"the ring sweep printed no {name}")
+            if not math.isfinite(value) or value <= 0:
+                raise spice.SimulationError(f"the ring sweep gave {name} = {value}")
+            values.append(value)
         return values
-    bottom, top = column("f_mhz_b{band}_v045"), column("f_mhz_b{band}_v125")
-    kvco, vhold = column("kvco_b{band}"), column("vhold_v_b{band}")
-    swing, current = column("swing_v_b{band}"), column("iring_ma_b{band}")
+
+    bottom, top, hold, kvco, vhold, delay, swing, current = (column(key) for key in COLUMNS)
     return {
         "f_min_mhz": min(bottom),
         "f_max_mhz": max(top),
-        "overlap_mhz": min(top[band] - bottom[band + 1] for band in range(15)),
+        "overlap_mhz": min(top[band] - bottom[band + 1] for band in range(BANDS - 1)),
         "kvco_min": min(kvco),
         "kvco_max": max(kvco),
         "vhold_v": sum(vhold) / len(vhold),
@@ -51,25 +55,16 @@ def ring_summary(figures):
 
 
 def run_ring(body, corner, folder):
-    """The ring sweep as its four runs side by side; the text of their band tables and the whole sweep's figures,
-    also written to ring.log in the folder."""
-    def part(bands):
-        first, last = bands
-        name = f"ring_b{first:02d}_{last - 1:02d}"
-        text = spice.run(spice.compose(ring_part(body, first, last), corner, f"ring block bench, bands {first} to {last - 1}"),
-                         folder, name, minutes=60)
-        return name, text
-    with ThreadPoolExecutor(len(RING_PARTS)) as pool:
-        logs = list(pool.map(part, RING_PARTS))
-    figures, failed, lines = {}, 0.0, []
-    for name, text in logs:
-        found = spice.figures(text)
-        if "failed_runs" not in found:
-            raise spice.SimulationError(f"{name} printed no failed_runs")
-        failed += found.pop("failed_runs")
-        figures |= found
-        lines += [f"* {name}"] + [f"{key} = {value:.8g}" for key, value in found.items()]
-    summary = ring_summary(figures) | {"failed_runs": failed}
+    """The ring sweep at the corner; its band table and the whole sweep's figures as text, also written to
+    ring.log in the folder."""
+    text = spice.run(spice.compose(body, corner, "ring block bench"), folder, "ring_bands", minutes=30)
+    found = spice.figures(text)
+    table = {key.format(band=f"{band:02d}"): found[key.format(band=f"{band:02d}")]
+             for band in range(BANDS) for key in COLUMNS if key.format(band=f"{band:02d}") in found}
+    if "failed_runs" in found:
+        table["failed_runs"] = found["failed_runs"]
+    summary = ring_summary(table)
+    lines = [f"{key} = {value:.8g}" for key, value in table.items()]
     lines += ["* the whole sweep"] + [f"{key} = {value:.8g}" for key, value in summary.items()]
     text = "\n".join(lines) + "\n"
     (Path(folder) / "ring.log").write_text(text)

@@ -3,14 +3,14 @@ ring band sweep of ring_core with replica_bias, loaded as in the loop
 Vdd vdd 0 {vdd}
 * the ring's own supply, for its current
 Vring vddr 0 {vdd}
-Vc vc 0 {vc}
+Vc vc 0 0.45
 Rc vc vctrl 10k
 
-.param vc=0.85 code0=0 code1=0 code2=0 code3=0
-Vb0 b0 0 {code0*vdd}
-Vb1 b1 0 {code1*vdd}
-Vb2 b2 0 {code2*vdd}
-Vb3 b3 0 {code3*vdd}
+* band code, switched from the control section
+Eb0 b0 0 vdd 0 0
+Eb1 b1 0 vdd 0 0
+Eb2 b2 0 vdd 0 0
+Eb3 b3 0 vdd 0 0
 Rb0 b0 band0 1k
 Rb1 b1 band1 1k
 Rb2 b2 band2 1k
@@ -47,6 +47,10 @@ Cload0 clk0 0 20f
 Cload90 clk90 0 20f
 Cload180 clk180 0 20f
 Cload270 clk270 0 20f
+Cw_clk0 clk0 0 8f
+Cw_clk90 clk90 0 8f
+Cw_clk180 clk180 0 8f
+Cw_clk270 clk270 0 8f
 
 * divider at N = 7 and the early/late flop with its strobe low
 Rsel1 vdd n_sel1 1k
@@ -81,113 +85,115 @@ Cw_c2p c2p 0 4f
 Cw_c2n c2n 0 4f
 Cw_c3p c3p 0 4f
 Cw_c3n c3n 0 4f
-Cw_clk0 clk0 0 8f
-Cw_clk90 clk90 0 8f
-Cw_clk180 clk180 0 8f
-Cw_clk270 clk270 0 8f
 
-* start-up kick, gone before the counted cycles
-Ikick s0n 0 pulse(0 50u 0.2n 50p 50p 300p 1)
+* ring started on its cycle
+* The levels are those of band 8 at vctrl 0.85 V at tt a quarter cycle before a rising s1 crossing, scaled
+* with vdd. The ring's drains couple into vbp, so a start off the cycle kicks the swing loop, which then
+* rings for some 40 ns and moves the frequency by up to 0.8%. From these levels the counted cycles of
+* bands 0, 8 and 15 at tt came within 0.12% of the frequency 25 to 50 ns later.
+.ic v(s0p)={vdd*(1-0.1789)} v(s0n)={vdd*(1-0.0157)} v(s1p)={vdd*(1-0.2039)} v(s1n)={vdd*(1-0.0178)}
+.ic v(s2p)={vdd*(1-0.1705)} v(s2n)={vdd*(1-0.0540)} v(s3p)={vdd*(1-0.1107)} v(s3n)={vdd*(1-0.1107)}
+* divider two clocks before a rising fb edge, its state held while c1p is low
+.ic v(xdiv.q0)={vdd} v(xdiv.q1)=0 v(xdiv.q2)=0 v(xdiv.q3)={vdd}
 
 * Newton tolerances as in the loop deck
 .option method=trap abstol=1e-10 vntol=1e-5
 .option klu
+* With the ring held at its start levels, gmin stepping took 300 to 550 Newton iterations for the operating
+* point and source stepping alone about 230.
+.option noopiter gminsteps=0 srcsteps=20
 
 .control
-* the bands this run sweeps: all 16 here; the blocks bench runs the sweep as four runs of four bands side by
-* side, and computes the range, overlap and gain from their band tables (bench/blocks.py, ring_summary)
-let band_first = 0
-let band_last = 16
-let levels = vector(3)
+let levels = vector(2)
 let levels[0] = 0.45
-let levels[1] = 0.85
-let levels[2] = 1.25
+let levels[1] = 1.25
 let freqs = unitvec(48) * 0
-let fhold = unitvec(16) * 0
+let vholds = unitvec(16) * 0
 let swings = unitvec(16) * 0
 let iring = unitvec(16) * 0
-let vholds = unitvec(16) * 0
 let tfbs = unitvec(16) * 0
-* lowest frequency expected at each level, first for a corner 30% slow (bands about 40 MHz apart), then from
-* the band below
-let fprev = 0.7 * (370 + 40 * band_first + 100 * (levels - 0.45))
+* band 0 at tt, then the frequencies of the two bands below
+let fnominal = vector(3)
+let fnominal[0] = 362
+let fnominal[1] = 437
+let fnominal[2] = 373
+let fprev = unitvec(3) * 0
+let fprev2 = unitvec(3) * 0
 let failed = 0
 
-let b = band_first
-while b < band_last
+let b = 0
+while b < 16
   let c0 = b % 2
   let c1 = floor(b / 2) % 2
   let c2 = floor(b / 4) % 2
   let c3 = floor(b / 8)
-  alterparam code0 = $&c0
-  alterparam code1 = $&c1
-  alterparam code2 = $&c2
-  alterparam code3 = $&c3
+  alter eb0 gain = $&c0
+  alter eb1 gain = $&c1
+  alter eb2 gain = $&c2
+  alter eb3 gain = $&c3
 
-  * the last pass runs at the vhold of this band
+  * 0.45 V, 1.25 V, then the band's vhold
   let j = 0
-  while j < 4
-    if j < 3
+  while j < 3
+    if j < 2
       let v = levels[j]
     else
       let v = vholds[b]
     end
-    alterparam vc = $&v
-    reset
+    alter vc = $&v
 
-    if j < 3
-      let fest = 1e6 * fprev[j]
+    * 50 points a cycle of the estimate, over the first cycle, which is left out, and the second, which is
+    * counted. Band 0 is stepped for a corner 30% fast and run for one 30% slow. Later bands extrapolate
+    * from the two below, within about 2%, and band 1 takes band 0 plus 12%.
+    if b = 0
+      let tstep = 1 / (50 * 1.3e6 * fnominal[j])
+      let tstop = 2.5 / (0.7e6 * fnominal[j])
     else
-      let fest = 1e6 * fprev[0]
-    end
-
-    * The bias network rings for about 20 ns after the ring starts from its operating point,
-    * moving the frequency by up to 1%, so the count skips 8 ns and then spans at least 12 ns.
-    let tstep = 1 / (50 * fest)
-    let tcount = 12e-9
-    if 10 / fest > tcount
-      let tcount = 10 / fest
-    end
-    let tstop = 8e-9 + tcount + 1 / fest
-    * the vhold pass also times a divider edge after 15 ns, when the divider's first, irregular count is over
-    if j = 3
-      if tstop < 15e-9 + 8 / fest
-        let tstop = 15e-9 + 8 / fest
+      if b = 1
+        let fest = 1.12e6 * fprev[j]
+      else
+        let fest = 1e6 * (2 * fprev[j] - fprev2[j])
       end
+      let tstep = 1 / (50 * fest)
+      let tstop = 2.4 / fest
     end
     tran $&tstep $&tstop
 
     let ta = 0
     let tb = 0
-    meas tran ta when v(s1p)=v(s1n) rise=1 td=8n
-    meas tran tb when v(s1p)=v(s1n) rise=3 td=8n
+    meas tran ta when v(s1p)=v(s1n) rise=2
+    meas tran tb when v(s1p)=v(s1n) rise=3
     let f = 0
     if tb > ta
-      let cycles = floor(0.95 * (tstop - ta) / ((tb - ta) / 2) - 0.5)
-      let last = cycles + 1
-      let tb = 0
-      meas tran tb when v(s1p)=v(s1n) rise=$&last td=8n
-      if tb > ta
-        let f = cycles / (tb - ta) / 1e6
-      end
+      let f = 1 / (tb - ta) / 1e6
     end
-    if f = 0
+    if f > 0
+      let fprev2[j] = fprev[j]
+      let fprev[j] = f
+    else
       let failed = failed + 1
     end
-    if j < 3
-      if f > 0
-        let fprev[j] = f
-      end
-      let freqs[b * 3 + j] = f
-    else
-      let fhold[b] = f
+    let freqs[b * 3 + j] = f
+
+    if j = 0
+      let vh = 0
+      meas tran vh avg v(vhold) from=$&ta to=$&tb
+      let vholds[b] = vh
     end
-    * The feedback delay, from the s1 crossing to the divider's rising edge through the s1 converter and the
-    * divider as the loop loads them, at vhold, which the model's calibration takes in place of the sum of the
-    * converter and divider benches' delays (those drive ideal edges into other loads). The divider's clock
-    * edge is the c1p edge in the 0.9 periods before fb, and the crossing the one before that. Timed at
-    * 0.85 V as well, it moved by about 1 ps at tt and ss.
-    if j = 3
+
+    * at vhold, the swing, the ring's current and the feedback delay, from the s1 crossing through the s1
+    * converter and the divider to fb's rising edge
+    if j = 2
+      let hi = 0
+      let lo = 0
+      let ir = 0
+      meas tran hi max v(s1p) from=$&ta to=$&tb
+      meas tran lo min v(s1p) from=$&ta to=$&tb
+      meas tran ir avg i(Vring) from=$&ta to=$&tb
+      let swings[b] = hi - lo
+      let iring[b] = -ir * 1e3
+
+      * the divider's clock edge is the c1p edge in the 0.9 periods before fb, and the crossing the one before
       let delay = 0
       if f > 0
         let half = v(vdd)[0] / 2
@@ -195,17 +201,13 @@ while b < band_last
         let tfb = 0
         let tclk = 0
         let tx = 0
-        meas tran tfb when v(fb)=$&half rise=1 td=15n
-        if tfb > 0
-          let clock_from = tfb - 0.9 * period
-          meas tran tclk when v(c1p)=$&half rise=1 td=$&clock_from
-          if tclk > 0
-            let cross_from = tclk - 0.9 * period
-            meas tran tx when v(s1p)=v(s1n) rise=1 td=$&cross_from
-            if tx > 0
-              let delay = 1e12 * (tfb - tx)
-            end
-          end
+        meas tran tfb when v(fb)=$&half rise=1
+        let clock_from = tfb - 0.9 * period
+        meas tran tclk when v(c1p)=$&half rise=1 td=$&clock_from
+        let cross_from = tclk - 0.9 * period
+        meas tran tx when v(s1p)=v(s1n) rise=1 td=$&cross_from
+        if tx > 0
+          let delay = 1e12 * (tfb - tx)
         end
       end
       if delay = 0
@@ -213,49 +215,32 @@ while b < band_last
       end
       let tfbs[b] = delay
     end
-    if j = 0
-      meas tran vh avg v(vhold) from=8n to=$&tstop
-      let vholds[b] = vh
-    end
-    * swing of one output and the ring's current at the middle of the fine range
-    if j = 1
-      meas tran hi max v(s1p) from=8n to=$&tstop
-      meas tran lo min v(s1p) from=8n to=$&tstop
-      meas tran ir avg i(Vring) from=8n to=$&tstop
-      let swings[b] = hi - lo
-      let iring[b] = -ir * 1e3
-    end
     let j = j + 1
   end
   let b = b + 1
 end
 
-* band table of the bands swept, and the count of runs that gave no frequency
+* band table and the count of runs that gave no figure
 echo "failed_runs = $&failed"
 foreach n 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   let b = $n
-  if b >= band_first
-    if b < band_last
-      let flow = freqs[b * 3]
-      let fmiddle = freqs[b * 3 + 1]
-      let fhigh = freqs[b * 3 + 2]
-      let fh = fhold[b]
-      let kv = (fhigh - flow) / 0.8
-      let vh = vholds[b]
-      let sw = swings[b]
-      let ir = iring[b]
-      echo "f_mhz_b{$n}_v045 = $&flow"
-      echo "f_mhz_b{$n}_v085 = $&fmiddle"
-      echo "f_mhz_b{$n}_v125 = $&fhigh"
-      echo "f_hold_mhz_b{$n} = $&fh"
-      echo "kvco_b{$n} = $&kv"
-      echo "vhold_v_b{$n} = $&vh"
-      let tf = tfbs[b]
-      echo "t_fb_ps_b{$n} = $&tf"
-      echo "swing_v_b{$n} = $&sw"
-      echo "iring_ma_b{$n} = $&ir"
-    end
-  end
+  let flow = freqs[b * 3]
+  let fhigh = freqs[b * 3 + 1]
+  let fh = freqs[b * 3 + 2]
+  let kv = (fhigh - flow) / 0.8
+  let vh = vholds[b]
+  let tf = tfbs[b]
+  let sw = swings[b]
+  let ir = iring[b]
+  echo "f_mhz_b{$n}_v045 = $&flow"
+  echo "f_mhz_b{$n}_v125 = $&fhigh"
+  echo "f_hold_mhz_b{$n} = $&fh"
+  echo "kvco_b{$n} = $&kv"
+  echo "vhold_v_b{$n} = $&vh"
+  echo "t_fb_ps_b{$n} = $&tf"
+  echo "swing_v_b{$n} = $&sw"
+  echo "iring_ma_b{$n} = $&ir"
 end
+rusage time
 .endc
 .end
