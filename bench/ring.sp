@@ -100,8 +100,9 @@ Cw_c3n c3n 0 4f
 .option method=trap abstol=1e-10 vntol=1e-5
 .option klu
 * With the ring held at its start levels, gmin stepping took 300 to 550 Newton iterations for the operating
-* point and source stepping alone about 230.
-.option noopiter gminsteps=0 srcsteps=20
+* point and source stepping alone about 250. Source stepping in 20 steps failed at ff, and ngspice's
+* transient operating point that follows it ran for minutes.
+.option noopiter gminsteps=0
 
 .control
 let levels = vector(2)
@@ -215,6 +216,8 @@ while b < 16
       end
       let tfbs[b] = delay
     end
+    * Drop the run's vectors, because every vector lookup slows down as the runs pile up (12 s of 60 at tt).
+    destroy all
     let j = j + 1
   end
   let b = b + 1
