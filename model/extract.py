@@ -45,23 +45,27 @@ def band_table_from_print(log_text):
 def ring_bands(figures, log_text, vhold):
     """f_hold and Kvco of each band in Hz and Hz/V.
 
-    The ring deck's own f_hold_mhz_bNN and kvco_bNN are used when it prints all of them. Otherwise
-    they come from its frequencies at 0.45, 0.85 and 1.25 V: Kvco = (f_1.25 - f_0.45) / 0.8 and
-    f_hold = f_0.45 + (f_0.85 - f_0.45) (vhold - 0.45) / 0.4."""
+    The ring deck's own f_hold_mhz_bNN and kvco_bNN are used when it prints any of them, and then every
+    band must have both. Otherwise they come from an fbot, fmid and ftop table at 0.45, 0.85 and 1.25 V:
+    Kvco = (f_1.25 - f_0.45) / 0.8 and f_hold = f_0.45 + (f_0.85 - f_0.45) (vhold - 0.45) / 0.4. A band
+    with a frequency or gain that is not above zero raises FitError."""
     ring = figures.get("ring", {})
     names = [(f"f_hold_mhz_b{band:02d}", f"kvco_b{band:02d}") for band in range(BANDS)]
     if any(name in ring for pair in names for name in pair):
         hold = [need(figures, "ring", pair[0]) * 1e6 for pair in names]
         kvco = [need(figures, "ring", pair[1]) * 1e6 for pair in names]
-        return hold, kvco
-    table = band_table_from_print(log_text)
-    hold, kvco = [], []
-    for bottom, middle, top in table:
-        if min(bottom, middle, top) <= 0:
-            raise FitError("a band of the ring deck did not oscillate")
-        kvco.append((top - bottom) / (FINE_LEVELS[2] - FINE_LEVELS[0]) * 1e6)
-        slope = (middle - bottom) / (FINE_LEVELS[1] - FINE_LEVELS[0])
-        hold.append((bottom + slope * (vhold - FINE_LEVELS[0])) * 1e6)
+    else:
+        hold, kvco = [], []
+        for band, (bottom, middle, top) in enumerate(band_table_from_print(log_text)):
+            if min(bottom, middle, top) <= 0:
+                raise FitError(f"band {band} of the ring deck did not oscillate")
+            kvco.append((top - bottom) / (FINE_LEVELS[2] - FINE_LEVELS[0]) * 1e6)
+            slope = (middle - bottom) / (FINE_LEVELS[1] - FINE_LEVELS[0])
+            hold.append((bottom + slope * (vhold - FINE_LEVELS[0])) * 1e6)
+    for band, (frequency, gain) in enumerate(zip(hold, kvco)):
+        if frequency <= 0 or gain <= 0:
+            raise FitError(f"band {band} of the ring deck gave f_hold {frequency / 1e6:.6g} MHz and "
+                           f"Kvco {gain / 1e6:.6g} MHz/V, not both above zero")
     return hold, kvco
 
 

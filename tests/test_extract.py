@@ -74,6 +74,24 @@ def test_ring_deck_band_figures_are_preferred():
         extract.fit_from_figures("tt", values, "")
 
 
+@pytest.mark.parametrize("name, value", [("f_hold_mhz_b05", 0.0), ("f_hold_mhz_b05", -410.0), ("kvco_b05", 0.0),
+                                         ("kvco_b05", -90.0)])
+def test_ring_deck_band_figure_not_above_zero_fails(name, value):
+    values = figures()
+    for band in range(16):
+        values["ring"][f"f_hold_mhz_b{band:02d}"] = 400.0 + 40 * band
+        values["ring"][f"kvco_b{band:02d}"] = 90.0
+    values["ring"][name] = value
+    with pytest.raises(FitError, match="band 5"):
+        extract.fit_from_figures("tt", values, "")
+
+
+@pytest.mark.parametrize("old, new", [("4.600000e+02", "3.700000e+02"), ("4.200000e+02", "0.000000e+00")])
+def test_band_table_with_no_gain_or_no_oscillation_fails(old, new):
+    with pytest.raises(FitError, match="band 0"):
+        extract.fit_from_figures("tt", figures(), TABLE.replace(old, new, 1))
+
+
 @pytest.mark.parametrize("bench, name", [("pulse_gen", "step_ps"), ("injection", "beta_late"), ("pfd", "window_delay_ps")])
 def test_missing_or_failed_figure_fails(bench, name):
     values = figures()

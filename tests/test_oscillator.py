@@ -1,12 +1,18 @@
+import math
+from pathlib import Path
+
 import pytest
 
+from bench.ring import ring_summary
 from bench_figures import figure
-from figil.spice import sim_bench
+from figil.spice import SimulationError, figures, sim_bench
+
+CASES = Path(__file__).parent / "cases"
 
 
 @pytest.fixture(scope="module")
 def ring():
-    # the ring sweep of every band at 0.45, 0.85 and 1.25 V, loaded as in the loop (bench/ring.sp)
+    # every band at 0.45 V, its vhold and 1.25 V, loaded as in the loop (bench/ring.sp)
     return sim_bench("ring")
 
 
@@ -27,7 +33,7 @@ def test_every_band_oscillates(ring):
 
 @pytest.mark.bench
 @pytest.mark.parametrize("name", [
-    # listed miss: band 0 swings 0.343 V at tt (signoff/pending)
+    # listed miss: band 0 swings 0.340 V at vhold at tt (signoff/pending)
     pytest.param("swing_min_v", marks=pytest.mark.xfail(reason="band 0 swing under 0.35 V, listed in signoff/pending")),
     "swing_max_v",
 ])
@@ -41,9 +47,34 @@ def test_kvco_in_sane_band(ring):
 
 
 @pytest.mark.bench
-def test_band_code_raises_frequency(ring):
-    middle = [figure(ring, f"f_mhz_b{band:02d}_v085") for band in range(16)]
-    assert all(lower < higher for lower, higher in zip(middle, middle[1:]))
+@pytest.mark.parametrize("name", ["f_mhz_b{band}_v045", "f_hold_mhz_b{band}", "f_mhz_b{band}_v125"])
+def test_band_code_raises_frequency(ring, name):
+    frequencies = [figure(ring, name.format(band=f"{band:02d}")) for band in range(16)]
+    assert all(lower < higher for lower, higher in zip(frequencies, frequencies[1:]))
+
+
+def test_ring_summary_of_a_complete_band_table():
+    summary = ring_summary(figures((CASES / "ring_bands_complete.txt").read_text()))
+    assert summary["f_min_mhz"] == pytest.approx(361.629, abs=1e-3)
+    assert summary["f_max_mhz"] == pytest.approx(1025.94, abs=1e-2)
+    assert summary["overlap_mhz"] > 0
+
+
+def test_ring_summary_fails_on_a_failed_band():
+    with pytest.raises(SimulationError, match="1 runs"):
+        ring_summary(figures((CASES / "ring_bands_failed_band.txt").read_text()))
+
+
+@pytest.mark.parametrize("name, value", [("f_mhz_b06_v125", 0.0), ("kvco_b06", -730.0), ("t_fb_ps_b06", math.nan),
+                                         ("f_hold_mhz_b06", None), ("failed_runs", None)])
+def test_ring_summary_fails_on_a_missing_or_bad_band_figure(name, value):
+    table = figures((CASES / "ring_bands_complete.txt").read_text())
+    if value is None:
+        del table[name]
+    else:
+        table[name] = value
+    with pytest.raises(SimulationError):
+        ring_summary(table)
 
 
 @pytest.mark.bench
