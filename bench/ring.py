@@ -25,7 +25,8 @@ def ring_summary(figures):
     if failed is None or not math.isfinite(failed):
         raise spice.SimulationError("the ring sweep printed no count of failed runs")
     if failed > 0:
-        raise spice.SimulationError(f"{failed:.0f} runs of the ring sweep gave no frequency or feedback delay")
+        raise spice.SimulationError(f"the ring sweep printed failed_runs = {failed:.0f}, "
+                                    "a run with no frequency or feedback delay")
 
     def column(key):
         values = []
@@ -59,10 +60,8 @@ def run_ring(body, corner, folder):
     ring.log in the folder."""
     text = spice.run(spice.compose(body, corner, "ring block bench"), folder, "ring_bands", minutes=30)
     found = spice.figures(text)
-    table = {key.format(band=f"{band:02d}"): found[key.format(band=f"{band:02d}")]
-             for band in range(BANDS) for key in COLUMNS if key.format(band=f"{band:02d}") in found}
-    if "failed_runs" in found:
-        table["failed_runs"] = found["failed_runs"]
+    names = [key.format(band=f"{band:02d}") for band in range(BANDS) for key in COLUMNS] + ["failed_runs"]
+    table = {name: found[name] for name in names if name in found}
     summary = ring_summary(table)
     lines = [f"{key} = {value:.8g}" for key, value in table.items()]
     lines += ["* the whole sweep"] + [f"{key} = {value:.8g}" for key, value in summary.items()]
