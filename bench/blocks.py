@@ -17,7 +17,7 @@ from model import analysis, extract  # noqa: E402
 from model.fit import FitError  # noqa: E402
 
 ROOT = spice.ROOT
-# four decks at once (the ring sweep counts as one, though it runs as four)
+# four decks at once
 RUNS_AT_ONCE = 4
 LOGIC = ROOT / "bench" / "logic" / "run.py"
 

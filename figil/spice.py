@@ -173,7 +173,8 @@ def sim(bench, corner="tt", config="signoff/figil.toml", samples=0, minutes=60):
     if done.returncode != 0:
         raise SimulationError(f"signoff sim {bench} --corner {corner} failed: {(done.stdout + done.stderr)[-2000:]}")
     runs = ROOT / "build" / "signoff" / f"{Path(config).stem}.sim.{bench}" / "spec" / bench
-    logs = sorted(runs.glob(f"{corner}*/run.log"))
+    # a deck bench's ngspice output is run.log, a command bench's printed figures are command.log
+    logs = sorted(runs.glob(f"{corner}*/run.log")) or sorted(runs.glob(f"{corner}*/command.log"))
     if not logs:
         raise SimulationError(f"signoff sim {bench} left no run log under {runs}")
     return {log.parent.name: figures(log.read_text()) for log in logs}

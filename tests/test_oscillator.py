@@ -5,7 +5,7 @@ import pytest
 
 from bench.ring import ring_summary
 from bench_figures import figure
-from figil.spice import ROOT, SimulationError, figures, signoff_sim, sim_bench
+from figil.spice import SimulationError, figures, sim_bench
 
 CASES = Path(__file__).parent / "cases"
 
@@ -13,12 +13,7 @@ CASES = Path(__file__).parent / "cases"
 @pytest.fixture(scope="module")
 def ring():
     # every band at 0.45 V, its vhold and 1.25 V, loaded as in the loop (bench/ring.sp)
-    # A command bench leaves no run.log for sim_bench, so the table is read from the ring.log that
-    # bench/ring.py writes in its run folder.
-    done = signoff_sim("ring")
-    if done.returncode != 0:
-        raise SimulationError(f"signoff sim ring --corner tt failed: {(done.stdout + done.stderr)[-2000:]}")
-    return figures((ROOT / "build" / "signoff" / "figil.sim.ring" / "spec" / "ring" / "tt" / "ring.log").read_text())
+    return sim_bench("ring")
 
 
 @pytest.fixture(scope="module")
