@@ -337,23 +337,44 @@ def shift_for(fb, first_pfd, error):
 def preset_in_lock(corner, fit, netlist_text, folder):
     """The short run's vctrl and reference shift.
 
-    An open-loop run with injection at the fitted vctrl places the ring as the locked loop holds it, where the
-    pulses' own pull is part of its frequency, and the fitted Kvco corrects vctrl for F_OUT. A second run at that
-    vctrl starts exactly as the short run does, so its divider edges give the shift. Both run at the short run's
-    time step: at 50 points a cycle the free-running ring ran 1100 ppm slower than at 200, and injection moved
-    it by 940 ppm against 240. A secant through a third run brought the ss preset from 687 to 12 ppm, but the
-    ss short run still ran away from zero (the trim, not the preset, sets where injection holds the ring), so
-    it was taken out again for the time it cost."""
-    first = Preset(fit.band, fit.trim, fit.vctrl)
-    hz_first, _, _, spent_first = open_loop(corner, first, netlist_text, folder / "open_fitted", inject=True,
-                                            steps_per_cycle=SHORT.steps_per_cycle)
-    preset = Preset(fit.band, fit.trim, first.vctrl + (F_OUT - hz_first) / fit.kvco_hz_per_v)
-    hz_lock, pfd_delay, fb, spent_lock = open_loop(corner, preset, netlist_text, folder / "open_lock", inject=True,
-                                                   cycles=4, steps_per_cycle=SHORT.steps_per_cycle)
+    Two open-loop runs without injection place the free-running ring, whose frequency is linear in vctrl: the
+    first at the fitted vctrl, the second a fitted-Kvco step away, and the secant through both sets vctrl where
+    the ring runs at F_OUT (1 + t_inj / T_REF), so that an aligned pulse's own move t_inj holds it to the
+    reference. A run with injection there gives the ring's frequency as the pulses leave it over the counted
+    cycles, and half a fitted-Kvco step corrects vctrl for that: without it the ss ring ran 1408 ppm fast and
+    the short run's offset moved away from zero, and with a whole step the ss and ff offsets ran through zero
+    to +25 and +23 ps, past where they started. A last run with injection at that vctrl starts
+    exactly as the short run does, so its divider edges give the shift. With injection on in the placing runs
+    the pulses pulled the ring: at ff a 19 mV step moved it by a quarter of what Kvco gives and the next 28 mV
+    by 1.3 times, and a secant through such runs put it 3900 ppm slow. Every run counts four reference cycles at
+    the short run's time step: at 50 points a cycle the free-running ring ran 1100 ppm slower than at 200."""
+    kvco = fit.kvco_hz_per_v
+    target = F_OUT * (1 + fit.fit.injection_offset_s / T_REF)
+    vctrl, hz, spent = [fit.vctrl], [], 0.0
+    for run in ("open_fitted", "open_secant"):
+        found, _, _, cost_of = open_loop(corner, Preset(fit.band, fit.trim, vctrl[-1]), netlist_text, folder / run,
+                                         cycles=4, steps_per_cycle=SHORT.steps_per_cycle)
+        hz.append(found)
+        spent += cost_of["cpu"]
+        slope = kvco
+        if len(hz) == 2 and vctrl[1] != vctrl[0]:
+            slope = kvco * min(max((hz[1] - hz[0]) / (vctrl[1] - vctrl[0]) / kvco, 0.5), 2.0)
+        vctrl.append(vctrl[-1] + (target - hz[-1]) / slope)
+    for run in ("open_injected", "open_lock"):
+        found, pfd_delay, fb, cost_of = open_loop(corner, Preset(fit.band, fit.trim, vctrl[-1]), netlist_text,
+                                                  folder / run, inject=True, cycles=4,
+                                                  steps_per_cycle=SHORT.steps_per_cycle)
+        hz.append(found)
+        spent += cost_of["cpu"]
+        if run == "open_injected":
+            vctrl.append(vctrl[-1] + 0.5 * (F_OUT - found) / kvco)
+    preset = Preset(fit.band, fit.trim, vctrl[3])
     shift = shift_for(fb, SHORT.first_edge * T_REF + pfd_delay, SHORT_STEP)
-    return preset, shift, {"open_error_ppm": (hz_first / F_OUT - 1) * 1e6, "preset_error_ppm": (hz_lock / F_OUT - 1) * 1e6,
-                           "vctrl_fitted": first.vctrl, "vctrl_lock": preset.vctrl,
-                           "open_cpu_s": spent_first["cpu"] + spent_lock["cpu"]}
+    return preset, shift, {"open_error_ppm": (hz[0] / target - 1) * 1e6, "secant_error_ppm": (hz[1] / target - 1) * 1e6,
+                           "free_slope_mhz_per_v": slope / 1e6, "injected_error_ppm": (hz[2] / F_OUT - 1) * 1e6,
+                           "preset_error_ppm": (hz[3] / F_OUT - 1) * 1e6,
+                           "vctrl_fitted": vctrl[0], "vctrl_secant": vctrl[1], "vctrl_free": vctrl[2],
+                           "vctrl_lock": vctrl[3], "open_cpu_s": spent}
 
 
 def whole_controls(plan, at, vdd):

@@ -66,5 +66,6 @@ meas tran ta when v(s0p)=v(s0n) rise=1 td=6n
 meas tran tb when v(s0p)=v(s0n) rise=5 td=6n
 let freq_mhz = 4e-6 / (tb - ta)
 echo "freq_mhz = $&freq_mhz"
+rusage time tranpoints
 .endc
 .end
