@@ -23,8 +23,8 @@ whether that test exists in the project now.
      - blocks the product
      - ``inj`` is AC-coupled by pulse_gen through a MIM capacitor onto a rest level near 2/3 vdd and rises to
        about the output common mode plus 1.1 V during the pulse.
-     - ``bench/injection.sp`` (switch resistance and injection strength), ``bench/pulse_gen.sp`` (rest and peak
-       levels)
+     - ``bench/injection_sweep.sp`` (switch resistance), ``bench/injection.sp`` (injection strength),
+       ``bench/pulse_gen.sp`` (rest and peak levels)
      - yes, run at tt, ss and ff
    * - 2
      - The early/late flop samples the s1 converter output against the pulse centre, so calibration balances
@@ -67,7 +67,7 @@ whether that test exists in the project now.
      - wrong clock with lock asserted
      - a reference-loss detector clocked by the divider clears lock, mode and inj_en and turns the pump off
        through ``pump_en``
-     - cocotb reference-stop case and the Icarus reset test; ``bench/charge_pump.sp`` shows ``pump_en`` holding
+     - cocotb reference-stop case and the Icarus reset test; ``bench/charge_pump_steps.sp`` shows ``pump_en`` holding
        vctrl
      - yes (cocotb ``reference_stops``, the reset test)
    * - 7
@@ -82,7 +82,7 @@ whether that test exists in the project now.
      - misses the bandwidth rows
      - pump current scales with N through N unit cells; Kvco within 10% of 100 MHz/V; the model reports the
        exact unity-gain frequency
-     - ``bench/charge_pump.sp`` (5:6:7 scaling); blocks bench bandwidth rows at every corner
+     - ``bench/charge_pump_steps.sp`` (5:6:7 scaling); blocks bench bandwidth rows at every corner
      - pump bench yes; blocks bench no
    * - 9
      - The closed transistor loop over 2.5 us needs 0.3 to 0.4 million time points, near 9 to 17 minutes a

@@ -44,43 +44,15 @@ Whole loop out of CI's time
    whole loop is ``make loop-whole``.
 
 Ring deck over its time under CI's load
-   In a clean-clone ``.ci/run`` of 7ccb868, about 17 simulation jobs shared the 8 cores from the start: the loop
-   bench's fits at three corners (two decks each), figil's ring bench and the quad bench's samples, ring_core's
-   ring bench at three corners and three pytest workers. The loop bench's ring deck, 17 to 19 minutes at tt
-   beside four other jobs, passed its 30-minute limit at every corner, and the run was stopped there. Each block deck now has 60
-   minutes and the loop and blocks benches 90, as limits on a stuck run only. The work was cut too: the settling
-   and short runs of the loop bench now run side by side, the quick checks of the ten block decks that the
-   blocks bench runs read that bench's logs (one run of each deck for the fit and the checks, shared with a
-   sign-off run in the same tree through the deck cache), ring_core's configuration runs only the top of each
-   band (``bench/ring_top.sp``), and CI gives the tests and that configuration a lower priority than figil's.
+   With about 17 simulation jobs on 8 cores, the loop bench's ring deck took 17 to 19 minutes at tt and passed
+   its 30-minute limit at every corner (clean-clone ``.ci/run`` of 7ccb868). Each ngspice run now has a limit
+   for a stuck run only, and the ring deck was cut to the figures that its readers use (below, under Block
+   decks over the processor budget).
 
-Starved checks at the lower priority
-   In the next clean-clone run (62c67d8, 100 minutes), the ring_core bench of the quick checks and ring_core's
-   configuration ran at nice 10 beside figil's sign-off and passed signoff's default 30 minutes a run: four
-   quick checks failed and range_high_drawn's schematic item gave no value. Both benches then had 90 minutes;
-   the ring_core bench is gone since (its checks read the ring sweep) and CI runs everything at one priority.
-
-Quad samples and the ff settling run over CI's time
-   In the same run each of the quad bench's 33 decks (30 mismatch samples at tt, the nominal at three corners)
-   took about 15 minutes of processor time: a 14 ns run of the ring with every converter and buffer needs 23
-   Newton iterations a point and about 1.3 ps a step (ngspice's rusage on a 3 ns copy of a sample deck, run
-   alone), against 3.5 iterations a point in the loop decks. With the converters, buffers, divider and flop
-   taken out, ring_core and replica_bias alone needed the same 23 iterations a point over 8 ns, so the load is
-   the ring's in this deck's conditions, not its loads'. Tighter absolute tolerances, KLU and a larger
-   iteration limit left it unchanged, and the gear method cut the iterations by a quarter. The step limit
-   was the cause: the deck capped the step at 4 ps, and with a 10 ps cap the 3 ns copy took 470 points at
-   13 iterations a point against 2110 at 23. The whole nominal tt deck and the first mismatch sample, rerun
-   at 10 ps with signoff's start-up file, gave spacing errors within 0.02 degree (0.08 ps) of the 4 ps runs
-   of that CI run and the converter delay within 0.13 ps, in 2.7 to 3.2 minutes with two runs at once. The
-   quad bench now steps at 10 ps. ``signoff sim signoff/figil.toml quad --corner tt`` on 68f7633 ran all 31
-   tt runs in 18.6 minutes (135 minutes of processor time, 4.3 a run against about 15) and gave 3 sigma spans
-   of -21.86 to 17.99, -20.39 to 19.73 and -18.73 to 21.44 degrees, against -21.9 to 18.0, -20.4 to 19.7 and
-   -18.7 to 21.5 at 4 ps. With the loop
-   bench's settling run at ff still running at 43 minutes, the ff loop bench passed its 90 minutes and was
-   stopped, and the whole run was stopped after 132 minutes. The quad deck's solver load was the well junction's model (below). Run alone
-   on the cached fit (``signoff sim signoff/figil.toml loop --corner ff`` on 7cb1585), the ff settling run
-   took 36 minutes of processor time, 24.9 ms a point, and missed lock by its drift: 6.09 ps over the last
-   20 cycles against 5, with the frequency 7.6 ppm off.
+Quad samples at a 4 ps step
+   Each quad deck took about 15 processor minutes at a 4 ps step cap, 23 Newton iterations a point. At a
+   10 ps cap the spacing errors moved by under 0.02 degree and a deck took 4.3 processor minutes, and with
+   the well junction below mended 24 s for the nominal tt deck. The quad bench steps at 10 ps.
 
 Well junction stalling every ring deck
    The clean-clone ``.ci/run`` of 4100b9e ended after 98 minutes with exit 1: the ring_core bench of the
@@ -98,48 +70,14 @@ Well junction stalling every ring deck
    against 0.033 degree (``signoff sim signoff/figil.toml quad --corner tt --samples 0``, schematic). The
    ring deck, whose options already loosened the absolute tolerances, was not slowed by it.
 
-CI over its hour in the run of 4db1373
-   That run took 71 minutes against 60: figil's spec stage 64 (its fits about 27 with 26 simulation jobs on
-   8 cores, then the settling run, 24 to 33 minutes of analysis time) and its two faults 6.8 after it. Three
-   changes cut the load ahead of the settling runs and the settling runs' own work. ring_core's configuration
-   swept all 16 bands at 1.25 V for a row that reads the highest frequency, 13 to 20 minutes a corner under
-   that load; it now runs band 15, the fastest, alone (1276 MHz at ff, as in the sweep), and figil's ring
-   sweep still holds the bands' order. ``make test`` and the other configurations start only once figil's
-   three fits are written, so they take the cores that the settling and short runs leave and read the tt
-   block decks from the deck cache. The settling run leaves out the output path (below, in the ff drift
-   entry), which pays for its finer step.
-
-   Not enough: the clean-clone run of 22a224b took 67 minutes. The fits still took about 24 minutes, since
-   the three corners' block decks (seven runs a corner with the ring sweep's four) and the quad samples are
-   most of the load, and the settling runs at 100 points a ring cycle took 32 to 34 minutes after them,
-   1897 to 1999 s of ngspice's analysis time against 1507 to 1632 s in the loop runs of signoff sim with
-   fewer runs beside them; the faults took 6.2 minutes. pytest, started after the fits, ran in 66 s. Trying
-   the default tolerances against 100 pA and 10 uV on the pulse_gen and charge_pump decks, as composed by that
-   run at tt and run alone, changed neither's time (302 against 303 s, 297 against 285 s), so the block decks
-   are not held up by Newton as the loop deck was.
-
-   Three more cuts followed. The settling run starts from the model's lock vctrl, held until hold opens
-   before the pump's first cycle, with the 150 ps phase error: fallback takes the error through zero within
-   nine cycles, injection starts at cycle 12 in place of 40, and the jump stays 1.1 us after injection (120
-   reference cycles against 148). Acquisition from vhold is left to the model; the settling runs of the
-   22a224b run, on the same cells, acquired from vhold at every corner. The run steps at 70 points a ring cycle: the 8 to 11 ps scatter of the reference path at 50
-   points came with the output path in the deck, and without it the ff settling deck of the 22a224b run,
-   cut to 300 ns with injection from 104 ns and run outside signoff on its header, moved that delay by 1.7 ps
-   peak to peak at 50 points, 0.15 ps at 70 and 0.25 ps at 100, with 11793, 15353 and 21487 time points. The mean delay sat 10 ps later at 50 points and 7 ps later at 70 than at 100. In the
-   loop runs of ``signoff sim signoff/figil.toml loop`` at the three corners side by side, on the block decks
-   of that CI run from the deck cache, the settling runs took 1162, 1085 and 1304 s of analysis time at tt,
-   ss and ff against 1957, 1897 and 2040 in CI, and locked with 0.20, 0.13 and 0.13 ps of drift. The fit no
-   longer runs the converter and divider benches: the model takes the feedback delay from the ring deck, and
-   the two decks run only as the quick checks' own benches at tt (341 processor seconds a corner saved). The
-   clean-clone run of 53ac4e4 took 56 minutes: fits 18.6 to 20.3 minutes, settling runs of 1196 to 1374 s of
-   analysis time (drift 0.20, 0.13 and 0.13 ps), the ff short run ending the spec stage at 48.6 minutes, and
-   the faults 7.5 minutes, the filter fault's pump deck taking 407 to 439 s at the three corners against 323
-   to 359 s in the run of 22a224b.
-   The clean-clone run of d2b114a, the same code with ``../shared`` beside the clone, gave the same figures
-   in 60 minutes and 10 s: its fits took 21.3 to 24.1 minutes and the ff short run ended the spec stage at
-   51.8. Counting the ring's frequency in the short run's first open-loop run over four reference cycles in
-   place of six would save about 100 s on that chain, but at ff that count read 497 ppm above the six-cycle
-   count (the ring's frequency still moves in the first cycles with injection on), so it was not taken.
+Block decks over the processor budget
+   The block decks took about 27 processor minutes a corner for some twenty fitted numbers, and two benches
+   fitted three corners each. A deck cache under ``build/`` shared their logs between benches, so the
+   quick checks and a fault's copy read results that another run had made, and the filter fault's rerun
+   read twelve logs of the unfaulted design. The cache, its lock files and the waits on it are gone: every
+   bench runs each deck that it fits or prints in its own folder, and each fit deck measures only what the
+   fit and its quick check read, with the sweeps that no fit reads moved to ``*_sweep`` benches that
+   ``make sweep-NAME`` runs.
 
 Device bypass
    ngspice's device bypass (``.option bypass=1``) cut the analysis time of the ff settling deck above by 23%
@@ -234,11 +172,6 @@ Feedback path slower in the loop than its block benches at ss
    three trim steps; the loaded feedback delay is kept because it is the loop's own path (within 7 ps of the
    loop deck at ss) and it brought the ss short run to the right sign. Not mended: the reference path's and the flop's
    delays in the loop were not timed at tt or ff (step_agreement stays on the pending list).
-
-Deck cache missed in another tree
-   The block deck cache's key held signoff's start-up file, which names the tree's root (ngspice's sourcepath),
-   so a fault's copy and another clone ran every block deck again. The key now reads the root as ``$ROOT``; the
-   30 logs of the clean-clone run of 62c67d8 matched their old keys and were read under the new ones.
 
 Preset dropped by the transient start
    The whole deck's operating point fails by gmin and source stepping, and ngspice's transient start then drops

@@ -99,8 +99,10 @@ cycles before 1.22 us, 1.1 us after injection starts, at 70 points a ring cycle.
 to the model; the settling runs of the CI run of 22a224b, on the same cells, acquired from vhold at every corner
 (drift 0.18, 0.43 and 0.16 ps). It leaves out the output path (the converters on s0, s2 and s3 and the
 out_buffers), which behind the stand-in's outputs acts on nothing that the loop sees, and counts the ring's
-cycles on c1p. The short run has every block as transistors, at 200 points a cycle. Two open-loop runs with
-injection on place vctrl where the ring runs at 700 MHz, and the run starts with the divider 40 ps ahead of the reference, a priming reference edge a
+cycles on c1p. The short run has every block as transistors, at 200 points a cycle. Four open-loop runs place vctrl: two
+without injection put the free-running ring, by a secant, where an aligned pulse holds it at 700 MHz, one with
+injection corrects that by one Kvco step for the pulses' pull, and the last starts as the short run does and
+gives the reference's shift. The run starts with the divider 40 ps ahead of the reference, a priming reference edge a
 period before the first, injection on and the pump lowered. It checks one divider edge a reference cycle and seven
 output edges a divider cycle, and that the offset moves toward zero, measures spur, period jitter and power over
 six cycles, and then delays the reference by 2.5 ns and follows the change to fallback for four cycles.
@@ -108,17 +110,16 @@ six cycles, and then delays the reference by 2.5 ns and follows the change to fa
 the right sign. figil_ctrl is not in these decks yet; their control bits come from bench sources that follow its
 sequence.
 
-The block decks that the fit reads run once a corner and tree: the blocks bench keeps each deck's log under
-`build/deck_cache/`, named by a hash of all that the run reads (the deck, signoff's corner header, the cells it
-reaches, the start-up file and ngspice's version), and the loop bench, the ring bench (`bench/ring.py`, which
-runs `bench/ring.sp` this way) and a fault's copy read the log where it exists, or wait while another bench
-makes it. The ring sweep, the longest of them, runs as four runs of four bands side by side, and the blocks
-bench computes the range, overlap, gain and swing of all 16 bands from their band tables.
+Every bench stands alone: the blocks bench and the loop bench each run every block deck that their fit reads,
+in their own run folder, the ring bench runs `bench/ring.sp` itself,
+and a fault's rerun recomputes everything that it reads. Each fit deck measures only what the fit and its quick
+check read. The sweeps that the datasheet wants and no fit reads are benches of their own, named `*_sweep`,
+which no row reads and `make sweep-NAME CORNER=...` runs (for example `make sweep-pulse_gen_sweep`). Every
+ngspice run that a command bench makes prints its processor seconds and time points, and the blocks, loop and
+ring benches print their totals (`processor_s`, `points`).
 
 The tests are the measurement code's and the model's tests, the logic bench's own checks and the block benches'
-quick checks, each bench once at tt. The quick checks of the eight block decks that the fit reads (the ring
-sweep among them) take their figures from one `signoff sim signoff/figil.toml blocks --corner tt` run; the
-converter, divider, output buffer and reference buffer run their own bench:
+quick checks, each bench once at tt through its own `signoff sim` run:
 
     make test
 
