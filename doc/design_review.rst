@@ -320,3 +320,125 @@ open with the run that will show its fix.
      - figures restated from this state's sign-off run
      - README
      - yes
+
+Review of the self-calibrating loop
+-----------------------------------
+
+The loop with its logic and model was reviewed after a clean-clone CI run, with the cells read as netlists, the
+quad bench's mismatch samples read edge by edge and figil_ctrl run under Icarus with planted mutants (findings
+23 to 37), and the plan's changes after it were read once more (38 to 42). The last column gives the state of
+the fix in this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 18 12
+
+   * - #
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - 23
+     - Benches shared block deck logs through a cache under ``build/``, so a fault's rerun read the unfaulted
+       design's logs.
+     - no cache, lock or wait; each bench runs every deck that it fits or prints in its own folder
+     - clean-clone CI with no ``deck_cache``; each fault's log lists its own ngspice runs
+     - fixed
+   * - 24
+     - The block decks cost about 27 processor minutes a corner, so CI could not end on a 2-core machine.
+     - each fit deck measures only what the fit and its quick check read; sweeps are ``*_sweep`` benches
+     - ``.ci/run`` under ``/usr/bin/time -v``, recorded in the README
+     - fixed
+   * - 25
+     - A failed ring band stored 0 MHz and passed range_low.
+     - any failed, zero or missing band fails the ring bench and the fit
+     - quick checks on a complete and a failed band table
+     - fixed
+   * - 26
+     - Measures reused inside deck loops kept the previous pass's value.
+     - each vector cleared before its measure; any failed measure not listed under ``* may fail:`` fails the run
+     - the block decks at three corners
+     - fixed
+   * - 27
+     - The converter's edge spread (20.8 ps one sigma) misses the spacing rows by five times.
+     - one fully differential converter a stage with matched stages, delay at most 150 ps
+     - quad bench
+     - open
+   * - 28
+     - out_buffer's delay spread is 2.7 ps one sigma against 1.4 ps.
+     - larger output devices
+     - quad bench
+     - open
+   * - 29
+     - Power has no room for the converter fix (pulse_gen 1.05 mW against 0.3 mW).
+     - CMOS delay cells in pulse_gen, lighter dummies, gated hold buffer
+     - loop bench ``power_mw``
+     - open
+   * - 30
+     - The model's step response cancels every static term, so it cannot show the transistors' rest offset.
+     - static terms in the model, compared in absolute picoseconds from the short run's preset
+     - loop bench ``step_error_pct``
+     - open
+   * - 31
+     - The injection strength is fitted where the loop does not run.
+     - the injection bench drives the switch through pulse_gen's network at the searched band and vctrl
+     - blocks bench ``beta`` beside the short run's decay
+     - open
+   * - 32
+     - Calibration's tie-break and retry are never exercised.
+     - exact codes and directed late counts in the logic bench
+     - logic bench and its fault
+     - open
+   * - 33
+     - vctrl runs 0.47 V when the reference stops.
+     - stop the pump within three divider edges of a missing reference edge
+     - logic bench reference-stop case
+     - open
+   * - 34
+     - Releasing a forced trim keeps injection on; ``hold`` can glitch.
+     - releasing a force calibrates again; hold and the force multiplexers from registers
+     - logic bench directed cases
+     - open
+   * - 35
+     - The settling run replaces retime_ff by its input load.
+     - keep the transistor flop, or list the stand-in
+     - settling deck
+     - open (listed as ``loop_logic`` work)
+   * - 36
+     - One expected failure covered the whole converter quick check; parts not built were missing from the
+       pending list.
+     - only delay and power are listed misses; every part not built is listed
+     - ``tests/test_converters.py``; ``signoff/pending``
+     - fixed
+   * - 37
+     - The transistor flop reads late at every strobe of the judged window at all three corners, so the
+       figures are not judged after calibration.
+     - judge the loop at the code that figil_ctrl's calibration reaches on transistors
+     - loop bench ``late_fraction`` at the code and its neighbours
+     - open (``loop_logic``)
+   * - 38
+     - A reference-stop bound of 0.1 V cannot be met by a divider-clocked detector.
+     - the bound is three divider periods' charge (0.19 V, 0.37 V in fallback)
+     - logic bench
+     - open
+   * - 39
+     - The logic cannot calibrate inside either CI loop run.
+     - the runs preload figil_ctrl's state from a bench wrapper
+     - loop bench with d_cosim
+     - open (``loop_logic``)
+   * - 40
+     - Later work allowed 60 minutes, which undoes the processor budget.
+     - 200 processor minutes for every later work, with 15 kept for the extracted ring, 10 for the flow and 15
+       for the noise benches
+     - README's CI record
+     - in force
+   * - 41
+     - Open runs place vctrl, not the loop's rest, so the late fraction there misplaces the trim.
+     - read the late fraction in a closed loop, or with a vctrl placement error under 2 mV
+     - loop bench
+     - open
+   * - 42
+     - A correction taken from the loop run it is compared with cannot fail.
+     - corrections from block benches only
+     - loop bench
+     - open

@@ -79,6 +79,19 @@ Block decks over the processor budget
    fit and its quick check read, with the sweeps that no fit reads moved to ``*_sweep`` benches that
    ``make sweep-NAME`` runs.
 
+   Cutting them found four measurement faults. The ring deck counted each band while the bias network still
+   rang after the start, up to 0.28% off the settled frequency; each band run now starts on the ring's own
+   cycle and reads within 0.12% of a 25 to 50 ns settled run. replica_bias took vhold as the average over
+   380 to 400 ns, still 0.56 mV above the settled value at tt because of the filter's 100 ns zero; it now reads
+   the held operating point, which lengthened the hold settling time (89.2 ns at tt, 163.3 ns at ss). The
+   retime_ff offsets left a 3 ps gap just where the flop's threshold falls at every corner; they now step by
+   1 ps there and a quick check requires the band between the two levels to be at most 1.5 ps wide. The pfd
+   deck at a 50 ps step moved pulse widths by up to 23 ps until ``trtol=1`` and ``reltol=3e-4`` brought every
+   width within 0.94 ps of a 10 ps run. Processor seconds at tt, each bench through ``signoff sim`` alone,
+   before and after: pulse_gen 144.5 and 38.1, charge_pump 133.3 and 4.6 (its transient cases moved to the
+   ``charge_pump_steps`` bench that only the quick checks run, 67.7), the ring sweep 316.3 and 47.8,
+   replica_bias 80.8 and 7.0, retime_ff 59.8 and 21.9, pfd 52.8 and 14.3, injection 21.2 and 17.4.
+
 Device bypass
    ngspice's device bypass (``.option bypass=1``) cut the analysis time of the ff settling deck above by 23%
    (242 against 316 s, the same points), but vctrl fell from its 0.635 V preset to 0.1 V when hold opened
@@ -108,6 +121,29 @@ Short run's preset off the lock frequency at ss
    disagree with the transistors at ss by about two trim steps (32 ps each). The ff short run went the same
    way, from -11 to +39 ps with the flop late on every cycle. At tt the same run gave -38 to +3 ps, spur
    -70.4 dBc, 0.50 ps of period jitter and a step error of 18.8% against the model.
+
+Short run's preset after the ring deck's change
+   The ring deck now counts each band on its own settled cycle, which moved the fitted band frequencies by up
+   to 0.3% and the model's lock vctrl at tt from 0.774 to 0.786 V. With the preset as it was (one injected
+   run, one fitted-Kvco step, a second injected run for the shift) the tt short run's preset ran 582 ppm fast,
+   its offset first moved from -38 to -42 ps, and ``sign_ok`` was 0 (``signoff sim signoff/figil.toml loop
+   --corner tt`` on 74e27a8, schematic). The cause is the pulses' pull over the counted cycles: with injection
+   on, a vctrl step moves the ring by a half to a quarter of what Kvco gives near the lock range and by more
+   outside it. Three placements were run at all three corners on the tree of 74e27a8 (loop runs of
+   ``signoff sim`` at each corner, schematic):
+
+   * a secant through two injected runs: tt and ss locked (preset 206 and 15 ppm), ff put the ring 9900 ppm
+     slow, and 3900 ppm slow with the secant's slope held within half to twice Kvco;
+   * a secant through two runs without injection, aimed at F_OUT (1 + t_inj / T_REF): the free-running ring
+     came within 4 to 55 ppm of its aim at every corner; tt and ff locked, and the ss offset moved from -23 to
+     -33 ps with the injected ring 1408 ppm fast;
+   * the same, then a whole fitted-Kvco step from an injected run: tt locked, and the ss and ff offsets ran
+     through zero from -24 and -20 ps to +25 and +23 ps.
+
+   The preset now takes half that step, between the two. The early/late flop read late on every strobe of
+   every one of these runs (``late_fraction`` 1), so where injection holds the ring is set by the trim that the
+   model gives, not by calibration on the transistors, and the preset only moves the short run's rest point
+   within a trim step.
 
 Settling run's drift at ff from the reference path's timing
    The ff settling run on 7cb1585 missed lock by its drift, 6.09 ps peak to peak over the last 20 cycles,

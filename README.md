@@ -30,47 +30,38 @@ one sample a reference edge, fitted at each corner from the block benches.
 ## Results
 
 Every figure below is schematic and comes from signoff's own corners. "CI run" means the clean-clone `.ci/run`
-on commit 53ac4e4 (56 minutes, see Sign-off); the run on d2b114a, whose code differs only in comments, gave the
-same figures. No figure comes from an extracted layout, because ring_core is not
-drawn.
+on commit bdf158b (22 minutes on 8 cores, 125 processor minutes, see Sign-off). No figure comes from an
+extracted layout, because ring_core is not drawn.
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lowest ring frequency (range_low) | 480 MHz | 362 | 290 | 446 | ring bench, CI run |
-| highest ring frequency (range_high) | 730 MHz | 1027 | 811 | 1276 | ring bench, CI run |
-| smallest band overlap | 20 MHz | 36.7 | 26.7 | 39.1 | ring bench, CI run |
-| Kvco over the bands | 90 to 110 MHz/V (plan) | 93 to 108 | 71 to 82 | 114 to 135 | ring bench, CI run |
+| lowest ring frequency (range_low) | 480 MHz | 362 | 291 | 444 | ring bench, CI run |
+| highest ring frequency (range_high) | 730 MHz | 1026 | 812 | 1274 | ring bench, CI run |
+| smallest band overlap | 20 MHz | 37.9 | 28.4 | 42.7 | ring bench, CI run |
+| Kvco over the bands | 90 to 110 MHz/V (plan) | 94 to 110 | 73 to 83 | 114 to 136 | ring bench, CI run |
 | spacing errors 0-90, 90-180, 180-270, 3 sigma span, 30 samples | +-4 deg | -20.5 to 20.5, -21.7 to 25.8, -28.8 to 27.6, not met | | | quad bench, CI run |
 | largest spacing error without mismatch | 4 deg | 0.03 | 0.06 | 0.10 | quad bench, CI run |
-| tracking bandwidth with injection, N = 7 | 0.7 to 1.4 MHz | 1.02 | 1.03 | 1.17 | blocks bench, model fitted in the CI run |
-| fallback bandwidth, N = 7 | 2.8 to 5.6 MHz | 4.45 | 3.38 | 5.64, not met | blocks bench, model fitted in the CI run |
-| lock time from reset, worst of N = 5, 6, 7 | 25 us | 8.2 | 7.8 | 9.3 | blocks bench, figil_ctrl against the fitted model, CI run |
-| band, trim and vctrl that search and calibration reach, N = 7 | | 8, 3, 0.774 V | 13, 4, 0.628 V | 5, 2, 0.688 V | blocks bench, model, CI run |
-| feedback delay, s1 crossing to divider edge, in the band that search reaches | | 619.4 ps | 822.9 ps | 473.1 ps | ring deck in the fit, CI run |
-| pulse_gen sample error, trim step | half a step (plan) | +18.9, 20.2 ps | +13.5, 32.3 ps | +25.2, 13.8 ps | pulse_gen bench in the loop bench's fit, CI run |
-| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic bench, CI run |
-| settling run locked, drift over 20 cycles | 1, 5 ps | 1, 0.20 ps | 1, 0.13 ps | 1, 0.13 ps | loop bench, stand-in oscillator, CI run |
-| short run: right count, correction toward zero | 1, 1 | 1, 1 (-35.4 to -13.3 ps) | 1, 1 (-31.2 to -1.6 ps) | 1, 1 (-18.1 to +10.7 ps) | loop bench, transistors, CI run |
+| tracking bandwidth with injection, N = 7 | 0.7 to 1.4 MHz | 1.05 | 1.05 | 1.19 | blocks bench, model fitted in the CI run |
+| fallback bandwidth, N = 7 | 2.8 to 5.6 MHz | 4.52 | 3.44 | 5.71, not met | blocks bench, model fitted in the CI run |
+| lock time from reset, worst of N = 5, 6, 7 | 25 us | 8.2 | 7.4 | 9.3 | blocks bench, figil_ctrl against the fitted model, CI run |
+| band, trim and vctrl that search and calibration reach, N = 7 | | 8, 3, 0.786 V | 13, 4, 0.623 V | 5, 2, 0.703 V | blocks bench, model, CI run |
+| feedback delay, s1 crossing to divider edge, in the band that search reaches | | 620.2 ps | 823.2 ps | 472.2 ps | ring deck in the fit, CI run |
+| settling run locked, drift over 20 cycles | 1, 5 ps | 1, 0.18 ps | 1, 0.37 ps | 1, 0.07 ps | loop bench, stand-in oscillator, CI run |
+| short run: offset at the first edge and at the window | toward zero | -34.8 to -9.4 ps | -31.2 to -3.1 ps | -17.5 to +5.7 ps | loop bench, transistors, CI run |
 | loop locked (lock_typical at tt, lock_corners) | 1 | 1, met | 1, met | 1, met | loop bench, CI run |
-| short run: spur, period jitter | -32 dBc, 20 ps | -45.9 dBc, 7.31 ps | -45.2 dBc, 7.62 ps | -39.4 dBc, 15.4 ps | loop bench, transistors, CI run |
-| short run: power with 0.5 mW for the logic, narrowest pulse over the jump | 10 mW (tt), 70% | 8.49 mW, 97.4% | 7.72 mW, 96.4% | 9.89 mW, 97.6% | loop bench, transistors, CI run |
-| step response, model against transistors | 20% | 53.6, not met | 12.5 | 91.1, not met | loop bench, CI run |
+| short run: spur, period jitter | -32 dBc, 20 ps | -45.2 dBc, 7.76 ps | -45.4 dBc, 7.48 ps | -40.1 dBc, 14.1 ps | loop bench, transistors, CI run |
+| short run: power with 0.5 mW for the logic, narrowest pulse over the jump | 10 mW (tt), 70% | 8.49 mW, 97.4% | 7.72 mW, 96.4% | 9.89 mW, 97.5% | loop bench, transistors, CI run |
+| early/late flop reading late at the judged trim | | 1 | 1 | 1 | loop bench, transistors, CI run |
+| step response, model against transistors | 20% | 42.1, not met | 16.9 | 53.8, not met | loop bench, CI run |
 
-The loop locks at every corner. The settling runs with the oscillator stand-in hold the divider within 0.13 to
-0.20 ps over 20 cycles, and the short transistor runs keep the count and move the offset toward zero. Spur,
-period jitter, the narrowest pulse over the 2.5 ns jump and power are met at every corner. Two changes brought
-ss and ff in (CI run of 22a224b): the model's calibration takes the feedback delay from the ring deck, which
-loads the converters and the divider as in the loop (at ss it was 60 ps longer than the converter and divider
-benches' sum, and the short run's sign was wrong), and the settling run leaves out the output path, whose
-converters had made the transistor reference path's delay scatter by 8 to 11 ps from cycle to cycle at ff at
-50 points a ring cycle (the ff settling deck of the CI run of 4db1373 run again outside signoff on its own
-header, schematic). Without it the settling run now steps at 70 points a ring cycle. The
-step response still misses the model at tt and ff: the short runs come to rest 13 ps early at tt and 11 ps
-late at ff where the model decays to zero, and at tt the figure was 12.0% with the block benches' feedback
-delay, spur -66.3 dBc and 0.79 ps of period jitter (CI run of 4db1373); step_agreement stays open
-(`doc/failures.rst`).
+The loop locks at every corner, and spur, period jitter, the narrowest pulse over the 2.5 ns jump and power are
+met at every corner. The short run's vctrl is placed on the free-running ring and corrected by half a Kvco step
+from an injected open-loop run (`doc/failures.rst`, Short run's preset after the ring deck's change). The
+early/late flop reads late on every strobe of the judged window at every corner, so these figures are judged at
+the trim that the model gives, not at the one that calibration on the transistors would reach, and the step
+response still misses the model at tt and ff (step_agreement stays open).
 
-The quick checks of `make test` in the CI run gave 195 passed and 2 listed misses (xfail).
+The quick checks of `make test` in the CI run gave 217 passed and 4 listed misses (xfail).
 
 `doc/plots/tuning_curves.png` shows every band's frequency against vctrl at tt from the ring bench of the CI
 run (schematic). `doc/plots/lock_transient.png` shows the settling runs (oscillator stand-in, other blocks
@@ -131,25 +122,28 @@ The project needs the `signoff` command of this machine. `signoff run signoff/fi
 configuration at the specification's corners and holds each figure to its row, and `signoff/ring_core.toml`
 holds ring_core alone, whose layout is not drawn. Only the last line, SIGNOFF PASS, means signed off. Rows and
 parts that are not met or not built yet are listed with their reasons in `signoff/pending`, which CI prints.
-`.ci/run` installs what the project uses, runs `make test`, runs `signoff run` on every configuration in
-`signoff/` and prints that list.
+`.ci/run` installs what the project uses and starts `make test` and `signoff run` on every configuration in
+`signoff/` at once, then prints that list, its wall time and its processor time (user and system time of every
+process that it waited for).
 
-`.ci/run` starts figil's sign-off first. Its loop bench's fits at the three corners fill the cores and its
-settling runs after them are the longest path, so `make test` and the other configurations start once the
-three fits are written (or figil's run has ended), on the cores that the settling and short runs leave; the
-tests' block decks at tt then come from the deck cache that the tt fit filled. Everything runs at one priority.
+The clean-clone `.ci/run` on bdf158b (8 cores, empty HOME, `../shared` beside the clone) took 22 minutes of
+wall time and 125 processor minutes (`/usr/bin/time -v`: 7403 s user and 93 s system). figil ended SIGNOFF OPEN
+(14 of 24 spec items met, lock PASS, both faults caught) and ring_core SIGNOFF OPEN. Its only failure was CI's
+own processor-time line, whose awk script did not parse, so it exited 2; 5267364 mends that line alone. Each
+bench's processor time in that run:
 
-The clean-clone `.ci/run` on 53ac4e4 (8 cores, empty HOME, no `../shared` beside the clone, so signoff's lock
-check was not applicable) took 56 minutes and ended with exit 0: figil SIGNOFF OPEN (spec stage 48.6 minutes,
-its two faults caught in 7.5 after it) and ring_core SIGNOFF OPEN. pytest ran in 4.0 minutes once figil's fits
-were written (195 passed, 2 listed misses). The clean-clone run on d2b114a with `../shared` beside it (lock
-PASS in both configurations) ended the same way with the same figures, but took 60 minutes and 10 seconds
-(printed as 60): its fits took 21.3 to 24.1 minutes against 18.6 to 20.3, its spec stage 51.8 minutes and its
-faults 7.8. So the run sits at the 60 minutes aimed at, with no margin for a slower machine (budget:ci_time in
-`signoff/pending`). The longest chain is the loop bench's: the fits, with the quad samples sharing the cores,
-then the ff short run beside the settling runs (1196 to 1374 s of ngspice's analysis time in the two runs),
-then the filter fault, which runs the pump, pfd and replica_bias decks again at every corner (the pump's 400
-to 440 s the longest).
+| bench | tt | ss | ff | processor minutes |
+|---|---|---|---|---|
+| loop (its own fit, four open-loop runs, settling and short runs) | 1574 s (fit 258 s) | 1477 s (fit 233 s) | 1663 s (fit 294 s) | 78.6 |
+| blocks (fit and the logic's lock time) | 275 s | 256 s | 311 s | 14.0 |
+| filter fault (the blocks bench again) | | | | 8.3 |
+| ring | 81 s | 68 s | 97 s | 4.1 |
+| quad (33 runs, ngspice's own time, 46860 points) | | | | 13.0 |
+| pytest, the logic bench and its fault, ring_core and installs | | | | about 7 |
+
+That leaves about 75 processor minutes under the 200 that a 2-core machine of this speed can spend in CI's 120
+minutes; 40 of them are kept for the extracted ring (15), the flow (10) and the noise benches (15), so about 35
+are free.
 
 ## Layout of the repository
 
