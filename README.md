@@ -123,14 +123,16 @@ configuration at the specification's corners and holds each figure to its row, a
 holds ring_core alone, whose layout is not drawn. Only the last line, SIGNOFF PASS, means signed off. Rows and
 parts that are not met or not built yet are listed with their reasons in `signoff/pending`, which CI prints.
 `.ci/run` installs what the project uses and starts `make test` and `signoff run` on every configuration in
-`signoff/` at once, then prints that list, its wall time and its processor time (user and system time of every
-process that it waited for).
+`signoff/` at once, then prints that list and its wall time. Its processor time is measured from outside, as
+`/usr/bin/time -v bash .ci/run`.
 
 The clean-clone `.ci/run` on bdf158b (8 cores, empty HOME, `../shared` beside the clone) took 22 minutes of
 wall time and 125 processor minutes (`/usr/bin/time -v`: 7403 s user and 93 s system). figil ended SIGNOFF OPEN
 (14 of 24 spec items met, lock PASS, both faults caught) and ring_core SIGNOFF OPEN. Its only failure was CI's
-own processor-time line, whose awk script did not parse, so it exited 2; 5267364 mends that line alone. Each
-bench's processor time in that run:
+own processor-time line, whose awk script did not parse, so it exited 2. The clean-clone run of 5267364, which
+mends that line, ended with exit 0 and the same verdicts in 19 minutes and 108.6 processor minutes (6436 s user,
+79 s system), 217 tests passed and 4 listed misses; its line printed 0.0 minutes, because bash's `times` did not
+count the background jobs, so the line was taken out again. Each bench's processor time in the run of bdf158b:
 
 | bench | tt | ss | ff | processor minutes |
 |---|---|---|---|---|
