@@ -215,13 +215,15 @@ XMU1c sn1 vcn sc1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=
 XMU1n sc1 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * unit 1 boost
-XMU1bp sq1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* a boost unit carries 0.8 of a base unit, which centres the fallback bandwidth over Kvco's corner spread
+* W and L both change by about 0.9, because scaling either alone moves the pfet and nfet currents apart
+XMU1bp sq1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=7.2 L=4.5 nf=2 ad=1.044 as=2.088 pd=7.78 ps=15.56
 XMU1bu vctrl up_on_boostb sq1 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU1bx dummy up_on_boost sq1 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU1bd vctrl dn_on_boost sm1 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU1by dummy dn_on_boostb sm1 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU1bc sm1 vcn sc1b vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU1bn sc1b vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU1bn sc1b vbn vss vss sky130_fd_pr__nfet_01v8 W=3.615 L=4.5 nf=1 ad=1.0483 as=1.0483 pd=7.81 ps=7.81 $ 0.4% wide, so the idle boost sources and sinks balance on the dummy node
 
 * unit 2
 XMU2p sp2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -233,13 +235,13 @@ XMU2c sn2 vcn sc2 vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=
 XMU2n sc2 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * unit 2 boost
-XMU2bp sq2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMU2bp sq2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=7.2 L=4.5 nf=2 ad=1.044 as=2.088 pd=7.78 ps=15.56
 XMU2bu vctrl up_on_boostb sq2 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU2bx dummy up_on_boost sq2 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU2bd vctrl dn_on_boost sm2 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU2by dummy dn_on_boostb sm2 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU2bc sm2 vcn sc2b vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU2bn sc2b vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU2bn sc2b vbn vss vss sky130_fd_pr__nfet_01v8 W=3.615 L=4.5 nf=1 ad=1.0483 as=1.0483 pd=7.81 ps=7.81
 
 * unit 3
 XMU3p sp3 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -251,13 +253,13 @@ XMU3c sn3 vcn sc3 vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=
 XMU3n sc3 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * unit 3 boost
-XMU3bp sq3 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMU3bp sq3 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=7.2 L=4.5 nf=2 ad=1.044 as=2.088 pd=7.78 ps=15.56
 XMU3bu vctrl up_on_boostb sq3 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU3bx dummy up_on_boost sq3 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU3bd vctrl dn_on_boost sm3 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU3by dummy dn_on_boostb sm3 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU3bc sm3 vcn sc3b vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU3bn sc3b vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU3bn sc3b vbn vss vss sky130_fd_pr__nfet_01v8 W=3.615 L=4.5 nf=1 ad=1.0483 as=1.0483 pd=7.81 ps=7.81
 
 * unit 4
 XMU4p sp4 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -269,13 +271,13 @@ XMU4c sn4 vcn sc4 vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=
 XMU4n sc4 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * unit 4 boost
-XMU4bp sq4 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMU4bp sq4 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=7.2 L=4.5 nf=2 ad=1.044 as=2.088 pd=7.78 ps=15.56
 XMU4bu vctrl up_on_boostb sq4 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU4bx dummy up_on_boost sq4 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU4bd vctrl dn_on_boost sm4 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU4by dummy dn_on_boostb sm4 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU4bc sm4 vcn sc4b vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU4bn sc4b vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU4bn sc4b vbn vss vss sky130_fd_pr__nfet_01v8 W=3.615 L=4.5 nf=1 ad=1.0483 as=1.0483 pd=7.81 ps=7.81
 
 * unit 5
 XMU5p sp5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -287,13 +289,13 @@ XMU5c sn5 vcn sc5 vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=
 XMU5n sc5 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * unit 5 boost
-XMU5bp sq5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMU5bp sq5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=7.2 L=4.5 nf=2 ad=1.044 as=2.088 pd=7.78 ps=15.56
 XMU5bu vctrl up_on_boostb sq5 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU5bx dummy up_on_boost sq5 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU5bd vctrl dn_on_boost sm5 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU5by dummy dn_on_boostb sm5 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU5bc sm5 vcn sc5b vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU5bn sc5b vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU5bn sc5b vbn vss vss sky130_fd_pr__nfet_01v8 W=3.615 L=4.5 nf=1 ad=1.0483 as=1.0483 pd=7.81 ps=7.81
 
 * unit 6
 XMU6p sp6 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -305,13 +307,13 @@ XMU6c sn6 vcn sc6 vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=
 XMU6n sc6 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * unit 6 boost
-XMU6bp sq6 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMU6bp sq6 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=7.2 L=4.5 nf=2 ad=1.044 as=2.088 pd=7.78 ps=15.56
 XMU6bu vctrl up_on_boost6b sq6 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU6bx dummy up_on_boost6 sq6 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU6bd vctrl dn_on_boost6 sm6 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU6by dummy dn_on_boost6b sm6 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU6bc sm6 vcn sc6b vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU6bn sc6b vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU6bn sc6b vbn vss vss sky130_fd_pr__nfet_01v8 W=3.615 L=4.5 nf=1 ad=1.0483 as=1.0483 pd=7.81 ps=7.81
 
 * unit 7
 XMU7p sp7 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -323,13 +325,13 @@ XMU7c sn7 vcn sc7 vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=
 XMU7n sc7 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * unit 7 boost
-XMU7bp sq7 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMU7bp sq7 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=7.2 L=4.5 nf=2 ad=1.044 as=2.088 pd=7.78 ps=15.56
 XMU7bu vctrl up_on_boost7b sq7 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU7bx dummy up_on_boost7 sq7 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU7bd vctrl dn_on_boost7 sm7 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU7by dummy dn_on_boost7b sm7 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU7bc sm7 vcn sc7b vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU7bn sc7b vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU7bn sc7b vbn vss vss sky130_fd_pr__nfet_01v8 W=3.615 L=4.5 nf=1 ad=1.0483 as=1.0483 pd=7.81 ps=7.81
 
 * dummy node follower, n input
 XMF1 fn1 vctrl fntail vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate, little load on vctrl
