@@ -41,7 +41,10 @@ module figil_ctrl (
     localparam int LOCK_CYCLES    = 32;
     localparam int TIMEOUT_CYCLES = 1000;
     localparam int DRAIN_LIMIT    = 32;
-    localparam int MISSING_LIMIT  = 4;
+
+    // A loop that has just left injection at another trim code rests up to a code away for several hundred
+    // ns, so the fallback loop settles for 1 us before every calibration.
+    localparam int CALIBRATION_DELAY = 100;
 
     localparam logic [7:0] COUNT_TARGET = 8'd64;
     localparam logic [6:0] LATE_HALF    = 7'd32;
@@ -80,13 +83,15 @@ module figil_ctrl (
 
     logic       boost_q;
     logic       mode_q;
+    logic       hold_q;
+    logic [3:0] band_drive;
+    logic [3:0] trim_drive;
 
     logic       ref_lost;
     logic [1:0] restart_sync;
     logic       restart;
     logic [1:0] ack_sync;
     logic       window_ack;
-    logic [1:0] ref_gray;
     logic [7:0] edge_count;
 
     // fb domain
@@ -95,10 +100,8 @@ module figil_ctrl (
     logic [1:0] window_sync;
     logic       window_fb;
     logic       window_fb_q;
-    logic [1:0] gray_meta;
-    logic [1:0] gray_fb;
-    logic [1:0] gray_seen;
-    logic [2:0] missing_count;
+    logic [1:0] edges_ref_low;
+    logic [2:0] edges_ref_high;
 
     always_ff @(posedge fb or negedge rst_n)
         if (!rst_n) fb_reset_sync <= 2'b00;
@@ -124,35 +127,27 @@ module figil_ctrl (
     assign window_fb = window_sync[1];
 
     // reference loss
-    always_ff @(posedge fb or negedge fb_rst_n)
-        if (!fb_rst_n) begin
-            gray_meta     <= 2'b00;
-            gray_fb       <= 2'b00;
-            gray_seen     <= 2'b00;
-            missing_count <= 3'd0;
-            ref_lost      <= 1'b0;
-        end else begin
-            gray_meta <= ref_gray;
-            gray_fb   <= gray_meta;
-            gray_seen <= gray_fb;
-            if (gray_fb != gray_seen) begin
-                missing_count <= 3'd0;
-                ref_lost      <= 1'b0;
-            end else if (missing_count != MISSING_LIMIT[2:0]) begin
-                missing_count <= missing_count + 3'd1;
-                ref_lost      <= missing_count == MISSING_LIMIT[2:0] - 3'd1;
-            end
-        end
+    // The reference level clears these counts asynchronously, so they need no synchroniser, and the flow must
+    // treat the clears as asynchronous. A reference stopped low is seen at the second divider edge, and one
+    // stopped high at the third since its last rise. The low count is disarmed during band search, where a fast
+    // trial band can put two divider edges into one low half period.
+    wire ref_low_clear  = \ref  || hold_q || !fb_rst_n;
+    wire ref_high_clear = !\ref  || !fb_rst_n;
+
+    always_ff @(posedge fb or posedge ref_low_clear)
+        if (ref_low_clear) edges_ref_low <= 2'b00;
+        else               edges_ref_low <= {edges_ref_low[0], 1'b1};
+
+    always_ff @(posedge fb or posedge ref_high_clear)
+        if (ref_high_clear) edges_ref_high <= 3'b000;
+        else                edges_ref_high <= {edges_ref_high[1:0], 1'b1};
+
+    assign ref_lost = edges_ref_low[1] || edges_ref_high[2];
 
     // reference domain crossings
     always_ff @(posedge \ref  or negedge rst_n)
-        if (!rst_n) begin
-            ref_gray <= 2'b00;
-            ack_sync <= 2'b00;
-        end else begin
-            ref_gray <= {ref_gray[0], ~ref_gray[1]};
-            ack_sync <= {ack_sync[0], window_fb};
-        end
+        if (!rst_n) ack_sync <= 2'b00;
+        else        ack_sync <= {ack_sync[0], window_fb};
 
     assign window_ack = ack_sync[1];
 
@@ -168,8 +163,14 @@ module figil_ctrl (
 
     // registers
     wire write_ctrl = reg_we && reg_addr == ADDR_CTRL;
+    wire write_band = reg_we && reg_addr == ADDR_BAND;
+    wire write_trim = reg_we && reg_addr == ADDR_TRIM;
     wire n_change   = write_ctrl && reg_wdata[1:0] != 2'd3 && reg_wdata[1:0] != n_sel_q;
     wire retry_cal  = write_ctrl && !reg_wdata[2];
+
+    // writes that move a driven code
+    wire band_change = write_band && (reg_wdata[7] != band_force || (reg_wdata[7] && reg_wdata[3:0] != band_reg));
+    wire trim_change = write_trim && (reg_wdata[7] != trim_force || (reg_wdata[7] && reg_wdata[3:0] != trim_reg));
 
     always_ff @(posedge \ref  or negedge rst_n)
         if (!rst_n) begin
@@ -263,7 +264,8 @@ module figil_ctrl (
             agree_count <= 6'd0;
             wait_count  <= 10'd0;
 
-            if (n_change) begin
+            // A new N or a forced band that changes restarts the sequence, so the band never moves under lock.
+            if (n_change || band_change) begin
                 state      <= STATE_SEARCH;
                 band_q     <= 4'b1000;
                 band_bit   <= 4'b1000;
@@ -285,6 +287,7 @@ module figil_ctrl (
                 end
             end else begin
                 if (retry_cal) cal_fail <= 1'b0;
+                if (trim_change) calibrated <= 1'b0;
 
                 case (state)
                     STATE_SEARCH: begin
@@ -325,7 +328,8 @@ module figil_ctrl (
                             calibrated <= 1'b0;
                             cal_fail   <= 1'b0;
                         end else begin
-                            if (agree) agree_count <= agree_count + 6'd1;
+                            // hold_q follows the state a cycle late, so the first cycle here still held vctrl.
+                            if (agree && !hold_q) agree_count <= agree_count + 6'd1;
                             wait_count <= wait_count + 10'd1;
                         end
                     end
@@ -339,7 +343,7 @@ module figil_ctrl (
                             lock_q <= 1'b0;
                             trim_q <= TRIM_MIDDLE;
                             state  <= STATE_WAIT;
-                        end else if (fallback_only) begin
+                        end else if (fallback_only || trim_change) begin
                             trim_q <= TRIM_MIDDLE;
                             state  <= STATE_FALLBACK;
                         end else if (window_last) begin
@@ -349,11 +353,12 @@ module figil_ctrl (
                             cal_first     <= 1'b0;
                             if (cal_first) cal_up <= late_high;
 
+                            // Injection starts from the fallback state a cycle later, once trim_drive holds the
+                            // kept code.
                             if (late_balance || (!cal_first && late_high != cal_up)) begin
                                 if (!late_balance && prior_offset < late_offset) trim_q <= trim_back;
                                 calibrated <= 1'b1;
-                                inj_q      <= 1'b1;
-                                state      <= STATE_INJECT;
+                                state      <= STATE_FALLBACK;
                             end else if (late_high ? trim_q == 4'd15 : trim_q == 4'd0) begin
                                 cal_fail <= 1'b1;
                                 state    <= STATE_FALLBACK;
@@ -368,7 +373,7 @@ module figil_ctrl (
                             lock_q <= 1'b0;
                             inj_q  <= 1'b0;
                             state  <= STATE_WAIT;
-                        end else if (fallback_only) begin
+                        end else if (fallback_only || trim_change) begin
                             inj_q <= 1'b0;
                             state <= STATE_FALLBACK;
                         end
@@ -379,13 +384,15 @@ module figil_ctrl (
                         if (!agree) begin
                             lock_q <= 1'b0;
                             state  <= STATE_WAIT;
-                        end else if (!fallback_only && !cal_fail && !retry_cal) begin
+                        end else if (!fallback_only && !cal_fail && !retry_cal && !trim_change) begin
                             if (calibrated || trim_force) begin
                                 inj_q <= 1'b1;
                                 state <= STATE_INJECT;
-                            end else begin
+                            end else if (wait_count == 10'(CALIBRATION_DELAY - 1)) begin
                                 trim_q <= TRIM_MIDDLE;
                                 state  <= STATE_CALIBRATE;
+                            end else begin
+                                wait_count <= wait_count + 10'd1;
                             end
                         end
                     end
@@ -393,6 +400,18 @@ module figil_ctrl (
                     default: state <= STATE_SEARCH;
                 endcase
             end
+        end
+
+    // registered controls
+    always_ff @(posedge \ref  or negedge rst_n)
+        if (!rst_n) begin
+            hold_q     <= 1'b1;
+            band_drive <= 4'b1000;
+            trim_drive <= TRIM_MIDDLE;
+        end else begin
+            hold_q     <= state == STATE_SEARCH;
+            band_drive <= band_force ? band_reg : band_q;
+            trim_drive <= trim_force ? trim_reg : trim_q;
         end
 
     // Boost and the mode flag follow injection at the falling reference edge, after the pulse of the
@@ -407,15 +426,17 @@ module figil_ctrl (
         end
 
     // outputs
-    assign band    = band_force ? band_reg : band_q;
-    assign trim    = trim_force ? trim_reg : trim_q;
+    // restart rises with ref_lost through its asynchronous set and falls only after the sequencer has cleared
+    // lock_q and inj_q, so these outputs cannot pulse when the reference returns.
+    assign band    = band_drive;
+    assign trim    = trim_drive;
     assign n_sel   = n_sel_q;
-    assign hold    = state == STATE_SEARCH;
-    assign lock    = lock_q && !ref_lost;
-    assign inj_en  = inj_q && !ref_lost;
-    assign mode    = mode_q && inj_q && !ref_lost;
-    assign boost   = boost_q || ref_lost;
-    assign pump_en = pump_q && !ref_lost;
+    assign hold    = hold_q;
+    assign lock    = lock_q && !restart;
+    assign inj_en  = inj_q && !restart;
+    assign mode    = mode_q && inj_q && !restart;
+    assign boost   = boost_q || restart;
+    assign pump_en = pump_q && !restart;
 
 endmodule
 
