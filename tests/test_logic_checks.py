@@ -1,9 +1,12 @@
+import json
+import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench" / "logic"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench" / "logic"))
 
 from harness import REF_PERIOD_PS, Sample, injection_faults, lock_faults  # noqa: E402
 
@@ -81,3 +84,43 @@ def test_boost_belongs_on_falling_edges():
     rising = [(100 * REF_PERIOD_PS, "0")]
     assert injection_faults(rising, edge_ps=REF_PERIOD_PS // 2, name="boost") == [
         "boost changed off its reference edge at 1000.000 ns"]
+
+
+# controls that must come straight from flops
+
+def synthesised(source, top, folder):
+    netlist = folder / f"{top}.json"
+    subprocess.run(["yosys", "-q", "-p", f"read_verilog -sv {source}; synth -top {top} -flatten; write_json {netlist}"],
+                   check=True, capture_output=True, text=True)
+    return json.loads(netlist.read_text())["modules"][top]
+
+
+def gate_driven_bits(module, port):
+    """The bits of an output port that no flop's Q drives directly."""
+    drivers = {}
+    for cell in module["cells"].values():
+        for pin, bits in cell["connections"].items():
+            if cell["port_directions"].get(pin) == "output":
+                drivers.update({bit: (cell["type"], pin) for bit in bits})
+    bits = module["ports"][port]["bits"]
+    flop = ("$_DFF", "$_SDFF", "$_ALDFF")
+    return [index for index, bit in enumerate(bits)
+            if not (bit in drivers and drivers[bit][0].startswith(flop) and drivers[bit][1] == "Q")]
+
+
+def test_gate_driven_output_is_found(tmp_path):
+    source = tmp_path / "pair.sv"
+    source.write_text("""module pair (input logic clock, input logic [1:0] state, output logic held, output logic decoded);
+    always_ff @(posedge clock) held <= state == 2'd0;
+    assign decoded = state == 2'd0;
+endmodule
+""")
+    module = synthesised(source, "pair", tmp_path)
+    assert gate_driven_bits(module, "held") == []
+    assert gate_driven_bits(module, "decoded") == [0]
+
+
+@pytest.mark.parametrize("port", ["hold", "band", "trim"])
+def test_control_comes_from_flops(port, tmp_path):
+    module = synthesised(ROOT / "rtl" / "figil_ctrl.sv", "figil_ctrl", tmp_path)
+    assert gate_driven_bits(module, port) == []

@@ -1,3 +1,4 @@
+import copy
 import json
 import os
 import sys
@@ -15,7 +16,10 @@ if str(ROOT) not in sys.path:
 from model.fit import Fit  # noqa: E402
 from model.loop import Controls, Plant  # noqa: E402
 
+CASES = ROOT / "tests" / "cases"
+
 REF_PERIOD_PS = 10_000
+COUNT_WINDOW = 64
 REF_HIGH_PS = 5_000
 FLOP_DELAY_PS = 2_000
 WRITE_DELAY_PS = 6_000
@@ -39,6 +43,42 @@ SELECT_OF_N = {5: 0, 6: 1, 7: 2}
 def fit_under_test():
     path = os.environ.get("FIGIL_FIT")
     return Fit.from_json(path) if path else Fit.nominal()
+
+
+def case_fit(corner):
+    """The blocks bench's fit at the corner, as copied into tests/cases."""
+    return Fit.from_json(CASES / f"fit_{corner}.json")
+
+
+def filter_voltage(plant):
+    """(C1 v1 + C2 v2) / (C1 + C2), the level that the filter settles to without pump current."""
+    fit = plant.fit
+    return (fit.c1_f * plant.v1 + fit.c2_f * plant.v2) / (fit.c1_f + fit.c2_f)
+
+
+class LateCounts:
+    """Late samples set per trim code: `counts[code]` of every 64 consecutive cycles on that code read late.
+
+    Codes not in counts read what the model's flop gives."""
+
+    def __init__(self, counts):
+        self.counts = counts
+        self.index = 0
+
+    def __call__(self, sample, modelled):
+        count = self.counts.get(sample.trim)
+        self.index += 1
+        if count is None:
+            return modelled
+        return (self.index * count) // COUNT_WINDOW > ((self.index - 1) * count) // COUNT_WINDOW
+
+
+@dataclass
+class ReferenceStop:
+    cleared_at: int | None
+    pump_stopped_at: int | None
+    edges: int
+    vctrl_move_v: float
 
 
 def record_result(name, value):
@@ -71,10 +111,11 @@ class Sample:
 class Loop:
     """figil_ctrl closed around the model's Plant, stepped once a reference edge."""
 
-    def __init__(self, dut, fit=None, seed=0):
+    def __init__(self, dut, fit=None, seed=0, late=None):
         self.dut = dut
         self.fit = fit if fit is not None else fit_under_test()
         self.plant = Plant(self.fit, seed=seed)
+        self.late = late
         self.samples = []
         self.pending_fb = []
         self.writes = []
@@ -84,6 +125,7 @@ class Loop:
         self.reset_release_ps = None
         self.inj_changes = []
         self.boost_changes = []
+        self.registered_changes = {"hold": [], "band": [], "trim": []}
         self.time_ps = None
         self.monitors = []
 
@@ -106,7 +148,8 @@ class Loop:
         self.monitors = [
             cocotb.start_soon(self._watch(self.dut.inj_en, self.inj_changes)),
             cocotb.start_soon(self._watch(self.dut.boost, self.boost_changes)),
-        ]
+        ] + [cocotb.start_soon(self._watch(getattr(self.dut, name), changes))
+             for name, changes in self.registered_changes.items()]
 
         await self.run(reset_cycles, release_reset=True)
 
@@ -141,7 +184,7 @@ class Loop:
             self.dut.fb.value = value
         await self._wait_until(time_ps)
 
-    async def _cycle(self, release_reset=False):
+    async def _cycle(self, release_reset=False, keep_ref_high=False):
         dut = self.dut
         start = self.time_ps
         await self._drive_due_fb(start)
@@ -149,27 +192,20 @@ class Loop:
         await ReadOnly()
         sample = self._sample(start)
 
-        controls = Controls(
-            band=sample.band,
-            trim=sample.trim,
-            n=sample.n,
-            inj_en=sample.inj_en,
-            boost=sample.boost,
-            hold=sample.hold,
-            pump_en=sample.pump_en,
-        )
-        cycle = self.plant.step(controls)
+        cycle = self.plant.step(self._controls(sample))
         sample.phase_error_s = cycle.phase_error_s
         sample.f_hz = cycle.f_hz
         self.samples.append(sample)
+        late = cycle.late if self.late is None else self.late(sample, cycle.late)
 
         events = list(self.pending_fb)
         for edge in cycle.fb_edges:
             rise = start + min(max(round(edge * 1e12), 1), REF_PERIOD_PS - 1)
             events.append((rise, "fb", 1))
             events.append((rise + FB_WIDTH_PS, "fb", 0))
-        events.append((start + FLOP_DELAY_PS, "flops", (cycle.agree, cycle.late)))
-        events.append((start + REF_HIGH_PS, "ref", 0))
+        events.append((start + FLOP_DELAY_PS, "flops", (cycle.agree, late)))
+        if not keep_ref_high:
+            events.append((start + REF_HIGH_PS, "ref", 0))
         events.append((start + WRITE_DELAY_PS, "write", None))
         if release_reset:
             events.append((start + WRITE_DELAY_PS, "reset", None))
@@ -207,6 +243,11 @@ class Loop:
             self.reading = address if data is None else None
             self.write_active = True
 
+    @staticmethod
+    def _controls(sample):
+        return Controls(band=sample.band, trim=sample.trim, n=sample.n, inj_en=sample.inj_en, boost=sample.boost,
+                        hold=sample.hold, pump_en=sample.pump_en)
+
     def _sample(self, time_ps):
         dut = self.dut
         status = None
@@ -239,53 +280,70 @@ class Loop:
 
     # reference stop
 
-    async def stop_reference(self, seconds):
-        """Hold ref low for whole reference periods while the divider runs free.
+    async def stop_reference(self, seconds, level=0):
+        """Stop ref at level for whole reference periods while the divider runs free.
 
-        Returns the number of divider edges after which lock, mode and inj_en were all low, whether
-        pump_en was low then, and the number of divider edges in all."""
+        A stop high keeps the rising edge that starts it, so the first missing edge is always one period
+        in, and divider edges are counted from there. The plant is advanced from one divider edge to the
+        next, so a change of pump_en takes effect at the edge that caused it."""
         dut = self.dut
         periods = round(seconds * 1e12 / REF_PERIOD_PS)
-        cleared_at = None
-        pump_low = False
-        rises = 0
-        for _ in range(periods):
+        if level:
+            await self._cycle(keep_ref_high=True)
+            periods -= 1
+        before = filter_voltage(self.plant)
+        stop = ReferenceStop(cleared_at=None, pump_stopped_at=None, edges=0, vctrl_move_v=0.0)
+        for period in range(periods):
             start = self.time_ps
-            await self._drive_due_fb(start)
-            await ReadOnly()
-            sample = self._sample(start)
-
-            # free_run keeps the controls of the last step, so pass on what the logic drives now
-            self.plant.controls = Controls(
-                band=sample.band,
-                trim=sample.trim,
-                n=sample.n,
-                inj_en=sample.inj_en,
-                boost=sample.boost,
-                hold=sample.hold,
-                pump_en=sample.pump_en,
-            )
-            events = list(self.pending_fb)
-            for edge in self.plant.free_run(REF_PERIOD_PS * 1e-12):
-                rise = start + min(max(round(edge * 1e12), 1), REF_PERIOD_PS - 1)
-                events.append((rise, "fb", 1))
-                events.append((rise + FB_WIDTH_PS, "fb", 0))
-            events.sort(key=lambda event: event[0])
-
             end = start + REF_PERIOD_PS
+            await self._drive_due_fb(start)
+            events = list(self.pending_fb)
+            if level and period == periods - 1:
+                events.append((start + REF_HIGH_PS, "ref", 0))
+            await ReadOnly()
+            self.plant.controls = self._controls(self._sample(start))
+
+            began_s = self.plant.next_edge
+            while True:
+                probe = copy.deepcopy(self.plant)
+                edges = probe.free_run(began_s + REF_PERIOD_PS * 1e-12 - self.plant.next_edge)
+                if not edges:
+                    self.plant = probe
+                    break
+                # The plant stops a picosecond short of the edge and takes it with the new controls, because
+                # Plant._advance counts a dn pulse twice when a divider edge arrives while dn is already on.
+                if self.plant.free_run(edges[0] - 1e-12):
+                    raise RuntimeError("the plant gave a divider edge before the one its copy gave")
+                rise = start + min(round((self.plant.next_edge - began_s) * 1e12) + 1, REF_PERIOD_PS - 1)
+                events += [(rise, "fb", 1), (rise + FB_WIDTH_PS, "fb", 0)]
+                await self._drive_events([event for event in events if event[0] <= rise], rise)
+                events = [event for event in events if event[0] > rise]
+                stop.edges += 1
+                await ReadOnly()
+                self.plant.controls = self._controls(self._sample(rise))
+                if len(self.plant.free_run(2e-12)) != 1:
+                    raise RuntimeError("the plant did not give the divider edge that its copy gave")
+                if stop.cleared_at is None and not any(int(handle.value) for handle in (dut.lock, dut.mode,
+                                                                                         dut.inj_en)):
+                    stop.cleared_at = stop.edges
+                if stop.pump_stopped_at is None and not int(dut.pump_en.value):
+                    stop.pump_stopped_at = stop.edges
+
+            await self._drive_events([event for event in events if event[0] < end], end)
             self.pending_fb = [event for event in events if event[0] >= end]
-            for time_ps, _, value in (event for event in events if event[0] < end):
-                await self._wait_until(time_ps)
-                dut.fb.value = value
-                if value == 1:
-                    rises += 1
-                    await ReadOnly()
-                    quiet = not any(int(handle.value) for handle in (dut.lock, dut.mode, dut.inj_en))
-                    if quiet and cleared_at is None:
-                        cleared_at = rises
-                        pump_low = int(dut.pump_en.value) == 0
             self.time_ps = end
-        return cleared_at, pump_low, rises
+        stop.vctrl_move_v = filter_voltage(self.plant) - before
+        return stop
+
+    async def _drive_events(self, events, until_ps):
+        """Drive the events due before until_ps in time order and wait until then."""
+        for time_ps, kind, value in sorted(event for event in events if event[0] <= until_ps):
+            await self._wait_until(time_ps)
+            if kind == "fb":
+                self.dut.fb.value = value
+            elif kind == "ref":
+                self.dut["ref"].value = value
+        await self._wait_until(until_ps)
 
     # observations
 
@@ -300,6 +358,17 @@ class Loop:
 
     def lock_faults(self, window=32):
         return lock_faults(self.samples, window)
+
+    def unregistered_changes(self, after_ps):
+        """Changes of hold, band or trim off a rising reference edge, or more than one at one time."""
+        faults = []
+        for name, changes in self.registered_changes.items():
+            times = [time_ps for time_ps, _ in changes if time_ps >= after_ps]
+            faults += [f"{name} changed off a rising reference edge at {time_ps / 1000:.3f} ns"
+                       for time_ps in times if time_ps % REF_PERIOD_PS]
+            faults += [f"{name} changed twice at {time_ps / 1000:.3f} ns"
+                       for time_ps in sorted(set(times)) if times.count(time_ps) > 1]
+        return faults
 
     def injection_runts(self, after_ps):
         inj_en = [change for change in self.inj_changes if change[0] >= after_ps]

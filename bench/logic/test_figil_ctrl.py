@@ -8,22 +8,30 @@ from harness import (
     ADDR_CTRL,
     ADDR_STATUS,
     ADDR_TRIM,
+    COUNT_WINDOW,
     REF_PERIOD_PS,
     SELECT_OF_N,
     STATUS_CAL_FAIL,
     STATUS_LOCK,
     STATUS_MODE,
     STATUS_RANGE_FAIL,
+    LateCounts,
     Loop,
+    case_fit,
     fit_under_test,
     record_result,
 )
+from model import analysis
 
 LOCK_LIMIT_CYCLES = 5000
 RELOCK_LIMIT_CYCLES = 5000
 HOLD_CYCLES = 300
 TIMEOUT_CYCLES = 1000
 SEARCH_CYCLES = 4 * (8 + 64 + 32)
+CALIBRATION_CYCLES = 8 + 64
+# the pump may run from the first divider edge after a missing reference edge to the third
+STOP_DIVIDER_EDGES = 3
+RELOCK_AFTER_STOP_CYCLES = 2500
 
 
 def locked(sample):
@@ -76,6 +84,19 @@ def whole_pulses(loop, after_ps):
 def lock_rule(loop):
     faults = loop.lock_faults()
     assert not faults, f"{len(faults)} lock flag faults, first: {faults[0]}"
+    faults = loop.unregistered_changes(0)
+    assert not faults, f"{len(faults)} changes of registered controls off the edge, first: {faults[0]}"
+
+
+def band_moves_unlocked(loop):
+    for earlier, later in zip(loop.samples, loop.samples[1:]):
+        if later.band != earlier.band:
+            assert not earlier.lock and not later.lock, \
+                f"band {earlier.band} to {later.band} under lock at {microseconds(later.time_ps):.3f} us"
+
+
+def injected_codes(loop, after_ps):
+    return {sample.trim for sample in loop.since(after_ps) if sample.inj_en}
 
 
 # reset to lock
@@ -249,13 +270,14 @@ async def calibration_fails_late(dut):
 
 # calibration inside the trim range
 
-async def calibration_lands(dut, flop_offset_s, codes):
+async def calibration_lands(dut, flop_offset_s):
     fit = dataclasses.replace(fit_under_test(), flop_offset_s=flop_offset_s)
+    expected = analysis.calibrate(fit, 7)
     loop = Loop(dut, fit)
     await lock_from_reset(loop)
     trim = loop.samples[-1].trim
     dut._log.info("strobe offset %+.0f ps, calibrated trim %d", flop_offset_s * 1e12, trim)
-    assert trim in codes, f"calibration stopped at trim {trim}, expected {sorted(codes)}"
+    assert trim == expected, f"calibration stopped at trim {trim}, the model's calibration at {expected}"
     await holds(loop, HOLD_CYCLES, locked, "lock with injection")
     lock_rule(loop)
     no_failure_flags(loop)
@@ -265,34 +287,202 @@ async def calibration_lands(dut, flop_offset_s, codes):
 
 @cocotb.test()
 async def calibration_strobe_late(dut):
-    await calibration_lands(dut, 100e-12, {3, 4})
+    await calibration_lands(dut, 100e-12)
 
 
 @cocotb.test()
 async def calibration_strobe_early(dut):
-    await calibration_lands(dut, -100e-12, {13, 14})
+    await calibration_lands(dut, -100e-12)
+
+
+# calibration with set late counts
+
+# Each window sees a set share of late samples at each code, so the tie-break between the last two codes
+# decides. Going up, 40 then 20 of 64 keeps code 8 (8 against 12 from half) and 44 then 30 keeps code 9
+# (12 against 2). Going down the shares are mirrored.
+
+async def calibration_counts(dut, counts, expected):
+    loop = Loop(dut, late=LateCounts(counts))
+    await lock_from_reset(loop)
+    trim = loop.samples[-1].trim
+    assert trim == expected, f"calibration kept trim {trim}, expected {expected}"
+    await holds(loop, HOLD_CYCLES, locked, "lock with injection")
+    assert injected_codes(loop, 0) == {expected}, f"injection at trims {sorted(injected_codes(loop, 0))}"
+    lock_rule(loop)
+    no_failure_flags(loop)
+
+
+@cocotb.test()
+async def calibration_counts_keep_first_up(dut):
+    await calibration_counts(dut, {8: 40, 9: 20}, 8)
+
+
+@cocotb.test()
+async def calibration_counts_keep_second_up(dut):
+    await calibration_counts(dut, {8: 44, 9: 30}, 9)
+
+
+@cocotb.test()
+async def calibration_counts_keep_first_down(dut):
+    await calibration_counts(dut, {8: 24, 7: 44}, 8)
+
+
+@cocotb.test()
+async def calibration_counts_keep_second_down(dut):
+    await calibration_counts(dut, {8: 20, 7: 34}, 7)
+
+
+@cocotb.test()
+async def calibration_counts_balance(dut):
+    await calibration_counts(dut, {8: 64, 9: 64, 10: 32}, 10)
+
+
+@cocotb.test()
+async def calibration_retried_by_register(dut):
+    fit = fit_under_test()
+    loop = Loop(dut, dataclasses.replace(fit, flop_offset_s=400e-12))
+    await loop.start()
+    cycles = await loop.run_until(lambda sample: status_has(sample, STATUS_CAL_FAIL), LOCK_LIMIT_CYCLES)
+    assert cycles is not None, "STATUS never showed the calibration failure"
+    await loop.run(100)
+    assert in_fallback(loop.samples[-1]), "not locked in fallback after the failed calibration"
+
+    # the strobe is mended before the retry, as a changed temperature might mend it
+    loop.plant.fit = fit
+    retried_at = loop.time_ps
+    loop.write(ADDR_CTRL, ctrl(7))
+    cycles = await loop.run_until(locked, RELOCK_LIMIT_CYCLES)
+    assert cycles is not None, "no injection after the calibration was retried"
+    assert cycles >= CALIBRATION_CYCLES, f"injection {cycles} cycles after the retry, too soon for a calibration"
+    expected = analysis.calibrate(fit, 7)
+    assert loop.samples[-1].trim == expected, f"retried calibration kept trim {loop.samples[-1].trim}, " \
+                                              f"the model's calibration {expected}"
+    assert not status_has(loop.samples[-1], STATUS_CAL_FAIL), "the calibration failure is still in STATUS"
+    await holds(loop, HOLD_CYCLES, locked, "lock with injection")
+    lock_rule(loop)
+    whole_pulses(loop, retried_at)
 
 
 # reference loss
 
-@cocotb.test()
-async def reference_stops(dut):
-    loop = Loop(dut)
-    await lock_from_reset(loop)
+async def reference_stops(dut, fallback_only, level=0):
+    fit = case_fit("tt")
+    loop = Loop(dut, fit)
+    await lock_from_reset(loop, fallback_only=fallback_only)
     await loop.run(100)
-    cleared_at, pump_low, edges = await loop.stop_reference(500e-9)
-    assert cleared_at is not None, f"lock, mode or inj_en still high after {edges} divider edges without ref"
-    # four counted edges and the two-flop synchroniser of the reference's edge count
-    assert cleared_at <= 6, f"lock, mode and inj_en cleared only after {cleared_at} divider edges"
-    assert pump_low, "pump_en still high when lock cleared"
+    target = (lambda sample: sample.lock) if fallback_only else locked
+    assert target(loop.samples[-1]), "lock lost before the reference stopped"
+
+    stop = await loop.stop_reference(500e-9, level)
+    mode = "fallback" if fallback_only else "injection"
+    bound = fit.pump_a(7, boost=fallback_only) * (STOP_DIVIDER_EDGES - 1) / fit.f_ref_hz / (fit.c1_f + fit.c2_f)
+    dut._log.info("ref stopped %s in %s: outputs clear at divider edge %s, pump off at %s, vctrl moved %.4f V "
+                  "against %.4f V", "high" if level else "low", mode, stop.cleared_at, stop.pump_stopped_at,
+                  stop.vctrl_move_v, bound)
+    record_result(f"ref_stop_vctrl_move_v_{mode}{'_high' if level else ''}", stop.vctrl_move_v)
+    assert stop.cleared_at is not None, f"lock, mode or inj_en still high after {stop.edges} divider edges"
+    assert stop.cleared_at <= STOP_DIVIDER_EDGES, f"lock, mode and inj_en cleared at divider edge {stop.cleared_at}"
+    assert stop.pump_stopped_at is not None and stop.pump_stopped_at <= STOP_DIVIDER_EDGES, \
+        f"pump_en fell at divider edge {stop.pump_stopped_at}"
+    assert abs(stop.vctrl_move_v) <= bound, f"vctrl moved {stop.vctrl_move_v:.3f} V, more than {bound:.3f} V"
+
     returned_at = loop.time_ps
-    cycles = await loop.run_until(locked, RELOCK_LIMIT_CYCLES)
-    assert cycles is not None, "no relock after the reference returned"
+    cycles = await loop.run_until(target, RELOCK_AFTER_STOP_CYCLES)
+    assert cycles is not None, f"no relock within {RELOCK_AFTER_STOP_CYCLES} cycles of the reference's return"
+    record_result(f"ref_stop_relock_us_{mode}{'_high' if level else ''}", microseconds(loop.time_ps - returned_at))
     search = loop.first(lambda sample: sample.hold, after_ps=returned_at)
     assert search is None, "band search after the reference returned, not waiting for lock"
-    await holds(loop, HOLD_CYCLES, locked, "lock with injection")
+    await holds(loop, HOLD_CYCLES, target, "lock")
     lock_rule(loop)
     whole_pulses(loop, returned_at + 100 * REF_PERIOD_PS)
+
+
+@cocotb.test()
+async def reference_stops_injection(dut):
+    await reference_stops(dut, fallback_only=False)
+
+
+@cocotb.test()
+async def reference_stops_fallback(dut):
+    await reference_stops(dut, fallback_only=True)
+
+
+@cocotb.test()
+async def reference_stops_high(dut):
+    await reference_stops(dut, fallback_only=False, level=1)
+
+
+# forces released
+
+@cocotb.test()
+async def trim_force_released(dut):
+    loop = Loop(dut)
+    await lock_from_reset(loop)
+    calibrated = loop.samples[-1].trim
+    forced = (calibrated + 5) % 16
+    await loop.run(100)
+
+    loop.write(ADDR_TRIM, 0x80 | forced)
+    cycles = await loop.run_until(lambda sample: sample.inj_en and sample.trim == forced, 10)
+    assert cycles is not None, f"no injection at the forced trim {forced}"
+    await holds(loop, HOLD_CYCLES, locked, "lock with injection at the forced trim")
+
+    released_at = loop.time_ps
+    loop.write(ADDR_TRIM, forced)
+    cycles = await loop.run_until(lambda sample: not sample.inj_en, 3)
+    assert cycles is not None, "injection stayed on after the forced trim was released"
+    cycles = await loop.run_until(locked, RELOCK_LIMIT_CYCLES)
+    assert cycles is not None, "no injection after the forced trim was released"
+    assert cycles >= CALIBRATION_CYCLES, f"injection {cycles} cycles after the release, too soon for a calibration"
+    codes = injected_codes(loop, released_at + REF_PERIOD_PS)
+    assert codes == {calibrated}, f"injection at trims {sorted(codes)} after the release, calibrated {calibrated}"
+    await holds(loop, HOLD_CYCLES, locked, "lock with injection")
+    lock_rule(loop)
+    whole_pulses(loop, 0)
+
+
+@cocotb.test()
+async def band_force_released(dut):
+    fit = fit_under_test()
+    loop = Loop(dut, fit)
+    await lock_from_reset(loop)
+    searched = loop.samples[-1].band
+
+    def reachable(band):
+        try:
+            return 0 <= band <= 15 and fit.fine_low_v + 0.02 <= analysis.lock_vctrl(fit, 7, band) <= fit.fine_high_v - 0.02
+        except analysis.ModelError:
+            return False
+
+    forced = next((band for band in (searched + 1, searched - 1) if reachable(band)), None)
+    assert forced is not None, f"neither neighbour of band {searched} can lock in this fit"
+    await loop.run(100)
+
+    loop.write(ADDR_BAND, 0x80 | forced)
+    cycles = await loop.run_until(lambda sample: not sample.lock, 3)
+    assert cycles is not None, "lock stayed high when the band was forced"
+    cycles = await loop.run_until(locked, LOCK_LIMIT_CYCLES)
+    assert cycles is not None, f"no relock at the forced band {forced}"
+    assert loop.samples[-1].band == forced, f"relocked at band {loop.samples[-1].band}, forced {forced}"
+    await holds(loop, HOLD_CYCLES, locked, "lock with injection at the forced band")
+
+    # a count near 64.5 can read 64 or 65, so the search after the release may keep another band than before
+    released_at = loop.time_ps
+    loop.write(ADDR_BAND, forced)
+    cycles = await loop.run_until(lambda sample: sample.hold and not sample.lock, 3)
+    assert cycles is not None, "no band search after the forced band was released"
+    cycles = await loop.run_until(lambda sample: not sample.hold, SEARCH_CYCLES + 100)
+    assert cycles is not None, "the band search did not end"
+    chosen = loop.samples[-1].band
+    cycles = await loop.run_until(locked, LOCK_LIMIT_CYCLES)
+    assert cycles is not None, "no relock after the forced band was released"
+    assert loop.samples[-1].band == chosen, f"relocked at band {loop.samples[-1].band}, searched {chosen}"
+    calibration = [sample for sample in loop.since(released_at) if sample.lock and not sample.inj_en]
+    assert len(calibration) >= CALIBRATION_CYCLES, "injection returned without a new calibration"
+    await holds(loop, HOLD_CYCLES, locked, "lock with injection")
+    band_moves_unlocked(loop)
+    lock_rule(loop)
+    whole_pulses(loop, 0)
 
 
 # drift out of the band
@@ -341,48 +531,77 @@ async def n_rewritten(dut):
     lock_rule(loop)
 
 
-# band search against corner-like band tables
+# exact codes against the fitted tables
 
-# Corner-like tables made from Fit.nominal() until fitted ss and ff tables exist: every band
-# frequency and gain scaled as the corner's ring, then shifted so that the target falls on a band's
-# frequency at vhold (edge) or halfway between two bands (midpoint).
-CORNER_SCALES = {"ss": (0.85, 0.85), "ff": (1.15, 1.25)}
+# Each case expects exactly the band of the model's search and the trim of its calibration. A count whose
+# true value lies between 64 and 65 can read either, which the model's search does not follow.
+
+def fitted_codes_case(corner, n):
+    async def case(dut):
+        fit = case_fit(corner)
+        band = analysis.search_band(fit, n)
+        trim = analysis.calibrate(fit, n)
+        loop = Loop(dut, fit)
+        await loop.start()
+        if n != 7:
+            loop.write(ADDR_CTRL, ctrl(n))
+        await loop.run(2)
+        released = await loop.run_until(lambda sample: not sample.hold, SEARCH_CYCLES + 100)
+        assert released is not None, "the band search did not end"
+        assert loop.samples[-1].band == band, f"band {loop.samples[-1].band} chosen, the model's search {band}"
+        cycles = await loop.run_until(locked, LOCK_LIMIT_CYCLES)
+        assert cycles is not None, f"no lock with injection at band {band}"
+        assert loop.samples[-1].trim == trim, f"trim {loop.samples[-1].trim}, the model's calibration {trim}"
+        await holds(loop, HOLD_CYCLES, locked, "lock with injection")
+        lock_rule(loop)
+        no_failure_flags(loop)
+
+    case.__name__ = case.__qualname__ = f"codes_{corner}_n{n}"
+    return case
 
 
-def corner_fit(corner, place, n):
-    fit = fit_under_test()
-    frequency_scale, gain_scale = CORNER_SCALES[corner]
-    table = [frequency * frequency_scale for frequency in fit.band_f_hold_hz]
+# band search with the target moved against the fitted tables: at an edge the band above reads 65.25 counts,
+# so the band below must be pulled up by a spacing and a count; at a midpoint the target lies halfway
+
+def shifted_fit(corner, place, n):
+    fit = case_fit(corner)
+    table = fit.band_f_hold_hz
     target = n * fit.f_ref_hz
     band = min(range(1, 15), key=lambda code: abs(table[code] - target))
-    reference = table[band] if place == "edge" else (table[band] + table[band + 1]) / 2
-    table = [frequency + target - reference for frequency in table]
-    gains = [gain * gain_scale for gain in fit.band_kvco_hz_per_v]
-    expected = {band - 1, band} if place == "edge" else {band}
-    return dataclasses.replace(fit, band_f_hold_hz=table, band_kvco_hz_per_v=gains), expected
+    if place == "edge":
+        shift = target * 65.25 / COUNT_WINDOW - table[band + 1]
+    else:
+        shift = target - (table[band] + table[band + 1]) / 2
+    return dataclasses.replace(fit, band_f_hold_hz=[frequency + shift for frequency in table]), band
 
 
 def band_search_case(corner, place, n):
     async def case(dut):
-        fit, expected = corner_fit(corner, place, n)
+        fit, band = shifted_fit(corner, place, n)
+        expected = analysis.search_band(fit, n)
+        assert expected == band, f"the model's search gives band {expected} on this table, not {band}"
         loop = Loop(dut, fit)
         await lock_from_reset(loop, n)
         released = loop.first(lambda sample: not sample.hold, after_ps=loop.reset_release_ps + 2 * REF_PERIOD_PS)
         chosen = released.band
-        assert chosen in expected, f"band {chosen} chosen, expected {sorted(expected)}"
+        assert chosen == expected, f"band {chosen} chosen, the model's search {expected}"
         assert loop.samples[-1].band == chosen, "the band changed before lock"
         await holds(loop, HOLD_CYCLES, locked, "lock with injection")
         lock_rule(loop)
         no_failure_flags(loop)
 
     case.__name__ = case.__qualname__ = f"band_search_{corner}_{place}_n{n}"
-    return cocotb.test()(case)
+    return case
 
 
-for _corner in CORNER_SCALES:
-    for _place in ("edge", "midpoint"):
-        for _n in (5, 6, 7):
-            globals()[f"band_search_{_corner}_{_place}_n{_n}"] = band_search_case(_corner, _place, _n)
+for _n in (5, 6, 7):
+    for _corner in ("tt", "ss", "ff"):
+        _case = fitted_codes_case(_corner, _n)
+        globals()[_case.__name__] = cocotb.test()(_case)
+    for _corner in ("ss", "ff"):
+        for _place in ("edge", "midpoint"):
+            _case = band_search_case(_corner, _place, _n)
+            globals()[_case.__name__] = cocotb.test()(_case)
 
 
 # range failure
