@@ -1,12 +1,12 @@
-charge_pump fit bench: pump currents at N = 7 with and without boost and the equal-pulse offset, vctrl held at 0.85 V
-.param boost_level=0
+charge_pump fit bench: pump currents at N = 7 with and without boost and the equal-pulse offset, vctrl held at 0.5, 0.65, 0.85 and 1.1 V
+.param boost_level=0 vset_level=0.85
 
 Vdd vdd 0 {vdd}
 
-* device under test into the real loop filter, vctrl held at 0.85 V through 10 ohm
+* device under test into the real loop filter, vctrl held through 10 ohm
 Xpump vdd 0 up upb dn dnb boost n_sel1 n_sel0 pump_en hold vhold vctrl charge_pump
 Xfilter vctrl 0 loop_filter
-Vset vset 0 0.85
+Vset vset 0 {vset_level}
 Rset vset vctrl 10
 
 * vhold from a 0.56 V source through 5 kohm, the output resistance allowed for replica_bias
@@ -89,49 +89,55 @@ Rcharge_set charge_set 0 1e12
 .control
 set num_threads=1
 
-* each boost setting starts from its own operating point
+* each boost setting and vctrl level starts from its own operating point
 * a current is its pulse window less the baseline interpolated between 20 ns windows before and after the pulse
+compose levels values 0.5 0.65 0.85 1.1
 foreach boost 0 1
   alterparam boost_level = $boost
-  reset
-  if $boost = 0
+  let index = 0
+  foreach tag 050 065 085 110
+    let level_now = levels[index]
+    alterparam vset_level = $&level_now
+    reset
     tran 20p 550n 0 1n
-  else
-    tran 20p 300n 0 1n
-  end
 
-  let qa_from = 0
-  let qa_to = 0
-  let qu_from = 0
-  let qu_to = 0
-  let qb_from = 0
-  let qb_to = 0
-  let qd_from = 0
-  let qd_to = 0
-  let qc_from = 0
-  let qc_to = 0
-  meas tran qa_from find v(charge_set) at=10n
-  meas tran qa_to find v(charge_set) at=30n
-  meas tran qu_from find v(charge_set) at=33n
-  meas tran qu_to find v(charge_set) at=40n
-  meas tran qb_from find v(charge_set) at=140n
-  meas tran qb_to find v(charge_set) at=160n
-  meas tran qd_from find v(charge_set) at=163n
-  meas tran qd_to find v(charge_set) at=170n
-  meas tran qc_from find v(charge_set) at=270n
-  meas tran qc_to find v(charge_set) at=290n
-  let qa = (qa_to - qa_from)*1e-12/20e-9
-  let qu = (qu_to - qu_from)*1e-12/7e-9
-  let qb = (qb_to - qb_from)*1e-12/20e-9
-  let qd = (qd_to - qd_from)*1e-12/7e-9
-  let qc = (qc_to - qc_from)*1e-12/20e-9
-  let i_up = (qu - qa - (qb - qa)*0.1269)*1e6
-  let i_dn = (qb + (qc - qb)*0.1269 - qd)*1e6
-  echo "i_up_ua_n7_b{$boost}_v085 = $&i_up"
-  echo "i_dn_ua_n7_b{$boost}_v085 = $&i_dn"
+    let qa_from = 0
+    let qa_to = 0
+    let qu_from = 0
+    let qu_to = 0
+    let qb_from = 0
+    let qb_to = 0
+    let qd_from = 0
+    let qd_to = 0
+    let qc_from = 0
+    let qc_to = 0
+    meas tran qa_from find v(charge_set) at=10n
+    meas tran qa_to find v(charge_set) at=30n
+    meas tran qu_from find v(charge_set) at=33n
+    meas tran qu_to find v(charge_set) at=40n
+    meas tran qb_from find v(charge_set) at=140n
+    meas tran qb_to find v(charge_set) at=160n
+    meas tran qd_from find v(charge_set) at=163n
+    meas tran qd_to find v(charge_set) at=170n
+    meas tran qc_from find v(charge_set) at=270n
+    meas tran qc_to find v(charge_set) at=290n
+    let qa = (qa_to - qa_from)*1e-12/20e-9
+    let qu = (qu_to - qu_from)*1e-12/7e-9
+    let qb = (qb_to - qb_from)*1e-12/20e-9
+    let qd = (qd_to - qd_from)*1e-12/7e-9
+    let qc = (qc_to - qc_from)*1e-12/20e-9
+    let i_up = (qu - qa - (qb - qa)*0.1269)*1e6
+    let i_dn = (qb + (qc - qb)*0.1269 - qd)*1e6
+    echo "i_up_ua_n7_b{$boost}_v{$tag} = $&i_up"
+    echo "i_dn_ua_n7_b{$boost}_v{$tag} = $&i_dn"
 
-  * net charge of the equal pairs as a time offset at the unboosted up current
-  if $boost = 0
+    * net charge of the equal pairs as a time offset at this setting's up current
+    let qe_a_from = 0
+    let qe_a_to = 0
+    let qe_p_from = 0
+    let qe_p_to = 0
+    let qe_b_from = 0
+    let qe_b_to = 0
     meas tran qe_a_from find v(charge_set) at=300n
     meas tran qe_a_to find v(charge_set) at=320n
     meas tran qe_p_from find v(charge_set) at=325n
@@ -141,8 +147,14 @@ foreach boost 0 1
     let qe_a = (qe_a_to - qe_a_from)*1e-12/20e-9
     let qe_p = (qe_p_to - qe_p_from)*1e-12/200e-9
     let qe_b = (qe_b_to - qe_b_from)*1e-12/20e-9
-    let t_offset_ps = (qe_p - (qe_a + qe_b)/2)*10e-9/(i_up*1e-6)*1e12
-    echo "t_offset_ps = $&t_offset_ps"
+    let offset_now = (qe_p - (qe_a + qe_b)/2)*10e-9/(i_up*1e-6)*1e12
+    echo "t_offset_ps_b{$boost}_v{$tag} = $&offset_now"
+    if $boost = 0
+      if index = 2
+        echo "t_offset_ps = $&offset_now"
+      end
+    end
+    let index = index + 1
   end
 end
 

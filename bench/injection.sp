@@ -1,10 +1,11 @@
-injection switch on s1: strength, aligned shift and terminal voltages
+injection switch on s1 driven by pulse_gen: strength, aligned shift and terminal voltages at one band and vctrl
 
 Vdd vdd 0 {vdd}
 Vc vc 0 {vc}
 Rc vc vctrl 10k
 
-.param vc=0.85 amp=0 code0=1 code1=1 code2=1 code3=0
+* band 7 at 0.85 V unless the blocks bench sets the band and vctrl that the fitted search reaches
+.param vc=0.85 code0=1 code1=1 code2=1 code3=0
 Vb0 b0 0 {code0*vdd}
 Vb1 b1 0 {code1*vdd}
 Vb2 b2 0 {code2*vdd}
@@ -27,20 +28,36 @@ Xc2n vdd 0 s2n s2p c2n cml2cmos
 Xc3p vdd 0 s3p s3n c3p cml2cmos
 Xc3n vdd 0 s3n s3p c3n cml2cmos
 
-* this source stands in for pulse_gen, with a CMOS-level pulse coupled onto the rest level
-Vpulse drive 0 pulse(0 {amp*vdd} {tpulse} 50p 50p 150p 10n)
-.param tpulse=20n
-XCc drive inj sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XRrest inj rest 0 sky130_fd_pr__res_high_po w=0.35 l=110
-Vrest rest 0 {vdd*2/3}
-cw_inj inj 0 2f
+* reference from 50 ohm with 100 ps edges: an edge at 2 ns, alike in every run, and the edge at tedge whose pulse
+* is placed against the s1 crossing
+.param tedge=31n
+Vref refsrc 0 PWL(0 0 1.95n 0 2.05n {vdd} 6.95n {vdd} 7.05n 0 {tedge-50e-12} 0 {tedge+50e-12} {vdd} {tedge+4.95e-9} {vdd} {tedge+5.05e-9} 0)
+Rref refsrc ref_in 50
+Xrefbuf vdd 0 ref_in ref ref_buffer
+
+* pulse_gen at code 8 with injection enabled, loaded as in the loop
+Vtrim3 trimsrc3 0 {vdd}
+Rtrim3 trimsrc3 trim3 1k
+Rtrim2 trim2 0 1k
+Rtrim1 trim1 0 1k
+Rtrim0 trim0 0 1k
+Ven ensrc 0 {vdd}
+Ren ensrc inj_en 1k
+Xpg vdd 0 ref inj_en trim3 trim2 trim1 trim0 inj strobe ref_pfd pulse_gen
+Xlate vdd 0 c1n strobe late retime_ff
+Xpfd vdd 0 ref_pfd fb up upb dn dnb agree pfd
+Rfb fb 0 1k
+cw_inj inj 0 6f
+cw_ref ref 0 12f
+cw_strobe strobe 0 5f
+cw_ref_pfd ref_pfd 0 4f
 
 Ikick s0n 0 pulse(0 50u 0.2n 50p 50p 300p 1)
 
 .option method=trap
 * KLU: the quad deck ran in 2.9 against 4.3 minutes with spacing errors within 0.03 degree
 .option klu
-.save v(s1p) v(s1n) v(inj) v(xring.pwell) v(xring.dnw)
+.save v(vdd) v(s1p) v(s1n) v(inj) v(xring.pwell) v(xring.dnw) v(vctrl) v(band0) v(band1) v(band2) v(band3)
 
 .control
 let shifts = vector(3)
@@ -53,24 +70,41 @@ let failures = 0
 let start = 0
 let crossing = 0
 let reference = 0
+let lead = 0
+let pulse_delay_ps = 0
+let vctrl_v = 0
+let band_code = 0
 let k = 0
 
-* free-running reference run
+* free-running reference run; its own pulse comes after the crossings that it times, and gives the delay from
+* the reference edge to the pulse centre (the midpoint of inj above vdd + 0.3 V, as in the pulse_gen bench)
 * the crossing after 27 ns comes by 29 ns at the slowest corner
-alterparam amp = 0
 reset
-tran 20p 30n
+tran 20p 34n
+let vth = v(vdd)[0] + 0.3
+let tc = 0
+let tref1 = 0
+let t_on = 0
+let t_off = 0
 meas tran tc when v(s1p)=v(s1n) rise=1 td=19n
 meas tran tref1 when v(s1p)=v(s1n) rise=1 td=27n
+meas tran t_on when v(inj)=$&vth rise=1 td=30.5n
+meas tran t_off when v(inj)=$&vth fall=1 td=30.5n
+if tc = 0 | tref1 = 0 | t_on = 0 | t_off = 0
+  let failures = failures + 1
+end
 let crossing = tc
 let reference = tref1
+let lead = (t_on + t_off)/2 - 31e-9
+let pulse_delay_ps = lead*1e12
+let vctrl_v = v(vctrl)[0]
+let band_code = v(band0)[0]/v(vdd)[0] + 2*v(band1)[0]/v(vdd)[0] + 4*v(band2)[0]/v(vdd)[0] + 8*v(band3)[0]/v(vdd)[0]
 
 * pulses centred on the crossing at tc, then 50 ps late and 50 ps early
 let k = 0
 while k < 3
-  let start = crossing + shifts[k] - 125e-12
-  alterparam amp = 1
-  alterparam tpulse = $&start
+  let start = crossing + shifts[k] - lead
+  alterparam tedge = $&start
   reset
   tran 20p 30n
   let tafter = 0
@@ -135,6 +169,9 @@ else
   echo "beta_early = $&beta_early"
   echo "aligned_shift_ps = $&offset_ps"
 end
+echo "pulse_delay_ps = $&pulse_delay_ps"
+echo "vctrl_v = $&vctrl_v"
+echo "band_code = $&band_code"
 echo "v_gs_max = $&v_gs_max"
 echo "v_gd_max = $&v_gd_max"
 echo "v_gb_max = $&v_gb_max"

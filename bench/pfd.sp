@@ -104,10 +104,12 @@ let up_on_skew_ps = 1e12*up_on_skew
 let up_off_skew_ps = 1e12*up_off_skew
 let dn_on_skew_ps = 1e12*dn_on_skew
 let dn_off_skew_ps = 1e12*dn_off_skew
+* up less dn with aligned inputs, which the pump integrates as a phase offset
+let pfd_skew_ps = up_align_ps - dn_align_ps
 
 print agree_lead0p05_v agree_lag2p5_v agree_align_v agree_lead2p5_v agree_lag0p5_v agree_lag1p5_v agree_lead0p5_v agree_lead1p5_v agree_lag0p05_v
 print up_lead0p05_ps dn_lead0p05_ps up_lag2p5_ps dn_lag2p5_ps up_align_ps dn_align_ps up_lead2p5_ps dn_lead2p5_ps up_lag0p5_ps dn_lag0p5_ps up_lag1p5_ps dn_lag1p5_ps up_lead0p5_ps dn_lead0p5_ps up_lead1p5_ps dn_lead1p5_ps up_lag0p05_ps dn_lag0p05_ps
-print reset_ps window_delay_ps up_on_skew_ps up_off_skew_ps dn_on_skew_ps dn_off_skew_ps
+print pfd_skew_ps reset_ps window_delay_ps up_on_skew_ps up_off_skew_ps dn_on_skew_ps dn_off_skew_ps
 rusage time
 .endc
 .end

@@ -11,12 +11,12 @@ Vref refsrc 0 PULSE(0 {vdd} 1n 100p 100p 4.9n 10n)
 Rref refsrc ref_in 50
 Xrefbuf vdd vss ref_in ref ref_buffer
 
-* trim codes 0, 7, 8 and 15 on the pulses of 11, 21, 31 and 41 ns, then 8 again
-* Each code is set at the falling reference edge before its pulse, and 7 to 8 toggles every bit.
-Vt3 tsrc3 0 PWL(0 0 26n 0 26.1n {vdd})
-Vt2 tsrc2 0 PWL(0 0 16n 0 16.1n {vdd} 26n {vdd} 26.1n 0 36n 0 36.1n {vdd} 46n {vdd} 46.1n 0)
-Vt1 tsrc1 0 PWL(0 0 16n 0 16.1n {vdd} 26n {vdd} 26.1n 0 36n 0 36.1n {vdd} 46n {vdd} 46.1n 0)
-Vt0 tsrc0 0 PWL(0 0 16n 0 16.1n {vdd} 26n {vdd} 26.1n 0 36n 0 36.1n {vdd} 46n {vdd} 46.1n 0)
+* trim codes 0, 7, 8 and 15 on the pulses of 11, 21, 31 and 41 ns, then 8 again, and 1, 2 and 4 on the pulses
+* of 81, 91 and 101 ns. Each code is set at the falling reference edge before its pulse, and 7 to 8 toggles every bit.
+Vt3 tsrc3 0 PWL(0 0 26n 0 26.1n {vdd} 76n {vdd} 76.1n 0)
+Vt2 tsrc2 0 PWL(0 0 16n 0 16.1n {vdd} 26n {vdd} 26.1n 0 36n 0 36.1n {vdd} 46n {vdd} 46.1n 0 96n 0 96.1n {vdd})
+Vt1 tsrc1 0 PWL(0 0 16n 0 16.1n {vdd} 26n {vdd} 26.1n 0 36n 0 36.1n {vdd} 46n {vdd} 46.1n 0 86n 0 86.1n {vdd} 96n {vdd} 96.1n 0)
+Vt0 tsrc0 0 PWL(0 0 16n 0 16.1n {vdd} 26n {vdd} 26.1n 0 36n 0 36.1n {vdd} 46n {vdd} 46.1n 0 76n 0 76.1n {vdd} 86n {vdd} 86.1n 0)
 Rt3 tsrc3 trim3 1k
 Rt2 tsrc2 trim2 1k
 Rt1 tsrc1 trim1 1k
@@ -38,10 +38,11 @@ Rs1n s1src_n s1n 800
 Cs1p s1p 0 40f
 Cs1n s1n 0 40f
 
-* The whole ring_core costs about 8 minutes of CPU here, so its injection switch is copied
-* (lvt W=2 L=0.15 across s1 in its p-well at 1.0 V) as the load of inj.
+* The whole ring_core costs about 8 minutes of CPU here, so its injection switch is copied as the load of inj
+* (lvt W=0.5 L=0.15 across s1 in its p-well at 1.0 V), with the wire that figil_analog puts on inj.
 Vpw pwell 0 1.0
-XMsw s1p inj s1n pwell sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsw s1p inj s1n pwell sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cw_inj inj 0 6f
 
 * s1 converters as in the loop: c1p clocks the divider (N = 7), c1n is the data of retime_ff
 Xconv1p vdd vss s1p s1n c1p cml2cmos
@@ -53,7 +54,7 @@ Xpfd vdd vss ref_pfd fb up upb dn dnb agree pfd
 .control
 set num_threads=1
 * 7 ps is 200 steps a cycle of s1 and keeps the delays within 0.5 ps of a 5 ps step
-tran 2p 74n 0 7p
+tran 2p 104n 0 7p
 let half = v(vdd)[0]/2
 let vth = v(vdd)[0] + 0.3
 
@@ -132,16 +133,17 @@ print inj_rest_v inj_peak_v width_thr_ps width_half_ps rise_ps fall_ps delay_ps
 print strobe_to_centre_ps ref_pfd_to_centre_ps conv_rise_ps conv_fall_ps div_ps sample_error_ps pfd_offset_ps
 print last_width_ps first_width_ps idle_rise_v pair_cap_v pair_rest_v pair_body_v max_pair_v power_uw
 
-* trim codes against their line
+* trim codes, the four of the line first
 compose codes values 0 7 8 15
+compose slots values 1 2 3 4 8 9 10
 let delays = vector(4)
 let index = 0
 let missing = 0
-foreach code 0 7 8 15
+foreach code 0 7 8 15 1 2 4
   let t_ref_k = 0
   let t_on_k = 0
   let t_off_k = 0
-  let from_k = 10.5e-9 + 10e-9*index
+  let from_k = 0.5e-9 + 10e-9*slots[index]
   meas tran t_ref_k when v(ref)=$&half rise=1 td=$&from_k
   meas tran t_on_k when v(inj)=$&vth rise=1 td=$&from_k
   meas tran t_off_k when v(inj)=$&vth fall=1 td=$&from_k
@@ -150,7 +152,9 @@ foreach code 0 7 8 15
     let missing = 1
   else
     let delay_now = 1e12*((t_on_k + t_off_k)/2 - t_ref_k)
-    let delays[index] = delay_now
+    if index < 4
+      let delays[index] = delay_now
+    end
     echo "delay_ps_code$code = $&delay_now"
   end
   let index = index + 1

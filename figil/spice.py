@@ -77,6 +77,20 @@ def deck_body(path):
     return text.replace("$ROOT", str(ROOT))
 
 
+def with_params(body, values):
+    """The deck body with each named parameter of its .param lines set to a new value. A name that is not set
+    exactly once on those lines raises, so that an override never misses its deck."""
+    lines = body.split("\n")
+    for name, value in values.items():
+        pattern = re.compile(rf"(?i)(?<![\w.]){re.escape(name)}=\S+")
+        hits = [(k, len(pattern.findall(line))) for k, line in enumerate(lines) if line.lower().startswith(".param")]
+        hits = [(k, count) for k, count in hits if count]
+        if len(hits) != 1 or hits[0][1] != 1:
+            raise SimulationError(f"the deck sets .param {name} {sum(count for _, count in hits)} times, not once")
+        lines[hits[0][0]] = pattern.sub(f"{name}={value:.6g}", lines[hits[0][0]])
+    return "\n".join(lines)
+
+
 def may_fail(deck_text):
     """Measures that a deck lists as allowed to fail (lines '* may fail: name name')."""
     return {name.lower() for line in MAY_FAIL.findall(deck_text) for name in line.split()}

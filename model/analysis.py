@@ -47,15 +47,35 @@ def lock_vctrl(fit: Fit, n, band, scale=1.0):
     return v
 
 
-def crossing_s(fit: Fit, band):
-    """t_c = t_ref_pfd - t_offset - t_fb(band), the s1 crossing after ref in a loop locked in fallback."""
-    return fit.ref_pfd_delay_s - fit.pump_offset_s - fit.feedback_delay_s(band)
+def injected_vctrl(fit: Fit, n, band, scale=1.0):
+    """vctrl at which the band runs at N f_ref (1 + t_inj f_ref), where an aligned pulse's own move t_inj holds
+    the ring to the reference."""
+    target = n * fit.f_ref_hz * (1 + fit.injection_offset_s * fit.f_ref_hz) / scale
+    v = fit.vhold_v + (target - fit.band_f_hold_hz[band]) / fit.band_kvco_hz_per_v[band]
+    if not fit.fine_low_v <= v <= fit.fine_high_v:
+        raise ModelError(f"band {band} needs vctrl = {v:.3f} V with injection at N = {n}, outside the fine range")
+    return v
+
+
+def fallback_rest_s(fit: Fit, n, band):
+    """The divider's offset from ref_pfd in fallback lock, with the pump's offset taken at the lock vctrl.
+
+    A band that cannot reach N f_ref has its offset taken at the nearer end of the fine range."""
+    v = fit.vhold_v + (n * fit.f_ref_hz - fit.band_f_hold_hz[band]) / fit.band_kvco_hz_per_v[band]
+    return fit.rest_offset_s(min(max(v, fit.fine_low_v), fit.fine_high_v), boost=True)
+
+
+def crossing_s(fit: Fit, band, n=7):
+    """t_c = t_ref_pfd + e_rest - t_fb(band), the s1 crossing after ref in a loop locked in fallback, where
+    e_rest = -(t_skew + t_offset) is the divider's rest offset with the boosted pump at the lock vctrl."""
+    return fit.ref_pfd_delay_s + fallback_rest_s(fit, n, band) - fit.feedback_delay_s(band)
 
 
 def late_at(fit: Fit, n, trim):
-    """The flop reads late when the crossing nearest the strobe, t_pulse + t_flop, lies after it."""
+    """The flop reads late when the crossing nearest the strobe, t_pulse + t_flop, lies after it. Calibration
+    runs in fallback lock, injection off and the pump boosted, and t_pulse is the code's own delay."""
     period = 1 / (n * fit.f_ref_hz)
-    behind = crossing_s(fit, search_band(fit, n)) - (fit.pulse_s(trim) + fit.flop_offset_s)
+    behind = crossing_s(fit, search_band(fit, n), n) - (fit.pulse_s(trim) + fit.flop_offset_s)
     behind -= period * round(behind / period)
     return behind > 0
 
@@ -178,7 +198,7 @@ def locked_plant(fit: Fit, n, injection, trim=None, seed=0, settle=400, phase_er
             raise ModelError(f"calibration does not balance at N = {n}")
     controls = Controls(band=band, trim=trim, n=n, inj_en=injection, boost=not injection)
     plant = Plant(fit, seed=seed)
-    plant.preset(controls, vctrl, phase_error_s - fit.pump_offset_s)
+    plant.preset(controls, vctrl, phase_error_s + fit.rest_offset_s(vctrl, not injection))
     for _ in range(settle):
         plant.step(controls)
     return plant, controls
@@ -193,9 +213,44 @@ def step_response(fit: Fit, n, injection, step_s, cycles, trim=None):
 
 
 def predict(fit: Fit, n):
-    """Band, trim and vctrl that the search and calibration reach at N."""
+    """Band, trim and vctrl that the search and calibration reach at N, with the divider's rest offset in
+    fallback that calibration sees."""
     band = search_band(fit, n)
-    return {"band": band, "trim": calibrate(fit, n), "vctrl": lock_vctrl(fit, n, band)}
+    vctrl = lock_vctrl(fit, n, band)
+    return {"band": band, "trim": calibrate(fit, n), "vctrl": vctrl, "rest_offset_s": fit.rest_offset_s(vctrl, True)}
+
+
+def short_run_offsets(fit: Fit, n, band, trim, vctrl, start_offset_s, cycles):
+    """Divider edge less ref_pfd edge in seconds, one a reference cycle, from the short run's preset.
+
+    Injection is on and the pump at its injected current from the first edge, both filter capacitors sit at
+    vctrl (the injected lock vctrl of injected_vctrl when vctrl is None), and the ring's phase is placed so
+    that the first offset returned, after the first pulse, is exactly start_offset_s. Every static term is in:
+    the PFD's skew, the pump's offset at the cycle's vctrl, the trim code's own delay and the injection's
+    aligned move, so the offsets tend to the loop's own rest and are not taken relative to it.
+
+    Left out: the ring runs at the fitted line of its band at vctrl, so a preset placed on the transistor ring
+    starts with the fit's frequency error at that vctrl; a pulse moves the crossing at once, with a strength
+    interpolated between the injection bench's two offsets of +-50 ps, and the ring carries no amplitude
+    disturbance into the next cycles; the pump has no start-up transient and no ripple within a cycle."""
+    if vctrl is None:
+        vctrl = injected_vctrl(fit, n, band)
+    controls = Controls(band=band, trim=trim, n=n, inj_en=True, boost=False)
+
+    def run(preset_error_s, count):
+        plant = Plant(fit, seed=0)
+        plant.preset(controls, vctrl, preset_error_s)
+        return np.array([plant.step(controls).phase_error_s for _ in range(count)])
+
+    def first_miss(preset_error_s):
+        return run(preset_error_s, 1)[0] - start_offset_s
+
+    span = 0.25 / (n * fit.f_ref_hz)
+    low, high = start_offset_s - span, start_offset_s + span
+    if first_miss(low) * first_miss(high) > 0:
+        raise ModelError(f"no preset gives a first offset of {start_offset_s * 1e12:.1f} ps")
+    preset = brentq(first_miss, low, high, xtol=1e-16)
+    return run(preset, cycles)
 
 
 def injection_start(fit: Fit, n, trim, cycles, settle=400):
@@ -219,7 +274,7 @@ def fallback_acquisition(fit: Fit, n, start_error_s, cycles, vctrl_offset_v=0.0,
     vctrl = lock_vctrl(fit, n, band) + vctrl_offset_v
     controls = Controls(band=band, trim=8, n=n, inj_en=False, boost=True)
     plant = Plant(fit, seed=0)
-    plant.preset(controls, vctrl, start_error_s - fit.pump_offset_s)
+    plant.preset(controls, vctrl, start_error_s + fit.rest_offset_s(vctrl, True))
     errors = []
     for k in range(cycles):
         if pump_rise_s > 0:

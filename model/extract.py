@@ -2,11 +2,17 @@
 
 import math
 import re
+from dataclasses import replace
 
+from model import analysis
 from model.fit import BANDS, Fit, FitError
 
 BAND_TABLE = re.compile(r"^\s*(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 FINE_LEVELS = (0.45, 0.85, 1.25)
+# the charge_pump deck's vctrl levels by the tag in its figure names
+PUMP_LEVELS = {"050": 0.5, "065": 0.65, "085": 0.85, "110": 1.1}
+TRIM_BITS = (1, 2, 4, 8)
+TRIM_TIMED = (0, 1, 2, 4, 7, 8, 15)
 
 
 def need(figures, bench, name):
@@ -161,3 +167,55 @@ def fit_from_figures(corner, figures, ring_log):
         flop_offset_s=flop,
         sources=sources,
     )
+
+
+def search_point(figures, ring_log, n=7):
+    """The band that the search keeps at N and the fallback lock vctrl in it, from the ring and replica_bias
+    figures alone, so that the injection deck can run where the loop will."""
+    vhold = need(figures, "replica_bias", "vhold_v_band7")
+    hold, kvco = ring_bands(figures, ring_log, vhold)
+    partial = replace(Fit.nominal(), corner="search", band_f_hold_hz=hold, band_kvco_hz_per_v=kvco, vhold_v=vhold)
+    band = analysis.search_band(partial, n)
+    return band, analysis.lock_vctrl(partial, n, band)
+
+
+def trim_delays(figures, codes=16):
+    """Each trim code's pulse centre after ref. A code that the pulse_gen deck timed keeps its own delay; any
+    other is code 0's delay plus the steps of its bits (codes 1, 2, 4 and 8 less code 0), because every bit
+    switches loads of its own."""
+    timed = {code: need(figures, "pulse_gen", f"delay_ps_code{code}") * 1e-12 for code in TRIM_TIMED}
+    steps = {bit: timed[bit] - timed[0] for bit in TRIM_BITS}
+    return [timed.get(code, timed[0] + sum(step for bit, step in steps.items() if code & bit)) for code in range(codes)]
+
+
+def trim_additivity_s(figures):
+    """The largest gap between a timed code of several bits (7, 15) and the sum of its bits' steps."""
+    timed = {code: need(figures, "pulse_gen", f"delay_ps_code{code}") * 1e-12 for code in TRIM_TIMED}
+    steps = {bit: timed[bit] - timed[0] for bit in TRIM_BITS}
+    return max(abs(timed[code] - timed[0] - sum(step for bit, step in steps.items() if code & bit)) for code in (7, 15))
+
+
+def pump_offsets(figures):
+    """The pump's equal-pulse offset in seconds at each vctrl level, at the injected and at the boosted current."""
+    tags = sorted(PUMP_LEVELS, key=PUMP_LEVELS.get)
+    normal = [need(figures, "charge_pump", f"t_offset_ps_b0_v{tag}") * 1e-12 for tag in tags]
+    boosted = [need(figures, "charge_pump", f"t_offset_ps_b1_v{tag}") * 1e-12 for tag in tags]
+    return [PUMP_LEVELS[tag] for tag in tags], normal, boosted
+
+
+def injection_point(figures):
+    """The band and vctrl at which the injection deck ran, read back from its own nodes."""
+    code = need(figures, "injection", "band_code")
+    if abs(code - round(code)) > 0.05 or round(code) not in range(BANDS):
+        raise FitError(f"the injection deck's band pins read {code:.3f}, not a band code")
+    return int(round(code)), need(figures, "injection", "vctrl_v")
+
+
+def with_static_terms(fit, figures):
+    """The fit with the terms that set where the loop rests: the PFD's skew, the pump's offset table, every trim
+    code's delay, and the band and vctrl of the injection fit."""
+    levels, normal, boosted = pump_offsets(figures)
+    band, vctrl = injection_point(figures)
+    return replace(fit, pfd_skew_s=need(figures, "pfd", "pfd_skew_ps") * 1e-12, pump_offset_levels_v=levels,
+                   pump_offsets_s=normal, pump_offsets_boost_s=boosted, trim_delays_s=trim_delays(figures),
+                   injection_band=band, injection_vctrl_v=vctrl)

@@ -2,8 +2,10 @@
 
 import json
 import math
-from dataclasses import asdict, dataclass, field, fields
+from dataclasses import MISSING, asdict, dataclass, field, fields
 from pathlib import Path
+
+import numpy as np
 
 BANDS = 16
 
@@ -22,7 +24,13 @@ class Fit:
     (ref). A pulse moves the s1 crossing, late by e against the pulse centre, by
     -beta(e) e + t_inj, with t_inj the move of an aligned pulse. The feedback delay, from the s1 crossing to
     the divider's rising edge, is each band's from the ring deck at vhold (band_feedback_delay_s), through the
-    converter and the divider as the loop loads them; it moved by about 1 ps from vhold to 0.85 V at tt and ss."""
+    converter and the divider as the loop loads them; it moved by about 1 ps from vhold to 0.85 V at tt and ss.
+
+    The static terms that set where the loop rests have defaults, so that a table written before them still
+    loads: the PFD's up-less-dn width with aligned inputs (pfd_skew_s), the pump's equal-pulse offset at a few
+    vctrl levels in each mode (in seconds at that mode's current; an empty table falls back on pump_offset_s,
+    taken at 0.85 V), the pulse centre of every trim code (an empty table falls back on the line), and the band
+    and vctrl at which the injection was fitted."""
 
     corner: str
     f_ref_hz: float
@@ -48,6 +56,13 @@ class Fit:
     pump_offset_s: float
     flop_offset_s: float
     injection_offset_s: float = 0.0
+    pfd_skew_s: float = 0.0
+    pump_offset_levels_v: list = field(default_factory=list)
+    pump_offsets_s: list = field(default_factory=list)
+    pump_offsets_boost_s: list = field(default_factory=list)
+    trim_delays_s: list = field(default_factory=list)
+    injection_band: int = 7
+    injection_vctrl_v: float = 0.85
     sources: dict = field(default_factory=dict)
 
     @classmethod
@@ -119,6 +134,15 @@ class Fit:
             raise FitError("band frequencies and gains must be positive")
         if not self.fine_low_v <= self.vhold_v < self.fine_high_v:
             raise FitError("vhold must lie in the fine range")
+        levels = self.pump_offset_levels_v
+        if len(self.pump_offsets_s) != len(levels) or len(self.pump_offsets_boost_s) != len(levels):
+            raise FitError("the pump offset table needs one offset in each mode for each vctrl level")
+        if any(later <= earlier for earlier, later in zip(levels, levels[1:])):
+            raise FitError("pump offset levels must rise")
+        if self.trim_delays_s and len(self.trim_delays_s) != self.trim_codes:
+            raise FitError(f"the trim table must hold {self.trim_codes} delays, one a code")
+        if isinstance(self.injection_band, bool) or self.injection_band not in range(BANDS):
+            raise FitError(f"injection_band {self.injection_band!r} is not a band code")
 
     def to_json(self, path):
         Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
@@ -132,7 +156,8 @@ class Fit:
         if not isinstance(data, dict):
             raise FitError(f"{path} does not hold a fit")
         names = {item.name for item in fields(cls)}
-        missing = sorted(names - set(data) - {"sources", "injection_offset_s"})
+        optional = {item.name for item in fields(cls) if item.default is not MISSING or item.default_factory is not MISSING}
+        missing = sorted(names - set(data) - optional)
         unknown = sorted(set(data) - names)
         if missing or unknown:
             raise FitError(f"{path}: missing {missing}, unknown {unknown}")
@@ -165,8 +190,29 @@ class Fit:
         return -self.injection_share(error_s) * error_s + self.injection_offset_s
 
     def pulse_s(self, trim):
-        """t_pulse = t_base + trim t_step, the pulse centre after the edge of ref."""
+        """The pulse centre after the edge of ref at a trim code: the code's own delay where the table has it,
+        else t_base + trim t_step."""
+        if self.trim_delays_s:
+            return self.trim_delays_s[trim]
         return self.pulse_delay_s + trim * self.trim_step_s
+
+    def trim_residual_s(self, trim):
+        """The code's delay less the line t_base + trim t_step."""
+        return self.pulse_s(trim) - (self.pulse_delay_s + trim * self.trim_step_s)
+
+    def pump_offset(self, vctrl, boost):
+        """The pump's equal-pulse offset in seconds at its current in that mode, interpolated in vctrl and held
+        beyond the table's ends; pump_offset_s in both modes when there is no table."""
+        levels = self.pump_offset_levels_v
+        if not levels:
+            return self.pump_offset_s
+        offsets = self.pump_offsets_boost_s if boost else self.pump_offsets_s
+        return float(np.interp(vctrl, levels, offsets))
+
+    def rest_offset_s(self, vctrl, boost):
+        """The divider's offset from ref_pfd (divider edge less ref_pfd edge) at which the pump's charge of a
+        cycle is zero: -(pfd skew + pump offset)."""
+        return -(self.pfd_skew_s + self.pump_offset(vctrl, boost))
 
     def feedback_delay_s(self, band):
         """t_fb from the s1 crossing to the divider's rising edge in this band, the ring deck's."""

@@ -65,8 +65,9 @@ class Plant:
 
     The ring's phase is counted in its own cycles, one a rising s1 crossing, and a divider edge
     follows every Nth crossing by the band's feedback delay t_fb. Between events the filter relaxes
-    without current, and the pump's charge of a cycle, q = I (t_up - t_dn + t_offset), lands on C2 as
-    one impulse at the centre of its pulses. At each pulse with injection the ring's nearest crossing,
+    without current, and the pump's charge of a cycle, q = I (t_up - t_dn + t_skew + t_offset), lands on C2
+    as one impulse at the centre of its pulses; t_skew is the PFD's and t_offset the pump's at the cycle's
+    vctrl in the cycle's mode. At each pulse with injection the ring's nearest crossing,
     late by e, is moved by m(e) = -beta(e) e + t_inj. The frequency follows vctrl within the cycle."""
 
     def __init__(self, fit: Fit, seed=0):
@@ -238,7 +239,7 @@ class Plant:
 
         # pump charge onto the filter
         current = fit.pump_a(controls.n, controls.boost) if controls.pump_en and not controls.hold else 0.0
-        offset = fit.pump_offset_s if reference is not None else 0.0
+        offset = fit.pfd_skew_s + fit.pump_offset(self.v2, controls.boost) if reference is not None else 0.0
         charge = current * (up - down + offset)
         land = centre / (up + down) - begin if up + down > 0 else (reference - begin if reference is not None else 0.0)
         land = min(max(land, 0.0), span)
