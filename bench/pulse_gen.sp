@@ -11,12 +11,12 @@ Vref refsrc 0 PULSE(0 {vdd} 1n 100p 100p 4.9n 10n)
 Rref refsrc ref_in 50
 Xrefbuf vdd vss ref_in ref ref_buffer
 
-* trim codes 0, 7, 8 and 15 on the pulses of 11, 21, 31 and 41 ns, then 8 again, and 1, 2 and 4 on the pulses
-* of 81, 91 and 101 ns. Each code is set at the falling reference edge before its pulse, and 7 to 8 toggles every bit.
-Vt3 tsrc3 0 PWL(0 0 26n 0 26.1n {vdd} 76n {vdd} 76.1n 0)
-Vt2 tsrc2 0 PWL(0 0 16n 0 16.1n {vdd} 26n {vdd} 26.1n 0 36n 0 36.1n {vdd} 46n {vdd} 46.1n 0 96n 0 96.1n {vdd})
-Vt1 tsrc1 0 PWL(0 0 16n 0 16.1n {vdd} 26n {vdd} 26.1n 0 36n 0 36.1n {vdd} 46n {vdd} 46.1n 0 86n 0 86.1n {vdd} 96n {vdd} 96.1n 0)
-Vt0 tsrc0 0 PWL(0 0 16n 0 16.1n {vdd} 26n {vdd} 26.1n 0 36n 0 36.1n {vdd} 46n {vdd} 46.1n 0 76n 0 76.1n {vdd} 86n {vdd} 86.1n 0)
+* trim codes 0, 7, 8 and 15 on the pulses of 11, 21, 31 and 41 ns, then 1, 2 and 4 on the pulses of 51, 71 and
+* 81 ns. Each code is set at the falling reference edge before its pulse, and 7 to 8 toggles every bit.
+Vt3 tsrc3 0 PWL(0 0 26n 0 26.1n {vdd} 46n {vdd} 46.1n 0)
+Vt2 tsrc2 0 PWL(0 0 16n 0 16.1n {vdd} 26n {vdd} 26.1n 0 36n 0 36.1n {vdd} 46n {vdd} 46.1n 0 76n 0 76.1n {vdd})
+Vt1 tsrc1 0 PWL(0 0 16n 0 16.1n {vdd} 26n {vdd} 26.1n 0 36n 0 36.1n {vdd} 46n {vdd} 46.1n 0 66n 0 66.1n {vdd} 76n {vdd} 76.1n 0)
+Vt0 tsrc0 0 PWL(0 0 16n 0 16.1n {vdd} 26n {vdd} 26.1n 0 36n 0 36.1n {vdd} 66n {vdd} 66.1n 0)
 Rt3 tsrc3 trim3 1k
 Rt2 tsrc2 trim2 1k
 Rt1 tsrc1 trim1 1k
@@ -54,7 +54,7 @@ Xpfd vdd vss ref_pfd fb up upb dn dnb agree pfd
 .control
 set num_threads=1
 * 7 ps is 200 steps a cycle of s1 and keeps the delays within 0.5 ps of a 5 ps step
-tran 2p 104n 0 7p
+tran 2p 84n 0 7p
 let half = v(vdd)[0]/2
 let vth = v(vdd)[0] + 0.3
 
@@ -135,7 +135,7 @@ print last_width_ps first_width_ps idle_rise_v pair_cap_v pair_rest_v pair_body_
 
 * trim codes, the four of the line first
 compose codes values 0 7 8 15
-compose slots values 1 2 3 4 8 9 10
+compose slots values 1 2 3 4 5 7 8
 let delays = vector(4)
 let index = 0
 let missing = 0

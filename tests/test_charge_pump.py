@@ -106,3 +106,13 @@ def test_pair_charge_settled_50ns_after_step(steps, step):
 @pytest.mark.bench
 def test_filter_zero(loop_filter):
     assert 1.2 <= figure(loop_filter, "fz_mhz") <= 2.0
+
+
+@pytest.mark.bench
+@pytest.mark.parametrize("boost", [0, 1])
+def test_offset_at_every_vctrl_level(pump, boost):
+    # the model interpolates the offset at the lock vctrl from these levels
+    offsets = [figure(pump, f"t_offset_ps_b{boost}_v{tag}") for tag in ("050", "065", "085", "110")]
+    assert all(abs(offset) < 50 for offset in offsets)
+    if boost == 0:
+        assert offsets[2] == pytest.approx(figure(pump, "t_offset_ps"), abs=1e-6)

@@ -166,3 +166,124 @@ def test_scale_frequency():
     before = plant.step(replace(controls, pump_en=False)).f_hz
     plant.scale_frequency(1.10)
     assert plant.step(replace(controls, pump_en=False)).f_hz == pytest.approx(1.10 * before, rel=1e-9)
+
+
+# static terms
+
+def static(**changes):
+    terms = dict(pfd_skew_s=8e-12, pump_offset_levels_v=[0.5, 0.85, 1.1], pump_offsets_s=[10e-12, 4e-12, -3e-12],
+                 pump_offsets_boost_s=[11e-12, 3e-12, -1e-12])
+    return nominal(**(terms | changes))
+
+
+def test_fit_written_before_the_static_terms_loads(tmp_path):
+    data = json.loads(json.dumps(Fit.nominal().__dict__))
+    for name in ("pfd_skew_s", "pump_offset_levels_v", "pump_offsets_s", "pump_offsets_boost_s", "trim_delays_s",
+                 "injection_band", "injection_vctrl_v", "injection_offset_s", "sources"):
+        del data[name]
+    data["pump_offset_s"] = -6e-12
+    (tmp_path / "fit.json").write_text(json.dumps(data))
+    fit = Fit.from_json(tmp_path / "fit.json")
+    assert fit.pump_offset(0.6, boost=True) == fit.pump_offset(1.0, boost=False) == -6e-12
+    assert fit.pulse_s(3) == pytest.approx(fit.pulse_delay_s + 3 * fit.trim_step_s, abs=1e-18)
+    assert fit.rest_offset_s(0.7, boost=True) == pytest.approx(6e-12, abs=1e-18)
+
+
+def test_static_terms_round_trip(tmp_path):
+    fit = static(trim_delays_s=[600e-12 + 21e-12 * code for code in range(16)], injection_band=8, injection_vctrl_v=0.774)
+    fit.to_json(tmp_path / "fit.json")
+    assert Fit.from_json(tmp_path / "fit.json") == fit
+
+
+def test_pump_offset_interpolates_in_vctrl_and_mode():
+    fit = static()
+    assert fit.pump_offset(0.675, boost=False) == pytest.approx(7e-12, rel=1e-9)
+    assert fit.pump_offset(0.675, boost=True) == pytest.approx(7e-12, rel=1e-9)
+    assert fit.pump_offset(0.975, boost=False) == pytest.approx(0.5e-12, rel=1e-9)
+    assert fit.pump_offset(0.975, boost=True) == pytest.approx(1e-12, rel=1e-9)
+    assert fit.pump_offset(0.3, boost=False) == pytest.approx(10e-12, rel=1e-9)
+    assert fit.pump_offset(1.3, boost=True) == pytest.approx(-1e-12, rel=1e-9)
+    assert fit.rest_offset_s(0.85, boost=False) == pytest.approx(-12e-12, rel=1e-9)
+    assert fit.rest_offset_s(0.85, boost=True) == pytest.approx(-11e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("changes", [dict(pump_offsets_s=[1e-12, 2e-12]), dict(pump_offset_levels_v=[0.85, 0.5, 1.1]),
+                                     dict(trim_delays_s=[600e-12] * 15), dict(injection_band=16),
+                                     dict(pump_offsets_boost_s=[0.0, math.nan, 0.0])])
+def test_garbled_static_terms_fail(changes):
+    with pytest.raises(FitError):
+        static(**changes)
+
+
+def test_fallback_rests_at_minus_skew_and_offset():
+    fit = static()
+    band = analysis.search_band(fit, 7)
+    vctrl = analysis.lock_vctrl(fit, 7, band)
+    plant = Plant(fit, seed=0)
+    controls = Controls(band=band, trim=8, n=7, inj_en=False, boost=True)
+    plant.preset(controls, vctrl, 0.0)
+    errors = [plant.step(controls).phase_error_s for _ in range(800)]
+    assert errors[-1] == pytest.approx(fit.rest_offset_s(vctrl, boost=True), abs=0.2e-12)
+    assert errors[-1] < -5e-12
+
+
+def test_calibration_follows_skew_and_code_delays():
+    fit = Fit.nominal()
+    assert analysis.calibrate(fit, 7) == 9
+    # a divider resting 60 ps early puts the crossing three steps earlier, and stepping down stops on the
+    # first code before it
+    assert analysis.calibrate(nominal(pfd_skew_s=60e-12), 7) == 5
+    assert analysis.calibrate(nominal(pump_offset_s=-60e-12), 7) == 12
+    # code 9 placed 15 ps under its line lies before the crossing, so calibration goes on to 10
+    line = [fit.pulse_delay_s + code * fit.trim_step_s for code in range(16)]
+    line[9] -= 15e-12
+    uneven = nominal(trim_delays_s=line)
+    assert uneven.trim_residual_s(9) == pytest.approx(-15e-12, rel=1e-9)
+    assert analysis.calibrate(uneven, 7) == 10
+    assert analysis.predict(uneven, 7)["trim"] == 10
+
+
+def aligned(**changes):
+    """A nominal fit whose code 9 puts the pulse on the crossing of the fallback lock."""
+    fit = nominal(**changes)
+    band = analysis.search_band(fit, 7)
+    line = [fit.pulse_delay_s + code * fit.trim_step_s for code in range(16)]
+    line[9] = analysis.crossing_s(fit, band, 7)
+    return replace(fit, trim_delays_s=line), band
+
+
+@pytest.mark.parametrize("start", [-35e-12, 30e-12])
+def test_short_run_starts_at_its_offset_and_decays_by_beta(start):
+    fit, band = aligned()
+    offsets = analysis.short_run_offsets(fit, 7, band, 9, None, start, 20)
+    assert offsets[0] == pytest.approx(start, abs=1e-15)
+    # injection takes beta a cycle and the pump's zero a little more
+    assert 0.65 < offsets[1] / offsets[0] < 0.8
+    relative = analysis.step_response(fit, 7, True, -start, 20, trim=9)
+    assert offsets / offsets[0] == pytest.approx(relative / relative[0], abs=0.02)
+    assert all(abs(later) < abs(earlier) for earlier, later in zip(offsets[:5], offsets[1:6]))
+    assert np.sign(offsets[5]) == np.sign(start)
+
+
+def test_short_run_tends_to_the_rest_offset_not_to_zero():
+    fit, band = aligned(pfd_skew_s=10e-12)
+    vctrl = analysis.injected_vctrl(fit, 7, band)
+    offsets = analysis.short_run_offsets(fit, 7, band, 9, vctrl, -35e-12, 600)
+    assert offsets[-1] == pytest.approx(-10e-12, abs=0.3e-12)
+    relative = analysis.step_response(fit, 7, True, 35e-12, 600, trim=9)
+    assert abs(relative[-1]) < 0.3e-12
+
+
+def test_short_run_with_a_misaligned_code_rests_off_the_pulse():
+    fit, band = aligned()
+    centred = analysis.short_run_offsets(fit, 7, band, 9, None, -35e-12, 12)
+    shifted = analysis.short_run_offsets(replace(fit, trim_delays_s=[delay + 20e-12 for delay in fit.trim_delays_s]),
+                                         7, band, 9, None, -35e-12, 12)
+    assert shifted[-1] > centred[-1] + 5e-12
+
+
+def test_injected_vctrl_holds_the_aligned_move():
+    fit = nominal(injection_offset_s=-4e-12)
+    band = analysis.search_band(fit, 7)
+    vctrl = analysis.injected_vctrl(fit, 7, band)
+    assert fit.ring_hz(band, vctrl) == pytest.approx(700e6 * (1 - 4e-12 * 100e6), rel=1e-9)

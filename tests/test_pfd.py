@@ -85,3 +85,8 @@ def test_ref_buffer_duty_and_hysteresis(ref_buffer):
 @pytest.mark.bench
 def test_ref_buffer_power(ref_buffer):
     assert 0 < figure(ref_buffer, "power_uw") <= 100
+
+
+@pytest.mark.bench
+def test_skew_is_up_less_dn_when_aligned(pfd):
+    assert figure(pfd, "pfd_skew_ps") == pytest.approx(figure(pfd, "up_align_ps") - figure(pfd, "dn_align_ps"), abs=0.01)

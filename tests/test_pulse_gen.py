@@ -54,3 +54,14 @@ def test_whole_pulses_only(figures):
     assert figure(figures, "idle_rise_v") < 0.1
     assert figure(figures, "last_width_ps") == pytest.approx(normal, abs=10)
     assert figure(figures, "first_width_ps") == pytest.approx(normal, abs=10)
+
+
+@pytest.mark.bench
+def test_trim_bits_add_up(figures):
+    # the model takes the codes that the deck does not time as the sum of their bits' steps
+    delays = {code: figure(figures, f"delay_ps_code{code}") for code in (0, 1, 2, 4, 7, 8, 15)}
+    steps = {bit: delays[bit] - delays[0] for bit in (1, 2, 4, 8)}
+    assert all(steps[bit] > 0 for bit in steps)
+    for code in (7, 15):
+        total = sum(step for bit, step in steps.items() if code & bit)
+        assert abs(delays[code] - delays[0] - total) < figure(figures, "step_ps") / 4
