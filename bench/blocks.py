@@ -123,6 +123,7 @@ def main():
         printed["trim_n7"] = trim
         printed["trim_residual_ps_n7"] = fit.trim_residual_s(trim) * 1e12
         printed["pulse_ps_n7"] = fit.pulse_s(trim) * 1e12
+        printed["crossing_after_pulse_ps_n7"] = (analysis.crossing_s(fit, band, 7) - fit.pulse_s(trim)) * 1e12
     try:
         vctrl = analysis.lock_vctrl(fit, 7, band)
         printed["vctrl_n7"] = vctrl

@@ -57,6 +57,11 @@ def injected_vctrl(fit: Fit, n, band, scale=1.0):
     return v
 
 
+def vctrl_at_hz(fit: Fit, band, hz):
+    """The vctrl at which the band's fitted line runs at hz, inside or outside the fine range."""
+    return fit.vhold_v + (hz - fit.band_f_hold_hz[band]) / fit.band_kvco_hz_per_v[band]
+
+
 def fallback_rest_s(fit: Fit, n, band):
     """The divider's offset from ref_pfd in fallback lock, with the pump's offset taken at the lock vctrl.
 
@@ -229,8 +234,13 @@ def short_run_offsets(fit: Fit, n, band, trim, vctrl, start_offset_s, cycles):
     the PFD's skew, the pump's offset at the cycle's vctrl, the trim code's own delay and the injection's
     aligned move, so the offsets tend to the loop's own rest and are not taken relative to it.
 
-    Left out: the ring runs at the fitted line of its band at vctrl, so a preset placed on the transistor ring
-    starts with the fit's frequency error at that vctrl; a pulse moves the crossing at once, with a strength
+    The injected offsets settle where the pulse's move cancels the ring's own frequency error, about 9 ps for
+    each 100 ppm at beta 0.11, so the ring must start as fast or slow as the one compared. The fitted line
+    missed the tt transistor ring by about 2100 ppm at the fitted vctrl, so a transistor preset is given as
+    the vctrl at which the model's line runs at that ring's measured free-running frequency (vctrl_at_hz),
+    never as the transistor vctrl itself.
+
+    Left out: a pulse moves the crossing at once, with a strength
     interpolated between the injection bench's two offsets of +-50 ps, and the ring carries no amplitude
     disturbance into the next cycles; the pump has no start-up transient and no ripple within a cycle."""
     if vctrl is None:

@@ -287,3 +287,15 @@ def test_injected_vctrl_holds_the_aligned_move():
     band = analysis.search_band(fit, 7)
     vctrl = analysis.injected_vctrl(fit, 7, band)
     assert fit.ring_hz(band, vctrl) == pytest.approx(700e6 * (1 - 4e-12 * 100e6), rel=1e-9)
+
+
+def test_short_run_rests_where_the_pulse_cancels_the_ring_error():
+    fit, band = aligned(injection_offset_s=0.0)
+    slow = analysis.vctrl_at_hz(fit, band, 700e6 * (1 - 400e-6))
+    assert fit.ring_hz(band, slow) == pytest.approx(700e6 * (1 - 400e-6), rel=1e-12)
+    offsets = analysis.short_run_offsets(fit, 7, band, 9, slow, -35e-12, 30)
+    centred = analysis.short_run_offsets(fit, 7, band, 9, None, -35e-12, 30)
+    # a ring 4 ps a cycle slow is held with its crossing late by up to 4 ps / beta, less what the pump has
+    # taken back by then
+    assert 5e-12 < offsets[11] - centred[11] < 4e-12 / 0.2
+    assert offsets[29] < offsets[11]
