@@ -9,7 +9,8 @@ BLOCK_BENCHES := ring injection replica_bias cml2cmos out_buffer retime_ff divid
                  charge_pump loop_filter pulse_gen
 SWEEPS := $(patsubst bench/%.sp,%,$(wildcard bench/*_sweep.sp))
 
-.PHONY: all benches $(SWEEPS:%=sweep-%) loop loop-whole cosim test test-quick signoff plots clean $(BLOCK_BENCHES:%=bench-%)
+.PHONY: all benches $(SWEEPS:%=sweep-%) loop loop-whole cosim test test-quick signoff crossings plots clean \
+        $(BLOCK_BENCHES:%=bench-%)
 
 all: test
 
@@ -51,6 +52,10 @@ test-quick: $(PYTHON)
 
 signoff:
 	signoff run $(CONFIG)
+
+# each block bench at four crossed corners, four runs at once, outside CI (crossings/figil.toml)
+crossings: $(PYTHON)
+	$(PYTHON) crossings/run.py $(if $(CROSSINGS_OUT),--out $(CROSSINGS_OUT))
 
 plots: $(PYTHON)
 	$(PYTHON) doc/plots/lock_transient.py doc/plots/lock_transient.png $(foreach c,tt ss ff,$(c)=$(LOOP_RUNS)/$(c)/settling/waves.txt)
