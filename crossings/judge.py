@@ -1,6 +1,4 @@
-"""pytest plugin that feeds the quick checks one crossed corner's figures in place of a tt run.
-
-crossings/run.py loads it with -p and sets CROSSINGS_RUN, CROSSINGS_CORNER and CROSSINGS_RESULT."""
+"""pytest plugin, loaded by crossings/run.py, that gives the quick checks one crossed corner's figures."""
 
 import json
 import os
@@ -64,7 +62,9 @@ def message(report):
     else:
         text = str(report.longrepr)
     text = " ".join(part.strip() for part in text.split("\n") if part.strip())
-    return text.removeprefix("Skipped: ")[:300]
+    # keep the comparison and drop pytest's repr of the whole figure table
+    text = text.split(" +  where")[0]
+    return text.removeprefix("Skipped: ").removeprefix("AssertionError: ")[:300]
 
 
 def pytest_runtest_logreport(report):

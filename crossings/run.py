@@ -1,7 +1,4 @@
 #!/usr/bin/env python3
-"""Runs every block bench of crossings/figil.toml at each of its corners through signoff sim, four at a time,
-then holds each run's figures to the block's quick checks and writes summary.md and summary.json."""
-
 import argparse
 import json
 import math
@@ -22,8 +19,8 @@ CONFIG = "crossings/figil.toml"
 QUICK_CHECKS = ["tests/test_oscillator.py", "tests/test_converters.py", "tests/test_divider.py", "tests/test_pfd.py",
                 "tests/test_pulse_gen.py", "tests/test_charge_pump.py"]
 # longest first, so that the short runs fill in behind them
-ORDER = ["ring", "pulse_gen", "retime_ff", "injection", "pfd", "cml2cmos", "replica_bias", "divider", "out_buffer",
-         "charge_pump", "ref_buffer", "loop_filter"]
+ORDER = ["divider", "cml2cmos", "ring", "pulse_gen", "retime_ff", "injection", "ref_buffer", "pfd", "replica_bias",
+         "charge_pump", "out_buffer", "loop_filter"]
 KEY_FIGURES = {
     "ring": ["failed_runs", "f_min_mhz", "f_max_mhz", "overlap_mhz", "kvco_min", "kvco_max", "swing_min_v",
              "swing_max_v"],
@@ -156,8 +153,15 @@ def summary_text(runs, rows, corners, benches, settings, total):
                 notes.append(f"- {corner}: run failed, {run['reason']}")
             for kind, found in (("missed", row["missed"]), ("listed miss", row["listed"]),
                                 ("not judged", row["unjudged"])):
+                grouped = {}
                 for check in found:
-                    notes.append(f"- {corner}: {kind} {check['test']}: {check['reason']}")
+                    grouped.setdefault(check["reason"], []).append(check["test"].split("::")[-1])
+                for reason, tests in grouped.items():
+                    label = kind
+                    if len(tests) > 3:
+                        label = f"{kind} ({len(tests)} cases)"
+                        tests = list(dict.fromkeys(test.split("[")[0] for test in tests))
+                    notes.append(f"- {corner}: {label} {', '.join(tests)}: {reason}")
         if notes:
             lines += [""] + notes
 
