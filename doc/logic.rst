@@ -43,7 +43,7 @@ Ports
      - the register that reg_addr selected at the last rising edge of ref
    * - band[3:0], trim[3:0]
      - out
-     - ring band and pulse delay codes
+     - ring band and pulse delay codes, each straight from a flop
    * - n_sel[1:0]
      - out
      - divide ratio: 0 for N = 5, 1 for N = 6, 2 for N = 7
@@ -55,10 +55,10 @@ Ports
      - pump current raised (fallback current)
    * - pump_en
      - out
-     - pump on; low holds vctrl
+     - pump on (low holds vctrl)
    * - hold
      - out
-     - vctrl tied to vhold
+     - vctrl tied to vhold, straight from a flop
    * - lock, mode
      - out
      - lock flag, and the mode flag, which is high while injection is on
@@ -94,66 +94,147 @@ Registers
    * - 4
      - CODES
      - read only
-     - [3:0] band in use, [7:4] trim in use
+     - [3:0] band driven on ``band``, [7:4] trim driven on ``trim``
 
-The sequencer states read in STATUS are 0 for band search, 1 for waiting for lock, 2 for calibration, 3 for
-locked with injection and 4 for locked in fallback. A forced code is driven as soon as its force bit is
-written. A forced band skips the band search and a forced trim skips the calibration. A write of a new N to CTRL
-starts the whole sequence again from the band search.
+A forced code reaches its output one reference cycle after the write is taken. A forced band skips the band
+search and a forced trim skips the calibration. A write to BAND or TRIM changes the driven code when it sets or
+clears the force bit, or when it writes another code with the force bit set. Any other write to these two
+registers changes only the value read back.
+
+A write of a new N to CTRL, or a write to BAND that changes the driven band, starts the whole sequence again
+from the band search. Lock, injection, the calibration and both failure flags are cleared, so the band never
+moves under lock. A write to TRIM that changes the driven trim clears the calibration and takes the loop out of
+injection or calibration into fallback, with lock kept. A forced trim is then injected on the next cycle, and a
+released trim is calibrated again.
+
+Sequencer states
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 36 40
+
+   * - code
+     - state
+     - operation
+     - next state
+   * - 0
+     - SEARCH
+     - vctrl held at vhold, band search (one cycle with a forced band)
+     - WAIT once the band is chosen
+   * - 1
+     - WAIT
+     - vctrl released, fallback current, agreeing cycles counted
+     - FALLBACK at lock, SEARCH after 1000 cycles without lock
+   * - 2
+     - CALIBRATE
+     - locked in fallback, trim stepped one code a window
+     - FALLBACK when the calibration ends or fails, on fallback only or on a trim change, or WAIT on
+       disagreement
+   * - 3
+     - INJECT
+     - locked with injection
+     - FALLBACK on fallback only or on a trim change, or WAIT on disagreement
+   * - 4
+     - FALLBACK
+     - locked without injection
+     - INJECT with a calibrated or forced trim, otherwise CALIBRATE after 100 cycles, or WAIT on
+       disagreement
+
+A new N or a changed band sends any state to SEARCH. A restart after a lost reference leads to WAIT, or to
+SEARCH if the search had not finished. Injection needs CTRL[2] low and no calibration failure.
 
 Sequence
 --------
 
 After reset ``hold`` ties vctrl to vhold, ``boost`` is high and the band search runs from the most significant
-bit. Each trial code is driven for 8 settling cycles, then the fb-domain counter counts divider edges over a
-window of 64 reference cycles. The window reaches the fb domain through a two-flop synchroniser and comes back
-through another, and the count is read only once that acknowledgement has fallen. A bit is kept when the count
-is at most 64, so the search keeps the highest band whose count does not exceed the target. One count is
-N times 100 MHz over 64, 10.9 MHz at N = 7. A search takes about 4 x (8 + 64 + 4) reference cycles.
+bit. Each trial code settles for 8 reference cycles, the first of them in the band flop, and then the fb-domain
+counter counts divider edges over a window of 64 reference cycles. The window reaches the fb domain through a
+two-flop synchroniser and comes back through another, and the count is read only once that acknowledgement has
+fallen. A ring too slow to answer is read after 32 cycles of draining. A bit is kept when the count is at most
+64, so the search keeps the highest band whose count does not exceed the target. One count is N times 100 MHz
+over 64, 10.9 MHz at N = 7. Each bit takes about 76 reference cycles, and the whole search about 3.0 us (from
+``make cosim``, below).
 
-The sequencer then releases vctrl and waits for lock in fallback. Lock is set after 32 consecutive agreeing
-cycles, counted only after the release, and falls on the first disagreeing cycle. The wait times out after 1000
-reference cycles into a new band search. The range failure is set when the wait times out at band 0 or band 15,
-and it is cleared by the next lock.
+``hold`` falls one reference cycle after the sequencer leaves the search and the loop waits for lock in
+fallback. Lock is set after 32 consecutive agreeing cycles with ``hold`` low and falls on the first disagreeing
+cycle. The first cycle of the wait is not counted, because ``hold`` was still high in it. The wait times out
+after 1000 reference cycles into a new band search. The range failure is set when the wait times out at band 0
+or band 15 with the band not forced, and it is cleared by the next lock.
 
-With lock and injection allowed, the delay calibration starts at trim code 8. Each window is 8 settling cycles
-and 64 counted samples of ``late``. While the late count is above 32 the trim steps up (the pulse and strobe
-come later), and while it is below 32 it steps down. The calibration stops when the count reaches 32 or crosses
-to the other side of it, and it keeps whichever of the last two codes had the count nearer to 32. If the trim
-would have to step past code 0 or 15, the calibration fails: STATUS shows the failure, injection stays off and
-the loop stays locked in fallback. A write to CTRL that allows injection tries the calibration again.
+With lock and injection allowed, the loop stays locked in fallback for 100 reference cycles (1 us) before the
+delay calibration starts. A loop that has just left injection at another trim code rests up to a code away for
+several hundred nanoseconds, and the wait lets it settle before any calibration. The calibration starts at trim
+code 8. Each window is 8 settling cycles and 64 counted samples of ``late``, 72 reference cycles in all. While
+the late count is above 32 the trim steps up (the pulse and strobe come later), and while it is below 32 it
+steps down. The calibration stops when the count reaches 32 or crosses to the other side of it. On a crossing
+it keeps whichever of the last two codes had the count nearer to 32, and the later code on a tie. If the trim
+would have to step past code 0 or 15, the calibration fails. STATUS then shows the failure, injection stays off
+and the loop stays locked in fallback. A write to CTRL that allows injection clears the failure, and the
+calibration runs again after the 100-cycle wait. Lock lost during a calibration returns the trim to code 8.
 
-Injection starts with ``inj_en`` at a rising reference edge. ``boost`` falls and ``mode`` rises at the
-following falling edge, after that edge's pulse has left pulse_gen. On the first disagreeing cycle lock, ``mode``
-and ``inj_en`` fall together, the pulse in flight finishes in pulse_gen, ``boost`` rises at the next falling edge
-and the sequencer waits for lock again. A calibrated trim is kept, so injection returns on the next lock. A
-write of fallback only turns injection off in the same way but keeps lock. A new band search clears the
-calibration.
+A finished calibration returns to FALLBACK with the kept code, and injection starts from there on the next
+cycle, when ``trim`` already carries that code. ``inj_en`` rises at a rising reference edge. ``boost`` falls and
+``mode`` rises at the following falling edge, after that edge's pulse has left pulse_gen. On the first
+disagreeing cycle lock, ``mode`` and ``inj_en`` fall together, the pulse in flight finishes in pulse_gen,
+``boost`` rises at the next falling edge and the sequencer waits for lock again. A calibrated trim is kept, so
+injection returns one cycle after the next lock without a new calibration. A write of fallback only turns
+injection off in the same way but keeps lock. A new band search clears the calibration.
 
 Reference loss
 --------------
 
-The reference domain advances a two-bit Gray count on every reference edge, and the fb domain reads it through
-a two-flop synchroniser. Four divider edges without a change set ``ref_lost``, which clears ``lock``, ``mode``
-and ``inj_en`` and drops ``pump_en`` without waiting for a reference edge. Counting the synchroniser, these
-outputs clear at the sixth divider edge after the last reference edge. A change of the Gray count is seen as
-long as fewer than four reference edges fall between two divider edges, so band 0 at N = 7 (about 53 MHz at fb)
-is not taken for a lost reference. At the fastest band, with 2.2 divider edges a reference cycle, the count of
-missing edges stays below four.
+Two counts clocked by ``fb`` watch the reference level. One counts divider edges while ``ref`` is low and is
+cleared asynchronously while it is high, and the other counts them while ``ref`` is high and is cleared while
+it is low. ``ref_lost`` rises at the second edge of the low count or the third of the high count. A reference
+stopped low is therefore seen at the second divider edge after its fall, and one stopped high at the third
+divider edge since its last rise. With the divider near the reference frequency, either count fires by the
+second divider edge after the first missing rising edge, so dn drains vctrl for at most two divider periods.
+The counts need no synchroniser, because the reference level clears them directly.
 
-``ref_lost`` also sets the restart flops asynchronously. They are cleared by the reference two edges after
-``ref_lost`` has gone, and the sequencer restarts at waiting for lock (or at the band search, if the search had
-not finished).
+The low count is held clear during the band search, where a fast trial band can put two divider edges into one
+half period of the reference (band 15 at N = 5 gives 2.4 divider edges a reference cycle at vhold in the ff fit
+of 7d7d5d0). The high count stays armed there and needs its third edge for the same reason, since three
+divider edges cannot fit into one half period. During the search only a reference stopped high is detected,
+and ``hold`` keeps vctrl at vhold meanwhile.
+
+``ref_lost`` sets the two restart flops asynchronously. ``restart`` clears ``lock``, ``mode`` and ``inj_en``,
+drops ``pump_en`` and raises ``boost`` without waiting for a reference edge. The returning reference clears the
+count that fired, and its second rising edge after that clears ``restart``. By then the sequencer has cleared
+its lock and injection flops, so none of these outputs pulses when the reference returns. ``pump_en`` returns
+one cycle after ``restart`` falls. The sequencer restarts at waiting for lock, or at the band search if the
+search had not finished. The calibration is kept, so injection returns one cycle after the relock.
+
+Timing
+------
+
+The sequencer, the registers and ``reg_rdata`` change at the rising reference edge. ``hold``, ``band`` and
+``trim`` come from flops (``hold_q``, ``band_drive`` and ``trim_drive``) that follow the state and the chosen
+codes one reference cycle later, and no gate lies between those flops and the ports. ``lock``, ``inj_en`` and
+``pump_en`` come from rising-edge flops, ``boost`` and ``mode`` from falling-edge flops, and all five are gated
+by ``restart``. ``mode`` is also gated by the injection flop, so it falls with ``inj_en``. ``agree`` and
+``late`` come from flops that settle within a few nanoseconds of the reference edge and are sampled without a
+synchroniser.
+
+The clears of the two reference-loss counts, driven by the reference level, and the set of the restart flops,
+driven by ``ref_lost``, are asynchronous paths and must be constrained as such in the flow.
 
 Verification
 ------------
 
 The testbench in ``bench/logic/`` runs ``figil_ctrl`` under Icarus with cocotb, closed around the model's
 ``Plant`` and stepped once a reference edge. It drives ``ref`` at 100 MHz, drives ``fb`` at the divider edge
-times that the model gives, and sets ``agree`` and ``late`` 2 ns after each edge from the model's cycle. Every
-case checks that lock rises only after 32 agreeing cycles with vctrl released, that lock is low on every
-disagreeing cycle and that ``inj_en`` is high only with lock. Outside a reference stop, ``inj_en`` must change
-only at rising reference edges and ``boost`` only at falling ones, each level held for at least a period.
+times that the model gives, sets ``agree`` and ``late`` 2 ns after each edge from the model's cycle and makes
+register writes 6 ns after an edge, to be taken at the next. Every case checks that lock rises only after 32
+agreeing cycles with vctrl released, that lock is low on every disagreeing cycle, that ``inj_en`` is high only
+with lock and that ``hold``, ``band`` and ``trim`` change only at rising reference edges. Most cases also check
+that ``inj_en`` changes only at rising reference edges and ``boost`` only at falling ones, each level held for at
+least a period. In a reference-stop case that check starts 100 cycles after the reference returns.
+
+Cases use the nominal fit (``Fit.nominal()``) unless the table below names a corner. A corner's fit is the
+blocks bench's fit at that corner, copied into ``tests/cases/fit_tt.json``, ``fit_ss.json`` and
+``fit_ff.json`` by ``tests/cases/make_fit_tables.py`` from ``signoff sim signoff/figil.toml blocks`` on 7d7d5d0
+(schematic).
 
 .. list-table::
    :header-rows: 1
@@ -162,40 +243,68 @@ only at rising reference edges and ``boost`` only at falling ones, each level he
    * - case
      - what it shows
    * - reset_to_lock_n5, _n6, _n7
-     - lock and mode from reset at each N, the lock time, STATUS, and lock held for 300 cycles
+     - lock and mode from reset at each N, the lock time, STATUS, boost low a cycle after injection starts,
+       and lock held for 300 cycles
    * - fallback_only_then_injection
      - lock in fallback-only mode with no injection for 2000 cycles, then injection once allowed
    * - injection_to_fallback_and_back
      - the mode request changed by register while locked, both ways, with lock kept in fallback
    * - forced_codes
-     - forced band and trim skip the search and the calibration, and the registers read back
+     - forced band 7 and trim 10 skip the search (vctrl held at most 6 cycles) and the calibration (injection
+       within 3 cycles of lock), and BAND, TRIM, CODES and STATUS read back
    * - phase_jump_plus, phase_jump_minus
-     - a 2.5 ns reference step of each sign: fallback, relock and injection again
+     - a 2.5 ns reference step of each sign: lock falls within 4 cycles, boost rises, relock and injection
+       again
    * - calibration_strobe_late, _early
-     - a strobe 100 ps after or before the pulse: calibration ends at trim 3 or 4, or at 13 or 14, five codes
-       from the nominal balance, and injection locks
+     - a strobe 100 ps after or before the pulse: the calibration ends at the model's calibration code
+       (``analysis.calibrate``) and injection locks
    * - calibration_fails_early, _late
      - a strobe 400 ps after or before the pulse: calibration failure in STATUS at trim 0 or 15, no injection,
-       lock in fallback
-   * - reference_stops
-     - 500 ns without reference: outputs clear within six divider edges, pump_en low, relock on return
+       lock in fallback for 1000 cycles
+   * - calibration_counts_keep_first_up, _keep_second_up, _keep_first_down, _keep_second_down
+     - late counts set per code decide the tie-break: 40 then 20 of 64 keeps code 8, 44 then 30 keeps code 9,
+       24 then 44 keeps code 8 and 20 then 34 keeps code 7, with injection only at the kept code
+   * - calibration_counts_balance
+     - 64 late samples at codes 8 and 9 and 32 at code 10: the calibration stops at code 10 on the balance
+   * - calibration_retried_by_register
+     - a failed calibration (strobe 400 ps late), the strobe mended and injection allowed by a write to CTRL:
+       a new calibration of at least 72 cycles to the model's code, and the failure cleared
+   * - reference_stops_injection, _fallback, _high
+     - on the tt fit, 500 ns without reference, stopped low with injection, low in fallback and high with
+       injection: lock, mode, inj_en and pump_en clear within three divider edges, vctrl moves by less than two
+       divider periods of pump charge into C1 + C2, and lock returns within 25 us without a band search
+   * - trim_force_released
+     - a trim forced five codes from the calibrated one while locked: injection at the forced code within 10
+       cycles. Released, injection leaves within 3 cycles and returns after a new calibration at the
+       calibrated code
+   * - band_force_released
+     - a neighbouring band forced while locked: lock falls, relock at the forced band. Released, a new search,
+       a new calibration and relock at the searched band, with the band never moving under lock
    * - band_drift
-     - the ring's bands drift up by 10% over 500 cycles: a new search 1000 cycles after lock falls, a lower
-       band, relock
+     - the ring's bands drift up by 10% over 500 cycles: a new search 1000 to 1002 cycles after lock falls, a
+       lower band, relock
    * - n_rewritten
      - N = 5 written while locked at N = 7: a new sequence and lock at N = 5
-   * - band_search_ss_*, band_search_ff_*
-     - targets at a band's frequency at vhold and midway between two bands, at N = 5, 6 and 7, on ss-like and
-       ff-like band tables
+   * - codes_CORNER_nN (9 cases)
+     - at each corner's fit and each N, exactly the band of the model's search (``analysis.search_band``) and
+       the trim of its calibration
+   * - band_search_CORNER_PLACE_nN (12 cases)
+     - the ss and ff fitted tables shifted so that the band above the target reads 65.25 counts (edge) or the
+       target lies midway between two bands (midpoint), at N = 5, 6 and 7: the model's band is chosen
    * - range_too_slow, range_too_fast
-     - range failure at band 15 and at band 0, with lock never flagged
+     - band tables scaled by 0.6 and 2.0: range failure after a search that ends at band 15 or band 0, with
+       lock never flagged
 
-The ss-like and ff-like tables are scaled from ``Fit.nominal()`` (frequencies by 0.85 and 1.15, gains by 0.85
-and 1.25) until fitted tables from the ring bench exist. The reset test (``bench/logic/reset_tb.sv``) drives
-unknown and then random inputs through reset and for 4000 reference cycles after it, with a reference stop and
-a second reset, and counts the outputs that were ever unknown. ``bench/logic/run.py`` runs both and prints
-``failures`` and ``unknown_outputs``. With ``--fit FIT.json --lock-time`` it runs only the three reset-to-lock
-cases against that fit.
+For the reference stops the plant is advanced from one divider edge to the next, so a change of ``pump_en``
+takes effect at the divider edge that caused it. ``tests/test_logic_checks.py`` checks the testbench's own
+lock and edge rules on set sequences, and synthesises ``figil_ctrl`` with Yosys to show that ``hold``,
+``band`` and ``trim`` are driven straight from flops.
+
+The reset test (``bench/logic/reset_tb.sv``) drives unknown and then random inputs through reset and for 4000
+reference cycles after it, with a 200 ns reference stop and a second reset, and counts the outputs that were
+ever unknown. ``bench/logic/run.py`` runs both and prints ``cases``, ``failures`` and ``unknown_outputs``, with
+the lock times and the reference-stop figures. With ``--fit FIT.json --lock-time`` it runs only the three
+reset-to-lock cases against that fit.
 
 The same RTL runs inside ngspice through d_cosim (``make cosim``). The module carries a timescale, as d_cosim
 with Icarus requires. The deck ``bench/figil_ctrl_cosim.sp`` feeds the reference, the divider output and reset
@@ -203,10 +312,14 @@ from bench sources through adc_bridge, ties agree high and the other inputs low,
 through dac_bridge. Every bridge delay is set to 10 ps or 50 ps. The d_cosim ports are the module's ports in
 their order, vectors from the most significant bit.
 
+The planted slip ``tests/faults/logic_first_agree.patch`` lets lock rise on the first agreeing cycle.
+signoff's faults check applies it to a copy of the project and requires the ``logic_bench`` row to fail.
+
 Results
 -------
 
-From ``signoff sim signoff/figil.toml logic``, logic against the model with ``Fit.nominal()``:
+From ``signoff sim signoff/figil.toml logic`` on 2c8e9ba (logic against the model plant, with the nominal fit
+and the fits of 7d7d5d0 where the case table names a corner, 24 processor seconds):
 
 .. list-table::
    :header-rows: 1
@@ -214,16 +327,47 @@ From ``signoff sim signoff/figil.toml logic``, logic against the model with ``Fi
    * - figure
      - value
    * - failed cases
-     - 0 of 29
+     - 0 of 48
    * - unknown outputs after reset
      - 0
-   * - lock time from reset with injection, N = 5, 6, 7
-     - 5.03, 4.89, 4.90 us
+   * - lock time from reset with injection, N = 5, 6, 7 (nominal fit)
+     - 5.97, 5.90, 5.91 us
+   * - vctrl move while the reference is stopped (tt fit): low with injection, low in fallback, high with
+       injection
+     - -0.098, -0.145, -0.098 V (bounds 0.186, 0.372, 0.186 V)
+   * - divider edge at which lock, mode, inj_en and pump_en clear, counted from the first missing reference
+       edge, in all three stops
+     - 2
+   * - relock after the reference returns (tt fit), in the same order
+     - 0.37, 0.66, 0.37 us
 
-From ``make cosim`` (ngspice 45, bench sources, no transistors), over 4 us at 10 ps steps: the first band
-decision comes at 0.80 us, vctrl is released at 3.08 us with band 15 (the divider input runs at exactly 100 MHz,
-so every trial bit is kept), and lock rises at 3.40 us, 32 cycles later. The run takes about 10 to 19 s of
-wall time on one core.
+From ``.venv/bin/python bench/logic/run.py --fit tests/cases/fit_CORNER.json --lock-time`` on 2c8e9ba (logic
+bench against the blocks bench's fit of 7d7d5d0, model plant):
 
-The planted slip ``tests/faults/logic_first_agree.patch`` lets lock rise on the first agreeing cycle. Applied
-to a copy of the project, it fails all 29 cases.
+.. list-table::
+   :header-rows: 1
+
+   * - fit
+     - lock time, N = 5, 6, 7
+     - band, N = 5, 6, 7
+     - trim
+   * - tt
+     - 8.76, 8.73, 8.83 us
+     - 3, 6, 8
+     - 3
+   * - ss
+     - 8.21, 8.00, 8.05 us
+     - 7, 10, 13
+     - 4
+   * - ff
+     - 10.36, 9.55, 9.46 us
+     - 0, 3, 5
+     - 1, 2, 2
+
+The nominal fit calibrates at trim 9, next to the starting code 8, while the fitted tables calibrate at codes 1
+to 4. Each code stepped costs a 72-cycle window, which accounts for most of the longer lock times.
+
+From ``make cosim`` on 2c8e9ba (ngspice 45, bench sources, no transistors), over 4 us at 10 ps steps: the first
+band decision comes at 0.81 us, vctrl is released at 3.09 us with band 15 (the divider input runs at exactly
+100 MHz, so every trial bit is kept), and lock rises at 3.41 us, 32 cycles later. The run took 8.3 processor
+seconds.
