@@ -171,7 +171,7 @@ XRD3 vref rd4 vss sky130_fd_pr__res_high_po w=0.35 l=80
 XRD4 rd4 vss vss sky130_fd_pr__res_high_po w=0.35 l=80
 
 * reference current, vref over 200 kohm
-XMR0 vfb vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of a unit source
+XMR0 vfb vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 3.6 uA, which the base and boost sources mirror at 0.6 and 1.21
 XRA0 vfb ra1 vss sky130_fd_pr__res_high_po w=1 l=60.4 $ 20 kohm unit, as in loop_filter
 XRA1 ra1 ra2 vss sky130_fd_pr__res_high_po w=1 l=60.4
 XRA2 ra2 ra3 vss sky130_fd_pr__res_high_po w=1 l=60.4
@@ -206,132 +206,134 @@ XCCN vcn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * only choose which of them the drives above may switch onto vctrl
 
 * unit 1
-XMU1p sp1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 3.6 uA and never switched, two fingers halve the drain on sp
+* a base unit carries 0.6 of the reference, which centres the injection-mode bandwidth over the corners
+* W and L both scale, by 0.75 and 1.31, because narrow fingers alone raise the pfet current well above the nfet's
+XMU1p sp1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=5.25 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ about 2.1 uA and never switched, two fingers halve the drain on sp
 XMU1u vctrl up_onb sp1 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ runs saturated over most of the range, so sp barely follows vctrl
 XMU1x dummy up_on sp1 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU1d vctrl dn_on sn1 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest lvt, least charge on sn
 XMU1y dummy dn_onb sn1 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU1c sn1 vcn sc1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode keeps the sink flat over vctrl, narrow for a light sn
-XMU1n sc1 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU1n sc1 vbn vss vss sky130_fd_pr__nfet_01v8 W=3.11 L=5.25 nf=1 ad=0.9019 as=0.9019 pd=6.8 ps=6.8 $ 3.7% above the pfet's ratio, so that dn matches up
 
 * unit 1 boost
-* a boost unit carries 0.8 of a base unit, which centres the fallback bandwidth over Kvco's corner spread
-* W and L both change by about 0.9, because scaling either alone moves the pfet and nfet currents apart
-XMU1bp sq1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=7.2 L=4.5 nf=2 ad=1.044 as=2.088 pd=7.78 ps=15.56
+* a boost unit carries 1.21 of the reference, so that base and boost together centre the fallback bandwidth over
+* Kvco's corner spread, and W and L both change, by 1.1 and 0.9, for the same reason as in the base unit
+XMU1bp sq1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8.84 L=3.6 nf=2 ad=1.2818 as=2.5636 pd=9.42 ps=18.84
 XMU1bu vctrl up_on_boostb sq1 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU1bx dummy up_on_boost sq1 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU1bd vctrl dn_on_boost sm1 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU1by dummy dn_on_boostb sm1 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU1bc sm1 vcn sc1b vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU1bn sc1b vbn vss vss sky130_fd_pr__nfet_01v8 W=3.615 L=4.5 nf=1 ad=1.0483 as=1.0483 pd=7.81 ps=7.81 $ 0.4% wide, so the idle boost sources and sinks balance on the dummy node
+XMU1bn sc1b vbn vss vss sky130_fd_pr__nfet_01v8 W=4.385 L=3.6 nf=1 ad=1.2716 as=1.2716 pd=9.35 ps=9.35 $ 0.8% below the pfet's ratio, the net sink of the idle boost units that centres the equal-pulse offsets
 
 * unit 2
-XMU2p sp2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMU2p sp2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=5.25 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 XMU2u vctrl up_onb sp2 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU2x dummy up_on sp2 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU2d vctrl dn_on sn2 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU2y dummy dn_onb sn2 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU2c sn2 vcn sc2 vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU2n sc2 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU2n sc2 vbn vss vss sky130_fd_pr__nfet_01v8 W=3.11 L=5.25 nf=1 ad=0.9019 as=0.9019 pd=6.8 ps=6.8
 
 * unit 2 boost
-XMU2bp sq2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=7.2 L=4.5 nf=2 ad=1.044 as=2.088 pd=7.78 ps=15.56
+XMU2bp sq2 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8.84 L=3.6 nf=2 ad=1.2818 as=2.5636 pd=9.42 ps=18.84
 XMU2bu vctrl up_on_boostb sq2 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU2bx dummy up_on_boost sq2 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU2bd vctrl dn_on_boost sm2 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU2by dummy dn_on_boostb sm2 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU2bc sm2 vcn sc2b vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU2bn sc2b vbn vss vss sky130_fd_pr__nfet_01v8 W=3.615 L=4.5 nf=1 ad=1.0483 as=1.0483 pd=7.81 ps=7.81
+XMU2bn sc2b vbn vss vss sky130_fd_pr__nfet_01v8 W=4.385 L=3.6 nf=1 ad=1.2716 as=1.2716 pd=9.35 ps=9.35
 
 * unit 3
-XMU3p sp3 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMU3p sp3 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=5.25 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 XMU3u vctrl up_onb sp3 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU3x dummy up_on sp3 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU3d vctrl dn_on sn3 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU3y dummy dn_onb sn3 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU3c sn3 vcn sc3 vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU3n sc3 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU3n sc3 vbn vss vss sky130_fd_pr__nfet_01v8 W=3.11 L=5.25 nf=1 ad=0.9019 as=0.9019 pd=6.8 ps=6.8
 
 * unit 3 boost
-XMU3bp sq3 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=7.2 L=4.5 nf=2 ad=1.044 as=2.088 pd=7.78 ps=15.56
+XMU3bp sq3 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8.84 L=3.6 nf=2 ad=1.2818 as=2.5636 pd=9.42 ps=18.84
 XMU3bu vctrl up_on_boostb sq3 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU3bx dummy up_on_boost sq3 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU3bd vctrl dn_on_boost sm3 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU3by dummy dn_on_boostb sm3 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU3bc sm3 vcn sc3b vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU3bn sc3b vbn vss vss sky130_fd_pr__nfet_01v8 W=3.615 L=4.5 nf=1 ad=1.0483 as=1.0483 pd=7.81 ps=7.81
+XMU3bn sc3b vbn vss vss sky130_fd_pr__nfet_01v8 W=4.385 L=3.6 nf=1 ad=1.2716 as=1.2716 pd=9.35 ps=9.35
 
 * unit 4
-XMU4p sp4 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMU4p sp4 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=5.25 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 XMU4u vctrl up_onb sp4 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU4x dummy up_on sp4 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU4d vctrl dn_on sn4 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU4y dummy dn_onb sn4 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU4c sn4 vcn sc4 vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU4n sc4 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU4n sc4 vbn vss vss sky130_fd_pr__nfet_01v8 W=3.11 L=5.25 nf=1 ad=0.9019 as=0.9019 pd=6.8 ps=6.8
 
 * unit 4 boost
-XMU4bp sq4 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=7.2 L=4.5 nf=2 ad=1.044 as=2.088 pd=7.78 ps=15.56
+XMU4bp sq4 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8.84 L=3.6 nf=2 ad=1.2818 as=2.5636 pd=9.42 ps=18.84
 XMU4bu vctrl up_on_boostb sq4 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU4bx dummy up_on_boost sq4 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU4bd vctrl dn_on_boost sm4 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU4by dummy dn_on_boostb sm4 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU4bc sm4 vcn sc4b vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU4bn sc4b vbn vss vss sky130_fd_pr__nfet_01v8 W=3.615 L=4.5 nf=1 ad=1.0483 as=1.0483 pd=7.81 ps=7.81
+XMU4bn sc4b vbn vss vss sky130_fd_pr__nfet_01v8 W=4.385 L=3.6 nf=1 ad=1.2716 as=1.2716 pd=9.35 ps=9.35
 
 * unit 5
-XMU5p sp5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMU5p sp5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=5.25 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 XMU5u vctrl up_onb sp5 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU5x dummy up_on sp5 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU5d vctrl dn_on sn5 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU5y dummy dn_onb sn5 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU5c sn5 vcn sc5 vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU5n sc5 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU5n sc5 vbn vss vss sky130_fd_pr__nfet_01v8 W=3.11 L=5.25 nf=1 ad=0.9019 as=0.9019 pd=6.8 ps=6.8
 
 * unit 5 boost
-XMU5bp sq5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=7.2 L=4.5 nf=2 ad=1.044 as=2.088 pd=7.78 ps=15.56
+XMU5bp sq5 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8.84 L=3.6 nf=2 ad=1.2818 as=2.5636 pd=9.42 ps=18.84
 XMU5bu vctrl up_on_boostb sq5 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU5bx dummy up_on_boost sq5 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU5bd vctrl dn_on_boost sm5 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU5by dummy dn_on_boostb sm5 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU5bc sm5 vcn sc5b vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU5bn sc5b vbn vss vss sky130_fd_pr__nfet_01v8 W=3.615 L=4.5 nf=1 ad=1.0483 as=1.0483 pd=7.81 ps=7.81
+XMU5bn sc5b vbn vss vss sky130_fd_pr__nfet_01v8 W=4.385 L=3.6 nf=1 ad=1.2716 as=1.2716 pd=9.35 ps=9.35
 
 * unit 6
-XMU6p sp6 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMU6p sp6 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=5.25 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 XMU6u vctrl up_on6b sp6 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU6x dummy up_on6 sp6 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU6d vctrl dn_on6 sn6 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU6y dummy dn_on6b sn6 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU6c sn6 vcn sc6 vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU6n sc6 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU6n sc6 vbn vss vss sky130_fd_pr__nfet_01v8 W=3.11 L=5.25 nf=1 ad=0.9019 as=0.9019 pd=6.8 ps=6.8
 
 * unit 6 boost
-XMU6bp sq6 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=7.2 L=4.5 nf=2 ad=1.044 as=2.088 pd=7.78 ps=15.56
+XMU6bp sq6 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8.84 L=3.6 nf=2 ad=1.2818 as=2.5636 pd=9.42 ps=18.84
 XMU6bu vctrl up_on_boost6b sq6 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU6bx dummy up_on_boost6 sq6 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU6bd vctrl dn_on_boost6 sm6 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU6by dummy dn_on_boost6b sm6 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU6bc sm6 vcn sc6b vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU6bn sc6b vbn vss vss sky130_fd_pr__nfet_01v8 W=3.615 L=4.5 nf=1 ad=1.0483 as=1.0483 pd=7.81 ps=7.81
+XMU6bn sc6b vbn vss vss sky130_fd_pr__nfet_01v8 W=4.385 L=3.6 nf=1 ad=1.2716 as=1.2716 pd=9.35 ps=9.35
 
 * unit 7
-XMU7p sp7 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMU7p sp7 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=5.25 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 XMU7u vctrl up_on7b sp7 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU7x dummy up_on7 sp7 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU7d vctrl dn_on7 sn7 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU7y dummy dn_on7b sn7 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU7c sn7 vcn sc7 vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU7n sc7 vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU7n sc7 vbn vss vss sky130_fd_pr__nfet_01v8 W=3.11 L=5.25 nf=1 ad=0.9019 as=0.9019 pd=6.8 ps=6.8
 
 * unit 7 boost
-XMU7bp sq7 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=7.2 L=4.5 nf=2 ad=1.044 as=2.088 pd=7.78 ps=15.56
+XMU7bp sq7 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8.84 L=3.6 nf=2 ad=1.2818 as=2.5636 pd=9.42 ps=18.84
 XMU7bu vctrl up_on_boost7b sq7 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU7bx dummy up_on_boost7 sq7 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMU7bd vctrl dn_on_boost7 sm7 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU7by dummy dn_on_boost7b sm7 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMU7bc sm7 vcn sc7b vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMU7bn sc7b vbn vss vss sky130_fd_pr__nfet_01v8 W=3.615 L=4.5 nf=1 ad=1.0483 as=1.0483 pd=7.81 ps=7.81
+XMU7bn sc7b vbn vss vss sky130_fd_pr__nfet_01v8 W=4.385 L=3.6 nf=1 ad=1.2716 as=1.2716 pd=9.35 ps=9.35
 
 * dummy node follower, n input
 XMF1 fn1 vctrl fntail vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gate, little load on vctrl

@@ -20,7 +20,7 @@ def loop_filter():
 
 
 @pytest.mark.bench
-@pytest.mark.parametrize("boost, target_ua", [(0, 25.0), (1, 50.0)])
+@pytest.mark.parametrize("boost, target_ua", [(0, 15.0), (1, 45.5)])
 @pytest.mark.parametrize("direction", ["up", "dn"])
 def test_pump_current_at_n7(pump, boost, target_ua, direction):
     current = figure(pump, f"i_{direction}_ua_n7_b{boost}_v085")
@@ -87,7 +87,7 @@ def test_single_pulse_charge(pump, steps, name):
     assert abs(abs(figure(steps, f"q_fc_{name}")) / expected - 1) <= 0.15
 
 
-STEPS = [("en", 50.0), ("boost_fall", 25.0), ("boost_rise", 50.0), ("en_b0", 25.0)]
+STEPS = [("en", 45.5), ("boost_fall", 15.0), ("boost_rise", 45.5), ("en_b0", 15.0)]
 
 
 @pytest.mark.bench
