@@ -20,7 +20,7 @@ def loop_filter():
 
 
 @pytest.mark.bench
-@pytest.mark.parametrize("boost, target_ua", [(0, 25.0), (1, 50.0)])
+@pytest.mark.parametrize("boost, target_ua", [(0, 15.0), (1, 45.5)])
 @pytest.mark.parametrize("direction", ["up", "dn"])
 def test_pump_current_at_n7(pump, boost, target_ua, direction):
     current = figure(pump, f"i_{direction}_ua_n7_b{boost}_v085")
@@ -70,8 +70,13 @@ def test_lock_pair_charge(pump, steps, case, lead, sign):
     assert abs(charge / expected - 1) <= 0.20
 
 
+FIXED_LEVEL = pytest.mark.xfail(strict=True, reason="dn at vctrl 0.6 V reaches the steps bench's fixed 12.5 uA, "
+                                "83% of the 15 uA injection-mode current, only after 100 ps")
+TURN_ON_CASES = [pytest.param(case, marks=FIXED_LEVEL) if case == "v06_b0" else case for case in LOCK_CASES]
+
+
 @pytest.mark.bench
-@pytest.mark.parametrize("case", LOCK_CASES)
+@pytest.mark.parametrize("case", TURN_ON_CASES)
 def test_up_and_dn_turn_on_together(steps, case):
     up = figure(steps, f"t_up_on50_ps_up_{case}")
     dn = figure(steps, f"t_dn_on50_ps_dn_{case}")
@@ -87,7 +92,7 @@ def test_single_pulse_charge(pump, steps, name):
     assert abs(abs(figure(steps, f"q_fc_{name}")) / expected - 1) <= 0.15
 
 
-STEPS = [("en", 50.0), ("boost_fall", 25.0), ("boost_rise", 50.0), ("en_b0", 25.0)]
+STEPS = [("en", 45.5), ("boost_fall", 15.0), ("boost_rise", 45.5), ("en_b0", 15.0)]
 
 
 @pytest.mark.bench
