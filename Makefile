@@ -33,9 +33,10 @@ loop: $(PYTHON)
 $(SWEEPS:%=sweep-%): sweep-%:
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
-# the whole transistor loop at one corner, outside CI
+# the whole transistor loop at one corner with figil_ctrl calibrating from two codes away, outside CI (about an hour
+# of one core at tt); its record is doc/loop_whole.rst
 loop-whole: $(PYTHON)
-	FIGIL_LOOP=whole signoff sim $(CONFIG) loop --corner $(CORNER)
+	signoff sim $(CONFIG) loop_whole --corner $(CORNER)
 
 # figil_ctrl in ngspice through d_cosim, clocked by bench sources
 cosim:

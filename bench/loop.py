@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -57,15 +58,19 @@ class Plan:
     steps_per_cycle: int
 
 
-# whole transistor loop: fallback acquisition from vhold, injection, the window, the jump
-WHOLE = Plan(first_edge=2, pump_on=4, inject=70, jump=150, after_jump=20, window=20, steps_per_cycle=200)
-# the settling run with the fitted oscillator, from the model's lock vctrl and the starting phase error: fallback
-# takes the error through zero within nine cycles, injection starts at cycle 12, and the run stops at the jump
-# 1.1 us later, past the four tail time constants (1 us) of the injected loop. With the output path in the deck, at 50 steps
-# a ring cycle the transistor reference path's delay (ref to ref_pfd) moved by 8 to 11 ps from cycle to cycle at
-# ff, and by 5 ps at 71; without it, it moves by 1.7 ps at 50 and 0.15 ps at 70, as at 100 (ff settling deck over
-# 300 ns, injection from 104 ns, run outside signoff on its header), and the run costs 0.7 times the 100-step run
-SETTLING = Plan(first_edge=2, pump_on=4, inject=12, jump=122, after_jump=0, window=20, steps_per_cycle=70)
+# whole transistor loop with the logic calibrating from two codes away: three windows of 72 cycles, injection on
+# from about cycle 222, and 30 cycles of injection lock
+WHOLE = Plan(first_edge=3, pump_on=3, inject=222, jump=253, after_jump=0, window=20, steps_per_cycle=200)
+# the settling run with the fitted oscillator, from the model's lock vctrl and the starting phase error. The logic
+# sits in band search with its codes forced through the priming edge, which leaves the PFD idle, leaves it at the
+# first edge (cycle 3), opens hold a cycle later, counts 32 agreeing cycles, raises lock at cycle 36 and injects from
+# cycle 37; the jump comes
+# 1.1 us later, past the four tail time constants (1 us) of the injected loop, and three cycles show the fallback.
+# With the output path in the deck, at 50 steps a ring cycle the transistor reference path's delay (ref to ref_pfd)
+# moved by 8 to 11 ps from cycle to cycle at ff, and by 5 ps at 71; without it, it moves by 1.7 ps at 50 and
+# 0.15 ps at 70, as at 100 (ff settling deck over 300 ns, injection from 104 ns, run outside signoff on its
+# header), and the run costs 0.7 times the 100-step run
+SETTLING = Plan(first_edge=3, pump_on=4, inject=37, jump=148, after_jump=3, window=20, steps_per_cycle=70)
 # transistors alone, started in lock and injected from the first edge: the step decays, the window, the jump
 # (the divider's first count after the operating point is irregular and ends before 15 ns, so the first edge,
 # and the priming edge a period before it, come after that)
@@ -78,9 +83,6 @@ PRESET_AFTER_HOLD = 1e-9
 
 # the ring's preset is let go of at once, vctrl's by default at Preset.release
 RING_RELEASE = 0.3e-9
-# in the settling and whole runs hold opens this long before the reference edge of the pump's first cycle
-HOLD_BEFORE_PUMP = 3e-9
-
 
 @dataclass(frozen=True)
 class Preset:
@@ -88,6 +90,121 @@ class Preset:
     trim: int
     vctrl: float
     release: float = 3e-9
+
+
+# figil_ctrl under Icarus through d_cosim, preloaded by bench/loop_ctrl.sv
+RTL = ROOT / "rtl" / "figil_ctrl.sv"
+WRAPPER = ROOT / "bench" / "loop_ctrl.sv"
+GATES = ROOT / "bench" / "ctrl_gates.sp"
+FROM_RESET, FORCED_CODES, INJECTING, CALIBRATING = range(4)
+LOGIC_SAVED = ["lock", "mode", "boost", "pump_en", "hold", "trim3", "trim2", "trim1", "trim0"]
+LOGIC_INPUTS = ["ref", "rst_n", "fb", "agree", "late"]
+LOGIC_OUTPUTS = ["band3", "band2", "band1", "band0", "trim3", "trim2", "trim1", "trim0", "n_sel1", "n_sel0",
+                 "inj_en", "boost", "pump_en", "hold", "lock", "mode"]
+# the logic's inputs start at INPUTS_FROM, reset is let go of before any reference edge, and the pins follow
+# the logic from PINS_FROM_LOGIC
+RESET_RELEASE = 1.2e-9
+INPUTS_FROM = 1e-9
+PINS_FROM_LOGIC = 2e-9
+
+
+@dataclass(frozen=True)
+class Gates:
+    """The kit's inv_1 threshold and the clock-to-pin delay and edges of a dfrtp_1 behind a buf_2 at the corner."""
+    threshold_v: float
+    clock_to_pin_s: float
+    rise_s: float
+    fall_s: float
+
+
+def ctrl_gates(corner, folder):
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise spice.SimulationError("PDK_ROOT is not set, so the kit's gates for the logic's bridges cannot be run")
+    body = spice.deck_body(GATES).replace("$PDK_ROOT", pdk)
+    text = spice.run(f"* figil_ctrl's gates at {corner.name}\n{spice.header(corner)}.option num_threads=1\n{body}\n.end\n",
+                     folder, "ctrl_gates")
+    found = spice.figures(text)
+    names = ["threshold_v", "clk_to_out_rise_s", "clk_to_out_fall_s", "out_rise_s", "out_fall_s"]
+    if any(name not in found or not np.isfinite(found[name]) for name in names):
+        raise spice.SimulationError(f"the gate deck gave {found}, not all of {names}")
+    return Gates(found["threshold_v"], (found["clk_to_out_rise_s"] + found["clk_to_out_fall_s"]) / 2,
+                 found["out_rise_s"], found["out_fall_s"])
+
+
+@dataclass(frozen=True)
+class Logic:
+    """figil_ctrl in a deck: its preload, codes and the reference edge that lets the preload go."""
+    gates: Gates
+    preload: int
+    band: int
+    trim: int
+    release_edge: int = 1
+
+    def compile(self, folder):
+        parameters = {"PRELOAD": self.preload, "BAND": self.band, "TRIM": self.trim, "RELEASE_EDGE": self.release_edge}
+        command = ["iverilog", "-g2012", "-s", "figil_ctrl_loop", "-o", str(folder / "figil_ctrl.vvp")]
+        command += [f"-Pfigil_ctrl_loop.{name}={value}" for name, value in parameters.items()]
+        done = subprocess.run(command + [str(RTL), str(WRAPPER)], capture_output=True, text=True)
+        if done.returncode != 0:
+            raise spice.SimulationError(f"iverilog failed: {done.stderr.strip()[-600:]}")
+
+    def lines(self, vdd):
+        """Bridges with the kit's threshold at the inputs, and at the outputs the flop's delay to the pin less half
+        the pin's ramp, which the dac bridge starts at the event. The register port is held idle."""
+        gates = self.gates
+        # dac_bridge ramps linearly over t_rise, so its 10 to 90% time is 0.8 t_rise
+        rise, fall = gates.rise_s / 0.8, gates.fall_s / 0.8
+        delay = max(gates.clock_to_pin_s - (rise + fall) / 4, 1e-12)
+        digital_in = " ".join(f"d_{name}" for name in LOGIC_INPUTS)
+        register = ["d_we", "d_a2", "d_a1", "d_a0"] + [f"d_d{bit}" for bit in reversed(range(8))]
+        outputs = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
+        return [
+            # Icarus sees rst_n's first value without an edge, so reset is a pulse from high
+            f"Vrst rst_a 0 pwl(0 {vdd} 100p {vdd} 200p 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 100e-12:.3e} {vdd})",
+            "Vidle idle_a 0 0",
+            # The whole deck's operating point flips the divider and flops across the threshold from one iteration
+            # to the next, and ngspice gave up after too many analog and event alternations, so the logic's
+            # inputs are held low until a ramp at INPUTS_FROM, inside reset.
+            *[f"Bgate_{name} {name}_gated 0 V = V({name}) * min(max((time - {INPUTS_FROM - 100e-12:.3e}) / 100p, 0), 1)"
+              for name in ("ref", "fb", "agree", "late")],
+            f"alogic_in [ref_gated rst_a fb_gated agree_gated late_gated] [{digital_in}] logic_in",
+            f".model logic_in adc_bridge in_low={gates.threshold_v:.4f} in_high={gates.threshold_v:.4f} "
+            "rise_delay=1p fall_delay=1p",
+            # with one threshold ngspice 45 drops events on a constant input and warns at every step
+            f"aidle [{' '.join(['idle_a'] * len(register))}] [{' '.join(register)}] logic_idle",
+            f".model logic_idle adc_bridge in_low={0.3 * vdd:.4f} in_high={0.7 * vdd:.4f}",
+            f"actrl [{digital_in} {' '.join(register)}] [{' '.join(f'd_q{bit}' for bit in reversed(range(8)))} {outputs}] ctrl",
+            f'.model ctrl d_cosim simulation="ivlng" sim_args=["figil_ctrl.vvp"] delay={delay:.4e}',
+            f"alogic_out [{outputs}] [{' '.join(f'{name}_logic' for name in LOGIC_OUTPUTS)}] logic_out",
+            f".model logic_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise={rise:.4e} t_fall={fall:.4e} "
+            "input_load=1f",
+        ] + [f"Bpin_{name} {name} 0 V = time < {PINS_FROM_LOGIC:.3e} ? {level * vdd:.4f} : V({name}_logic)"
+             for name, level in self.initial().items()]
+
+    def initial(self):
+        """The pins as the preloaded logic drives them once out of reset. The dac bridges start every output at
+        zero, and the divider's and the ring's first cycles would then differ from the open-loop runs that place the
+        reference, so the pins hold these levels until PINS_FROM_LOGIC, by when the logic drives the same."""
+        injecting = self.preload == INJECTING
+        levels = {f"band{bit}": (self.band >> bit) & 1 for bit in range(4)}
+        levels |= {f"trim{bit}": (self.trim >> bit) & 1 for bit in range(4)}
+        levels |= {"n_sel1": (N - 5) >> 1 & 1, "n_sel0": (N - 5) & 1, "inj_en": int(injecting),
+                   "boost": int(not injecting), "pump_en": 1,
+                   "hold": int(self.preload in (FROM_RESET, FORCED_CODES)),
+                   "lock": int(self.preload in (INJECTING, CALIBRATING)), "mode": int(injecting)}
+        return levels
+
+    def check(self, path, vdd):
+        """Each pin at PINS_FROM_LOGIC, where the logic takes over, must already be at its held level."""
+        names = [f"v({name}_logic)" for name in self.initial()]
+        waves = measure.read_waves(path, names)
+        wrong = {name: round(float(np.interp(PINS_FROM_LOGIC, waves["time"], waves[f"v({name}_logic)"])) / vdd, 2)
+                 for name, level in self.initial().items()
+                 if abs(np.interp(PINS_FROM_LOGIC, waves["time"], waves[f"v({name}_logic)"]) - level * vdd) > 0.1 * vdd}
+        if wrong:
+            raise spice.SimulationError(f"the logic's outputs at {PINS_FROM_LOGIC * 1e9:.1f} ns differ from the held "
+                                        f"pins: {wrong}")
 
 
 class CornerFit:
@@ -117,10 +234,11 @@ class CornerFit:
             "retime_ff": {},
         }
 
-    def step_response(self, cycles):
-        """The model's divider error after the starting step, as a share of the step."""
-        response = analysis.step_response(self.fit, N, True, -SHORT_STEP, cycles, trim=self.trim)
-        return response / response[0]
+    def short_offsets(self, trim, free_hz, start_offset_s, cycles):
+        """The model's divider offsets in seconds from the short run's preset: its ring started at the transistor
+        ring's free-running frequency there, read from the open-loop runs, and its first offset at the short run's."""
+        vctrl = analysis.vctrl_at_hz(self.fit, self.band, free_hz)
+        return analysis.short_run_offsets(self.fit, N, self.band, trim, vctrl, start_offset_s, cycles)
 
 
 def bits(value, count):
@@ -168,20 +286,24 @@ def filter_nodes(netlist_text):
     return sorted(nodes - {body[2], body[1], "0"})
 
 
-def deck(vdd, preset, netlist_text, reference, controls, end, step):
+def deck(vdd, preset, netlist_text, reference, controls, end, step, logic=None):
     lines = [
         "Vdd vdd 0 {vdd}",
         f"Vref refsrc 0 {reference}",
         "Rref refsrc ref_in 50",
     ]
-    for index, bit in enumerate(bits(preset.band, 4)):
-        lines.append(f"Vband{3 - index} band{3 - index} 0 {bit * vdd}")
-    for index, bit in enumerate(bits(preset.trim, 4)):
-        lines.append(f"Vtrim{3 - index} trim{3 - index} 0 {bit * vdd}")
-    for index, bit in enumerate(bits(N - 5, 2)):
-        lines.append(f"Vnsel{1 - index} n_sel{1 - index} 0 {bit * vdd}")
-    for name, source in controls.items():
-        lines.append(f"V{name} {name} 0 {source}")
+    if logic is not None:
+        lines += logic.lines(vdd)
+    else:
+        for index, bit in enumerate(bits(preset.band, 4)):
+            lines.append(f"Vband{3 - index} band{3 - index} 0 {bit * vdd}")
+        if "trim0" not in controls:
+            for index, bit in enumerate(bits(preset.trim, 4)):
+                lines.append(f"Vtrim{3 - index} trim{3 - index} 0 {bit * vdd}")
+        for index, bit in enumerate(bits(N - 5, 2)):
+            lines.append(f"Vnsel{1 - index} n_sel{1 - index} 0 {bit * vdd}")
+        for name, source in controls.items():
+            lines.append(f"V{name} {name} 0 {source}")
     lines += [
         "Xdut vdd 0 ref_in band3 band2 band1 band0 trim3 trim2 trim1 trim0 n_sel1 n_sel0",
         "+ inj_en boost pump_en hold clk0 clk90 clk180 clk270 ref ref_pfd fb agree late vctrl figil_analog",
@@ -200,15 +322,16 @@ def deck(vdd, preset, netlist_text, reference, controls, end, step):
     # Newton took 17 iterations a point at the default 1 pA and 1 uV; 100 pA and 10 uV are still far below
     # the pump's 3.6 uA unit and the ring's 0.4 V swing
     lines.append(".option method=trap abstol=1e-10 vntol=1e-5")
+    saved = SAVED + (LOGIC_SAVED + [f"{name}_logic" for name in LOGIC_OUTPUTS] if logic is not None else [])
     lines.append(".option klu")
     lines += [
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        f"save {' '.join(f'v({name})' for name in SAVED)} i(vdd)",
+        f"save {' '.join(f'v({name})' for name in saved)} i(vdd)",
         f"tran {step:.3e} {end:.6e} 0 {step:.3e}",
-        f"wrdata waves.txt {' '.join(f'v({name})' for name in SAVED)} i(vdd)",
+        f"wrdata waves.txt {' '.join(f'v({name})' for name in saved)} i(vdd)",
         "rusage totiter trantime traniter tranpoints rejected",
         ".endc",
     ]
@@ -261,13 +384,15 @@ def read_netlist():
     return Path(given).read_text() + (spice.CELLS / "figil_analog.spice").read_text()
 
 
-def simulate(corner, preset, netlist_text, folder, reference, controls, end, step):
-    body = deck(corner.vdd, preset, netlist_text, reference, controls, end, step)
+def simulate(corner, preset, netlist_text, folder, reference, controls, end, step, logic=None, minutes=60):
+    body = deck(corner.vdd, preset, netlist_text, reference, controls, end, step, logic)
     folder.mkdir(parents=True, exist_ok=True)
+    if logic is not None:
+        logic.compile(folder)
     (folder / "cells.spice").write_text(netlist_text)
     text = f"* {folder.name} at {corner.name}\n{spice.header(corner)}.include cells.spice\n.option num_threads=1\n{body}\n.end\n"
     started = time.monotonic()
-    log = spice.run(text, folder, folder.name, minutes=60)
+    log = spice.run(text, folder, folder.name, minutes=minutes)
     spent = cost(log)
     spent["wall_s"] = time.monotonic() - started
     return spent
@@ -334,78 +459,186 @@ def shift_for(fb, first_pfd, error):
     return (target - error - first_pfd + T_REF / 2) % T_REF - T_REF / 2
 
 
-def preset_in_lock(corner, fit, netlist_text, folder):
-    """The short run's vctrl and reference shift.
-
-    Two open-loop runs without injection place the free-running ring, whose frequency is linear in vctrl: the
-    first at the fitted vctrl, the second a fitted-Kvco step away, and the secant through both sets vctrl where
-    the ring runs at F_OUT (1 + t_inj / T_REF), so that an aligned pulse's own move t_inj holds it to the
-    reference. A run with injection there gives the ring's frequency as the pulses leave it over the counted
-    cycles, and half a fitted-Kvco step corrects vctrl for that: without it the ss ring ran 1408 ppm fast and
-    the short run's offset moved away from zero, and with a whole step the ss and ff offsets ran through zero
-    to +25 and +23 ps, past where they started. A last run with injection at that vctrl starts
-    exactly as the short run does, so its divider edges give the shift. With injection on in the placing runs
-    the pulses pulled the ring: at ff a 19 mV step moved it by a quarter of what Kvco gives and the next 28 mV
-    by 1.3 times, and a secant through such runs put it 3900 ppm slow. Every run counts four reference cycles at
-    the short run's time step: at 50 points a cycle the free-running ring ran 1100 ppm slower than at 200."""
+def free_running(corner, fit, netlist_text, folder):
+    """Two open-loop runs without injection at the fitted band and trim: the first at the fitted vctrl, the second
+    a fitted-Kvco step away. The ring's frequency is linear in vctrl, so the secant through both places it. Every
+    run counts four reference cycles at the short run's time step: at 50 points a cycle the free-running ring ran
+    1100 ppm slower than at 200. With injection on in placing runs the pulses pulled the ring: at ff a 19 mV step
+    moved it by a quarter of what Kvco gives and the next 28 mV by 1.3 times."""
     kvco = fit.kvco_hz_per_v
     target = F_OUT * (1 + fit.fit.injection_offset_s / T_REF)
-    vctrl, hz, spent = [fit.vctrl], [], 0.0
+    vctrl, hz, spent, last = [fit.vctrl], [], 0.0, None
     for run in ("open_fitted", "open_secant"):
-        found, _, _, cost_of = open_loop(corner, Preset(fit.band, fit.trim, vctrl[-1]), netlist_text, folder / run,
-                                         cycles=4, steps_per_cycle=SHORT.steps_per_cycle)
+        found, pfd_delay, fb, cost_of = open_loop(corner, Preset(fit.band, fit.trim, vctrl[-1]), netlist_text,
+                                                  folder / run, cycles=4, steps_per_cycle=SHORT.steps_per_cycle)
         hz.append(found)
         spent += cost_of["cpu"]
-        slope = kvco
-        if len(hz) == 2 and vctrl[1] != vctrl[0]:
-            slope = kvco * min(max((hz[1] - hz[0]) / (vctrl[1] - vctrl[0]) / kvco, 0.5), 2.0)
-        vctrl.append(vctrl[-1] + (target - hz[-1]) / slope)
+        last = (pfd_delay, fb)
+        if len(hz) == 1:
+            vctrl.append(vctrl[-1] + (target - found) / kvco)
+    slope = kvco
+    if vctrl[1] != vctrl[0]:
+        slope = kvco * min(max((hz[1] - hz[0]) / (vctrl[1] - vctrl[0]) / kvco, 0.5), 2.0)
+    return {"vctrl": vctrl, "hz": hz, "slope": slope, "target": target, "secant_run": last, "cpu": spent}
+
+
+# Calibration runs in fallback lock (injection off, boosted pump), where the logic reads early and late. The
+# pulse is gated off, so the trim moves only the strobe, and one run reads every code within CAL_SIDE of the
+# model's, each for CAL_READ strobes, changed at the falling reference edge. Started 20 ps off, the tt run
+# overshot to +9 ps and still moved by 1 ps a cycle 14 cycles later, about a trim step over the codes read, so the
+# run starts 5 ps off and settles for CAL_SETTLE cycles first.
+CAL_SIDE = 3
+CAL_SETTLE = 8
+CAL_READ = 2
+CAL_FIRST = 3
+CAL_STEP = -5e-12
+
+
+def calibration_sweep(corner, fit, free, codes, netlist_text, folder):
+    """Late fraction and divider offset at each code in a fallback-locked transistor run from the free-running
+    ring's vctrl for F_OUT."""
+    vdd = corner.vdd
+    v_lock = free["vctrl"][1] + (F_OUT - free["hz"][1]) / free["slope"]
+    pfd_delay, fb = free["secant_run"]
+    # the secant run's divider edges, moved to the ring's frequency at v_lock
+    fb = np.asarray(fb) * free["hz"][1] / F_OUT
+    shift = shift_for(fb, CAL_FIRST * T_REF + pfd_delay, CAL_STEP)
+    cycles = CAL_SETTLE + CAL_READ * len(codes) + 1
+    edges = reference_edges(CAL_FIRST * T_REF + shift, cycles)
+    end = edges[-1] + 0.2 * T_REF
+    preset = Preset(fit.band, codes[0], v_lock, release=edges[0] - T_REF / 2 + PRESET_AFTER_HOLD)
+    starts = [edges[CAL_SETTLE + CAL_READ * k] for k in range(len(codes))]
+    trim = {}
+    for bit in range(4):
+        changes = [(start - T_REF / 2, (code >> bit) & 1) for start, code in zip(starts[1:], codes[1:])]
+        trim[f"trim{bit}"] = logic_level(changes, vdd, (codes[0] >> bit) & 1)
+    controls = {"inj_en": logic_level([], vdd, 0), "boost": logic_level([], vdd, 1), "pump_en": logic_level([], vdd, 1),
+                "hold": logic_level([(edges[0] - T_REF / 2, 0)], vdd, 1)}
+    spent = simulate(corner, preset, netlist_text, folder, reference_source(edges, vdd, end, prime=True),
+                     controls | trim, end, T_REF / N / SHORT.steps_per_cycle)
+    waves = measure.read_waves(folder / "waves.txt", ["v(ref_pfd)", "v(fb)", "v(late)", "v(vctrl)"])
+    check_preset(waves, preset)
+    reference = rising(waves, "ref_pfd", vdd)
+    divider = rising(waves, "fb", vdd)
+    found = {}
+    for k, code in enumerate(codes):
+        # the strobes of this code follow the reference edges from its start on
+        strobes = edges[CAL_SETTLE + CAL_READ * k: CAL_SETTLE + CAL_READ * (k + 1)]
+        late = np.interp(np.asarray(strobes) + 0.45 * T_REF, waves["time"], waves["v(late)"]) > vdd / 2
+        window = measure.reference_window(reference, start=strobes[0], stop=strobes[-1] + T_REF)
+        offsets = measure.drift(window, divider).offsets
+        found[code] = {"late": float(np.mean(late)), "offset_ps": float(np.mean(offsets) * 1e12),
+                       "drift_ps": float(np.ptp(offsets) * 1e12)}
+    return found, spent["cpu"], v_lock
+
+
+def calibrated_code(late, start=8, window=64):
+    """The code that the logic's calibration reaches from start, with the late count of a window taken as the
+    fraction read at that code; a code not read takes the reading of the nearest read code on its side, since
+    the strobe moves one way with the code. None when a code on the walk is beyond every read code's side."""
+    read = sorted(late)
+
+    def count(code):
+        if code < read[0]:
+            return None if late[read[0]] < 0.5 else round(late[read[0]] * window)
+        if code > read[-1]:
+            return None if late[read[-1]] > 0.5 else round(late[read[-1]] * window)
+        nearest = min(read, key=lambda known: abs(known - code))
+        return round(late[nearest] * window)
+
+    half = window // 2
+    code, previous, up = start, None, None
+    while True:
+        total = count(code)
+        if total is None:
+            return None
+        high = total > half
+        if up is None:
+            up = high
+        if total == half or (previous is not None and high != up):
+            if total != half and abs(previous - half) < abs(total - half):
+                return code - 1 if up else code + 1
+            return code
+        if (code == 15 and high) or (code == 0 and not high):
+            return None
+        previous = total
+        code += 1 if high else -1
+
+
+def transistor_trim(corner, fit, free, netlist_text, folder):
+    """The code that calibration reaches on the transistors, read in fallback lock around the model's code, and
+    the late fraction there and at both neighbours. A second sweep reads further codes when the first does not
+    hold the reached code and both its neighbours."""
+    codes = [code for code in range(fit.trim - CAL_SIDE, fit.trim + CAL_SIDE + 1) if 0 <= code <= 15]
+    readings, spent, v_lock = calibration_sweep(corner, fit, free, codes, netlist_text, folder / "calibrate")
+    late = {code: value["late"] for code, value in readings.items()}
+    reached = calibrated_code(late)
+    if reached is None or not all(code in late for code in (reached - 1, reached + 1) if 0 <= code <= 15):
+        upward = reached is not None and reached >= max(codes) or (reached is None and late[max(codes)] > 0.5)
+        more = (list(range(max(codes) + 1, max(codes) + 2 * CAL_SIDE + 2)) if upward
+                else list(range(min(codes) - 2 * CAL_SIDE - 1, min(codes))))
+        more = [code for code in more if 0 <= code <= 15]
+        if more:
+            extra, cost_of, _ = calibration_sweep(corner, fit, free, more, netlist_text, folder / "calibrate_more")
+            readings |= extra
+            spent += cost_of
+            late = {code: value["late"] for code, value in readings.items()}
+            reached = calibrated_code(late)
+    if reached is None:
+        raise spice.SimulationError(f"calibration on the transistors reaches no code: late fractions {late}")
+    figures = {"trim": reached, "model_trim": fit.trim, "trim_miss": reached - fit.trim,
+               "calibration_cpu_s": spent, "vctrl_fallback": v_lock}
+    for name, code in (("late_fraction_trim", reached), ("late_fraction_below", reached - 1),
+                       ("late_fraction_above", reached + 1)):
+        if code in readings:
+            figures[name] = readings[code]["late"]
+    for code, value in sorted(readings.items()):
+        figures[f"calibration_late_c{code:02d}"] = value["late"]
+        figures[f"calibration_offset_ps_c{code:02d}"] = value["offset_ps"]
+    if abs(reached - fit.trim) > 1:
+        print(f"note: calibration on the transistors reaches trim {reached}, the model predicts {fit.trim}: a miss "
+              f"by {abs(reached - fit.trim)} codes")
+    return reached, figures
+
+
+def preset_in_lock(corner, fit, trim, free, netlist_text, folder):
+    """The short run's vctrl and reference shift at the calibrated trim.
+
+    The secant through the free-running runs sets vctrl where the ring runs at F_OUT (1 + t_inj / T_REF), so that
+    an aligned pulse's own move t_inj holds it to the reference. A run with injection there gives the ring's
+    frequency as the pulses leave it over the counted cycles, and half a fitted-Kvco step corrects vctrl for that:
+    without it the ss ring ran 1408 ppm fast and the short run's offset moved away from zero, and with a whole step
+    the ss and ff offsets ran through zero to +25 and +23 ps, past where they started. A last run with injection at
+    that vctrl starts exactly as the short run does, so its divider edges give the shift."""
+    kvco = fit.kvco_hz_per_v
+    vctrl, hz = list(free["vctrl"]), list(free["hz"])
+    vctrl.append(vctrl[1] + (free["target"] - hz[1]) / free["slope"])
+    spent = free["cpu"]
     for run in ("open_injected", "open_lock"):
-        found, pfd_delay, fb, cost_of = open_loop(corner, Preset(fit.band, fit.trim, vctrl[-1]), netlist_text,
+        found, pfd_delay, fb, cost_of = open_loop(corner, Preset(fit.band, trim, vctrl[-1]), netlist_text,
                                                   folder / run, inject=True, cycles=4,
                                                   steps_per_cycle=SHORT.steps_per_cycle)
         hz.append(found)
         spent += cost_of["cpu"]
         if run == "open_injected":
             vctrl.append(vctrl[-1] + 0.5 * (F_OUT - found) / kvco)
-    preset = Preset(fit.band, fit.trim, vctrl[3])
+    preset = Preset(fit.band, trim, vctrl[3])
     shift = shift_for(fb, SHORT.first_edge * T_REF + pfd_delay, SHORT_STEP)
-    return preset, shift, {"open_error_ppm": (hz[0] / target - 1) * 1e6, "secant_error_ppm": (hz[1] / target - 1) * 1e6,
-                           "free_slope_mhz_per_v": slope / 1e6, "injected_error_ppm": (hz[2] / F_OUT - 1) * 1e6,
+    return preset, shift, {"open_error_ppm": (hz[0] / free["target"] - 1) * 1e6,
+                           "secant_error_ppm": (hz[1] / free["target"] - 1) * 1e6,
+                           "free_slope_mhz_per_v": free["slope"] / 1e6, "injected_error_ppm": (hz[2] / F_OUT - 1) * 1e6,
                            "preset_error_ppm": (hz[3] / F_OUT - 1) * 1e6,
                            "vctrl_fitted": vctrl[0], "vctrl_secant": vctrl[1], "vctrl_free": vctrl[2],
-                           "vctrl_lock": vctrl[3], "open_cpu_s": spent}
+                           "vctrl_lock": vctrl[3], "open_cpu_s": spent,
+                           "free_hz_at_preset": hz[1] + free["slope"] * (vctrl[3] - vctrl[1])}
 
 
-def whole_controls(plan, at, vdd):
-    """The logic's moves in the whole run: vctrl held at vhold until the pump starts, injection on mid-cycle, the
-    pump lowered at the falling edge after the first pulse, and after the jump both undone once the pulse in
-    flight has passed. hold also keeps the operating point of vctrl where the solver's own start may lose it."""
-    return {
-        "pump_en": logic_level([], vdd, 1),
-        "inj_en": logic_level([(at[plan.inject] + 3e-9, 1)] + ([(at[plan.jump + 1] + 1e-9, 0)] if plan.after_jump else []), vdd, 0),
-        "boost": logic_level([(at[plan.inject + 1] + T_REF / 2, 0)] + ([(at[plan.jump + 1] + 1e-9, 1)] if plan.after_jump else []), vdd, 1),
-        "hold": logic_level([(at[plan.pump_on] - HOLD_BEFORE_PUMP, 0)], vdd, 1),
-    }
-
-
-def short_controls(plan, at, vdd):
-    """Injection and the lowered pump from the start, with the pump's units held off until half a reference period
-    before the first edge, after the priming reference edge has left the PFD idle; after the jump, fallback once the
-    pulse in flight has passed. Enabling the units while a divider edge had set the PFD's dn flop, with no
-    reference edge yet, ran the pump down until the first reference edge."""
-    return {
-        "pump_en": logic_level([], vdd, 1),
-        "inj_en": logic_level([(at[plan.jump + 1] + 1e-9, 0)], vdd, 1),
-        "boost": logic_level([(at[plan.jump + 1] + 1e-9, 1)], vdd, 0),
-        "hold": logic_level([(at[plan.first_edge] - T_REF / 2, 0)], vdd, 1),
-    }
-
-
-def closed_run(corner, preset, netlist_text, folder, plan, shift, controls_for, hold_to_first=False, hold_to_pump=False):
+def closed_run(corner, preset, netlist_text, folder, plan, shift, controls_for=None, hold_to_first=False,
+               hold_to_pump=False, logic=None, prime=False, minutes=60):
     """A closed run; with hold_to_first the reference is primed a period before the first edge, and the preset
     holds vctrl until a nanosecond after the pump is let go, which takes the hold switch's charge; with
-    hold_to_pump the preset holds vctrl until a nanosecond after hold opens before the pump's first cycle."""
+    hold_to_pump, for a run with the logic, the preset holds vctrl until a nanosecond after the logic opens hold
+    at the pump's first edge."""
     vdd = corner.vdd
     cycles = plan.jump + plan.after_jump - plan.first_edge + (1 if not plan.after_jump else 0)
     edges = reference_edges(plan.first_edge * T_REF + shift, cycles, plan.jump - plan.first_edge)
@@ -413,13 +646,37 @@ def closed_run(corner, preset, netlist_text, folder, plan, shift, controls_for, 
     if hold_to_first:
         preset = replace(preset, release=at[plan.first_edge] - T_REF / 2 + PRESET_AFTER_HOLD)
     if hold_to_pump:
-        preset = replace(preset, release=at[plan.pump_on] - HOLD_BEFORE_PUMP + PRESET_AFTER_HOLD)
+        preset = replace(preset, release=at[plan.pump_on] + logic.gates.clock_to_pin_s + PRESET_AFTER_HOLD)
     end = at[plan.jump] + plan.after_jump * T_REF + (0.2 * T_REF if not plan.after_jump else 0)
-    spent = simulate(corner, preset, netlist_text, folder, reference_source(edges, vdd, end, prime=hold_to_first),
-                     controls_for(plan, at, vdd),
-                     end, T_REF / N / plan.steps_per_cycle)
+    controls = controls_for(plan, at, vdd) if controls_for else {}
+    spent = simulate(corner, preset, netlist_text, folder,
+                     reference_source(edges, vdd, end, prime=hold_to_first or prime),
+                     controls, end, T_REF / N / plan.steps_per_cycle, logic, minutes)
     check_preset(measure.read_waves(folder / "waves.txt", ["v(vctrl)"]), preset)
+    if logic is not None:
+        logic.check(folder / "waves.txt", vdd)
     return spent, at, end
+
+
+def logic_figures(path, vdd, at, plan, end):
+    """The logic's flags: lock just before the jump, the first cycle of lock and of injection counted from the
+    first reference edge, and whether it has left injection and lock by the run's end."""
+    waves = measure.read_waves(path, ["v(lock)", "v(inj_en)", "v(mode)"])
+    time_axis = waves["time"]
+
+    def level(name, when):
+        return float(np.interp(when, time_axis, waves[f"v({name})"]) > vdd / 2)
+
+    def first_high(name):
+        high = np.flatnonzero(waves[f"v({name})"] > vdd / 2)
+        return (time_axis[high[0]] - at[plan.first_edge]) / T_REF if high.size else float("nan")
+
+    before = at[plan.jump] - 0.1 * T_REF
+    found = {"lock_flag": level("lock", before), "mode_flag": level("mode", before),
+             "lock_flag_cycle": first_high("lock"), "inj_en_cycle": first_high("inj_en")}
+    if plan.after_jump:
+        found["fell_back"] = float(not level("inj_en", end - 0.1 * T_REF) and not level("lock", end - 0.1 * T_REF))
+    return found
 
 
 # figures
@@ -470,13 +727,13 @@ def whole_figures(path, vdd, plan, at, end):
     waves = all_waves(path)
     window, found = lock_figures(waves, vdd, at[plan.jump], plan.window)
     change = measure.Window(np.array([at[plan.jump] - T_REF, end]))
-    after = (waves["time"] >= at[plan.jump]) & (waves["time"] <= at[plan.jump] + 2 * T_REF)
     found |= clock_figures(waves, vdd, window, change)
-    found["agree_low_after_jump"] = float(waves["v(agree)"][after].min() < vdd / 2)
+    trim_waves = measure.read_waves(path, [f"v(trim{bit})" for bit in range(4)])
+    found["trim_reached"] = float(sum(round(float(trim_waves[f"v(trim{bit})"][-1]) / vdd) << bit for bit in range(4)))
     return found
 
 
-def short_figures(path, vdd, plan, at, end, fit):
+def short_figures(path, vdd, plan, at, end, fit, trim, free_hz):
     """The short transistor run: the right count, a correction of the right sign, the step against the model.
 
     The count is one divider edge within half a reference period of every reference edge and N output edges
@@ -504,9 +761,11 @@ def short_figures(path, vdd, plan, at, end, fit):
     else:
         decay = offsets[: len(offsets) - plan.window]
         found["sign_ok"] = float(abs(decay[-1]) < abs(decay[0]) and np.sign(decay[1] - decay[0]) == -np.sign(decay[0]))
-        found["step_error_pct"] = float(100 * np.max(np.abs(decay / decay[0] - fit.step_response(len(decay)))))
+        model = fit.short_offsets(trim, free_hz, float(decay[0]), len(decay))
+        found["step_error_pct"] = float(100 * np.max(np.abs(decay - model)) / abs(decay[0]))
         found["start_offset_ps"] = float(decay[0] * 1e12)
         found["window_offset_ps"] = float(decay[-1] * 1e12)
+        found["model_window_offset_ps"] = float(model[-1] * 1e12)
     # spur, jitter and power are the locked loop's, so a run that lost count gives none
     if found["count_ok"]:
         change = measure.Window(np.array([at[plan.jump] - T_REF, end]))
@@ -516,56 +775,81 @@ def short_figures(path, vdd, plan, at, end, fit):
     return found
 
 
-def settling_run(corner, fit, netlist_text, folder):
-    """The settling run with the fitted oscillator stand-in: from the model's lock vctrl and the starting phase
-    error, fallback, injection, lock before the jump. Acquisition from vhold is the whole run's (make loop-whole)
-    and the model's."""
+def settling_run(corner, fit, trim, gates, netlist_text, folder):
+    """The settling run with the fitted oscillator stand-in, from the model's lock vctrl and the starting phase
+    error, with the logic waiting for lock at band and trim forced by register: it counts its agreeing cycles,
+    raises lock, injects, and falls back after the jump. Acquisition from vhold is the whole run's and the model's."""
     behavioural = without_output_path(replace_cells(netlist_text, fit.stand_ins()))
-    settling_preset = Preset(fit.band, fit.trim, fit.vctrl)
+    settling_preset = Preset(fit.band, trim, fit.vctrl)
     _, pfd_delay, fb, _ = open_loop(corner, settling_preset, behavioural, folder / "settling_open", boost=1, cycles=4,
                                     steps_per_cycle=SETTLING.steps_per_cycle, clock="xdut.c1p")
     shift = shift_for(fb, SETTLING.first_edge * T_REF + pfd_delay + (SETTLING.pump_on - SETTLING.first_edge) * T_REF, START_ERROR)
-    spent, at, end = closed_run(corner, settling_preset, behavioural, folder / "settling", SETTLING, shift, whole_controls,
-                                hold_to_pump=True)
+    logic = Logic(gates, FORCED_CODES, fit.band, trim, release_edge=2)
+    spent, at, end = closed_run(corner, settling_preset, behavioural, folder / "settling", SETTLING, shift,
+                                hold_to_pump=True, logic=logic, prime=True)
     waves = measure.read_waves(folder / "settling" / "waves.txt", ["v(ref_pfd)", "v(fb)", "v(xdut.c1p)"])
     _, settled = lock_figures(waves, corner.vdd, at[SETTLING.jump], SETTLING.window, clock="xdut.c1p")
+    settled |= logic_figures(folder / "settling" / "waves.txt", corner.vdd, at, SETTLING, end)
+    settled["locked"] = float(settled["locked"] and settled["lock_flag"] and settled["fell_back"])
     figures = {f"settling_{name}": value for name, value in settled.items()}
     figures["settling_cpu_s"] = spent["cpu"]
     return figures, settled
 
 
-def short_run(corner, fit, netlist_text, folder):
-    """The short run on transistors alone, from the preset that its two open-loop runs find."""
-    preset, shift, figures = preset_in_lock(corner, fit, netlist_text, folder)
-    spent, at, end = closed_run(corner, preset, netlist_text, folder / "short", SHORT, shift, short_controls, True)
-    short = short_figures(folder / "short" / "waves.txt", corner.vdd, SHORT, at, end, fit)
+def short_run(corner, fit, trim, free, gates, netlist_text, folder):
+    """The short run on transistors alone, from the preset that its open-loop runs find, with the logic injecting
+    at the calibrated trim from the first edge."""
+    preset, shift, figures = preset_in_lock(corner, fit, trim, free, netlist_text, folder)
+    logic = Logic(gates, INJECTING, fit.band, trim, release_edge=2)
+    spent, at, end = closed_run(corner, preset, netlist_text, folder / "short", SHORT, shift, hold_to_first=True,
+                                logic=logic)
+    free_hz = figures["free_hz_at_preset"]
+    short = short_figures(folder / "short" / "waves.txt", corner.vdd, SHORT, at, end, fit, trim, free_hz)
+    short |= logic_figures(folder / "short" / "waves.txt", corner.vdd, at, SHORT, end)
     renamed = {"locked": "short_locked", "freq_error_ppm": "short_freq_error_ppm", "drift_ps": "short_drift_ps",
                "offset_ps": "short_offset_ps"}
-    figures |= {renamed.get(name, name): value for name, value in short.items()}
+    figures |= {renamed.get(name, name) if name in renamed else f"short_{name}" if name in
+                ("lock_flag", "mode_flag", "lock_flag_cycle", "inj_en_cycle", "fell_back") else name: value
+                for name, value in short.items()}
     return figures, short, spent
 
 
 def run_pair(corner, fit, netlist_text, folder):
-    """The settling run and the short run, side by side: each needs only the fit, and each is one ngspice run at
-    a time, so the pair takes the longer of the two in place of their sum."""
+    """Calibration on the transistors, then the settling run and the short run side by side at the code it
+    reaches: each is one ngspice run at a time, so the pair takes the longer of the two in place of their sum."""
+    gates = ctrl_gates(corner, folder / "gates")
+    free = free_running(corner, fit, netlist_text, folder)
+    trim, figures = transistor_trim(corner, fit, free, netlist_text, folder)
     with ThreadPoolExecutor(2) as pool:
-        settling = pool.submit(settling_run, corner, fit, netlist_text, folder)
-        shorter = pool.submit(short_run, corner, fit, netlist_text, folder)
+        settling = pool.submit(settling_run, corner, fit, trim, gates, netlist_text, folder)
+        shorter = pool.submit(short_run, corner, fit, trim, free, gates, netlist_text, folder)
         settling_figures, settled = settling.result()
         short_found, short, spent = shorter.result()
-    figures = settling_figures | short_found
+    figures |= settling_figures | short_found
     figures["drift_ps"] = settled.get("drift_ps", float("nan"))
-    figures["locked"] = float(settled["locked"] and short["count_ok"] and short["sign_ok"])
+    figures["locked"] = float(settled["locked"] and short["count_ok"] and short["sign_ok"] and short["lock_flag"])
     return figures, spent
 
 
 def run_whole(corner, fit, netlist_text, folder):
-    preset = Preset(fit.band, fit.trim, fit.vhold)
-    _, pfd_delay, fb, _ = open_loop(corner, preset, netlist_text, folder / "open", boost=1,
-                                    steps_per_cycle=WHOLE.steps_per_cycle)
-    shift = shift_for(fb, WHOLE.first_edge * T_REF + pfd_delay + (WHOLE.pump_on - WHOLE.first_edge) * T_REF, START_ERROR)
-    spent, at, end = closed_run(corner, preset, netlist_text, folder / "run", WHOLE, shift, whole_controls)
-    return whole_figures(folder / "run" / "waves.txt", corner.vdd, WHOLE, at, end), spent
+    """The whole transistor loop with the logic calibrating: band forced to the model's, locked in fallback at
+    the free-running ring's vctrl for F_OUT, and the trim two codes from the one that the calibration runs reach,
+    on the side from which a calibration from the middle code comes."""
+    gates = ctrl_gates(corner, folder / "gates")
+    free = free_running(corner, fit, netlist_text, folder)
+    reached, figures = transistor_trim(corner, fit, free, netlist_text, folder)
+    start = reached + 2 if reached < 8 else reached - 2
+    v_lock = figures["vctrl_fallback"]
+    pfd_delay, fb = free["secant_run"]
+    shift = shift_for(np.asarray(fb) * free["hz"][1] / F_OUT, WHOLE.first_edge * T_REF + pfd_delay, CAL_STEP)
+    logic = Logic(gates, CALIBRATING, fit.band, start, release_edge=2)
+    spent, at, end = closed_run(corner, Preset(fit.band, start, v_lock), netlist_text, folder / "run", WHOLE, shift,
+                                hold_to_first=True, logic=logic, minutes=300)
+    path = folder / "run" / "waves.txt"
+    found = whole_figures(path, corner.vdd, WHOLE, at, end) | logic_figures(path, corner.vdd, at, WHOLE, end)
+    found |= {"trim_start": start, "whole_cpu_s": spent["cpu"]}
+    found["trim_agrees"] = float(found["trim_reached"] == reached)
+    return figures | found, spent
 
 
 def main(argv=None):
@@ -577,7 +861,7 @@ def main(argv=None):
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist_text = read_netlist()
     fit = CornerFit(fit_corner(corner, folder / "fit"))
-    figures = {"band": fit.band, "trim": fit.trim}
+    figures = {"band": fit.band}
     found, spent = (run_whole if arguments.whole else run_pair)(corner, fit, netlist_text, folder)
     figures |= found
     figures |= {"points": spent["points"], "ms_per_point": 1e3 * spent["cpu"] / spent["points"],

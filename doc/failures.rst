@@ -356,6 +356,14 @@ Second filter capacitor too large in place
    0.2 pF of MIM alone became about 0.27 pF at vctrl with the pump output and the V-to-I gate, which moved the
    filter pole from 21 to 15 MHz. The MIM was cut to 0.145 pF.
 
+Boost units scaled by width alone
+   To centre the fallback bandwidth over the corners the boost units were first narrowed by 0.82 at their 4 um
+   length. At that length a narrower pfet carries relatively more current and a narrower nfet less, so the
+   boosted up and dn currents came 4% apart, and the idle boost units' imbalance on the dummy node raised the
+   unboosted offset from 4 to 18.6 ps (charge_pump bench through signoff sim at tt, schematic). Shrinking both
+   width and length by about 0.9, with the sink 0.4% wider, keeps them matched and the offset at 4.05 ps.
+
+
 Charge pump enable and boost
 ----------------------------
 
@@ -467,8 +475,9 @@ vctrl droops while a lost reference is detected
    When the reference stops, the PFD's dn output stays on and the pump drains vctrl until ``pump_en`` falls at
    the sixth divider edge (four counted edges behind a two-flop synchroniser). Against the nominal fit the ring
    fell from 700 to 653 MHz in that time, and the loop relocked in fallback about 0.5 us after the reference
-   returned. The synchroniser is kept, because a count taken from its first stage would risk a metastable
-   clear of lock, so the droop stays and the relock covers it.
+   returned. The synchroniser was kept at first, because a count taken from its first stage would risk a
+   metastable clear of lock. The detector has since been replaced (see Pump left running after a lost
+   reference below).
 
 Double clocking through adc_bridge
    With thresholds at a third and two thirds of vdd, every 100 ps reference edge passed through the unknown
@@ -481,6 +490,32 @@ Input events dropped by d_cosim
    nearly every time step (136,000 times in 2 us) and dropped those input events. The static inputs now go
    through a bridge of their own with separate thresholds, and the warnings are gone. Setting
    ``irreversible=0`` on the d_cosim model also silenced them, but then every output stayed low.
+
+Pump left running after a lost reference
+   The reference-loss detector counted four divider edges behind a two-flop synchroniser, so dn ran for five
+   divider periods after the last reference edge and the model's vctrl fell by 0.47 V at tt, more than a band's
+   spacing. Two fb-clocked counters cleared by the reference's level need no synchroniser and stop the pump at
+   the second divider edge, and lock, injection, boost and pump_en are masked by restart, which falls only after
+   the sequencer has cleared them, so lock does not pulse when the reference returns.
+
+Calibration straight after a released trim
+   Releasing a forced trim of 13 started a calibration eight cycles after injection stopped, before the
+   fallback loop had settled, and it kept code 8 where the settled loop gives 9 (logic bench against the
+   nominal model). The logic now waits 100 reference cycles in fallback before every calibration.
+
+Logic outputs at zero in the loop decks
+   XSPICE starts every d_cosim output at zero and Icarus sees reset's first level without an edge, so in the
+   first settling deck with figil_ctrl the divider began at N = 5 and band 0 for half a nanosecond. Its first
+   edges then fell one ring period away from those of the open-loop run that places the reference, the PFD
+   started with a long dn pulse and vctrl fell by 0.13 V in a nanosecond. Reset is now a pulse from high, and the
+   pins hold the preloaded logic's levels until 1.5 ns, when the bench checks that the logic drives the same.
+
+Pump enabled on the first reference edge
+   With the logic leaving band search on the first reference edge of the settling deck, the pump started with
+   the dn flop still set by the divider edge before it, and vctrl fell by 0.15 V before the first reference edge
+   reset the PFD. The reference is now primed one period earlier, with the logic held in band search, so the
+   PFD is idle when hold opens.
+
 
 Loop model
 ----------
@@ -559,6 +594,25 @@ Fallback bandwidth over its row at ff
    held level 0.4 V higher, which resolves Kvco to about 3% at N = 7 and adds about 10 us to the lock time. The
    option is `index_by_kvco` of `model.analysis.bandwidths`, and the blocks bench prints it as
    `bw_fb_mhz_kvco_pump_nN`.
+
+Injection strength fitted off the loop
+   The injection deck drove the ring's switch through an ideal 32 fF at band 7 and 0.85 V, which overstated
+   beta by about 1.7 times (0.21 against 0.114 at tt), so the injected bandwidth read 1.05 MHz and passed. Driven
+   through pulse_gen's own network at the band and vctrl that the search reaches, the fit gives 1.87 MHz at tt,
+   1.51 at ss and 2.03 at ff (blocks bench through signoff sim, model fitted to schematic benches), and the
+   injection-mode pump current was lowered to bring it back inside the specification's range.
+
+Step comparison started at the transistor vctrl
+   Starting the model's short run at the transistors' preset vctrl gave a 147% step error at tt, because the
+   fitted band line runs about 2100 ppm off the transistor ring there and the injected offset settles where the
+   pulse's move cancels the ring's own frequency error, about 9 ps for each 100 ppm at beta 0.11. The model is
+   now started at the vctrl where its line runs at the transistor ring's free-running frequency at the preset,
+   which the open-loop runs measure before the short run.
+
+Injection deck vectors lost between runs
+   A vector made with let after a tran belongs to that run's plot and is gone after reset and the next tran
+   ("vector lead is not available"). Every such vector is now made before the first tran.
+
 
 Quadrature
 ----------
