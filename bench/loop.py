@@ -134,15 +134,18 @@ def ctrl_gates(corner, folder):
 
 @dataclass(frozen=True)
 class Logic:
-    """figil_ctrl in a deck: its preload, codes and the reference edge that lets the preload go."""
+    """figil_ctrl in a deck: its preload, codes, the reference edge that lets the preload go (0 for never), and
+    the pump held off until then (pump_off 1) or throughout (2)."""
     gates: Gates
     preload: int
     band: int
     trim: int
     release_edge: int = 1
+    pump_off: int = 0
 
     def compile(self, folder):
-        parameters = {"PRELOAD": self.preload, "BAND": self.band, "TRIM": self.trim, "RELEASE_EDGE": self.release_edge}
+        parameters = {"PRELOAD": self.preload, "BAND": self.band, "TRIM": self.trim, "RELEASE_EDGE": self.release_edge,
+                      "PUMP_OFF": self.pump_off}
         command = ["iverilog", "-g2012", "-s", "figil_ctrl_loop", "-o", str(folder / "figil_ctrl.vvp")]
         command += [f"-Pfigil_ctrl_loop.{name}={value}" for name, value in parameters.items()]
         done = subprocess.run(command + [str(RTL), str(WRAPPER)], capture_output=True, text=True)
@@ -190,7 +193,7 @@ class Logic:
         levels = {f"band{bit}": (self.band >> bit) & 1 for bit in range(4)}
         levels |= {f"trim{bit}": (self.trim >> bit) & 1 for bit in range(4)}
         levels |= {"n_sel1": (N - 5) >> 1 & 1, "n_sel0": (N - 5) & 1, "inj_en": int(injecting),
-                   "boost": int(not injecting), "pump_en": 1,
+                   "boost": int(not injecting), "pump_en": int(not self.pump_off),
                    "hold": int(self.preload in (FROM_RESET, FORCED_CODES)),
                    "lock": int(self.preload in (INJECTING, CALIBRATING)), "mode": int(injecting)}
         return levels
@@ -324,6 +327,10 @@ def deck(vdd, preset, netlist_text, reference, controls, end, step, logic=None):
     lines.append(".option method=trap abstol=1e-10 vntol=1e-5")
     saved = SAVED + (LOGIC_SAVED + [f"{name}_logic" for name in LOGIC_OUTPUTS] if logic is not None else [])
     lines.append(".option klu")
+    if logic is not None:
+        # ngspice tightens trtol from 7 to 1 for a deck with XSPICE devices, which here are only the logic's
+        # bridges, and the settling run then rejected 80 points a reference cycle against 3 without them
+        lines.append(".option xtrtol=7")
     lines += [
         ".control",
         "set wr_singlescale",
@@ -423,24 +430,28 @@ def check_preset(waves, preset, tolerance=5e-3):
 # runs
 
 def open_loop(corner, preset, netlist_text, folder, inject=False, boost=0, cycles=OPEN_CYCLES,
-              steps_per_cycle=OPEN.steps_per_cycle, clock="clk0"):
+              steps_per_cycle=OPEN.steps_per_cycle, clock="clk0", logic=None, preset_until=None):
     """Ring frequency at the preset, with the pump off, and the delay of the PFD's reference edge.
 
     Until half a reference period before the first edge the controls are those of the short run (pump enabled
     under hold, the preset on vctrl), so that both start from the same operating point and the divider's first,
     irregular count ends alike in both; then hold and pump_en fall together, which keeps the pump's units idle
-    throughout. That count ends alike only at the same time step: a run at the short run's step, where the two
-    differed by a divider period at 4x the step. Returns (frequency in Hz, reference-to-ref_pfd delay, divider
+    throughout. That count ends alike only at the same time step and in the same deck: a run at the short run's
+    step, where the two differed by a divider period at 4x the step. A run that places a run with the logic
+    therefore carries the logic too, preloaded as that run is but with the pump off, and holds vctrl until
+    preset_until where that run does. Returns (frequency in Hz, reference-to-ref_pfd delay, divider
     edges, cost)."""
     vdd = corner.vdd
     edges = reference_edges(OPEN.first_edge * T_REF, cycles)
     end = edges[-1] + T_REF
     release = edges[0] - T_REF / 2
-    preset = replace(preset, release=release + PRESET_AFTER_HOLD)
-    controls = {"inj_en": logic_level([], vdd, int(inject)), "boost": logic_level([], vdd, boost),
-                "pump_en": logic_level([(release, 0)], vdd, 1), "hold": logic_level([(release, 0)], vdd, 1)}
+    preset = replace(preset, release=preset_until if preset_until is not None else release + PRESET_AFTER_HOLD)
+    controls = {}
+    if logic is None:
+        controls = {"inj_en": logic_level([], vdd, int(inject)), "boost": logic_level([], vdd, boost),
+                    "pump_en": logic_level([(release, 0)], vdd, 1), "hold": logic_level([(release, 0)], vdd, 1)}
     spent = simulate(corner, preset, netlist_text, folder, reference_source(edges, vdd, end, prime=True), controls, end,
-                     T_REF / N / steps_per_cycle)
+                     T_REF / N / steps_per_cycle, logic)
     waves = measure.read_waves(folder / "waves.txt", ["v(fb)", "v(ref_pfd)", f"v({clock})", "v(vctrl)"])
     check_preset(waves, preset)
     fb, ref_pfd, clk0 = (rising(waves, name, vdd) for name in ("fb", "ref_pfd", clock))
@@ -601,7 +612,7 @@ def transistor_trim(corner, fit, free, netlist_text, folder):
     return reached, figures
 
 
-def preset_in_lock(corner, fit, trim, free, netlist_text, folder):
+def preset_in_lock(corner, fit, trim, free, gates, netlist_text, folder):
     """The short run's vctrl and reference shift at the calibrated trim.
 
     The secant through the free-running runs sets vctrl where the ring runs at F_OUT (1 + t_inj / T_REF), so that
@@ -617,7 +628,8 @@ def preset_in_lock(corner, fit, trim, free, netlist_text, folder):
     for run in ("open_injected", "open_lock"):
         found, pfd_delay, fb, cost_of = open_loop(corner, Preset(fit.band, trim, vctrl[-1]), netlist_text,
                                                   folder / run, inject=True, cycles=4,
-                                                  steps_per_cycle=SHORT.steps_per_cycle)
+                                                  steps_per_cycle=SHORT.steps_per_cycle,
+                                                  logic=Logic(gates, INJECTING, fit.band, trim, 0, pump_off=2))
         hz.append(found)
         spent += cost_of["cpu"]
         if run == "open_injected":
@@ -781,10 +793,13 @@ def settling_run(corner, fit, trim, gates, netlist_text, folder):
     raises lock, injects, and falls back after the jump. Acquisition from vhold is the whole run's and the model's."""
     behavioural = without_output_path(replace_cells(netlist_text, fit.stand_ins()))
     settling_preset = Preset(fit.band, trim, fit.vctrl)
+    preset_until = SETTLING.pump_on * T_REF + gates.clock_to_pin_s + PRESET_AFTER_HOLD
     _, pfd_delay, fb, _ = open_loop(corner, settling_preset, behavioural, folder / "settling_open", boost=1, cycles=4,
-                                    steps_per_cycle=SETTLING.steps_per_cycle, clock="xdut.c1p")
+                                    steps_per_cycle=SETTLING.steps_per_cycle, clock="xdut.c1p",
+                                    logic=Logic(gates, FORCED_CODES, fit.band, trim, 2, pump_off=2),
+                                    preset_until=preset_until)
     shift = shift_for(fb, SETTLING.first_edge * T_REF + pfd_delay + (SETTLING.pump_on - SETTLING.first_edge) * T_REF, START_ERROR)
-    logic = Logic(gates, FORCED_CODES, fit.band, trim, release_edge=2)
+    logic = Logic(gates, FORCED_CODES, fit.band, trim, release_edge=2, pump_off=1)
     spent, at, end = closed_run(corner, settling_preset, behavioural, folder / "settling", SETTLING, shift,
                                 hold_to_pump=True, logic=logic, prime=True)
     waves = measure.read_waves(folder / "settling" / "waves.txt", ["v(ref_pfd)", "v(fb)", "v(xdut.c1p)"])
@@ -799,8 +814,8 @@ def settling_run(corner, fit, trim, gates, netlist_text, folder):
 def short_run(corner, fit, trim, free, gates, netlist_text, folder):
     """The short run on transistors alone, from the preset that its open-loop runs find, with the logic injecting
     at the calibrated trim from the first edge."""
-    preset, shift, figures = preset_in_lock(corner, fit, trim, free, netlist_text, folder)
-    logic = Logic(gates, INJECTING, fit.band, trim, release_edge=2)
+    preset, shift, figures = preset_in_lock(corner, fit, trim, free, gates, netlist_text, folder)
+    logic = Logic(gates, INJECTING, fit.band, trim, release_edge=2, pump_off=1)
     spent, at, end = closed_run(corner, preset, netlist_text, folder / "short", SHORT, shift, hold_to_first=True,
                                 logic=logic)
     free_hz = figures["free_hz_at_preset"]

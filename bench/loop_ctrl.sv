@@ -2,12 +2,15 @@
 `default_nettype none
 
 // figil_ctrl as the loop decks run it under d_cosim, with its state preloaded until the reference edge
-// numbered RELEASE_EDGE: a loop run cannot hold the microseconds that search, lock and calibration take
+// numbered RELEASE_EDGE, or throughout when that is 0: a loop run cannot hold the microseconds that search, lock
+// and calibration take. PUMP_OFF = 1 holds the pump off until then, and 2 for the whole run, as in the open-loop
+// runs that place a loop run and share its deck, so that the divider's first count ends alike in both.
 module figil_ctrl_loop #(
     parameter int PRELOAD      = 0,
     parameter int BAND         = 8,
     parameter int TRIM         = 8,
-    parameter int RELEASE_EDGE = 1
+    parameter int RELEASE_EDGE = 1,
+    parameter int PUMP_OFF     = 0
 ) (
     input  wire logic       \ref ,
     input  wire logic       rst_n,
@@ -45,7 +48,7 @@ module figil_ctrl_loop #(
     initial begin
         if (PRELOAD != FROM_RESET) begin
             force dut.restart_sync   = 2'b00;
-            force dut.pump_q         = 1'b1;
+            force dut.pump_q         = PUMP_OFF ? 1'b0 : 1'b1;
             force dut.band_valid     = 1'b1;
             force dut.edges_ref_low  = 2'b00;
             force dut.edges_ref_high = 3'b000;
@@ -89,10 +92,10 @@ module figil_ctrl_loop #(
             default: ;
         endcase
 
-        if (PRELOAD != FROM_RESET) begin
+        if (PRELOAD != FROM_RESET && RELEASE_EDGE > 0) begin
             repeat (RELEASE_EDGE) @(posedge \ref );
             release dut.restart_sync;
-            release dut.pump_q;
+            if (PUMP_OFF != 2) release dut.pump_q;
             release dut.band_valid;
             release dut.band_force;
             release dut.band_reg;
