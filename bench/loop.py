@@ -855,9 +855,13 @@ def run_whole(corner, fit, netlist_text, folder):
     reached, figures = transistor_trim(corner, fit, free, netlist_text, folder)
     start = reached + 2 if reached < 8 else reached - 2
     v_lock = figures["vctrl_fallback"]
-    pfd_delay, fb = free["secant_run"]
-    shift = shift_for(np.asarray(fb) * free["hz"][1] / F_OUT, WHOLE.first_edge * T_REF + pfd_delay, CAL_STEP)
-    logic = Logic(gates, CALIBRATING, fit.band, start, release_edge=2)
+    preset_until = WHOLE.first_edge * T_REF - T_REF / 2 + PRESET_AFTER_HOLD
+    _, pfd_delay, fb, _ = open_loop(corner, Preset(fit.band, start, v_lock), netlist_text, folder / "open",
+                                    cycles=3, steps_per_cycle=WHOLE.steps_per_cycle,
+                                    logic=Logic(gates, CALIBRATING, fit.band, start, 0, pump_off=2),
+                                    preset_until=preset_until)
+    shift = shift_for(fb, WHOLE.first_edge * T_REF + pfd_delay, CAL_STEP)
+    logic = Logic(gates, CALIBRATING, fit.band, start, release_edge=2, pump_off=1)
     spent, at, end = closed_run(corner, Preset(fit.band, start, v_lock), netlist_text, folder / "run", WHOLE, shift,
                                 hold_to_first=True, logic=logic, minutes=300)
     path = folder / "run" / "waves.txt"
