@@ -378,32 +378,32 @@ the fix in this tree.
      - The model's step response cancels every static term, so it cannot show the transistors' rest offset.
      - static terms in the model, compared in absolute picoseconds from the short run's preset
      - loop bench ``step_error_pct``
-     - open
+     - fixed in the model: PFD skew, pump offset at the lock vctrl in both modes and each code's own delay; the step comparison starts from the short run's preset in picoseconds (step_agreement result in ``signoff/pending``)
    * - 31
      - The injection strength is fitted where the loop does not run.
      - the injection bench drives the switch through pulse_gen's network at the searched band and vctrl
      - blocks bench ``beta`` beside the short run's decay
-     - open
+     - fixed: injection fitted through pulse_gen at the searched band and vctrl (beta 0.114, 0.081, 0.169 at tt, ss, ff), pulse_gen loaded with the ring's switch; the injected pump current was lowered to keep bw_injection
    * - 32
      - Calibration's tie-break and retry are never exercised.
      - exact codes and directed late counts in the logic bench
      - logic bench and its fault
-     - open
+     - fixed: exact codes, set late counts and a retry by register in the logic bench; the three mutants are caught
    * - 33
      - vctrl runs 0.47 V when the reference stops.
      - stop the pump within three divider edges of a missing reference edge
      - logic bench reference-stop case
-     - open
+     - fixed: the pump stops by the second divider edge; the reference-stop cases assert the bound and the relock
    * - 34
      - Releasing a forced trim keeps injection on; ``hold`` can glitch.
      - releasing a force calibrates again; hold and the force multiplexers from registers
      - logic bench directed cases
-     - open
+     - fixed: a changed forced code leaves injection and recalibrates or restarts; hold, band and trim from flops
    * - 35
      - The settling run replaces retime_ff by its input load.
      - keep the transistor flop, or list the stand-in
      - settling deck
-     - open (listed as ``loop_logic`` work)
+     - listed: the stand-in flop stays in the settling run with its reason (``settling_retime_ff_stand_in``)
    * - 36
      - One expected failure covered the whole converter quick check; parts not built were missing from the
        pending list.
@@ -415,17 +415,17 @@ the fix in this tree.
        figures are not judged after calibration.
      - judge the loop at the code that figil_ctrl's calibration reaches on transistors
      - loop bench ``late_fraction`` at the code and its neighbours
-     - open (``loop_logic``)
+     - fixed in the loop bench: calibration read on the transistors in fallback lock, figures judged at that code; the model's miss is recorded under step_agreement
    * - 38
      - A reference-stop bound of 0.1 V cannot be met by a divider-clocked detector.
      - the bound is three divider periods' charge (0.19 V, 0.37 V in fallback)
      - logic bench
-     - open
+     - fixed (second divider edge)
    * - 39
      - The logic cannot calibrate inside either CI loop run.
      - the runs preload figil_ctrl's state from a bench wrapper
      - loop bench with d_cosim
-     - open (``loop_logic``)
+     - fixed: bench/loop_ctrl.sv preloads figil_ctrl in the settling, short and whole runs
    * - 40
      - Later work allowed 60 minutes, which undoes the processor budget.
      - 200 processor minutes for every later work, with 15 kept for the extracted ring, 10 for the flow and 15
@@ -436,9 +436,9 @@ the fix in this tree.
      - Open runs place vctrl, not the loop's rest, so the late fraction there misplaces the trim.
      - read the late fraction in a closed loop, or with a vctrl placement error under 2 mV
      - loop bench
-     - open
+     - fixed: the late fraction is read in a fallback-locked transistor run with the pump on
    * - 42
      - A correction taken from the loop run it is compared with cannot fail.
      - corrections from block benches only
      - loop bench
-     - open
+     - in force: the model takes only block bench figures; the step comparison starts from the open-loop runs' measured ring frequency at the preset, which precede the short run

@@ -80,26 +80,34 @@ The loop bench at one corner, as sign-off runs it, and the whole transistor loop
     make loop-whole CORNER=tt
 
 The loop bench first fits the model to the block benches at its corner (the same fit as the blocks bench) and
-takes band, trim and vctrl from the model's band search and calibration. The calibration takes the feedback delay
-(s1 crossing to divider edge) from the ring deck, which loads the converters and the divider as in the loop, timed
-at vhold in every band. It then makes the specification's two runs, side by side. The settling run
-replaces ring_core, replica_bias and the early/late flop by the stand-ins under `bench/behavioural/`, fitted at
-the corner (the flop by its input load alone), holds vctrl at the model's lock vctrl until the pump starts,
-locks in fallback from a 150 ps phase error, enables injection at 0.12 us and measures lock over the 20 reference
-cycles before 1.22 us, 1.1 us after injection starts, at 70 points a ring cycle. Acquisition from vhold is left
-to the model; the settling runs of the CI run of 22a224b, on the same cells, acquired from vhold at every corner
-(drift 0.18, 0.43 and 0.16 ps). It leaves out the output path (the converters on s0, s2 and s3 and the
-out_buffers), which behind the stand-in's outputs acts on nothing that the loop sees, and counts the ring's
-cycles on c1p. The short run has every block as transistors, at 200 points a cycle. Four open-loop runs place vctrl: two
-without injection put the free-running ring, by a secant, where an aligned pulse holds it at 700 MHz, one with
-injection corrects that by one Kvco step for the pulses' pull, and the last starts as the short run does and
-gives the reference's shift. The run starts with the divider 40 ps ahead of the reference, a priming reference edge a
-period before the first, injection on and the pump lowered. It checks one divider edge a reference cycle and seven
-output edges a divider cycle, and that the offset moves toward zero, measures spur, period jitter and power over
-six cycles, and then delays the reference by 2.5 ns and follows the change to fallback for four cycles.
-`loop.locked` is 1 when the settling run holds lock and the short run shows the right count and a correction of
-the right sign. figil_ctrl is not in these decks yet; their control bits come from bench sources that follow its
-sequence.
+takes band and vctrl from the model's band search. figil_ctrl runs in the loop's decks under Icarus through
+ngspice's d_cosim (`bench/loop_ctrl.sv`), its bridges set from the kit's gates at the corner
+(`bench/ctrl_gates.sp`: an inv_1's threshold, a dfrtp_1 behind a buf_2 for the delay and edges at a control pin).
+A loop run cannot hold the microseconds of search, lock and calibration, so the wrapper preloads the logic's state
+with a testbench force that it releases at a reference edge. The bench then runs:
+
+1. Two open-loop runs without injection, which place the free-running ring by a secant.
+2. Calibration on the transistors: a fallback-locked run (pump on and boosted, injection off) from the ring's
+   vctrl for 700 MHz, in which the trim steps through the seven codes around the model's code, two strobes each,
+   after eight cycles of settling. The late fractions give the code that the logic's calibration reaches from
+   the middle code; a second run reads further codes when the first does not hold that code and both
+   neighbours. The bench prints the code (`trim`), the late fraction there and at both neighbours, and the
+   model's code (`model_trim`).
+3. The settling run, with ring_core, replica_bias and the early/late flop replaced by the stand-ins under
+   `bench/behavioural/` and the output path left out, at 70 points a ring cycle. The logic waits for lock with
+   band and trim forced by register at the calibrated code: it counts its 32 agreeing cycles, raises lock,
+   injects, and falls back after the 2.5 ns jump 1.1 us after injection starts.
+4. The short run, every block on transistors at 200 points a cycle, with the logic preloaded injecting at the
+   calibrated code from the first edge; two injected open-loop runs before it correct vctrl for the pulses' pull
+   and give the reference's shift. It checks the count and the sign of the correction, compares the divider's
+   offset with the model started from the same preset in picoseconds, measures spur, period jitter and power over
+   six cycles, and follows the fallback after the jump.
+
+Every open-loop run that places a run with the logic carries the same preloaded logic with the pump off, because
+the divider's first count after the operating point ends alike only in decks that step alike. `loop.locked` is 1
+when the settling run holds lock with the logic's lock flag high and falls back after the jump, and the short run
+keeps count, corrects with the right sign and holds the lock flag. `make loop-whole` runs the whole transistor
+loop instead, with the logic calibrating from two codes away (`doc/loop_whole.rst`).
 
 Every bench stands alone: the blocks bench and the loop bench each run every block deck that their fit reads,
 in their own run folder, the ring bench runs `bench/ring.sp` itself,
@@ -114,7 +122,8 @@ quick checks, each bench once at tt through its own `signoff sim` run:
 
     make test
 
-`make cosim` runs figil_ctrl in ngspice through d_cosim (Icarus), clocked by bench sources.
+`make cosim` runs figil_ctrl in ngspice through d_cosim (Icarus), clocked by bench sources. `make crossings`
+runs each block's shortest bench at four crossed corners outside CI (`doc/crossings.rst`).
 
 ## Sign-off
 
