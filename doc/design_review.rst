@@ -442,3 +442,154 @@ the fix in this tree.
      - corrections from block benches only
      - loop bench
      - open
+
+Review of the reference-loss detector, the lowered pump and the loop's logic
+----------------------------------------------------------------------------
+
+The change that brought the level-cleared reference-loss counts, the registered ``hold``, ``band`` and ``trim``,
+the 100-cycle wait before calibration, the pump's injection-mode current of about 15 uA at tt, the model's
+static terms and figil_ctrl in the loop decks through d_cosim was reviewed at fba6984. The review read
+``rtl/figil_ctrl.sv``, ``bench/loop_ctrl.sv``, ``bench/loop.py``, ``bench/ctrl_gates.sp``,
+``cells/charge_pump.spice``, ``model/``, ``doc/logic.rst``, ``doc/crossings.rst`` and ``signoff/pending``. It
+ran the logic bench (``signoff sim signoff/figil.toml logic`` on fba6984: 48 cases, no failure, no unknown
+output) and the model on the blocks bench's fits of the pump change (``signoff sim ... blocks`` at tt, ss and ff
+on a2b5aa7, schematic). It read the waves of a tt loop run made from the main tree before fba6984 was committed,
+which had the former injection-mode current of 25.2 uA and the same 45.6 uA in fallback (its calibration,
+settling and short decks). It ran no ngspice deck of its own and no loop bench. Not read: ``bench/blocks.py``
+beyond its lock-time call, ``bench/injection.sp``, ``bench/pulse_gen.sp``, ``crossings/``, the Python tests,
+and the loop runs of fba6984 at the three corners, which had not finished.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 26 18 6
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - 43
+     - The calibration read on the transistors is taken while the fallback loop is still settling. In the tt
+       calibration deck the divider offset runs from -35.9 ps to +9.3 ps and back to +5.6 ps over its 16
+       cycles, still moving 0.6 to 1 ps a cycle at the end, and each code is read on two strobes. The logic reads
+       after at least 100 cycles of fallback lock and 8 + 64 cycles a code. The reported code (5, against the
+       model's 3) is a reading of the transient and not of the rest that the logic sees, and the miss recorded
+       against the model is taken from it.
+     - spur and jitter judged up to a code off; model misses recorded wrongly
+     - preset the run at the fallback rest (vctrl and filter nodes from a settled fallback run) and start the
+       reads only when the offset moves less than 1 ps over ten cycles; fail the run when it moves more than half
+       a trim step across the reads
+     - loop bench prints the offset drift at every code and the settled offset beside the model's
+       ``rest_offset_fb``
+     - open
+   * - 44
+     - The model's static terms miss the loop's rest by about 10 ps at tt. The settling run of the same tt run
+       rests at -2.3 ps (flat over its last 20 cycles, injection on), where the model's PFD skew (7.7 ps) and
+       pump offset (4.0 to 4.4 ps at 0.785 V) give -12.1 to -12.7 ps; the calibration deck passes +5.6 ps while
+       the model's fallback rest is -12.1 ps. Half a trim step at tt, it moves the predicted code and the short
+       run's absolute comparison. The skew comes from ``pfd.sp``'s own drive and loads and the offset from a
+       pump whose vctrl is held through 10 ohm.
+     - step_agreement and the model's trim prediction
+     - take the skew with ref_pfd from pulse_gen and fb from the divider as in place, and the offset into the
+       released filter; print the loop's rest beside the model's sum at every corner
+     - loop bench settling rest against ``rest_offset_inj``, within 3 ps
+     - open
+   * - 45
+     - The logic bench's fitted tables (``tests/cases/fit_*.json``) come from the blocks bench on 7d7d5d0, before
+       the pump change. They hold 25.2 uA in injection at tt (20.1 at ss, 31.5 at ff) against the 15.1 uA
+       (11.9, 19.0) that the pump now gives, injection shares of 0.155 to 0.228 at tt against 0.084 to 0.143,
+       and no static terms. The exact codes, the reference-stop bound (0.098 V with injection at tt) and the
+       relock times are checked against a plant that no longer exists.
+     - the logic's verification misses its plant
+     - regenerate the tables from the blocks bench of the landing commit, and a test that fails when a table's
+       pump currents or injection shares differ from the tt block benches by more than 5%
+     - logic bench on the new tables
+     - open
+   * - 46
+     - Injection returns without a settle after any relock. After a lost lock or a stopped reference the
+       calibration is kept, and FALLBACK enables injection one cycle after the 32nd agreeing cycle; the 100-cycle
+       wait applies only before a calibration. In the model on the pump change's fits (fallback acquisition
+       from vctrl 0 to 0.1 V low and start errors of 0.5 to 4 ns) the phase error at that cycle reaches -18 ps at
+       tt, -26 ps at ff and -73 ps at ss, outside the injection bench's range of +-50 ps, beyond which the model
+       holds beta and keeps pulling. A pulse more than about 100 ps after the crossing pushes the ring on toward
+       the next one, and the transistor fallback acquisition swung by 250 ps (finding 14).
+     - slip or false lock at every relock with injection; not visible in the model
+     - count the settle before every start of injection, forced or calibrated; fit the injection over +-150 ps
+       of error and carry that table in the model
+     - logic bench relock cases assert the phase error at the rise of ``inj_en`` within the fitted range
+     - open
+   * - 47
+     - A reference stopped low during band search is not seen, since ``hold_q`` holds the low count clear. The
+       count window spans the stop: ``window_req`` stays high in the stopped domain and ``edge_count`` runs on
+       (to 255 after 2.5 us), so the trial bit is rejected, and a stop of one cycle already adds about ten
+       counts. The search can then keep a band out of reach, and WAIT times out after 1000 cycles before a new
+       search. From the reference's return that is up to 2.9 + 10 + 11.1 us at ff (lock time from the blocks
+       bench on a2b5aa7), 24 us against the 25 us in which lock must return.
+     - relock at the 25 us bound; search result corrupted
+     - keep the low count armed during the search with a limit of three edges (three edges need a divider
+       period under 2.5 ns, and band 15 at N = 5 tops out at 3.9 ns at ff), so that restart starts the search
+       again
+     - cocotb case stopping the reference low inside a count window on the ff table, relock within 25 us
+     - open
+   * - 48
+     - A forced band whose divider runs faster than 200 MHz fires the low count at every cycle once ``hold_q``
+       falls (band 15 at N = 5 runs at 1189 MHz at vhold in the ff fit, 238 MHz at the divider). Each restart
+       clears ``wait_count``, so the timeout never comes and no range failure is set: the IP sits with
+       ``pump_en`` low and lock low until the register is written again.
+     - lock-up without a status flag under a forced code
+     - a three-edge low limit whenever lock is low, two edges only while locked (which still bounds the
+       reference-stop charge)
+     - cocotb case forcing band 15 at N = 5 on the ff table
+     - open
+   * - 49
+     - The band pins now follow the search a cycle late (``band_drive``), while the settle count restarts at
+       the cycle that ``band_q`` changes, so the count window opens 7 cycles after the pins change (plus the
+       fb-domain synchroniser) against the plan's 8. vhold, which the replica sets for the band, settles in 89.2
+       ns at tt and 163.3 ns at ss from the top (``budget:vhold_settling``); its settling after a band step is not
+       measured.
+     - a count off near band edges
+     - start the settle count when ``band_drive`` changes, or size it from a measured band step
+     - replica_bias bench with a band step; logic bench asserting 8 cycles from the band pins to the window
+     - open
+   * - 50
+     - The injection strength fitted through pulse_gen's network, 0.114 at tt, 0.081 at ss and 0.169 at ff,
+       puts the injection corner (beta f_ref / 2 pi) at 1.8, 1.3 and 2.7 MHz against the plan's 3 MHz at 0.2.
+       With the ring at -95 dBc/Hz at 1 MHz, the unsuppressed ring noise above the corner grows from 3.3 ps to
+       4.3 ps rms at tt (arithmetic on a 1/f^2 slope), and at ss the corner sits near the 0.86 MHz tracking
+       bandwidth, where the plan's loop-gain formula no longer holds.
+     - random-jitter margin; stretch row out of reach
+     - restate the noise and injection budgets with the fitted beta at each corner; the noise estimate takes
+       beta from the fit
+     - blocks bench ``rj_inj_ps`` once built
+     - open
+   * - 51
+     - Calibration leaves the pulse a flop offset off the crossing. The blocks bench on a2b5aa7 prints the
+       crossing 21.9, 39.8 and 21.5 ps after the pulse at the calibrated code (flop offsets 13.0, 5.8 and 21.0
+       ps), which kicks the ring by beta e / (1 - beta) = 2.8, 3.5 and 4.4 ps at every reference edge, over the 3
+       ps line of the period-jitter budget at ss and ff, and more than half a trim step at ff (6.9 ps).
+     - period-jitter and spur margin
+     - take the flop's offset out of the strobe (an offset in the strobe replica), or budget it
+     - loop bench ``dj_pp_ps`` at the calibrated code beside the model's misalignment
+     - open
+   * - 52
+     - The short run on transistors did not start. In the tt run its deck failed gmin and source stepping and
+       gave up after 1018 processor seconds with no time point, while the open-loop and calibration decks of the
+       same netlist ran. The short deck differs from them by the d_cosim instance with its preload. Without it
+       spur, period jitter, power, no_runt and step_agreement have no figure.
+     - blocks the loop rows
+     - find the part that breaks the operating point by running the short deck with the logic's pins from
+       sources; cap the run's processor time so a failed start costs minutes
+     - loop bench short run at three corners with points above zero
+     - open
+   * - 53
+     - The resized pump lands without its crossings: ``make crossings`` ran on eb095fd, before the units were
+       lengthened to L = 5.25 um. The new offset table at ss is not monotonic in vctrl (12.3, -0.4, 4.5 and 19.3
+       ps at 0.5, 0.65, 0.85 and 1.1 V), and the model interpolates it linearly at a lock vctrl of 0.62 V. The
+       pump bench measures only N = 7, so the offsets at N = 5 and 6, with 5/7 and 6/7 of the current, are not
+       known.
+     - static-term error at ss and at N = 5 and 6
+     - rerun the crossings on the pump, add vctrl levels around the lock vctrl at each corner, and measure the
+       offset at N = 5
+     - make crossings; charge_pump bench
+     - open
