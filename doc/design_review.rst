@@ -486,7 +486,7 @@ and the loop runs of fba6984 at the three corners, which had not finished.
    * - 44
      - The model's static terms miss the loop's rest by about 10 ps at tt. The settling run of the same tt run
        rests at -2.3 ps (flat over its last 20 cycles, injection on), where the model's PFD skew (7.7 ps) and
-       pump offset (4.0 to 4.4 ps at 0.785 V) give -12.1 to -12.7 ps; the calibration deck passes +5.6 ps while
+       pump offset (5.0 ps, 4.4 ps boosted, at 0.785 V) give -12.1 to -12.7 ps; the calibration deck passes +5.6 ps while
        the model's fallback rest is -12.1 ps. Half a trim step at tt, it moves the predicted code and the short
        run's absolute comparison. The skew comes from ``pfd.sp``'s own drive and loads and the offset from a
        pump whose vctrl is held through 10 ohm.
@@ -522,7 +522,7 @@ and the loop runs of fba6984 at the three corners, which had not finished.
    * - 47
      - A reference stopped low during band search is not seen, since ``hold_q`` holds the low count clear. The
        count window spans the stop: ``window_req`` stays high in the stopped domain and ``edge_count`` runs on
-       (to 255 after 2.5 us), so the trial bit is rejected, and a stop of one cycle already adds about ten
+       (to 255 after 2.5 us), so the trial bit is rejected, and a stop of 100 ns already adds about ten
        counts. The search can then keep a band out of reach, and WAIT times out after 1000 cycles before a new
        search. From the reference's return that is up to 2.9 + 10 + 11.1 us at ff (lock time from the blocks
        bench on a2b5aa7), 24 us against the 25 us in which lock must return.
@@ -555,7 +555,7 @@ and the loop runs of fba6984 at the three corners, which had not finished.
    * - 50
      - The injection strength fitted through pulse_gen's network, 0.114 at tt, 0.081 at ss and 0.169 at ff,
        puts the injection corner (beta f_ref / 2 pi) at 1.8, 1.3 and 2.7 MHz against the plan's 3 MHz at 0.2.
-       With the ring at -95 dBc/Hz at 1 MHz, the unsuppressed ring noise above the corner grows from 3.3 ps to
+       With the ring at -95 dBc/Hz at 1 MHz, the unsuppressed ring noise above the corner grows from 3.2 ps to
        4.3 ps rms at tt (arithmetic on a 1/f^2 slope), and at ss the corner sits near the 0.86 MHz tracking
        bandwidth, where the plan's loop-gain formula no longer holds.
      - random-jitter margin; stretch row out of reach
