@@ -135,17 +135,18 @@ def ctrl_gates(corner, folder):
 @dataclass(frozen=True)
 class Logic:
     """figil_ctrl in a deck: its preload, codes, the reference edge that lets the preload go (0 for never), and
-    the pump held off until then (pump_off 1) or throughout (2)."""
+    the pump held off until then or until pump_edge (pump_off 1) or throughout (2)."""
     gates: Gates
     preload: int
     band: int
     trim: int
     release_edge: int = 1
     pump_off: int = 0
+    pump_edge: int = 0
 
     def compile(self, folder):
         parameters = {"PRELOAD": self.preload, "BAND": self.band, "TRIM": self.trim, "RELEASE_EDGE": self.release_edge,
-                      "PUMP_OFF": self.pump_off}
+                      "PUMP_OFF": self.pump_off, "PUMP_EDGE": self.pump_edge or self.release_edge}
         command = ["iverilog", "-g2012", "-s", "figil_ctrl_loop", "-o", str(folder / "figil_ctrl.vvp")]
         command += [f"-Pfigil_ctrl_loop.{name}={value}" for name, value in parameters.items()]
         done = subprocess.run(command + [str(RTL), str(WRAPPER)], capture_output=True, text=True)
@@ -815,7 +816,9 @@ def short_run(corner, fit, trim, free, gates, netlist_text, folder):
     """The short run on transistors alone, from the preset that its open-loop runs find, with the logic injecting
     at the calibrated trim from the first edge."""
     preset, shift, figures = preset_in_lock(corner, fit, trim, free, gates, netlist_text, folder)
-    logic = Logic(gates, INJECTING, fit.band, trim, release_edge=2, pump_off=1)
+    # the pump starts at the priming edge, a period before the state is let go, so that its first pulses after
+    # enable have passed by the first edge; started on the first edge it pushed the offset away from zero
+    logic = Logic(gates, INJECTING, fit.band, trim, release_edge=2, pump_off=1, pump_edge=1)
     spent, at, end = closed_run(corner, preset, netlist_text, folder / "short", SHORT, shift, hold_to_first=True,
                                 logic=logic)
     free_hz = figures["free_hz_at_preset"]
@@ -861,7 +864,7 @@ def run_whole(corner, fit, netlist_text, folder):
                                     logic=Logic(gates, CALIBRATING, fit.band, start, 0, pump_off=2),
                                     preset_until=preset_until)
     shift = shift_for(fb, WHOLE.first_edge * T_REF + pfd_delay, CAL_STEP)
-    logic = Logic(gates, CALIBRATING, fit.band, start, release_edge=2, pump_off=1)
+    logic = Logic(gates, CALIBRATING, fit.band, start, release_edge=2, pump_off=1, pump_edge=1)
     spent, at, end = closed_run(corner, Preset(fit.band, start, v_lock), netlist_text, folder / "run", WHOLE, shift,
                                 hold_to_first=True, logic=logic, minutes=300)
     path = folder / "run" / "waves.txt"

@@ -3,14 +3,16 @@
 
 // figil_ctrl as the loop decks run it under d_cosim, with its state preloaded until the reference edge
 // numbered RELEASE_EDGE, or throughout when that is 0: a loop run cannot hold the microseconds that search, lock
-// and calibration take. PUMP_OFF = 1 holds the pump off until then, and 2 for the whole run, as in the open-loop
-// runs that place a loop run and share its deck, so that the divider's first count ends alike in both.
+// and calibration take. PUMP_OFF = 1 holds the pump off until the edge numbered PUMP_EDGE, and 2 for the whole
+// run, as in the open-loop runs that place a loop run and share its deck, so that the divider's first count ends
+// alike in both.
 module figil_ctrl_loop #(
     parameter int PRELOAD      = 0,
     parameter int BAND         = 8,
     parameter int TRIM         = 8,
     parameter int RELEASE_EDGE = 1,
-    parameter int PUMP_OFF     = 0
+    parameter int PUMP_OFF     = 0,
+    parameter int PUMP_EDGE    = RELEASE_EDGE
 ) (
     input  wire logic       \ref ,
     input  wire logic       rst_n,
@@ -92,30 +94,35 @@ module figil_ctrl_loop #(
             default: ;
         endcase
 
-        if (PRELOAD != FROM_RESET && RELEASE_EDGE > 0) begin
-            repeat (RELEASE_EDGE) @(posedge \ref );
-            release dut.restart_sync;
-            if (PUMP_OFF != 2) release dut.pump_q;
-            release dut.band_valid;
-            release dut.band_force;
-            release dut.band_reg;
-            release dut.trim_force;
-            release dut.trim_reg;
-            release dut.state;
-            release dut.band_q;
-            release dut.trim_q;
-            release dut.calibrated;
-            release dut.lock_q;
-            release dut.inj_q;
-            release dut.boost_q;
-            release dut.mode_q;
-            release dut.cal_first;
-            release dut.hold_q;
-            release dut.band_drive;
-            release dut.trim_drive;
-            release dut.edges_ref_low;
-            release dut.edges_ref_high;
-        end
+        if (PRELOAD != FROM_RESET && RELEASE_EDGE > 0) fork
+            begin
+                repeat (PUMP_EDGE) @(posedge \ref );
+                if (PUMP_OFF != 2) release dut.pump_q;
+            end
+            begin
+                repeat (RELEASE_EDGE) @(posedge \ref );
+                release dut.restart_sync;
+                release dut.band_valid;
+                release dut.band_force;
+                release dut.band_reg;
+                release dut.trim_force;
+                release dut.trim_reg;
+                release dut.state;
+                release dut.band_q;
+                release dut.trim_q;
+                release dut.calibrated;
+                release dut.lock_q;
+                release dut.inj_q;
+                release dut.boost_q;
+                release dut.mode_q;
+                release dut.cal_first;
+                release dut.hold_q;
+                release dut.band_drive;
+                release dut.trim_drive;
+                release dut.edges_ref_low;
+                release dut.edges_ref_high;
+            end
+        join
     end
 
 endmodule
