@@ -482,7 +482,7 @@ and the loop runs of fba6984 at the three corners, which had not finished.
        a trim step across the reads
      - loop bench prints the offset drift at every code and the settled offset beside the model's
        ``rest_offset_fb``
-     - open
+     - partly fixed: the run starts 5 ps off and settles eight cycles before the reads; over the reads the offset moved 1.8 to 3.4 ps at tt, -2.3 to -3.6 ps at ff and 3.5 to 7.3 ps at ss (loop bench on 5b83983); the drift gate is not built
    * - 44
      - The model's static terms miss the loop's rest by about 10 ps at tt. The settling run of the same tt run
        rests at -2.3 ps (flat over its last 20 cycles, injection on), where the model's PFD skew (7.7 ps) and
@@ -505,7 +505,7 @@ and the loop runs of fba6984 at the three corners, which had not finished.
      - regenerate the tables from the blocks bench of the landing commit, and a test that fails when a table's
        pump currents or injection shares differ from the tt block benches by more than 5%
      - logic bench on the new tables
-     - open
+     - fixed: tables refit from the blocks bench on ec3dbf8
    * - 46
      - Injection returns without a settle after any relock. After a lost lock or a stopped reference the
        calibration is kept, and FALLBACK enables injection one cycle after the 32nd agreeing cycle; the 100-cycle
@@ -581,7 +581,7 @@ and the loop runs of fba6984 at the three corners, which had not finished.
      - find the part that breaks the operating point by running the short deck with the logic's pins from
        sources; cap the run's processor time so a failed start costs minutes
      - loop bench short run at three corners with points above zero
-     - open
+     - fixed: the logic's inputs are held low through the operating point, and the short run ran on 5b83983
    * - 53
      - The resized pump lands without its crossings: ``make crossings`` ran on eb095fd, before the units were
        lengthened to L = 5.25 um. The new offset table at ss is not monotonic in vctrl (12.3, -0.4, 4.5 and 19.3
