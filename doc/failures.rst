@@ -356,6 +356,13 @@ Second filter capacitor too large in place
    0.2 pF of MIM alone became about 0.27 pF at vctrl with the pump output and the V-to-I gate, which moved the
    filter pole from 21 to 15 MHz. The MIM was cut to 0.145 pF.
 
+Pump offset in time after the lower injection current
+   Lowering the injection-mode current from about 25 to 15 uA left the net charge of an equal up and dn pair
+   about where it was (0.88 fC against 0.96 fC at ss, 1.71 V, -40 C), so as a time offset it grew by about 1.6
+   times, to 59 ps at 0.85 and 1.1 V against the quick check's 50 ps (make crossings on 77aceea, schematic). The
+   charge comes mostly from the idle units' net current into the dummy node; the fix is open
+   (``crossings:charge_pump:ss_cold``).
+
 Boost units scaled by width alone
    To centre the fallback bandwidth over the corners the boost units were first narrowed by 0.82 at their 4 um
    length. At that length a narrower pfet carries relatively more current and a narrower nfet less, so the
