@@ -6,7 +6,8 @@ with a lock flag and a mode flag. A four-stage differential ring with PMOS triod
 reference. Once a reference cycle a short pulse turns on an lvt NMOS switch across the outputs of ring stage s1,
 which is meant to pull that stage's crossing to the pulse and so remove most of the ring's accumulated phase
 error. A charge-pump loop holds the ring's free-running frequency at N times the reference. On loss of lock the
-same loop runs as a plain charge-pump PLL with injection off and the pump current doubled.
+same loop runs as a plain charge-pump PLL with injection off and the pump current at three times its injection-mode
+value.
 
 ```
  ref_in --> ref_buffer --> pulse_gen ---------- inj ---------> ring_core (s0..s3) --> cml2cmos x8
@@ -30,7 +31,7 @@ one sample a reference edge, fitted at each corner from the block benches.
 ## Results
 
 Every figure below is schematic and comes from signoff's own corners. "CI run" means the clean-clone `.ci/run`
-on commit bdf158b (22 minutes on 8 cores, 125 processor minutes, see Sign-off). No figure comes from an
+on commit 57171cd (39 minutes on 8 cores, 178 processor minutes, see Sign-off). No figure comes from an
 extracted layout, because ring_core is not drawn.
 
 | figure | limit | tt | ss | ff | run |
@@ -38,35 +39,34 @@ extracted layout, because ring_core is not drawn.
 | lowest ring frequency (range_low) | 480 MHz | 362 | 291 | 444 | ring bench, CI run |
 | highest ring frequency (range_high) | 730 MHz | 1026 | 812 | 1274 | ring bench, CI run |
 | smallest band overlap | 20 MHz | 37.9 | 28.4 | 42.7 | ring bench, CI run |
-| Kvco over the bands | 90 to 110 MHz/V (plan) | 94 to 110 | 73 to 83 | 114 to 136 | ring bench, CI run |
 | spacing errors 0-90, 90-180, 180-270, 3 sigma span, 30 samples | +-4 deg | -20.5 to 20.5, -21.7 to 25.8, -28.8 to 27.6, not met | | | quad bench, CI run |
-| largest spacing error without mismatch | 4 deg | 0.03 | 0.06 | 0.10 | quad bench, CI run |
-| tracking bandwidth with injection, N = 7 | 0.7 to 1.4 MHz | 1.05 | 1.05 | 1.19 | blocks bench, model fitted in the CI run |
-| fallback bandwidth, N = 7 | 2.8 to 5.6 MHz | 4.52 | 3.44 | 5.71, not met | blocks bench, model fitted in the CI run |
-| lock time from reset, worst of N = 5, 6, 7 | 25 us | 8.2 | 7.4 | 9.3 | blocks bench, figil_ctrl against the fitted model, CI run |
-| band, trim and vctrl that search and calibration reach, N = 7 | | 8, 3, 0.786 V | 13, 4, 0.623 V | 5, 2, 0.703 V | blocks bench, model, CI run |
-| feedback delay, s1 crossing to divider edge, in the band that search reaches | | 620.2 ps | 823.2 ps | 472.2 ps | ring deck in the fit, CI run |
-| settling run locked, drift over 20 cycles | 1, 5 ps | 1, 0.18 ps | 1, 0.37 ps | 1, 0.07 ps | loop bench, stand-in oscillator, CI run |
-| short run: offset at the first edge and at the window | toward zero | -34.8 to -9.4 ps | -31.2 to -3.1 ps | -17.5 to +5.7 ps | loop bench, transistors, CI run |
-| loop locked (lock_typical at tt, lock_corners) | 1 | 1, met | 1, met | 1, met | loop bench, CI run |
-| short run: spur, period jitter | -32 dBc, 20 ps | -45.2 dBc, 7.76 ps | -45.4 dBc, 7.48 ps | -40.1 dBc, 14.1 ps | loop bench, transistors, CI run |
-| short run: power with 0.5 mW for the logic, narrowest pulse over the jump | 10 mW (tt), 70% | 8.49 mW, 97.4% | 7.72 mW, 96.4% | 9.89 mW, 97.5% | loop bench, transistors, CI run |
-| early/late flop reading late at the judged trim | | 1 | 1 | 1 | loop bench, transistors, CI run |
-| step response, model against transistors | 20% | 42.1, not met | 16.9 | 53.8, not met | loop bench, CI run |
+| injection strength beta at the searched band and vctrl | | 0.114 | 0.081 | 0.169 | blocks bench, model fitted in the CI run |
+| tracking bandwidth with injection, N = 7 | 0.7 to 1.4 MHz | 1.06 | 0.86 | 1.14 | blocks bench, model, CI run |
+| fallback bandwidth, N = 5, 6, 7 | 2.8 to 5.6 MHz | 3.92, 4.11, 4.15 | 3.01, 3.07, 3.15 | 4.97, 5.08, 5.25 | blocks bench, model, CI run |
+| lock time from reset, worst of N = 5, 6, 7 | 25 us | 9.5 | 8.2 | 11.1 | blocks bench, figil_ctrl against the fitted model, CI run |
+| band that search reaches, N = 7 | | 8 | 13 | 5 | blocks bench, model, CI run |
+| trim that calibration reaches on the transistors, model's trim | | 4, 3 | 5, 4 | 3, 1 | loop bench, fallback-locked transistor run, CI run |
+| late fraction at that trim, one code below, one code above | | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | loop bench, CI run |
+| settling run: locked, drift over 20 cycles, lock flag, fallback after the jump | 1, 5 ps | 1, 0.10 ps, 1, 1 | 1, 0.39 ps, 1, 1 | 1, 0.0003 ps, 1, 1 | loop bench, stand-in oscillator, figil_ctrl, CI run |
+| short run: offset at the first edge and at the window, the model's at the window | toward zero | -41.5, -23.5, -17.9 ps | -27.1, +15.7, +33.6 ps | -13.5, +4.7, +5.5 ps | loop bench, transistors, figil_ctrl, CI run |
+| step response, model against transistors | 20% | 20.6, not met | 66.1, not met | 19.7 | loop bench, CI run |
+| loop locked (lock_typical at tt, lock_corners) | 1 | 0, not met | 1 | 1 | loop bench, CI run |
+| short run: spur, period jitter | -32 dBc, 20 ps | -53.7 dBc, 3.35 ps | -47.4 dBc, 6.08 ps | -43.5 dBc, 9.52 ps | loop bench, transistors, CI run |
+| short run: power with 0.5 mW for the logic, narrowest pulse over the jump | 10 mW (tt), 70% | 8.48 mW, 97.3% | 7.72 mW, 96.4% | 9.88 mW, 97.3% | loop bench, transistors, CI run |
 
-The loop locks at every corner, and spur, period jitter, the narrowest pulse over the 2.5 ns jump and power are
-met at every corner. The short run's vctrl is placed on the free-running ring and corrected by half a Kvco step
-from an injected open-loop run (`doc/failures.rst`, Short run's preset after the ring deck's change). The
-early/late flop reads late on every strobe of the judged window at every corner, so these figures are judged at
-the trim that the model gives, not at the one that calibration on the transistors would reach, and the step
-response still misses the model at tt and ff (step_agreement stays open).
+Spur, period jitter, power and the narrowest pulse are judged at the trim that calibration reaches on the
+transistors, and are met at every corner. figil_ctrl raises the lock flag in the settling and short runs at every
+corner and falls back after the 2.5 ns jump. The model predicts that trim within one code at tt and ss and misses
+it by two at ff. At tt the short run's first move after the first edge goes away from zero (-41.5 to -43.9 ps)
+before the offset decays, so its sign check fails and `loop.locked` is 0 there; lock_typical and lock_corners are
+listed as not met. The whole transistor loop at tt, with figil_ctrl calibrating from two codes away, reaches the
+same trim as the calibration runs (`doc/loop_whole.rst`).
 
-The quick checks of `make test` in the CI run gave 217 passed and 4 listed misses (xfail).
+The quick checks of `make test` in the CI run gave 240 passed and 5 listed misses (xfail).
 
-`doc/plots/tuning_curves.png` shows every band's frequency against vctrl at tt from the ring bench of the CI
-run (schematic). `doc/plots/lock_transient.png` shows the settling runs (oscillator stand-in, other blocks
-schematic) at tt, ss and ff from that run. Both come from the scripts under `doc/plots/` (which `make plots`
-runs), given those runs' logs.
+`doc/plots/tuning_curves.png` shows every band's frequency against vctrl at tt and `doc/plots/lock_transient.png`
+the settling runs at tt, ss and ff, both from the clean-clone CI run of bdf158b (schematic, before figil_ctrl was
+in the decks). Both come from the scripts under `doc/plots/` (which `make plots` runs), given those runs' logs.
 
 ## Running
 
@@ -135,26 +135,26 @@ parts that are not met or not built yet are listed with their reasons in `signof
 `signoff/` at once, then prints that list and its wall time. Its processor time is measured from outside, as
 `/usr/bin/time -v bash .ci/run`.
 
-The clean-clone `.ci/run` on bdf158b (8 cores, empty HOME, `../shared` beside the clone) took 22 minutes of
-wall time and 125 processor minutes (`/usr/bin/time -v`: 7403 s user and 93 s system). figil ended SIGNOFF OPEN
-(14 of 24 spec items met, lock PASS, both faults caught) and ring_core SIGNOFF OPEN. Its only failure was CI's
-own processor-time line, whose awk script did not parse, so it exited 2. The clean-clone run of 5267364, which
-mends that line, ended with exit 0 and the same verdicts in 19 minutes and 108.6 processor minutes (6436 s user,
-79 s system), 217 tests passed and 4 listed misses; its line printed 0.0 minutes, because bash's `times` did not
-count the background jobs, so the line was taken out again. Each bench's processor time in the run of bdf158b:
+The clean-clone `.ci/run` on 57171cd (8 cores, empty HOME, `../shared` beside the clone) ended with exit 0 in
+39 minutes of wall time and 178 processor minutes (`/usr/bin/time -v`: 10554 s user and 142 s system); during
+its first 20 minutes the whole-loop run of `doc/loop_whole.rst` shared the machine. figil ended SIGNOFF OPEN (13 of
+24 spec items met, lock PASS, both faults caught), ring_core SIGNOFF OPEN, and the tests gave 240 passed and 5
+listed misses. Each bench's processor time in that run:
 
 | bench | tt | ss | ff | processor minutes |
 |---|---|---|---|---|
-| loop (its own fit, four open-loop runs, settling and short runs) | 1574 s (fit 258 s) | 1477 s (fit 233 s) | 1663 s (fit 294 s) | 78.6 |
-| blocks (fit and the logic's lock time) | 275 s | 256 s | 311 s | 14.0 |
-| filter fault (the blocks bench again) | | | | 8.3 |
-| ring | 81 s | 68 s | 97 s | 4.1 |
-| quad (33 runs, ngspice's own time, 46860 points) | | | | 13.0 |
-| pytest, the logic bench and its fault, ring_core and installs | | | | about 7 |
+| loop (fit, gates, four open-loop runs, calibration, settling and short runs) | 2503 s | 2385 s | 2812 s | 128.3 |
+| of which the calibration run | 368 s | 351 s | 291 s | 16.8 |
+| of which the settling run (148 cycles, figil_ctrl in the deck) | 640 s | 588 s | 716 s | 32.4 |
+| blocks (fit and the logic's lock time) | 303 s | 281 s | 324 s | 15.1 |
+| ring | 70 s | 60 s | 82 s | 3.5 |
+| the rest: pytest, quad, the faults' reruns, the logic bench, ring_core and installs | | | | about 31 |
 
-That leaves about 75 processor minutes under the 200 that a 2-core machine of this speed can spend in CI's 120
-minutes; 40 of them are kept for the extracted ring (15), the flow (10) and the noise benches (15), so about 35
-are free.
+The settling run now holds 148 reference cycles in place of 122, because figil_ctrl counts its 32 agreeing cycles
+before it injects, and the calibration runs are new, so the loop bench costs about 50 processor minutes more than in
+the run of bdf158b (78.6). That leaves about 22 processor minutes under the 200 that a 2-core machine of this
+speed can spend in CI's 120 minutes, less than the 40 kept for the extracted ring (15), the flow (10) and the noise
+benches (15); this is listed as `budget:ci_processor`.
 
 ## Layout of the repository
 
@@ -162,12 +162,13 @@ are free.
 |---|---|
 | `cells/` | one subcircuit a block, and `figil_analog.spice`, which connects them |
 | `rtl/` | figil_ctrl in SystemVerilog |
-| `bench/` | block benches (`*.sp`), the ring and quad benches, the blocks bench `blocks.py`, the loop bench `loop.py`, the stand-ins in `behavioural/` and the logic bench in `logic/` |
+| `bench/` | block benches (`*.sp`), the ring and quad benches, the blocks bench `blocks.py`, the loop bench `loop.py` with its logic wrapper `loop_ctrl.sv` and gate deck `ctrl_gates.sp`, the stand-ins in `behavioural/` and the logic bench in `logic/` |
 | `figil/` | the bench runner (`spice.py`) and the clock measurements (`measure.py`) |
 | `model/` | the sampled loop model: its fit (`fit.py`, `extract.py`), the plant that figil_ctrl's bench steps (`loop.py`) and the bandwidths, margins, step responses and codes (`analysis.py`) |
 | `tests/` | pytest tests; `tests/cases/` holds the synthetic inputs, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations, the specification's limits and the pending list |
-| `doc/` | the design review table, the failure notes, the logic's description and the plots with their scripts |
+| `doc/` | the design review table, the failure notes, the logic's description, the crossed corners, the whole-loop record and the plots with their scripts |
+| `crossings/` | the crossed-corner configuration outside `signoff/` and its runner |
 
 The Python packages come from PyPI as listed in `requirements.txt` (numpy, scipy, matplotlib, control, pytest,
 pytest-xdist, cocotb). Icarus Verilog, Yosys, ngspice and the SKY130 PDK come with the machine.
