@@ -522,7 +522,7 @@ Short run moving away at the calibrated trim
    model's 3), the divider's offset first moved from -41.5 to -43.9 ps and only then decayed, to -17.2 ps over 18
    cycles (loop bench through signoff sim at tt on e752adb and in the clean-clone CI run of 57171cd, schematic),
    so the short run's sign check fails and the loop is not counted as locked at tt. Starting the pump at the
-   priming edge instead of the first edge moved the first step by 0.1 ps. Started at -81 and -91 ps (smoke runs of
+   priming edge instead of the first edge changed the first step by 0.2 ps. Started at -81 and -91 ps (smoke runs of
    the short deck outside signoff on the tt run's header) the offset moved away for two cycles and then settled
    near 0 ps within ten cycles, so the first moves come from the injection's own pull at this code, not from the
    pump. The cause is open (``figil:spec:lock_typical``).
