@@ -524,8 +524,10 @@ Short run moving away at the calibrated trim
    so the short run's sign check fails and the loop is not counted as locked at tt. Starting the pump at the
    priming edge instead of the first edge changed the first step by 0.2 ps. Started at -81 and -91 ps (smoke runs of
    the short deck outside signoff on the tt run's header) the offset moved away for two cycles and then settled
-   near 0 ps within ten cycles, so the first moves come from the injection's own pull at this code, not from the
-   pump. The cause is open (``figil:spec:lock_typical``).
+   near 0 ps within ten cycles. At trims 3 and 5 from about -42 ps, with vctrl placed for trim 4 (smoke runs
+   likewise), it moved away by about 20 ps over three cycles and then settled near -9 ps, so the first moves follow
+   the vctrl placement and the injection's pull rather than the pump's start. The cause is open
+   (``figil:spec:lock_typical``).
 
 Pump enabled on the first reference edge
    With the logic leaving band search on the first reference edge of the settling deck, the pump started with
