@@ -64,8 +64,8 @@ WHOLE = Plan(first_edge=3, pump_on=3, inject=222, jump=253, after_jump=0, window
 # the settling run with the fitted oscillator, from the model's lock vctrl and the starting phase error. The logic
 # sits in band search with its codes forced through the priming edge, which leaves the PFD idle, leaves it at the
 # first edge (cycle 3), opens hold a cycle later, counts 32 agreeing cycles, raises lock at cycle 36 and injects from
-# cycle 37; the jump comes
-# 1.1 us later, past the four tail time constants (1 us) of the injected loop, and three cycles show the fallback.
+# cycle 37; the jump comes 1.1 us later, past the four tail time constants (1 us) of the injected loop, and three
+# cycles show the fallback.
 # With the output path in the deck, at 50 steps a ring cycle the transistor reference path's delay (ref to ref_pfd)
 # moved by 8 to 11 ps from cycle to cycle at ff, and by 5 ps at 71; without it, it moves by 1.7 ps at 50 and
 # 0.15 ps at 70, as at 100 (ff settling deck over 300 ns, injection from 104 ns, run outside signoff on its
@@ -816,8 +816,8 @@ def short_run(corner, fit, trim, free, gates, netlist_text, folder):
     """The short run on transistors alone, from the preset that its open-loop runs find, with the logic injecting
     at the calibrated trim from the first edge."""
     preset, shift, figures = preset_in_lock(corner, fit, trim, free, gates, netlist_text, folder)
-    # the pump starts at the priming edge, a period before the state is let go, so that its first pulses after
-    # enable have passed by the first edge; started on the first edge it pushed the offset away from zero
+    # the pump starts at the priming edge, a period before the state is let go, as the bench's controls let it
+    # go before the first edge when the logic was not in the deck
     logic = Logic(gates, INJECTING, fit.band, trim, release_edge=2, pump_off=1, pump_edge=1)
     spent, at, end = closed_run(corner, preset, netlist_text, folder / "short", SHORT, shift, hold_to_first=True,
                                 logic=logic)
