@@ -30,7 +30,8 @@ one sample a reference edge, fitted at each corner from the block benches.
 
 ## Results
 
-Every figure below is schematic and comes from signoff's own corners. "CI run" means the clean-clone `.ci/run`
+Every figure below comes from signoff's own corners, from schematic simulation or, where the run column says
+model, from the loop model fitted to the schematic block benches. "CI run" means the clean-clone `.ci/run`
 on commit 57171cd (39 minutes on 8 cores, 178 processor minutes, see Sign-off). No figure comes from an
 extracted layout, because ring_core is not drawn.
 
