@@ -529,6 +529,25 @@ Short run moving away at the calibrated trim
    the vctrl placement and the injection's pull rather than the pump's start. The cause is open
    (``figil:spec:lock_typical``).
 
+Operating point lost with the logic in the deck
+   The first short run with figil_ctrl in it stopped before its first time point (loop bench through signoff sim
+   at tt on the tree before fba6984): "Too many analog/event-driven solution alternations". The whole deck's
+   operating point flips the divider and flops across the bridge threshold from one iteration to the next. The
+   logic's inputs are now held low until 1 ns, inside its reset, so no event changes during the operating point.
+
+Trtol tightened by the logic's bridges
+   ngspice lowers trtol from 7 to 1 for a deck with XSPICE devices, and the settling run with the logic then
+   rejected about 80 points a reference cycle against 3 without it (loop bench through signoff sim at tt, the
+   same run). The bridges are the only XSPICE devices, so the decks set xtrtol to 7, as the transistor decks ran
+   before.
+
+Calibration read while the fallback loop settled
+   The first calibration run started the divider 20 ps ahead of the reference and read each code on two strobes
+   from the fifth cycle on; the offset overshot to +9 ps and still moved by about 1 ps a cycle at the end, a swing
+   near a trim step over the codes read (same run). It now starts 5 ps ahead and settles for eight cycles first;
+   over the reads the offset then stayed within 1.8 to 3.4 ps at tt and -2.3 to -3.6 ps at ff, and moved from 3.5
+   to 7.3 ps at ss (loop bench in the clean-clone CI run of 57171cd).
+
 Pump enabled on the first reference edge
    With the logic leaving band search on the first reference edge of the settling deck, the pump started with
    the dn flop still set by the divider edge before it, and vctrl fell by 0.15 V before the first reference edge
