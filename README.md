@@ -138,13 +138,13 @@ parts that are not met or not built yet are listed with their reasons in `signof
 
 The clean-clone `.ci/run` on 57171cd (8 cores, empty HOME, `../shared` beside the clone) ended with exit 0 in
 39 minutes of wall time and 178 processor minutes (`/usr/bin/time -v`: 10554 s user and 142 s system); during
-its first 20 minutes the whole-loop run of `doc/loop_whole.rst` shared the machine. figil ended SIGNOFF OPEN (13 of
+about its first half hour the whole-loop run of `doc/loop_whole.rst` shared the machine. figil ended SIGNOFF OPEN (13 of
 24 spec items met, lock PASS, both faults caught), ring_core SIGNOFF OPEN, and the tests gave 240 passed and 5
 listed misses. Each bench's processor time in that run:
 
 | bench | tt | ss | ff | processor minutes |
 |---|---|---|---|---|
-| loop (fit, gates, four open-loop runs, calibration, settling and short runs) | 2503 s | 2385 s | 2812 s | 128.3 |
+| loop (fit, gates, five open-loop runs, calibration, settling and short runs) | 2503 s | 2385 s | 2812 s | 128.3 |
 | of which the calibration run | 368 s | 351 s | 291 s | 16.8 |
 | of which the settling run (148 cycles, figil_ctrl in the deck) | 640 s | 588 s | 716 s | 32.4 |
 | blocks (fit and the logic's lock time) | 303 s | 281 s | 324 s | 15.1 |
