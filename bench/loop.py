@@ -71,10 +71,13 @@ WHOLE = Plan(first_edge=3, pump_on=3, inject=222, jump=253, after_jump=0, window
 # 0.15 ps at 70, as at 100 (ff settling deck over 300 ns, injection from 104 ns, run outside signoff on its
 # header), and the run costs 0.7 times the 100-step run
 SETTLING = Plan(first_edge=3, pump_on=4, inject=37, jump=148, after_jump=3, window=20, steps_per_cycle=70)
-# transistors alone, started in lock and injected from the first edge: the step decays, the window, the jump
-# (the divider's first count after the operating point is irregular and ends before 15 ns, so the first edge,
-# and the priming edge a period before it, come after that)
-SHORT = Plan(first_edge=3, pump_on=3, inject=3, jump=21, after_jump=4, window=6, steps_per_cycle=200)
+# transistors alone, started in lock and injected from the first edge: the step decays, the window, the jump.
+# The divider's first count after the operating point is irregular and ends before 15 ns, and the ring's period
+# settles from the operating point over about 50 ns while the replica bias takes up the oscillating ring (1422.0,
+# 1427.9 and 1428.3 ps over the first three reference cycles at tt against 1428.8 ps after them, with vctrl held):
+# started at cycle 3 (first edge near 25 ns) that settling moved the offset by about -4 ps between the first two
+# edges and turned the tt step's first move away from zero, so the first edge is cycle 5.
+SHORT = Plan(first_edge=5, pump_on=5, inject=5, jump=23, after_jump=4, window=6, steps_per_cycle=200)
 # open-loop runs that measure the ring's frequency at the preset and where the divider's edges fall
 OPEN = Plan(first_edge=3, pump_on=0, inject=0, jump=0, after_jump=0, window=4, steps_per_cycle=50)
 OPEN_CYCLES = 6
@@ -84,12 +87,19 @@ PRESET_AFTER_HOLD = 1e-9
 # the ring's preset is let go of at once, vctrl's by default at Preset.release
 RING_RELEASE = 0.3e-9
 
+# The divider's first, irregular count depends on vctrl by millivolts: at ss a short run preset 3.8 mV below its
+# placing run ended that count two ring periods later. A preset that differs from its placing run's therefore
+# starts at that run's vctrl and moves once the count has ended.
+VCTRL_MOVE = 2 * T_REF
+
+
 @dataclass(frozen=True)
 class Preset:
     band: int
     trim: int
     vctrl: float
     release: float = 3e-9
+    vctrl_before_move: float | None = None
 
 
 # figil_ctrl under Icarus through d_cosim, preloaded by bench/loop_ctrl.sv
@@ -318,11 +328,15 @@ def deck(vdd, preset, netlist_text, reference, controls, end, step, logic=None):
     ]
     # The whole deck's operating point fails by gmin and source stepping, and ngspice's transient start then
     # drops every .ic, so the bench pulls the preset nodes to their values through 100 ohm until they let go.
-    preset_nodes = {"vctrl": preset.vctrl} | {f"xdut.xfilter.{node}": preset.vctrl for node in filter_nodes(netlist_text)}
-    preset_nodes |= {"xdut.s0p": vdd, "xdut.s0n": vdd - 0.4}
+    held = f"{preset.vctrl:.5f}"
+    if preset.vctrl_before_move is not None:
+        before = preset.vctrl_before_move
+        held = f"({before:.5f} + {preset.vctrl - before:.5f} * u(time - {VCTRL_MOVE:.3e}))"
+    preset_nodes = {"vctrl": held} | {f"xdut.xfilter.{node}": held for node in filter_nodes(netlist_text)}
+    preset_nodes |= {"xdut.s0p": f"{vdd:.5f}", "xdut.s0n": f"{vdd - 0.4:.5f}"}
     for index, (node, value) in enumerate(preset_nodes.items()):
         release = RING_RELEASE if node.startswith("xdut.s0") else preset.release
-        lines.append(f"Bpreset{index} {node} 0 I = (V({node}) - {value:.5f}) * 0.01 * (1 - u(time - {release:.3e}))")
+        lines.append(f"Bpreset{index} {node} 0 I = (V({node}) - {value}) * 0.01 * (1 - u(time - {release:.3e}))")
     # Newton took 17 iterations a point at the default 1 pA and 1 uV; 100 pA and 10 uV are still far below
     # the pump's 3.6 uA unit and the ring's 0.4 V swing
     lines.append(".option method=trap abstol=1e-10 vntol=1e-5")
@@ -431,7 +445,8 @@ def check_preset(waves, preset, tolerance=5e-3):
 # runs
 
 def open_loop(corner, preset, netlist_text, folder, inject=False, boost=0, cycles=OPEN_CYCLES,
-              steps_per_cycle=OPEN.steps_per_cycle, clock="clk0", logic=None, preset_until=None):
+              steps_per_cycle=OPEN.steps_per_cycle, clock="clk0", logic=None, preset_until=None,
+              first_edge=OPEN.first_edge, shift=0.0):
     """Ring frequency at the preset, with the pump off, and the delay of the PFD's reference edge.
 
     Until half a reference period before the first edge the controls are those of the short run (pump enabled
@@ -440,10 +455,10 @@ def open_loop(corner, preset, netlist_text, folder, inject=False, boost=0, cycle
     throughout. That count ends alike only at the same time step and in the same deck: a run at the short run's
     step, where the two differed by a divider period at 4x the step. A run that places a run with the logic
     therefore carries the logic too, preloaded as that run is but with the pump off, and holds vctrl until
-    preset_until where that run does. Returns (frequency in Hz, reference-to-ref_pfd delay, divider
-    edges, cost)."""
+    preset_until where that run does, and starts its reference at that run's first edge, moved by shift. Returns
+    (frequency in Hz, reference-to-ref_pfd delay, divider edges, cost)."""
     vdd = corner.vdd
-    edges = reference_edges(OPEN.first_edge * T_REF, cycles)
+    edges = reference_edges(first_edge * T_REF + shift, cycles)
     end = edges[-1] + T_REF
     release = edges[0] - T_REF / 2
     preset = replace(preset, release=preset_until if preset_until is not None else release + PRESET_AFTER_HOLD)
@@ -613,37 +628,67 @@ def transistor_trim(corner, fit, free, netlist_text, folder):
     return reached, figures
 
 
-def preset_in_lock(corner, fit, trim, free, gates, netlist_text, folder):
-    """The short run's vctrl and reference shift at the calibrated trim.
+def injection_rest(fb, first_pfd, cycles, beta):
+    """The divider's offsets from the PFD's reference edges (first_pfd, then a reference period apart) in a run
+    with injection and the pump off, and the offset at which injection alone holds it at that vctrl: each pulse
+    moves the offset by beta times its distance from that rest, so the rest is the mean offset plus the mean move
+    over beta."""
+    pfd = first_pfd + T_REF * np.arange(cycles)
+    offsets = np.array([min(fb, key=lambda edge: abs(edge - at)) - at for at in pfd])
+    if np.max(np.abs(offsets)) > T_REF / (2 * N):
+        raise spice.SimulationError(f"the aligned open-loop run's divider sits {np.max(np.abs(offsets)) * 1e12:.0f} ps "
+                                    "from the reference")
+    return offsets, float(np.mean(offsets[:-1]) + np.mean(np.diff(offsets)) / beta)
 
-    The secant through the free-running runs sets vctrl where the ring runs at F_OUT (1 + t_inj / T_REF), so that
-    an aligned pulse's own move t_inj holds it to the reference. A run with injection there gives the ring's
-    frequency as the pulses leave it over the counted cycles, and half a fitted-Kvco step corrects vctrl for that:
-    without it the ss ring ran 1408 ppm fast and the short run's offset moved away from zero, and with a whole step
-    the ss and ff offsets ran through zero to +25 and +23 ps, past where they started. A last run with injection at
-    that vctrl starts exactly as the short run does, so its divider edges give the shift."""
-    kvco = fit.kvco_hz_per_v
+
+def preset_in_lock(corner, fit, trim, free, gates, netlist_text, folder):
+    """The short run's vctrl and reference shift at the calibrated trim: the injected loop's own rest.
+
+    The secant through the free-running runs sets vctrl where the ring runs at F_OUT (1 + t_inj / T_REF). A run with
+    injection there gives where the divider's edges fall, and a second with the reference moved onto them reads
+    the offsets that the pulses leave cycle by cycle. The pump at rest holds the divider on the reference, so the
+    loop rests where injection alone holds the divider at zero offset: the rest that the second run reads is
+    moved to zero by the frequency step beta rest / T_REF, vctrl by that over the secant's slope. The first preset
+    of this kind, the secant plus half a fitted-Kvco step read from the injected ring's frequency, left injection
+    resting near -55 ps at tt, past the short run's start, and its first move went away from zero. The short run
+    holds the placing runs' vctrl until VCTRL_MOVE, so its divider counts as theirs did, and its divider's edges
+    after that come earlier by the new frequency's share of the time since."""
+    slope = free["slope"]
+    beta = fit.fit.injection_share(0.0)
     vctrl, hz = list(free["vctrl"]), list(free["hz"])
-    vctrl.append(vctrl[1] + (free["target"] - hz[1]) / free["slope"])
+    vctrl.append(vctrl[1] + (free["target"] - hz[1]) / slope)
     spent = free["cpu"]
-    for run in ("open_injected", "open_lock"):
-        found, pfd_delay, fb, cost_of = open_loop(corner, Preset(fit.band, trim, vctrl[-1]), netlist_text,
+    first_pfd = SHORT.first_edge * T_REF
+    runs = {}
+    for run, shift in (("open_injected", 0.0), ("open_lock", None)):
+        if shift is None:
+            shift = shift_for(runs["open_injected"][2], first_pfd + runs["open_injected"][1], 0.0)
+        found, pfd_delay, fb, cost_of = open_loop(corner, Preset(fit.band, trim, vctrl[2]), netlist_text,
                                                   folder / run, inject=True, cycles=4,
                                                   steps_per_cycle=SHORT.steps_per_cycle,
-                                                  logic=Logic(gates, INJECTING, fit.band, trim, 0, pump_off=2))
+                                                  logic=Logic(gates, INJECTING, fit.band, trim, 0, pump_off=2),
+                                                  first_edge=SHORT.first_edge, shift=shift)
+        runs[run] = (found, pfd_delay, fb, shift)
         hz.append(found)
         spent += cost_of["cpu"]
-        if run == "open_injected":
-            vctrl.append(vctrl[-1] + 0.5 * (F_OUT - found) / kvco)
-    preset = Preset(fit.band, trim, vctrl[3])
-    shift = shift_for(fb, SHORT.first_edge * T_REF + pfd_delay, SHORT_STEP)
+    _, pfd_delay, fb, aligned = runs["open_lock"]
+    offsets, rest = injection_rest(fb, first_pfd + aligned + pfd_delay, 4, beta)
+    step_hz = beta * rest / T_REF * F_OUT
+    vctrl.append(vctrl[2] + step_hz / slope)
+    fb = np.asarray(fb)
+    moved = np.where(fb > VCTRL_MOVE, VCTRL_MOVE + (fb - VCTRL_MOVE) * (1 - step_hz / hz[2]), fb)
+    preset = Preset(fit.band, trim, vctrl[3], vctrl_before_move=vctrl[2])
+    shift = shift_for(moved, first_pfd + pfd_delay, SHORT_STEP)
     return preset, shift, {"open_error_ppm": (hz[0] / free["target"] - 1) * 1e6,
                            "secant_error_ppm": (hz[1] / free["target"] - 1) * 1e6,
-                           "free_slope_mhz_per_v": free["slope"] / 1e6, "injected_error_ppm": (hz[2] / F_OUT - 1) * 1e6,
-                           "preset_error_ppm": (hz[3] / F_OUT - 1) * 1e6,
+                           "free_slope_mhz_per_v": slope / 1e6, "injected_error_ppm": (hz[2] / F_OUT - 1) * 1e6,
+                           "aligned_error_ppm": (hz[3] / F_OUT - 1) * 1e6,
+                           "aligned_offset_ps": float(np.mean(offsets)) * 1e12,
+                           "aligned_move_ps": float(np.mean(np.diff(offsets))) * 1e12,
+                           "injection_rest_ps": rest * 1e12, "beta": beta,
                            "vctrl_fitted": vctrl[0], "vctrl_secant": vctrl[1], "vctrl_free": vctrl[2],
                            "vctrl_lock": vctrl[3], "open_cpu_s": spent,
-                           "free_hz_at_preset": hz[1] + free["slope"] * (vctrl[3] - vctrl[1])}
+                           "free_hz_at_preset": hz[1] + slope * (vctrl[3] - vctrl[1])}
 
 
 def closed_run(corner, preset, netlist_text, folder, plan, shift, controls_for=None, hold_to_first=False,
@@ -816,9 +861,12 @@ def short_run(corner, fit, trim, free, gates, netlist_text, folder):
     """The short run on transistors alone, from the preset that its open-loop runs find, with the logic injecting
     at the calibrated trim from the first edge."""
     preset, shift, figures = preset_in_lock(corner, fit, trim, free, gates, netlist_text, folder)
-    # the pump starts at the priming edge, a period before the state is let go, as the bench's controls let it
-    # go before the first edge when the logic was not in the deck
-    logic = Logic(gates, INJECTING, fit.band, trim, release_edge=2, pump_off=1, pump_edge=1)
+    # The pump starts at the priming edge, as the bench's controls let it go before the first edge when the logic
+    # was not in the deck. The state is let go at the edge after the first: the logic leaves injection on a
+    # reference edge that finds agree low, and agree at the first edge still holds the priming edge's pairing with
+    # the divider edges that ran for up to 50 ns before any reference (the long dn pulse, or the operating point's
+    # level where the window flop was not clocked). Let go at the first edge, the tt and ss runs left lock there.
+    logic = Logic(gates, INJECTING, fit.band, trim, release_edge=3, pump_off=1, pump_edge=1)
     spent, at, end = closed_run(corner, preset, netlist_text, folder / "short", SHORT, shift, hold_to_first=True,
                                 logic=logic)
     free_hz = figures["free_hz_at_preset"]
