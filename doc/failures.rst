@@ -520,14 +520,30 @@ Logic outputs at zero in the loop decks
 Short run moving away at the calibrated trim
    With the short run judged at the trim that calibration reaches on the transistors (4 at tt, one above the
    model's 3), the divider's offset first moved from -41.5 to -43.9 ps and only then decayed, to -17.2 ps over 18
-   cycles (loop bench through signoff sim at tt on e752adb and in the clean-clone CI run of 57171cd, schematic),
-   so the short run's sign check fails and the loop is not counted as locked at tt. Starting the pump at the
-   priming edge instead of the first edge changed the first step by 0.2 ps. Started at -81 and -91 ps (smoke runs of
-   the short deck outside signoff on the tt run's header) the offset moved away for two cycles and then settled
-   near 0 ps within ten cycles. At trims 3 and 5 from about -42 ps, with vctrl placed for trim 4 (smoke runs
-   likewise), it moved away by about 20 ps over three cycles and then settled near -9 ps, so the first moves follow
-   the vctrl placement and the injection's pull rather than the pump's start. The cause is open
-   (``figil:spec:lock_typical``).
+   cycles (loop bench in the clean-clone CI run of 57171cd, schematic), so the sign check failed and the loop was
+   not counted as locked at tt. Two causes were found in smoke runs of the short deck on the tt run's header. The
+   ring's period settles from the operating point over about 50 ns (1422.0, 1427.9 and 1428.3 ps over the first
+   three reference cycles against 1428.8 ps after them, vctrl held), which moved the offset by about -4 ps
+   between the first two edges of a run whose first edge came near 25 ns. And the preset (the secant, plus half a
+   fitted-Kvco step read from the injected ring's frequency) left injection alone resting near -55 ps, past the
+   run's start, so the pulses pulled the offset away from zero while the pump dragged vctrl down by about 3 mV
+   over 18 cycles. The short run now starts at the fifth reference edge, and two injected open-loop runs read
+   where the pulses alone hold the divider (the rest, the mean offset plus the mean move over beta: -43.1 ps at
+   tt, -53.8 at ss and -37.0 at ff) and move vctrl by the frequency step that brings that rest to zero. Started
+   at the fifth edge, the logic let go at the first edge read agree from the priming edge's pairing with the
+   divider edges of the 50 ns before any reference and left injection at tt and ss, so it is let go at the edge
+   after. The short run then moves toward zero from the first edge at every corner, from -42.5 to -2.1 ps at tt,
+   -43.9 to -4.7 ps at ss and -36.8 to -1.9 ps at ff (loop bench through signoff sim at each corner on 44e0f79,
+   schematic).
+
+Divider count moved by the vctrl preset
+   With vctrl moved after the placing runs, the ss and ff short runs stopped at their preset check: vctrl read
+   0.6292 V against 0.6441 V at ss. Their divider's first, irregular count had ended two ring periods later than
+   in the placing runs (first divider edges at 5.27 and 15.21 ns against 2.44 and 12.35 ns at ss), so the
+   reference sat 2.8 ns off the divider and dn was on when the preset let go. A 3.8 mV lower preset was enough to
+   change that count at ss, while 3.4 mV at tt left it alone. The short run now holds the placing runs' vctrl
+   until 20 ns, after that count has ended, and then moves to its own preset; the shift takes the divider's
+   edges after 20 ns earlier by the new frequency's share of the time since.
 
 Operating point lost with the logic in the deck
    The first short run with figil_ctrl in it stopped before its first time point (loop bench through signoff sim

@@ -49,19 +49,20 @@ extracted layout, because ring_core is not drawn.
 | trim that calibration reaches on the transistors, model's trim | | 4, 3 | 5, 4 | 3, 1 | loop bench, fallback-locked transistor run, CI run |
 | late fraction at that trim, one code below, one code above | | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | loop bench, CI run |
 | settling run: locked, drift over 20 cycles, lock flag, fallback after the jump | 1, 5 ps | 1, 0.10 ps, 1, 1 | 1, 0.39 ps, 1, 1 | 1, 0.0003 ps, 1, 1 | loop bench, stand-in oscillator, figil_ctrl, CI run |
-| short run: offset at the first edge and at the window, the model's at the window | toward zero | -41.5, -23.5, -17.9 ps | -27.1, +15.7, +33.6 ps | -13.5, +4.7, +5.5 ps | loop bench, transistors, figil_ctrl, CI run |
-| step response, model against transistors | 20% | 20.6, not met | 66.1, not met | 19.7 | loop bench, CI run |
-| loop locked (lock_typical at tt, lock_corners) | 1 | 0, not met | 1 | 1 | loop bench, CI run |
-| short run: spur, period jitter | -32 dBc, 20 ps | -53.7 dBc, 3.35 ps | -47.4 dBc, 6.08 ps | -43.5 dBc, 9.52 ps | loop bench, transistors, CI run |
-| short run: power with 0.5 mW for the logic, narrowest pulse over the jump | 10 mW (tt), 70% | 8.48 mW, 97.3% | 7.72 mW, 96.4% | 9.88 mW, 97.3% | loop bench, transistors, CI run |
+| short run: offset at the first edge and at the window, the model's at the window | toward zero | -42.5, -2.1, +3.8 ps | -43.9, -4.7, +14.7 ps | -36.8, -1.9, -1.7 ps | loop bench, transistors, figil_ctrl, loop runs on 44e0f79 |
+| injection's rest at the placing vctrl, beta | | -43.1 ps, 0.114 | -53.8 ps, 0.081 | -37.0 ps, 0.169 | loop bench, two injected open-loop runs, loop runs on 44e0f79 |
+| step response, model against transistors | 20% | 17.1 | 44.1, not met | 8.3 | loop bench, loop runs on 44e0f79 |
+| loop locked (lock_typical at tt, lock_corners) | 1 | 1 | 1 | 1 | loop bench, loop runs on 44e0f79 |
+| short run: spur, period jitter | -32 dBc, 20 ps | -47.2 dBc, 6.18 ps | -51.2 dBc, 4.18 ps | -45.0 dBc, 7.84 ps | loop bench, transistors, loop runs on 44e0f79 |
+| short run: power with 0.5 mW for the logic, narrowest pulse over the jump | 10 mW (tt), 70% | 8.48 mW, 97.4% | 7.72 mW, 96.2% | 9.88 mW, 97.3% | loop bench, transistors, loop runs on 44e0f79 |
 
 Spur, period jitter, power and the narrowest pulse are judged at the trim that calibration reaches on the
 transistors, and are met at every corner. figil_ctrl raises the lock flag in the settling and short runs at every
-corner and falls back after the 2.5 ns jump. The model predicts that trim within one code at tt and ss and misses
-it by two at ff. At tt the short run's first move after the first edge goes away from zero (-41.5 to -43.9 ps)
-before the offset decays, so its sign check fails and `loop.locked` is 0 there; lock_typical and lock_corners are
-listed as not met. The whole transistor loop at tt, with figil_ctrl calibrating from two codes away, reaches the
-same trim as the calibration runs (`doc/loop_whole.rst`).
+corner and falls back after the 2.5 ns jump, and the short run corrects toward zero from its first edge, so the
+loop is locked at every corner. The model predicts that trim within one code at tt and ss and misses it by two at
+ff. "Loop runs on 44e0f79" are the loop bench through `signoff sim` at each corner on that commit (schematic). The
+whole transistor loop at tt, with figil_ctrl calibrating from two codes away, reaches the same trim as the
+calibration runs (`doc/loop_whole.rst`).
 
 The quick checks of `make test` in the CI run gave 240 passed and 5 listed misses (xfail).
 
@@ -99,13 +100,16 @@ with a testbench force that it releases at a reference edge. The bench then runs
    band and trim forced by register at the calibrated code: it counts its 32 agreeing cycles, raises lock,
    injects, and falls back after the 2.5 ns jump 1.1 us after injection starts.
 4. The short run, every block on transistors at 200 points a cycle, with the logic preloaded injecting at the
-   calibrated code from the first edge; two injected open-loop runs before it correct vctrl for the pulses' pull
-   and give the reference's shift. It checks the count and the sign of the correction, compares the divider's
-   offset with the model started from the same preset in picoseconds, measures spur, period jitter and power over
-   six cycles, and follows the fallback after the jump.
+   calibrated code from the fifth reference edge, after the ring's start-up has settled. Two injected open-loop
+   runs before it read where the pulses alone hold the divider (the injection's rest) and move vctrl by the
+   frequency step that brings that rest to zero, where the pump at rest holds the loop; they also give the
+   reference's shift. It checks the count and the sign of the correction, compares the divider's offset with the
+   model started from the same preset in picoseconds, measures spur, period jitter and power over six cycles, and
+   follows the fallback after the jump.
 
 Every open-loop run that places a run with the logic carries the same preloaded logic with the pump off, because
-the divider's first count after the operating point ends alike only in decks that step alike. `loop.locked` is 1
+the divider's first count after the operating point ends alike only in decks that step alike and hold the same
+vctrl until it ends. `loop.locked` is 1
 when the settling run holds lock with the logic's lock flag high and falls back after the jump, and the short run
 keeps count, corrects with the right sign and holds the lock flag. `make loop-whole` runs the whole transistor
 loop instead, with the logic calibrating from two codes away (`doc/loop_whole.rst`).
