@@ -1,4 +1,6 @@
 PYTHON ?= .venv/bin/python
+# the machine's Python with klayout.db, for the drawn layout
+PYTHON_EXE ?= /opt/eda/bin/python
 CORNER ?= tt
 # pytest workers; CI gives the tests three cores beside the sign-off runs
 JOBS ?= auto
@@ -9,7 +11,7 @@ BLOCK_BENCHES := ring injection replica_bias cml2cmos out_buffer retime_ff divid
                  charge_pump loop_filter pulse_gen
 SWEEPS := $(patsubst bench/%.sp,%,$(wildcard bench/*_sweep.sp))
 
-.PHONY: all benches $(SWEEPS:%=sweep-%) loop loop-whole cosim test test-quick signoff crossings plots clean \
+.PHONY: all benches $(SWEEPS:%=sweep-%) loop loop-whole cosim test test-quick signoff crossings gds plots clean \
         $(BLOCK_BENCHES:%=bench-%)
 
 all: test
@@ -57,6 +59,10 @@ signoff:
 # each block bench at four crossed corners, four runs at once, outside CI (crossings/figil.toml)
 crossings: $(PYTHON)
 	$(PYTHON) crossings/run.py $(if $(CROSSINGS_OUT),--out $(CROSSINGS_OUT))
+
+# ring_core's layout, build/gds/ring_core.gds, which signoff/ring_core.toml reads
+gds:
+	$(PYTHON_EXE) layout/ring_core.py
 
 plots: $(PYTHON)
 	$(PYTHON) doc/plots/lock_transient.py doc/plots/lock_transient.png $(foreach c,tt ss ff,$(c)=$(LOOP_RUNS)/$(c)/settling/waves.txt)
