@@ -107,7 +107,8 @@ class Row:
             low, high = contacts(cell, centre, y, y + w)
         self.strips, self.straps = strips, {}
         groups = [group if isinstance(group, tuple) else (group,) for group in first]
-        groups += [(net,) for net in dict.fromkeys(net for net, _ in strips) if not any(net in group for group in groups)]
+        taken = {net for group in groups for net in group}
+        groups += [(net,) for net in dict.fromkeys(net for net, _ in strips) if net not in taken]
         groups = groups if straps else []
         slots = spread(low + 0.03, high - 0.03, STRAP, STRAP_SPACE)
         if len(slots) < len(groups):
@@ -128,7 +129,8 @@ class Row:
             under = net in below
             bar = y - BAR_GAP - BAR if under else y + w + BAR_GAP
             for left, length in mine:
-                rect(cell, "poly", left, bar if under else y - 0.13, left + length, y + w + 0.13 if under else bar + BAR)
+                low, high = (bar, y + w + 0.13) if under else (y - 0.13, bar + BAR)
+                rect(cell, "poly", left, low, left + length, high)
             left, right = mine[0][0], mine[-1][0] + mine[-1][1]
             if right - left < 0.27:
                 left, right = (left + right) / 2 - 0.135, (left + right) / 2 + 0.135
@@ -189,7 +191,8 @@ def tap(cell, x1, y1, x2, y2, kind, inset=0.12, whole=False):
     mcons = spread(licons[0] - 0.08, licons[-1] + 0.25, 0.17, 0.19)
     for at in mcons:
         along("mcon", at, across, at + 0.17, across + 0.17)
-    along("met1", start if whole else mcons[0] - 0.06, across - 0.045, end if whole else mcons[-1] + 0.23, across + 0.215)
+    along("met1", start if whole else mcons[0] - 0.06, across - 0.045, end if whole else mcons[-1] + 0.23,
+          across + 0.215)
 
 
 def frame(cell, x1, y1, x2, y2, kind, sides="lrbt", inset=0.12):
@@ -261,8 +264,8 @@ def loads():
     vbp = 0.5
     band0 = Row(cell, 0.5, 2.98, 1.68, ["lf0", ("vbp", vbp), "out"], "p")
     bands = Row(cell, 1.98, 1.3, 3.36, ["out", ("vbp", vbp), "lf2", ("vbp", vbp), "out", ("vbp", vbp), "lf1"], "p")
-    main = Row(cell, 0.5, 6.6, 6.72, ["out", ("vbp", vbp), "lf3", ("vbp", vbp), "out", ("vbp", vbp), "vdd", ("vbp", vbp),
-                                      "out", ("vbp", vbp), "vdd"], "p", below=("vbp",))
+    main = Row(cell, 0.5, 6.6, 6.72, ["out", ("vbp", vbp), "lf3", ("vbp", vbp), "out", ("vbp", vbp), "vdd",
+                                      ("vbp", vbp), "out", ("vbp", vbp), "vdd"], "p", below=("vbp",))
     upper = Row(cell, 0.5, 15.1, 4, ["vdd", ("bandb3", 0.35), "lf3", ("bandb3", 0.35), "vdd", ("bandb3", 0.35), "lf3",
                                      ("bandb3", 0.35), "vdd", ("bandb2", 0.35), "lf2", ("bandb2", 0.35), "vdd"], "p",
                 below=("bandb3", "bandb2"))
@@ -393,7 +396,8 @@ HOLE = (8.0, 5.0)
 
 def injection():
     """The injection switch (stage 1's) and the three dummies in a p-well isolated by deep n-well, the well's hole
-    from (0, 0). Returns the cell, each output's riser foot, and where the bias nets leave it."""
+    from (0, 0). Returns the cell, the foot of each output's riser and of the vss risers beside the outer two, the
+    x of the injection gate's exit below, and the height at which rest, pwell and dnw leave on the left at x = -2.5."""
     cell = layout.create_cell("ring_injection")
     width, height = HOLE
     rect(cell, "dnwell", -1.5, -1.5, width + 1.5, height + 1.5)
@@ -425,11 +429,11 @@ def injection():
     inject = sum(gates[1][1][1:]) / 2
     via(cell, inject, 1.495, "met1", "met3")
     wire(cell, "met3", inject, 1.495, inject, -2.5, 0.33)
-    for x, y, net in ((0.505, 3.5, "pwell"), (-0.995, 4.5, "dnw")):
+    for x, y in ((0.505, 3.5), (-0.995, 4.5)):
         via(cell, x, y, "met1", "met2")
         wire(cell, "met2", -2.5, y, x, y, 0.28)
-    risers["vss"] = [(x, 2.9) for x in (risers["s0p"][0] - 0.8, risers["s3n"][0] + 0.8)]
-    return cell, risers, inject
+    beside = [(x, 2.9) for x in (risers["s0p"][0] - 0.8, risers["s3n"][0] + 0.8)]
+    return cell, risers, beside, inject, {"rest": 1.0, "pwell": 3.5, "dnw": 4.5}
 
 
 def bias():
@@ -498,10 +502,13 @@ def ring_core():
     for n in range(4):
         x = n * PITCH + PITCH / 2
         before = [f"s{n - 1}p", f"s{n - 1}n"] if n else ["s3n", "s3p"]
-        for net, at in ((f"s{n}n", x - DRIVE), (f"s{n}p", x + DRIVE), (before[0], x - RECEIVE), (before[1], x + RECEIVE)):
+        for net, at in ((f"s{n}n", x - DRIVE), (f"s{n}p", x + DRIVE), (before[0], x - RECEIVE),
+                        (before[1], x + RECEIVE)):
             via(top, at, track(OUTPUTS.index(net)), "met2", "met3")
 
-    # the channel's ends: outputs over the injection switches on the left, shields and dummies to vss on the right
+    # the channel's ends: outputs over the injection switches on the left, shields and dummies to vss on the right.
+    # Each output's track runs the channel's whole length and each riser crosses all of it, between shields, with
+    # dummies at the outer edges of the tracks and of the switches' risers, so that all eight carry the same wire.
     for n in range(-1, TRACKS + 1):
         rect(top, "met2", LEFT, track(n) - TRACK / 2, 0, track(n) + TRACK / 2)
         ends = [track(n)] if n in (-1, TRACKS) else []
@@ -510,17 +517,16 @@ def ring_core():
             ends.append(shield(n) + SHIELD / 2)
         for y in ends:
             rect(top, "met2", RIGHT, y - SHIELD / 2, RIGHT + 1.0, y + SHIELD / 2)
-            via(top, 48.8, y, "met2", "met3")
+            via(top, RIGHT + 0.8, y, "met2", "met3")
     for net in OUTPUTS:
         label(top, "met2", LEFT + 0.3, track(OUTPUTS.index(net)), net)
-    island, risers, inject = injection()
-    dummies = risers.pop("vss")
+    island, risers, beside, inject, exits = injection()
     hx, hy = ISLAND
     top.insert(db.DCellInstArray(island.cell_index(), db.DTrans(hx, hy)))
     for net, (x, y) in risers.items():
         wire(top, "met3", hx + x, hy + y, hx + x, TOP, 0.33)
         via(top, hx + x, track(OUTPUTS.index(net)), "met2", "met3")
-    for x, y in dummies:
+    for x, y in beside:
         wire(top, "met3", hx + x, hy + y, hx + x, TOP, 0.33)
         via(top, hx + x, track(TRACKS), "met2", "met3")
     wire(top, "met3", hx + inject, hy - 2.5, hx + inject, -1.0, 0.33)
@@ -543,16 +549,17 @@ def ring_core():
     rect(top, "met4", supply - 0.2, WELL + 0.255, 0, WELL + 0.755)
     for x, y1, y2 in ((rest, 24.0, WELL + 17.7), (pwell, 2.6, WELL + 6.2), (supply, 1.4, WELL + 0.505)):
         wire(top, "met4", x, y1, x, y2, 0.4)
-    for x, y, target in ((rest, hy + 1.0, None), (rest, 24.0, node["rest"][0]), (pwell, hy + 3.5, None),
-                         (pwell, 2.6, node["pwell"][0]), (supply, 1.4, node["vdd"][0])):
+    for x, y, target in ((rest, hy + exits["rest"], None), (rest, 24.0, node["rest"][0]),
+                         (pwell, hy + exits["pwell"], None), (pwell, 2.6, node["pwell"][0]),
+                         (supply, 1.4, node["vdd"][0])):
         via(top, x, y, "met2", "met4")
         wire(top, "met2", x, y, target if target else hx - 2.5, y, 0.28)
         if target:
             via(top, target, y, "met1", "met2")
     dnw = node["dnw"][0]
-    wire(top, "met2", hx - 2.5, hy + 4.5, dnw, hy + 4.5, 0.28)
-    via(top, dnw, hy + 4.5, "met2", "met3")
-    wire(top, "met3", dnw, hy + 4.5, dnw, node["dnw"][1], 0.33)
+    wire(top, "met2", hx - 2.5, hy + exits["dnw"], dnw, hy + exits["dnw"], 0.28)
+    via(top, dnw, hy + exits["dnw"], "met2", "met3")
+    wire(top, "met3", dnw, hy + exits["dnw"], dnw, node["dnw"][1], 0.33)
     via(top, dnw, node["dnw"][1], "met1", "met3")
     wire(top, "met1", node["vss"][0], node["vss"][1] + 0.6, 0, node["vss"][1] + 0.6, 0.26)
 
@@ -560,10 +567,10 @@ def ring_core():
     frame(top, 50.3, 39.0, 58.0, 39.41, "p", sides="b")
     frame(top, 50.3, 43.0, 58.0, 43.41, "n", sides="b")
     rect(top, "nwell", 50.0, 40.9, 58.3, 43.7)
-    wire(top, "met1", 48.8, 39.205, 50.5, 39.205, 0.26)
-    wire(top, "met1", 49.5, 43.205, 50.5, 43.205, 0.26)
-    via(top, 48.8, 39.205, "met1", "met3")
-    via(top, 49.5, 43.205, "met1", "met3")
+    wire(top, "met1", RIGHT + 0.8, 39.205, 50.5, 39.205, 0.26)
+    wire(top, "met1", RIGHT + 1.5, 43.205, 50.5, 43.205, 0.26)
+    via(top, RIGHT + 0.8, 39.205, "met1", "met3")
+    via(top, RIGHT + 1.5, 43.205, "met1", "met3")
     line = {net: y for net, y, _ in lines}
     for bit in range(4):
         x = 51.0 + bit * 1.8
@@ -575,8 +582,8 @@ def ring_core():
             rect(top, "met4", RIGHT, line[net] - LINE / 2, px + step + 0.25, line[net] + LINE / 2)
 
     # supplies and biases joined at the right
-    for net, x, low, high in (("vss", 48.8, 0.205, track(TRACKS)), ("vbn", 49.5, 11.905, 22.15),
-                              ("vdd", 49.5, 43.205, WELL + 25.605)):
+    for net, x, low, high in (("vss", RIGHT + 0.8, 0.205, track(TRACKS)), ("vbn", RIGHT + 1.5, 11.905, 22.15),
+                              ("vdd", RIGHT + 1.5, 43.205, WELL + 25.605)):
         wire(top, "met3", x, low, x, high, 0.33)
         for each, y, width in lines:
             if each == net:
