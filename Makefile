@@ -64,7 +64,8 @@ crossings: $(PYTHON)
 gds:
 	$(PYTHON_EXE) layout/ring_core.py
 
-plots: $(PYTHON)
+plots: $(PYTHON) gds
+	$(PYTHON_EXE) doc/plots/ring_core_layout.py build/gds/ring_core.gds doc/plots/ring_core_layout.png
 	$(PYTHON) doc/plots/lock_transient.py doc/plots/lock_transient.png $(foreach c,tt ss ff,$(c)=$(LOOP_RUNS)/$(c)/settling/waves.txt)
 	$(PYTHON) doc/plots/tuning_curves.py build/signoff/figil.sim.ring/spec/ring/tt/ring.log doc/plots/tuning_curves.png
 

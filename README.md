@@ -33,7 +33,7 @@ one sample a reference edge, fitted at each corner from the block benches.
 Every figure below comes from signoff's own corners, from schematic simulation or, where the run column says
 model, from the loop model fitted to the schematic block benches. "CI run" means the clean-clone `.ci/run`
 on commit 57171cd (39 minutes on 8 cores, 178 processor minutes, see Sign-off). No figure comes from an
-extracted layout, because ring_core is not drawn.
+extracted layout.
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
@@ -130,8 +130,11 @@ runs each block's shortest bench at four crossed corners outside CI (`doc/crossi
 
 The project needs the `signoff` command of this machine. `signoff run signoff/figil.toml` runs every bench of the
 configuration at the specification's corners and holds each figure to its row, and `signoff/ring_core.toml`
-holds ring_core alone, whose layout is not drawn. Only the last line, SIGNOFF PASS, means signed off. Rows and
-parts that are not met or not built yet are listed with their reasons in `signoff/pending`, which CI prints.
+holds ring_core alone on its drawn layout: DRC, LVS against `cells/ring_core.spice`, and the ring bench on Magic's
+extraction. `make gds` draws that layout (`layout/ring_core.py`, klayout.db in the machine's Python) into
+`build/gds/ring_core.gds`, and `doc/plots/ring_core_layout.png` shows it. Only the last line, SIGNOFF PASS, means
+signed off. Rows and parts that are not met or not built yet are listed with their reasons in `signoff/pending`,
+which CI prints.
 `.ci/run` installs what the project uses and starts `make test` and `signoff run` on every configuration in
 `signoff/` at once, then prints that list and its wall time. Its processor time is measured from outside, as
 `/usr/bin/time -v bash .ci/run`.
@@ -163,6 +166,7 @@ benches (15); this is listed as `budget:ci_processor`.
 |---|---|
 | `cells/` | one subcircuit a block, and `figil_analog.spice`, which connects them |
 | `rtl/` | figil_ctrl in SystemVerilog |
+| `layout/` | the drawing of ring_core, the one drawn block |
 | `bench/` | block benches (`*.sp`), the ring and quad benches, the blocks bench `blocks.py`, the loop bench `loop.py` with its logic wrapper `loop_ctrl.sv` and gate deck `ctrl_gates.sp`, the stand-ins in `behavioural/` and the logic bench in `logic/` |
 | `figil/` | the bench runner (`spice.py`) and the clock measurements (`measure.py`) |
 | `model/` | the sampled loop model: its fit (`fit.py`, `extract.py`), the plant that figil_ctrl's bench steps (`loop.py`) and the bandwidths, margins, step responses and codes (`analysis.py`) |
