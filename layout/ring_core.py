@@ -261,11 +261,11 @@ WELL = TOP + 0.5
 def loads():
     """The triode loads and band fingers of one output, right of the stage's centre line, from the n-well's bottom."""
     cell = layout.create_cell("ring_loads")
-    vbp = 0.5
-    band0 = Row(cell, 0.5, 2.98, 1.68, ["lf0", ("vbp", vbp), "out"], "p")
-    bands = Row(cell, 1.98, 1.3, 3.36, ["out", ("vbp", vbp), "lf2", ("vbp", vbp), "out", ("vbp", vbp), "lf1"], "p")
-    main = Row(cell, 0.5, 6.6, 6.72, ["out", ("vbp", vbp), "lf3", ("vbp", vbp), "out", ("vbp", vbp), "vdd",
-                                      ("vbp", vbp), "out", ("vbp", vbp), "vdd"], "p", below=("vbp",))
+    gate = ("vbp", 0.5)
+    band0 = Row(cell, 0.5, 2.98, 1.68, ["lf0", gate, "out"], "p")
+    bands = Row(cell, 1.98, 1.3, 3.36, ["out", gate, "lf2", gate, "out", gate, "lf1"], "p")
+    main = Row(cell, 0.5, 6.6, 6.72, ["out", gate, "lf3", gate, "out", gate, "vdd", gate, "out", gate, "vdd"], "p",
+               below=("vbp",))
     upper = Row(cell, 0.5, 15.1, 4, ["vdd", ("bandb3", 0.35), "lf3", ("bandb3", 0.35), "vdd", ("bandb3", 0.35), "lf3",
                                      ("bandb3", 0.35), "vdd", ("bandb2", 0.35), "lf2", ("bandb2", 0.35), "vdd"], "p",
                 below=("bandb3", "bandb2"))
