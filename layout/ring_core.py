@@ -63,6 +63,8 @@ def wire(cell, metal, x1, y1, x2, y2, width):
 
 
 # devices
+# The kit's KLayout PCells import gdsfactory, which the machine's Python lacks, so the devices are drawn here from
+# the layer rules, after the geometry of Magic's own device generators.
 
 def contacts(cell, x, y1, y2):
     """licon, li, mcon and met1 along a diffusion strip centred on x."""
@@ -208,8 +210,8 @@ def frame(cell, x1, y1, x2, y2, kind, sides="lrbt", inset=0.12):
 
 
 def resistor(cell, x, y, w, l):
-    """A p+ poly resistor (res_high_po) w wide, its body from y to y + l, contacted at both heads. Returns the heads'
-    centres."""
+    """A p+ poly resistor (res_high_po) w wide, its body from y to y + l, contacted at both heads. The body marker
+    runs from one head's contacts to the other's, which is the l that Magic reports. Returns the heads' centres."""
     rect(cell, "poly", x - w / 2, y - 2.08, x + w / 2, y + l + 2.08)
     rect(cell, "polyres", x - w / 2, y, x + w / 2, y + l)
     rect(cell, "psdm", x - w / 2 - 0.11, y - 2.19, x + w / 2 + 0.11, y + l + 2.19)
@@ -453,7 +455,7 @@ def bias():
 
 
 def capacitor(cell, x, y, size):
-    """A 10 x 10 cap_mim_m3_1 with its capm from (x, y); the met3 bottom plate is left to the caller."""
+    """A square cap_mim_m3_1 of side size with its capm from (x, y); the met3 bottom plate is left to the caller."""
     rect(cell, "capm", x, y, x + size, y + size)
     for cx in spread(x + 0.3, x + size - 0.3, 0.2, 0.2):
         for cy in spread(y + 0.3, y + size - 0.3, 0.2, 0.2):
