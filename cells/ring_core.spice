@@ -145,11 +145,9 @@ XMi3 s3p rest s3n pwell sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 nf=1 ad=0.145 a
 * this high-ohmic node, took ngspice 21 to 26 Newton iterations a point in the injection and quad decks (injection
 * deck: 7183 points, 1646 rejected, in 209 s against 2033 points and none rejected in 10 s for the free-running
 * run; beta 0.195 against 0.191).
-* The well tie is drawn as a short res_high_po: the pw2dn model tied straight to vdd stalled trap integration.
+* The deep n-well is tied to vdd through a short res_high_po. Its junction to the substrate (ps2dn, 88 um2) is
+* left out too: Magic extracts that diode only under the photodiode marker, which merges the island into vss.
 XRd dnw vdd vss sky130_fd_pr__res_high_po w=2 l=2
-* Keep the deep n-well's junction to the substrate, because without it the tied well rings under trap at ss.
-* It is sized for the well as drawn, the 5 x 8 um p-well island plus 1.5 um of n-well ring on every edge.
-Xds vss dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=88 perim=38
 
 * rest level and p-well bias
 XRr1 vdd rest vss sky130_fd_pr__res_high_po w=0.5 l=60 $ rest level 2/3 vdd, about 16 uA
