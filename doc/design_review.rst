@@ -593,3 +593,211 @@ and the loop runs of fba6984 at the three corners, which had not finished.
        offset at N = 5
      - make crossings; charge_pump bench
      - open
+
+Review of the drawn ring_core
+-----------------------------
+
+The change from 3a0c131 to 40e6bcf was read in ``cells/ring_core.spice``, ``layout/ring_core.py`` (in full),
+``signoff/figil.toml``, ``signoff/ring_core.toml``, ``crossings/figil.toml``, the two new fault patches, the
+Makefile, ``.ci/run``, the notes added to ``doc/failures.rst``, and ``bench/loop.py`` where its short run is placed.
+Beside the change the review read ``cells/replica_bias.spice``, ``cells/figil_analog.spice``, the lines of
+``cells/pulse_gen.spice`` on inj, ``bench/injection.sp``, ``bench/injection_sweep.sp``, the head of
+``bench/ring.sp``, ``tests/test_oscillator.py``, ``tests/cases/fit_*.json`` and ``model/analysis.py``. In a scratch
+clone of 40e6bcf it ran ``make gds`` and ``signoff extract signoff/ring_core.toml ring_core``, the same with
+``tests/faults/ring_core_floating_finger.patch`` applied, Magic's antenna check with the kit's rules on the drawn
+GDS, ``signoff sim signoff/ring_core.toml ring --corner tt`` on the extraction and on the schematic (both decks then
+timed in ngspice one after the other), and an operating point of the extracted ring with the probes of
+``bench/injection_sweep.sp``. It ran the model's band search and bandwidths and the logic bench's reset-to-lock
+cases on the fits that ``signoff run signoff/figil.toml`` on f4f0477 (the design of 40e6bcf) wrote for its loop
+bench at tt, ss and ff with the drawn ring extracted, and on the logic bench's own tables. It read the ring bench
+logs of that run and of the runs that re-sized the ring (extracted), the loop runs on 44e0f79 (schematic) and the
+runs behind ``tests/faults/replica_bias_fine_mirror_half.patch`` (schematic). It ran no loop, quad, blocks or
+crossing bench and no ngspice deck longer than a minute, and that sign-off run had not finished its loop and quad
+benches. ``rtl/``, the rest of ``bench/loop.py``, ``bench/quad.sp``, ``crossings/run.py`` and the Python tests other
+than the ring quick checks were not read. Several of the cases looked for do not arise. Against the replica's 12
+units the ring's 13 keep the load-to-tail ratio of every finger group (0.42), and the extracted swings at tt (0.330
+to 0.413 V) follow the schematic's (0.339 to 0.420 V), so the common mode, the converters' input and the pulse's
+overdrive are unchanged. Weighted by the outputs' phases, the extracted coupling loads s0p and s3p with 43.9 fF and
+the other six with 43.0 fF, about 0.25 ps on a spacing. The floating-finger patch fails LVS for its own reason (each
+stage's tail net splits in two, eight unmatched nets), and on the drawn ring's band steps (up to 40.7 MHz at tt) a
+halved Kvco still leaves a negative overlap. The short run's first edge and its 20 ns vctrl move were set on the
+schematic ring, and the bench stops on a missed preset rather than passing, so they are not listed.
+
+The main line took the drawing at the ring's former sizes, with the channel's tracks narrowed further to
+0.16 um (37.5 to 37.7 fF an output, range_high_drawn 730.8 MHz at ss, extracted), and without the re-sizing and
+without the extraction in figil's benches. The trial tree that the review read (f4f0477 to 40e6bcf) is not on
+the main line. Findings 54 to 58, 62 and 64 concern that step, which is listed as ``ring_core_extracted``, and
+finding 65 the record after it; they stay open until the extraction is simulated in figil's benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 26 18 6
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - 54
+     - The drawn ring's node load cuts the injection strength by about 30%. The injection bench, driving the
+       extracted ring through pulse_gen's network, fits beta of 0.080, 0.057 and 0.117 at tt, ss and ff, against
+       0.114, 0.081 and 0.169 on the schematic (loop bench fits of the sign-off run of f4f0477, extracted, and the
+       loop runs on 44e0f79, schematic). The injected loop's gain follows (1 - beta) / beta, so the model on those
+       fits gives a tracking bandwidth of 1.30, 1.00 and 1.53 MHz at N = 7, over the row's 1.4 MHz at ff, with g
+       at 0.81, 0.86 and 0.67 where the plan wants it well below 1. The injection corner (beta f_ref / 2 pi) falls
+       to 1.28, 0.91 and 1.85 MHz, at or under the tracking bandwidth at tt and ss.
+     - misses bw_injection at ff, which the pending list does not hold
+     - set the injection-mode pump current for the fitted beta (in the same model 0.8 of today's current, about
+       12.1 uA at tt, gives 1.06, 0.82 and 1.23 MHz), then restate the reference-stop bound and the noise budget
+       of finding 50 with the new beta
+     - blocks bench ``bw_inj_mhz`` at three corners on the extracted ring; the short run's decay beside beta
+     - open
+   * - 55
+     - At ss vhold sits only about 2.5 MHz above the bottom of each band on the drawn ring, and band 8 runs at
+       505.6 MHz at vhold and 503.1 MHz at 0.45 V (ring bench, extracted). At N = 5 its count over 64 cycles is
+       64.7, so it reads 64 or 65 with the divider's phase. A reading of 64 keeps band 8, which cannot run at
+       500 MHz (``lock_vctrl`` asks for 0.409 V on the ss fit of the sign-off run of f4f0477). The logic bench's
+       reset-to-lock case on that fit read 65 and locked in band 7 in 8.15 us. A reading of 64 costs the
+       1000-cycle wait and a new search, about 21 us from reset, and a second one passes 25 us. On the schematic
+       the search kept band 7 at 0.486 V (logic bench table
+       from ec3dbf8).
+     - lock at N = 5 at ss can pass 25 us, by the divider's phase
+     - keep a band only when its count is at most 63, which the 29.9 MHz overlap at ss covers against a count of
+       7.8 MHz at N = 5, or hold vhold one count above the bottom at ss (``budget:vhold_count``)
+     - cocotb search case on the drawn ring's ss table at N = 5 with band 8 read as 64 and as 65, lock within
+       25 us
+     - open
+   * - 56
+     - The drawn ring's Kvco is 72.1 to 76.9 MHz/V at ss and 113.1 to 124.2 MHz/V at ff (ring bench, extracted),
+       against 90 to 110 in the plan and 73.0 to 83.2 at ss on the schematic (``budget:kvco``). The model on the
+       ss fit of the sign-off run of f4f0477 gives a fallback bandwidth of 2.90, 2.91 and 2.95 MHz at N = 5, 6
+       and 7, 0.10 MHz above the row's floor of 2.8 MHz, where the schematic gave 3.01 to 3.15 MHz.
+     - bw_fallback margin at ss
+     - index the fallback pump current by the measured Kvco, which the model already offers. On the same fits
+       it gives 3.69 to 3.82 MHz at ss, 4.08 to 4.17 at tt and 4.43 to 4.48 at ff
+     - blocks bench ``bw_fb_mhz`` and ``bw_fb_mhz_kvco_pump_nN`` at every corner
+     - open
+   * - 57
+     - The ring quick check lists band 0's swing under 0.35 V as its one miss, but the expected failure sits on
+       ``swing_min_v``, the smallest swing of all bands. On the drawn ring at tt bands 0, 1, 8 and 2 swing 0.330,
+       0.340, 0.341 and 0.348 V (ring bench, extracted), so four bands are under the bound and a fifth would go
+       unseen. ``tests:ring_swing_band0`` still gives band 0's schematic 0.340 V.
+     - a listed miss hides others
+     - check each band's swing with band 0 alone as the listed miss, or restate the bound from the converters'
+       input range
+     - ``tests/test_oscillator.py`` on the extracted ring at tt
+     - open
+   * - 58
+     - The logic bench's tables (``tests/cases/fit_*.json``) come from the blocks bench on ec3dbf8, on the
+       schematic ring. Against the fits on the drawn ring they hold beta of 0.114, 0.081 and 0.169 for 0.080,
+       0.057 and 0.117, band 13 at N = 7 at ss where the search now ends in the top band 15, and no band that the
+       search keeps out of reach (finding 55). The exact codes, the reference-stop bound and the relock times are
+       checked against a plant that the sign-off no longer simulates, and the test that finding 45 asked for,
+       failing on tables more than 5% off the block benches, is not built.
+     - the logic's verification misses its plant
+     - refit the tables from the blocks bench of the landing commit and add that test
+     - logic bench on the new tables
+     - open
+   * - 59
+     - The gates of the injection switch and of its dummies touch no diffusion anywhere in the IP (inj meets only
+       pulse_gen's XCc and XRi, rest only the bias resistors and XCr). Magic's antenna check with the kit's rules
+       on the drawn ring gives a ratio of 748 on met3 for inj (its 28.7 um riser down to the port) and 473 on
+       met4 for rest, against 400, on gates of 0.075 and 0.225 um2. signoff does not check antennas, and the
+       top-level route and pulse_gen's plate add to inj.
+     - yield, and the threshold of the switch that sets beta
+     - a kit diode on inj and on rest beside the island, drawn so that it is extracted (an n+ diode to the
+       substrate stays reverse biased from the rest level to the 2.8 V peak), with its capacitance in the pulse
+       generator bench's load
+     - Magic's antenna check on ring_core with no violation, run beside ``make gds``
+     - open
+   * - 60
+     - Each stage's whole tail current leaves the pair's source strap through one via2 cut (0.2 by 0.2 um at
+       x = 6.0, y = 32.6 um in ``ring_stage``) into a 0.33 um met3 riser, and the main tail's share enters its
+       strap through one more. The ring draws 1.93 mA at 700 MHz at tt, 0.48 mA a stage, and band 15 at vhold
+       draws 2.43, 2.06 and 2.99 mA at tt, ss and ff (ring bench, extracted), 0.52 to 0.75 mA a stage, more at
+       1.25 V. The kit's technology LEF allows 0.48 mA a via2 cut at a junction temperature of 90 C, and ss runs
+       at 125 C.
+     - reliability
+     - at least three via2 cuts, or a row of them along the strap, at every tail drop and at the pair's drains,
+       sized for band 15 at 1.25 V and 125 C
+     - a current-density check on the tail and drain vias of the extracted ring
+     - open
+   * - 61
+     - Two systematic spacing terms of the drawing reach no bench. The pair is drawn with XMa's eight fingers on
+       the left and XMb's on the right, 4.72 um apart centroid to centroid, in the same orientation in all four
+       stages, so a threshold gradient G gives every stage the offset 4.72 G. An equal offset Vos in every stage
+       moves the 0-90 spacing by +2 Vos / slope and the 180-270 spacing by -2 Vos / slope, so at the ring's
+       1.8 V/ns a gradient of 0.38 mV/um takes the whole half degree (1.98 ps) kept for systematic error. The
+       eight outputs leave as labels at the channel's left end, 18 um of 0.2 um met2 from s0p's driver and 42 um
+       from s2p's, 15 ohm more at 0.125 ohm a square, about 0.6 ps (0.15 degree) on 0-90 into the 40 fF of
+       converter input that the plan gives, which the C-only extraction cannot show. figil_analog's floorplan
+       puts the converters along two sides.
+     - spacing margin
+     - interdigitate the pair (ABBA) or mirror it in alternate stages, tap each output for its converters at its
+       own stage, and extract once with ``parasitics = "rc"``
+     - quad bench nominal on an RC extraction, and the skewed case of R5
+     - open
+   * - 62
+     - ``bench/injection_sweep.sp`` reads the switch's gds and cgg as ``@m.xring.xmi1...``, a name that Magic's
+       extraction does not keep. An operating point of the extracted ring answers "no such device" for it and
+       gives the same switch as x239. Every figil bench now simulates the extraction, so the switch-resistance
+       sweep that finding 1 names as its cover cannot measure.
+     - a covering bench cannot run
+     - measure the switch from its terminals, or give the sweep a copy of the switch as ``bench/pulse_gen.sp``
+       does
+     - ``make sweep-injection_sweep`` at tt on the drawn ring
+     - open
+   * - 63
+     - The simulated ring has no junction on its wells. The extraction ties dnw to vdd through XRd alone with
+       27.5 fF of wiring, and pwell has 31.9 fF of wiring beside XCw, while the p-well's junction to the deep
+       n-well (about 10 fF at 0.8 V, by the cell's own comment) and the deep n-well's to the substrate (88 um2,
+       the former Xds) are in no netlist that a bench simulates. Coupling from the substrate and the supply into
+       the switch's body, a line of the period-jitter budget, has no path in any run. The ss open-loop runs of
+       the sign-off run of f4f0477 took 162.0 and 193.3 processor s against 183.9 and 212.2 s at tt for the same
+       9874 points, so ss is not stiffer without the diode, but finding 11 still gives the ps2dn diode in
+       ring_core as its fix, and the quad entry of ``signoff/figil.toml`` credits the well junction's capacitance
+       for its run time.
+     - model fidelity, and the record misleads
+     - carry both junctions into the simulated ring (for example a netlist of the project's own under signoff's
+       ``extracted`` key), or record one injection bench run with them added that shows beta unchanged, and
+       restate finding 11 and the quad comment
+     - injection bench with and without the two junctions
+     - open
+   * - 64
+     - The extracted ring costs about 1.45 times the schematic's processor time a point. The ring_core
+       configuration's ring deck at tt took 20.1 against 14.0 processor s in ngspice for the same 1381 points,
+       and the loop bench's decks in the sign-off run of f4f0477 took 122.2 against 69.1 s (ring sweep), 92.2
+       against 59.7 s (injection), 183.9 against 117.8 s and 212.2 against 150.0 s (open-loop runs) at nearly the
+       point counts of the loop runs on 44e0f79. The extraction holds 308 transistors where the schematic has 128
+       (every finger is its own device) and 675 capacitors. The loop bench's decks that hold the ring took
+       1717 processor s at tt on 44e0f79, so the drawn ring adds about 39 processor minutes over three corners
+       from that bench alone, before the quad, blocks and ring benches and the faults' reruns, against the 22
+       minutes left under 200 (``budget:ci_processor``) and the 15 kept for the extracted ring. Both runs shared
+       the machine with other runs, so the ratios are approximate.
+     - CI over its processor budget on a 2-core machine
+     - measure the clean-clone ``.ci/run`` on the drawn ring under ``/usr/bin/time -v`` and cut the loop bench's
+       transistor runs (the calibration read's codes or one placing run) until the whole run is under 200
+       processor minutes
+     - the clean-clone CI time in the README
+     - open
+   * - 65
+     - The README's results and the pending list describe a ring that the sign-off no longer simulates. The
+       README gives 362, 291 and 444 MHz, 1026, 812 and 1274 MHz and 37.9, 28.4 and 42.7 MHz for the range rows,
+       beta of 0.114, 0.081 and 0.169 and bands 8, 13 and 5 from the schematic ring with 48 um tails, where the
+       drawn ring gives 360.5, 288.8 and 447.1, 948.9, 749.8 and 1183.8 and 36.8, 29.9 and 40.8 MHz, beta of
+       0.080, 0.057 and 0.117 and bands 9, 15 and 5 (ring bench and loop bench fits, extracted). Its 8.48 mW at
+       tt is the schematic's, and the drawn ring needs about 0.2 mA (0.35 mW) more at 700 MHz (1.93 mA against
+       about 1.73 mA, interpolated in the band currents of the ring bench on the branch's schematic without its
+       wire loads, run outside CI). ``budget:range_n5_ff`` no longer holds (band 0 starts at 447.1 MHz at ff
+       and N = 5 reaches band 1 at 0.575 V), the changed stage current that ``budget:ring_band_shift`` waits for
+       has come, and ``budget:kvco``, ``budget:vhold_count``, ``budget:vhold_corners``, ``budget:ring_spacing_sigma``,
+       ``tests:ring_swing_band0`` and the ring's crossing rows quote the schematic. Findings 18 and 22 still say
+       that the drawing is not made and its crossings are not run. The area (5456.2 um2) and the outputs' wiring
+       (38.9 to 39.0 fF) appear only in a failure note.
+     - the record misleads
+     - restate the README's results from a sign-off run on the drawing with each figure marked extracted or
+       schematic, give area and wiring, drop ``budget:range_n5_ff`` and ``budget:ring_band_shift``, and restate
+       the other rows and findings 18 and 22
+     - README and ``signoff/pending`` read against the next clean-clone run
+     - open

@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each entry is a failure met while the first cut was built and the loop closed at the typical corner, with its
-cause and the fix that was taken. Figures are from schematic simulation.
+cause and the fix that was taken. Figures are from schematic simulation unless a note says extracted.
 
 Loop
 ----
@@ -712,6 +712,26 @@ Spacing rows missed
    Without mismatch the largest spacing error is 0.03, 0.06 and 0.09 degrees at tt, ss and ff, so
    spacing_corners is met.
 
+Drawn ring
+----------
+
+Bands low on the drawn ring
+   Magic's extraction of the first drawing put 40.4 to 40.7 fF of wiring on each ring output, where the schematic
+   had carried 5 fF of estimate, and range_high_drawn read 719.7 MHz at ss against 730 (extracted,
+   ``signoff run signoff/ring_core.toml`` on 69b37de). About a third of that wire lay in the channel that carries
+   the eight outputs between the stages. The channel's tracks are now 0.16 um wide between 0.14 um shields 0.3 um
+   away and run only from the first riser on any track to the last, and the injection switches of stages 1 and 3
+   are turned round, so that neighbouring risers of two switches carry outputs 45 degrees apart rather than 135.
+   Each output now carries 37.5 to 37.7 fF, and range_high_drawn reads 730.8 MHz at ss (extracted, the same
+   command on the commit that adds this note), met by 0.1%. The ring's sizes are unchanged, so figil's benches,
+   which still simulate the schematic, are not re-centred for the extracted ring (``ring_core_extracted``).
+
+Ideal elements in the ring's netlist
+   LVS takes no ideal element, so the 5 fF wire estimates on the outputs, the 10 fF on vbn and vbp and the 10 fF
+   standing for the p-well's junction to the deep n-well left ``cells/ring_core.spice``. The deep n-well's diode to
+   the substrate (ps2dn) left too, because Magic extracts that diode only under the photodiode marker, which merges
+   the isolated p-well into vss. The schematic that figil's benches simulate lost those loads with them.
+
 Ring bench
 ----------
 
@@ -738,7 +758,9 @@ Deep n-well at ss
    zigzagged under trap. The well's junction to the substrate (diode_ps2dn, 88 um2 and 38 um, estimated from
    the well as it will be drawn) is now in ring_core, and the same 10 ns take 3.11 iterations a point with no
    rejected point, against 3.25 at tt. The whole ss loop with KLU then finished at 9.0 ms a point, against
-   9.3 at tt in the same run.
+   9.3 at tt in the same run. The diode left ring_core again when the ring was drawn (Ideal elements in the
+   ring's netlist), because Magic cannot extract it there; the ss runs have not shown the stiffness since, but the
+   loop at ss without it has not been timed apart from the other changes.
 
 Kvco across the corners
    With the loads of the loop, the ring bench gives Kvco of 98 to 114 MHz/V at tt, 73 to 84 at ss and 121 to

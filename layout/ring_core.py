@@ -241,7 +241,7 @@ def lift(cell, x, y, line, low="met3"):
 # the ring stage
 
 PITCH = 12.0
-TRACKS, TRACK, SHIELD, TRACK_SPACE = 8, 0.2, 0.14, 0.3
+TRACKS, TRACK, SHIELD, TRACK_SPACE = 8, 0.16, 0.14, 0.3
 CHANNEL = 38.05
 DRIVE, RECEIVE = 2.125, 3.5
 

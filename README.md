@@ -28,12 +28,21 @@ Every analog block is a hand-written SPICE subcircuit under `cells/`, on the PDK
 search, delay calibration, lock detection and the fallback. The loop model under `model/` is a sampled loop with
 one sample a reference edge, fitted at each corner from the block benches.
 
+ring_core is the one drawn block. `layout/ring_core.py` draws it with klayout.db: four stages drawn alike side by
+side, the eight outputs in a shielded channel between the pairs and the loads so that each carries the same wire,
+the injection switch and its three dummies in an isolated p-well inside a deep n-well, and the bias resistors and
+MIM capacitors at the side. It passes DRC in the kit's KLayout deck and in Magic's full rules and matches
+`cells/ring_core.spice` in netgen, in 5426.8 um2 (`ring_core.area_um2`), with 37.5 to 37.7 fF of wiring on each
+output (`doc/plots/ring_core_layout.png`). figil's benches still simulate the schematic ring, which carries no
+wiring (`ring_core_extracted` in `signoff/pending`).
+
 ## Results
 
 Every figure below comes from signoff's own corners, from schematic simulation or, where the run column says
 model, from the loop model fitted to the schematic block benches. "CI run" means the clean-clone `.ci/run`
-on commit 57171cd (39 minutes on 8 cores, 178 processor minutes, see Sign-off). No figure comes from an
-extracted layout.
+on commit 57171cd (39 minutes on 8 cores, 178 processor minutes, see Sign-off). The only extracted figure is
+ring_core's range_high_drawn, the top of band 15 at vctrl 1.25 V on the drawn ring: 925.4, 730.8 and 1152.7 MHz at
+tt, ss and ff against at least 730 (`signoff run signoff/ring_core.toml` on the commit that states it).
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
