@@ -139,15 +139,17 @@ XMi0 s0p rest s0n pwell sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 nf=1 ad=0.145 a
 XMi1 s1p inj s1n pwell sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ beta near 0.2, no larger
 XMi2 s2p rest s2n pwell sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dummy, held off at the rest level
 XMi3 s3p rest s3n pwell sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dummy, held off at the rest level
-* The isolated p-well's junction to the deep n-well, 40 um2 and 26 um, about 10 fF at the 0.8 V of reverse bias
-* it sits at (the pw2dn model's cj and cjsw at tt), is left out: LVS takes no ideal capacitor, and Magic extracts
-* no junction from the wells as drawn. The kit's pw2dn diode in its place, with next to no series resistance on
-* this high-ohmic node, took ngspice 21 to 26 Newton iterations a point in the injection and quad decks (injection
-* deck: 7183 points, 1646 rejected, in 209 s against 2033 points and none rejected in 10 s for the free-running
-* run; beta 0.195 against 0.191).
-* The deep n-well is tied to vdd through a short res_high_po. Its junction to the substrate (ps2dn, 88 um2) is
-* left out too: Magic extracts that diode only under the photodiode marker, which merges the island into vss.
+* The isolated p-well's junction to the deep n-well, 40 um2 and 26 um, as its capacitance: about 10 fF at
+* the 0.8 V of reverse bias it sits at (the pw2dn model's cj and cjsw at tt), beside the 10x10 um XCw. The
+* kit's pw2dn diode in its place, with next to no series resistance on this high-ohmic node, took ngspice
+* 21 to 26 Newton iterations a point in the injection and quad decks (injection deck: 7183 points, 1646 rejected, in
+* 209 s against 2033 points and none rejected in 10 s for the free-running run; beta 0.195 against 0.191).
+Cdw pwell dnw 10f
+* The well tie is drawn as a short res_high_po: the pw2dn model tied straight to vdd stalled trap integration.
 XRd dnw vdd vss sky130_fd_pr__res_high_po w=2 l=2
+* Keep the deep n-well's junction to the substrate, because without it the tied well rings under trap at ss.
+* It is sized for the well as drawn, the 5 x 8 um p-well island plus 1.5 um of n-well ring on every edge.
+Xds vss dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=88 perim=38
 
 * rest level and p-well bias
 XRr1 vdd rest vss sky130_fd_pr__res_high_po w=0.5 l=60 $ rest level 2/3 vdd, about 16 uA
@@ -155,4 +157,16 @@ XRr2 rest pwell vss sky130_fd_pr__res_high_po w=0.5 l=20
 XRr3 pwell vss vss sky130_fd_pr__res_high_po w=0.5 l=100 $ p-well at 5/9 vdd, 1.0 V
 XCr rest vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCw pwell vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* wire loads
+cw_s0p s0p vss 5f
+cw_s0n s0n vss 5f
+cw_s1p s1p vss 5f
+cw_s1n s1n vss 5f
+cw_s2p s2p vss 5f
+cw_s2n s2n vss 5f
+cw_s3p s3p vss 5f
+cw_s3n s3n vss 5f
+cw_vbn vbn vss 10f
+cw_vbp vbp vss 10f
 .ends

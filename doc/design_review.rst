@@ -625,7 +625,8 @@ schematic ring, and the bench stops on a missed preset rather than passing, so t
 
 The main line took the drawing at the ring's former sizes, with the channel's tracks narrowed further to
 0.16 um (37.5 to 37.7 fF an output, range_high_drawn 730.8 MHz at ss, extracted), and without the re-sizing and
-without the extraction in figil's benches. The trial tree that the review read (f4f0477 to 40e6bcf) is not on
+without the extraction in figil's benches, and its schematic keeps the ideal wire and well loads, so the drawing
+is not signed off yet (``ring_core_layout``). The trial tree that the review read (f4f0477 to 40e6bcf) is not on
 the main line. Findings 54 to 58, 62 and 64 concern that step, which is listed as ``ring_core_extracted``, and
 finding 65 the record after it; they stay open until the extraction is simulated in figil's benches.
 

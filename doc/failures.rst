@@ -722,15 +722,20 @@ Bands low on the drawn ring
    the eight outputs between the stages. The channel's tracks are now 0.16 um wide between 0.14 um shields 0.3 um
    away and run only from the first riser on any track to the last, and the injection switches of stages 1 and 3
    are turned round, so that neighbouring risers of two switches carry outputs 45 degrees apart rather than 135.
-   Each output now carries 37.5 to 37.7 fF, and range_high_drawn reads 730.8 MHz at ss (extracted, the same
-   command on the commit that adds this note), met by 0.1%. The ring's sizes are unchanged, so figil's benches,
+   Each output now carries 37.5 to 37.7 fF, and range_high_drawn reads 730.8 MHz at ss (extracted, ring_core's
+   ``signoff run`` in the clean-clone CI run of 0a2943d, which ended SIGNOFF PASS), met by 0.1%. The ring's sizes are unchanged, so figil's benches,
    which still simulate the schematic, are not re-centred for the extracted ring (``ring_core_extracted``).
 
 Ideal elements in the ring's netlist
-   LVS takes no ideal element, so the 5 fF wire estimates on the outputs, the 10 fF on vbn and vbp and the 10 fF
-   standing for the p-well's junction to the deep n-well left ``cells/ring_core.spice``. The deep n-well's diode to
-   the substrate (ps2dn) left too, because Magic extracts that diode only under the photodiode marker, which merges
-   the isolated p-well into vss. The schematic that figil's benches simulate lost those loads with them.
+   LVS takes no ideal element, so a first sign-off of the drawing took the 5 fF wire estimates on the outputs, the
+   10 fF on vbn and vbp and the 10 fF standing for the p-well's junction to the deep n-well out of
+   ``cells/ring_core.spice``, and the deep n-well's ps2dn diode to the substrate too, because Magic extracts that
+   diode only under the photodiode marker, which merges the isolated p-well into vss. figil's benches, which
+   simulate that schematic, then ran a ring about 2% faster at ss, and band search at ss kept band 13, which
+   needs vctrl 0.447 V at N = 7, below the 0.45 V bottom of the fine range: the blocks and loop benches stopped
+   there (clean-clone CI run of 0a2943d, stopped after the ring bench, schematic). This is the thin margin of
+   ``budget:vhold_corners``. The loads are back in the schematic, so the drawing matches the ring's devices but is
+   not signed off until figil's benches simulate the extraction.
 
 Ring bench
 ----------
@@ -758,9 +763,7 @@ Deep n-well at ss
    zigzagged under trap. The well's junction to the substrate (diode_ps2dn, 88 um2 and 38 um, estimated from
    the well as it will be drawn) is now in ring_core, and the same 10 ns take 3.11 iterations a point with no
    rejected point, against 3.25 at tt. The whole ss loop with KLU then finished at 9.0 ms a point, against
-   9.3 at tt in the same run. The diode left ring_core again when the ring was drawn (Ideal elements in the
-   ring's netlist), because Magic cannot extract it there; the ss runs have not shown the stiffness since, but the
-   loop at ss without it has not been timed apart from the other changes.
+   9.3 at tt in the same run.
 
 Kvco across the corners
    With the loads of the loop, the ring bench gives Kvco of 98 to 114 MHz/V at tt, 73 to 84 at ss and 121 to

@@ -28,21 +28,23 @@ Every analog block is a hand-written SPICE subcircuit under `cells/`, on the PDK
 search, delay calibration, lock detection and the fallback. The loop model under `model/` is a sampled loop with
 one sample a reference edge, fitted at each corner from the block benches.
 
-ring_core is the one drawn block. `layout/ring_core.py` draws it with klayout.db: four stages drawn alike side by
-side, the eight outputs in a shielded channel between the pairs and the loads so that each carries the same wire,
-the injection switch and its three dummies in an isolated p-well inside a deep n-well, and the bias resistors and
-MIM capacitors at the side. It passes DRC in the kit's KLayout deck and in Magic's full rules and matches
-`cells/ring_core.spice` in netgen, in 5426.8 um2 (`ring_core.area_um2`), with 37.5 to 37.7 fF of wiring on each
-output (`doc/plots/ring_core_layout.png`). figil's benches still simulate the schematic ring, which carries no
-wiring (`ring_core_extracted` in `signoff/pending`).
+ring_core is the one drawn block. `layout/ring_core.py` draws it with klayout.db (`make gds`): four stages drawn
+alike side by side, the eight outputs in a shielded channel between the pairs and the loads so that each carries
+the same wire, the injection switch and its three dummies in an isolated p-well inside a deep n-well, and the bias
+resistors and MIM capacitors at the side (`doc/plots/ring_core_layout.png`). The drawing passes DRC in the kit's
+KLayout deck and in Magic's full rules and matches the ring's devices in netgen, in 5426.8 um2 with 37.5 to 37.7
+fF of wiring on each output, but it is not signed off yet: `cells/ring_core.spice` still carries the ideal wire
+and well loads that figil's benches simulate and LVS refuses (`ring_core_layout` and `ring_core_extracted` in
+`signoff/pending`).
 
 ## Results
 
 Every figure below comes from signoff's own corners, from schematic simulation or, where the run column says
 model, from the loop model fitted to the schematic block benches. "CI run" means the clean-clone `.ci/run`
-on commit 57171cd (39 minutes on 8 cores, 178 processor minutes, see Sign-off). The only extracted figure is
-ring_core's range_high_drawn, the top of band 15 at vctrl 1.25 V on the drawn ring: 925.4, 730.8 and 1152.7 MHz at
-tt, ss and ff against at least 730 (`signoff run signoff/ring_core.toml` on the commit that states it).
+on commit 57171cd (39 minutes on 8 cores, 178 processor minutes, see Sign-off). No figure below comes from an
+extracted layout. The drawn ring's extraction reached 925.4, 730.8 and 1152.7 MHz at the
+top of band 15 at vctrl 1.25 V at tt, ss and ff (range_high_drawn, extracted, in the clean-clone CI run of 0a2943d,
+where `signoff/ring_core.toml` ended SIGNOFF PASS with the ideal loads out of the schematic), against at least 730.
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
@@ -143,11 +145,9 @@ runs each block's shortest bench at four crossed corners outside CI (`doc/crossi
 
 The project needs the `signoff` command of this machine. `signoff run signoff/figil.toml` runs every bench of the
 configuration at the specification's corners and holds each figure to its row, and `signoff/ring_core.toml`
-holds ring_core alone on its drawn layout: DRC, LVS against `cells/ring_core.spice`, and the ring bench on Magic's
-extraction. `make gds` draws that layout (`layout/ring_core.py`, klayout.db in the machine's Python) into
-`build/gds/ring_core.gds`, and `doc/plots/ring_core_layout.png` shows it. Only the last line, SIGNOFF PASS, means
-signed off. Rows and parts that are not met or not built yet are listed with their reasons in `signoff/pending`,
-which CI prints.
+holds ring_core alone, whose drawing is not signed off yet. Only the last line, SIGNOFF PASS, means signed off.
+Rows and parts that are not met or not built yet are listed with their reasons in `signoff/pending`, which CI
+prints.
 `.ci/run` installs what the project uses and starts `make test` and `signoff run` on every configuration in
 `signoff/` at once, then prints that list and its wall time. Its processor time is measured from outside, as
 `/usr/bin/time -v bash .ci/run`.
