@@ -340,6 +340,11 @@ def deck(vdd, preset, netlist_text, reference, controls, end, step, logic=None):
     # Newton took 17 iterations a point at the default 1 pA and 1 uV; 100 pA and 10 uV are still far below
     # the pump's 3.6 uA unit and the ring's 0.4 V swing
     lines.append(".option method=trap abstol=1e-10 vntol=1e-5")
+    # Source stepping fails on this deck wherever gmin stepping does (the injected runs at ss and ff, the settling
+    # run), and took 300 to 370 processor s of each injected run at ff before the transient operating point that
+    # follows it succeeded (ff open_lock to 2 ns: 352 s against 28 s without it; clean-clone CI run of 57b2f9f).
+    # Without it the transient operating point follows the failed gmin stepping directly.
+    lines.append(".option srcsteps=0")
     saved = SAVED + (LOGIC_SAVED + [f"{name}_logic" for name in LOGIC_OUTPUTS] if logic is not None else [])
     lines.append(".option klu")
     if logic is not None:
