@@ -129,12 +129,12 @@ runs each block's shortest bench at four crossed corners outside CI (`doc/crossi
 ## Sign-off
 
 The project needs the `signoff` command of this machine. `signoff run signoff/figil.toml` runs every bench of the
-configuration at the specification's corners and holds each figure to its row, and `signoff/ring_core.toml`
-holds ring_core alone on its drawn layout: DRC, LVS against `cells/ring_core.spice`, and the ring bench on Magic's
-extraction. `make gds` draws that layout (`layout/ring_core.py`, klayout.db in the machine's Python) into
-`build/gds/ring_core.gds`, and `doc/plots/ring_core_layout.png` shows it. Only the last line, SIGNOFF PASS, means
-signed off. Rows and parts that are not met or not built yet are listed with their reasons in `signoff/pending`,
-which CI prints.
+configuration at the specification's corners, with ring_core as Magic extracts it from the drawing and every other
+block as its schematic, and holds each figure to its row, and `signoff/ring_core.toml` holds ring_core alone on its
+drawn layout: DRC, LVS against `cells/ring_core.spice`, and the ring bench on Magic's extraction. `make gds` draws
+that layout (`layout/ring_core.py`, klayout.db in the machine's Python) into `build/gds/ring_core.gds`, and
+`doc/plots/ring_core_layout.png` shows it. Only the last line, SIGNOFF PASS, means signed off. Rows and parts that
+are not met or not built yet are listed with their reasons in `signoff/pending`, which CI prints.
 `.ci/run` installs what the project uses and starts `make test` and `signoff run` on every configuration in
 `signoff/` at once, then prints that list and its wall time. Its processor time is measured from outside, as
 `/usr/bin/time -v bash .ci/run`.
