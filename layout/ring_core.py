@@ -241,7 +241,7 @@ def lift(cell, x, y, line, low="met3"):
 # the ring stage
 
 PITCH = 12.0
-TRACKS, TRACK, SHIELD, TRACK_SPACE = 8, 0.3, 0.2, 0.25
+TRACKS, TRACK, SHIELD, TRACK_SPACE = 8, 0.2, 0.14, 0.3
 CHANNEL = 38.05
 DRIVE, RECEIVE = 2.125, 3.5
 
@@ -353,14 +353,14 @@ def stage():
     for x in (1.0, 11.0):
         via(cell, x, 0.205, "met1", "met4")
 
-    # outputs: the pair's drains and inputs, and the channel
+    # outputs: the pair's drains and inputs, and the channel's shields and dummies
     for side in (-1, 1):
         x = centre + side * RECEIVE
         wire(cell, "met3", x, pair.tie("ina" if side < 0 else "inb", x), x, TOP, 0.33)
-    for n in range(-1, TRACKS + 1):
+    for n in (-1, TRACKS):
         rect(cell, "met2", 0, track(n) - TRACK / 2, PITCH, track(n) + TRACK / 2)
-        if n >= 0:
-            rect(cell, "met2", 0, shield(n), PITCH, shield(n) + SHIELD)
+    for n in range(TRACKS + 1):
+        rect(cell, "met2", 0, shield(n), PITCH, shield(n) + SHIELD)
 
     # loads in the n-well
     half, more, out = loads()
@@ -409,11 +409,13 @@ def injection():
     frame(cell, -1.2, -1.2, width + 1.2, height + 1.2, "n")
     frame(cell, 0.3, 0.3, width - 0.3, height - 0.3, "p")
 
-    # switches, each output led to its riser
+    # switches, each output led to its riser. Stages 1 and 3 are turned round, so that the risers next to each other
+    # across two switches carry outputs 45 degrees apart, where in order they would be 135 degrees apart.
     risers, gates = {}, []
     for n, x in enumerate((1.3, 2.9, 4.5, 6.1)):
         gate = "inj" if n == 1 else "rest"
-        switch = Row(cell, x, 2.0, 0.5, [f"s{n}p", (gate, 0.15), f"s{n}n"], "n", lvt=True, below=(gate,), straps=False)
+        ends = [f"s{n}p", f"s{n}n"][::-1 if n % 2 else 1]
+        switch = Row(cell, x, 2.0, 0.5, [ends[0], (gate, 0.15), ends[1]], "n", lvt=True, below=(gate,), straps=False)
         for (net, centre), rise, step in zip(switch.strips, (2.9, 3.4), (-0.18, 0.18)):
             rect(cell, "met1", centre - 0.13, 2.2, centre + 0.13, rise + 0.16)
             via(cell, centre, rise, "met1", "met2")
@@ -434,7 +436,7 @@ def injection():
     for x, y in ((0.505, 3.5), (-0.995, 4.5)):
         via(cell, x, y, "met1", "met2")
         wire(cell, "met2", -2.5, y, x, y, 0.28)
-    beside = [(x, 2.9) for x in (risers["s0p"][0] - 0.8, risers["s3n"][0] + 0.8)]
+    beside = [(x, 2.9) for x in (min(x for x, _ in risers.values()) - 0.8, max(x for x, _ in risers.values()) + 0.8)]
     return cell, risers, beside, inject, {"rest": 1.0, "pwell": 3.5, "dnw": 4.5}
 
 
@@ -501,33 +503,42 @@ def ring_core():
         top.insert(db.DCellInstArray(ring.cell_index(), db.DTrans(n * PITCH, 0)))
 
     # each stage's outputs, and its inputs from the stage before (crossed into stage 0)
+    taps = []
     for n in range(4):
         x = n * PITCH + PITCH / 2
         before = [f"s{n - 1}p", f"s{n - 1}n"] if n else ["s3n", "s3p"]
         for net, at in ((f"s{n}n", x - DRIVE), (f"s{n}p", x + DRIVE), (before[0], x - RECEIVE),
                         (before[1], x + RECEIVE)):
-            via(top, at, track(OUTPUTS.index(net)), "met2", "met3")
+            taps.append((net, at))
 
     # the channel's ends: outputs over the injection switches on the left, shields and dummies to vss on the right.
-    # Each output's track runs the channel's whole length and each riser crosses all of it, between shields, with
-    # dummies at the outer edges of the tracks and of the switches' risers, so that all eight carry the same wire.
+    # Every output's track runs from the first riser on any track to the last, and each riser crosses the whole
+    # channel, between shields, with dummies at the outer edges of the tracks and of the switches' risers, so that
+    # all eight carry the same wire.
     for n in range(-1, TRACKS + 1):
-        rect(top, "met2", LEFT, track(n) - TRACK / 2, 0, track(n) + TRACK / 2)
-        ends = [track(n)] if n in (-1, TRACKS) else []
+        ends = []
+        if n in (-1, TRACKS):
+            rect(top, "met2", LEFT, track(n) - TRACK / 2, 0, track(n) + TRACK / 2)
+            ends.append(track(n))
         if n >= 0:
             rect(top, "met2", LEFT, shield(n), 0, shield(n) + SHIELD)
             ends.append(shield(n) + SHIELD / 2)
         for y in ends:
             rect(top, "met2", RIGHT, y - SHIELD / 2, RIGHT + 1.0, y + SHIELD / 2)
             via(top, RIGHT + 0.8, y, "met2", "met3")
-    for net in OUTPUTS:
-        label(top, "met2", LEFT + 0.3, track(OUTPUTS.index(net)), net)
     island, risers, beside, inject, exits = injection()
     hx, hy = ISLAND
     top.insert(db.DCellInstArray(island.cell_index(), db.DTrans(hx, hy)))
     for net, (x, y) in risers.items():
         wire(top, "met3", hx + x, hy + y, hx + x, TOP, 0.33)
-        via(top, hx + x, track(OUTPUTS.index(net)), "met2", "met3")
+        taps.append((net, hx + x))
+    pad = VIAS["met3"][2][0]
+    start, end = min(at for _, at in taps) - pad, max(at for _, at in taps) + pad
+    for net in OUTPUTS:
+        rect(top, "met2", start, track(OUTPUTS.index(net)) - TRACK / 2, end, track(OUTPUTS.index(net)) + TRACK / 2)
+        label(top, "met2", start + 0.1, track(OUTPUTS.index(net)), net)
+    for net, at in taps:
+        via(top, at, track(OUTPUTS.index(net)), "met2", "met3")
     for x, y in beside:
         wire(top, "met3", hx + x, hy + y, hx + x, TOP, 0.33)
         via(top, hx + x, track(TRACKS), "met2", "met3")
@@ -569,9 +580,12 @@ def ring_core():
     frame(top, 50.3, 39.0, 58.0, 39.41, "p", sides="b")
     frame(top, 50.3, 43.0, 58.0, 43.41, "n", sides="b")
     rect(top, "nwell", 50.0, 40.9, 58.3, 43.7)
+    # the substrate tap's via to vss drops between the ties of the first two shields
+    tie = (shield(0) + SHIELD + shield(1)) / 2
+    wire(top, "met1", RIGHT + 0.8, tie, RIGHT + 0.8, 39.205, 0.26)
     wire(top, "met1", RIGHT + 0.8, 39.205, 50.5, 39.205, 0.26)
     wire(top, "met1", RIGHT + 1.5, 43.205, 50.5, 43.205, 0.26)
-    via(top, RIGHT + 0.8, 39.205, "met1", "met3")
+    via(top, RIGHT + 0.8, tie, "met1", "met3")
     via(top, RIGHT + 1.5, 43.205, "met1", "met3")
     line = {net: y for net, y, _ in lines}
     for bit in range(4):
