@@ -264,8 +264,8 @@ def loads():
     """The triode loads and band fingers of one output, right of the stage's centre line, from the n-well's bottom."""
     cell = layout.create_cell("ring_loads")
     gate = ("vbp", 0.5)
-    band0 = Row(cell, 0.5, 2.98, 1.68, ["lf0", gate, "out"], "p")
-    bands = Row(cell, 1.98, 1.3, 3.36, ["out", gate, "lf2", gate, "out", gate, "lf1"], "p")
+    band0 = Row(cell, 0.5, 2.98, 1.68, ["vdd", gate, "out", gate, "lf0"], "p")
+    bands = Row(cell, 2.77, 1.16, 3.5, ["out", gate, "lf2", gate, "out", gate, "lf1"], "p")
     main = Row(cell, 0.5, 6.6, 6.72, ["out", gate, "lf3", gate, "out", gate, "vdd", gate, "out", gate, "vdd"], "p",
                below=("vbp",))
     upper = Row(cell, 0.5, 15.1, 4, ["vdd", ("bandb3", 0.35), "lf3", ("bandb3", 0.35), "vdd", ("bandb3", 0.35), "lf3",
@@ -279,7 +279,6 @@ def loads():
     rect(cell, "psdm", switch0.end, switch0.y - 0.125, switch1.x, switch0.top + 0.125)
 
     # band fingers' middle nodes
-    wire(cell, "met1", 1.435, 3.7, 2.125, 3.7, 0.26)
     wire(cell, "met1", 1.285, 21.7, 2.045, 21.7, 0.26)
     for net, rows, x in (("lf0", (band0, switch0), 0.645), ("lf1", (bands, switch1), 4.495),
                          ("lf2", (bands, upper), 2.915), ("lf3", (main, upper), 1.435)):
@@ -287,8 +286,10 @@ def loads():
         wire(cell, "met3", x, ends[0], x, ends[1], 0.33)
 
     # output, supply and gates to their lines
-    for row in (bands, main):
+    for row in (band0, bands, main):
         row.drop("out", DRIVE)
+    # the main load's thirteenth unit, beside band 0's finger, to the well tap
+    wire(cell, "met1", 0.645, 0.505, 0.645, band0.y + 0.3, 0.26)
     wire(cell, "met1", band0.bars["vbp"][2], bands.bars["vbp"][0], bands.bars["vbp"][1], bands.bars["vbp"][0], 0.26)
     bands.tie("vbp", 3.705, "met4")
     main.tie("vbp", 3.705, "met4")
@@ -313,22 +314,24 @@ def stage():
              ("vbn", 11.905, LINE), ("band3", 12.795, LINE), ("vbn", 22.15, 1.19)]
 
     # tail: main fingers and band fingers, each band's in series with its switch
-    low_bands = Row(cell, centre - 4.05, 3.4, 8, ["vss", ("band1", 0.15), "tf1", ("vbn", 1), "tail", ("vbn", 1), "tf2",
-                                                  ("band2", 0.15), "vss", ("band2", 0.15), "tf2", ("vbn", 1), "tail"],
-                    "n", below=("band1", "band2"))
+    low_bands = Row(cell, centre - 4.05, 3.08, 8.32, ["vss", ("band1", 0.15), "tf1", ("vbn", 1), "tail", ("vbn", 1),
+                                                      "tf2", ("band2", 0.15), "vss", ("band2", 0.15), "tf2", ("vbn", 1),
+                                                      "tail"], "n", below=("band1", "band2"))
     band0 = Row(cell, low_bands.end + 0.7, 3.4, 4, ["tail", ("vbn", 1), "tf0", ("band0", 0.15), "vss"], "n",
                 below=("band0",))
     band3 = Row(cell, centre - 3.605, 13.3, 8, ["vss", ("band3", 0.15), "tf3", ("vbn", 1), "tail", ("vbn", 1), "tf3",
                                                  ("band3", 0.15), "vss", ("band3", 0.15), "tf3", ("vbn", 1), "tail",
                                                  ("vbn", 1), "tf3", ("band3", 0.15), "vss"], "n", below=("band3",),
                 first=("tail",))
-    main = Row(cell, centre - 4.015, 23.0, 8, ["tail", ("vbn", 1), "vss", ("vbn", 1), "tail", ("vbn", 1), "vss",
-                                                ("vbn", 1), "tail", ("vbn", 1), "vss", ("vbn", 1), "tail"], "n",
+    main = Row(cell, centre - 4.015, 23.0, 52 / 6, ["tail", ("vbn", 1), "vss", ("vbn", 1), "tail", ("vbn", 1), "vss",
+                                                     ("vbn", 1), "tail", ("vbn", 1), "vss", ("vbn", 1), "tail"], "n",
                below=("vbn",), first=("tail",))
     pair = ["tail"]
     for gate, out in (("ina", "outn"), ("inb", "outp")):
         pair += [(gate, 0.3), out, (gate, 0.3), "tail"] * 4
     pair = Row(cell, centre - 4.865, 32.2, 5, pair, "n", lvt=True, first=("tail", ("outn", "outp")))
+    # one implant across the gap under the pair, which is narrower than nsdm's spacing
+    rect(cell, "nsdm", main.x - 0.125, main.top, main.end + 0.125, pair.y)
 
     ends = [row.drop("tail", centre) for row in (low_bands, band3, main, pair)]
     wire(cell, "met3", centre, ends[0], centre, ends[-1], 0.33)
