@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each entry is a failure met while the first cut was built and the loop closed at the typical corner, with its
-cause and the fix that was taken. Figures are from schematic simulation.
+cause and the fix that was taken. Figures are from schematic simulation unless a note says extracted.
 
 Loop
 ----
@@ -695,6 +695,29 @@ Spacing rows missed
    converters' delay differences give 27 to 36 ps, the ring 2.7 to 3.6 ps and the out_buffers 3.6 to 4.7 ps.
    Without mismatch the largest spacing error is 0.03, 0.06 and 0.09 degrees at tt, ss and ff, so
    spacing_corners is met.
+
+Drawn ring
+----------
+
+Bands low on the drawn ring
+   Magic's extraction of the first drawing put 40.4 to 40.7 fF of wiring on each ring output, where the schematic had
+   carried 5 fF, and the ring ran about 11% slower: range_high_drawn read 719.7 MHz at ss against 730 (extracted,
+   ``signoff run signoff/ring_core.toml`` on the branch), and figil's ring bench gave bands from 331.4 to 909.3,
+   266.1 to 719.2 and 410.5 to 1133.4 MHz with smallest overlaps of 31.3, 24.1 and 29.9 MHz at tt, ss and ff
+   (extracted, ``signoff sim signoff/figil.toml ring --corner ...``). About a third of that wire is in the channel;
+   the rest lies beside the pair's and the loads' own fingers. The channel's tracks are now 0.2 um wide between
+   0.14 um shields 0.3 um away and run only from the first riser on any track to the last, which left 38.0 fF on each
+   output and raised the top at ss to 726.2 MHz (extracted, the same ring bench). The injection switches of stages 1
+   and 3 are also turned round, so that neighbouring risers of two switches carry outputs 45 degrees apart rather
+   than 135; the total stays, and the load that the risers' coupling adds falls by about 1.2 fF. The ring's sizes
+   made up the rest. The main tail is 13 units against the replica's 12, 52 um with a 21.84 um load, which lifts
+   every band and the lowest most, and the band 1 and band 2 fingers are 4% over binary, because band 2 fell short of
+   its weight and made the step from band 7 to band 8 the widest (25.0 MHz of overlap at ss without it). Each output
+   now carries 38.9 to 39.0 fF, equal within 0.4%. The bands run from 360.5 to 948.9, 288.8 to 749.8 and 447.1 to
+   1183.8 MHz with smallest overlaps of 36.8, 29.9 and 40.8 MHz and Kvco of 93.1 to 100.7, 72.1 to 76.9 and 113.1 to
+   124.2 MHz/V at tt, ss and ff (extracted, the same ring bench), and range_high_drawn reads 951.2, 750.6 and 1185.5
+   MHz (extracted, ``signoff run signoff/ring_core.toml``). At 700 MHz at tt the ring draws 1.93 mA, as before the
+   change; its fastest band draws 2.43 mA against 2.32.
 
 Ring bench
 ----------
