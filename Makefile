@@ -1,4 +1,6 @@
 PYTHON ?= .venv/bin/python
+# the machine's Python with klayout.db, for the drawn layout
+PYTHON_EXE ?= /opt/eda/bin/python
 CORNER ?= tt
 # pytest workers; CI gives the tests three cores beside the sign-off runs
 JOBS ?= auto
@@ -9,7 +11,7 @@ BLOCK_BENCHES := ring injection replica_bias cml2cmos out_buffer retime_ff divid
                  charge_pump loop_filter pulse_gen
 SWEEPS := $(patsubst bench/%.sp,%,$(wildcard bench/*_sweep.sp))
 
-.PHONY: all benches $(SWEEPS:%=sweep-%) loop loop-whole cosim test test-quick signoff crossings plots clean \
+.PHONY: all benches $(SWEEPS:%=sweep-%) loop loop-whole cosim test test-quick signoff crossings gds plots clean \
         $(BLOCK_BENCHES:%=bench-%)
 
 all: test
@@ -58,7 +60,12 @@ signoff:
 crossings: $(PYTHON)
 	$(PYTHON) crossings/run.py $(if $(CROSSINGS_OUT),--out $(CROSSINGS_OUT))
 
-plots: $(PYTHON)
+# ring_core's layout, build/gds/ring_core.gds, which signoff/ring_core.toml reads
+gds:
+	$(PYTHON_EXE) layout/ring_core.py
+
+plots: $(PYTHON) gds
+	$(PYTHON_EXE) doc/plots/ring_core_layout.py build/gds/ring_core.gds doc/plots/ring_core_layout.png
 	$(PYTHON) doc/plots/lock_transient.py doc/plots/lock_transient.png $(foreach c,tt ss ff,$(c)=$(LOOP_RUNS)/$(c)/settling/waves.txt)
 	$(PYTHON) doc/plots/tuning_curves.py build/signoff/figil.sim.ring/spec/ring/tt/ring.log doc/plots/tuning_curves.png
 
