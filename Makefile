@@ -21,23 +21,23 @@ $(PYTHON):
 	.venv/bin/pip install -q -r requirements.txt
 
 # one block bench at one corner, on signoff's corners: make bench-divider CORNER=ss
-$(BLOCK_BENCHES:%=bench-%): bench-%: $(PYTHON)
+$(BLOCK_BENCHES:%=bench-%): bench-%: $(PYTHON) gds
 	$(PYTHON) -m figil.spice $* --corner $(CORNER)
 
 benches: $(BLOCK_BENCHES:%=bench-%)
 
 # the loop bench at one corner, as signoff runs it: the settling run with the fitted oscillator, then the
 # short run on transistors alone
-loop: $(PYTHON)
+loop: $(PYTHON) gds
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # characterisation sweeps that no fit reads: make sweep-pulse_gen_sweep CORNER=ss
-$(SWEEPS:%=sweep-%): sweep-%:
+$(SWEEPS:%=sweep-%): sweep-%: gds
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 # the whole transistor loop at one corner with figil_ctrl calibrating from two codes away, outside CI (about an hour
 # of one core at tt); its record is doc/loop_whole.rst
-loop-whole: $(PYTHON)
+loop-whole: $(PYTHON) gds
 	signoff sim $(CONFIG) loop_whole --corner $(CORNER)
 
 # figil_ctrl in ngspice through d_cosim, clocked by bench sources
@@ -47,20 +47,20 @@ cosim:
 	cd build/cosim && ngspice -b ../../bench/figil_ctrl_cosim.sp
 
 # measurement tests and the block benches' quick checks
-test: $(PYTHON)
+test: $(PYTHON) gds
 	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadfile
 
 test-quick: $(PYTHON)
 	$(PYTHON) -m pytest -q -m "not bench"
 
-signoff:
+signoff: gds
 	signoff run $(CONFIG)
 
 # each block bench at four crossed corners, four runs at once, outside CI (crossings/figil.toml)
-crossings: $(PYTHON)
+crossings: $(PYTHON) gds
 	$(PYTHON) crossings/run.py $(if $(CROSSINGS_OUT),--out $(CROSSINGS_OUT))
 
-# ring_core's layout, build/gds/ring_core.gds, which signoff/ring_core.toml reads
+# ring_core's layout, build/gds/ring_core.gds, whose extraction every configuration simulates
 gds:
 	$(PYTHON_EXE) layout/ring_core.py
 

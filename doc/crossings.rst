@@ -5,7 +5,8 @@ The block benches are held to their quick checks at tt, and signoff's ss and ff 
 transistors with heat, low supply and high passives, and the fast ones with cold, high supply and low
 passives. ``make crossings`` runs each block's shortest bench once at four corners that break those pairings,
 through ``signoff sim`` on ``crossings/figil.toml``. The configuration sits outside ``signoff/``, so CI does not
-run it. It reuses the decks of ``signoff/figil.toml`` by path and simulates the schematics.
+run it. It reuses the decks of ``signoff/figil.toml`` by path and simulates the schematics, but for ring_core, whose
+extraction it simulates as that configuration does (``make gds`` first).
 
 .. list-table::
    :header-rows: 1
