@@ -42,9 +42,9 @@ Cs1p s1p 0 40f
 Cs1n s1n 0 40f
 
 * The whole ring_core costs about 8 minutes of CPU here, so its injection switch is copied
-* (lvt W=2 L=0.15 across s1 in its p-well at 1.0 V) as the load of inj.
+* (lvt W=0.65 L=0.15 across s1 in its p-well at 1.0 V) as the load of inj.
 Vpw pwell 0 1.0
-XMsw s1p inj s1n pwell sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsw s1p inj s1n pwell sky130_fd_pr__nfet_01v8_lvt W=0.65 L=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
 * s1 converters as in the loop: c1p clocks the divider (N = 7), c1n is the data of retime_ff
 Xconv1p vdd vss s1p s1n c1p cml2cmos

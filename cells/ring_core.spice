@@ -135,10 +135,10 @@ XMl3n_3 s3n vbp lf3n_3 vdd sky130_fd_pr__pfet_01v8_lvt W=13.44 L=0.5 nf=1 ad=3.8
 XMls3n_3 lf3n_3 bandb3 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * injection switch and dummies in isolated p-well
-XMi0 s0p rest s0n pwell sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dummy, held off at the rest level
-XMi1 s1p inj s1n pwell sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ beta near 0.2, no larger
-XMi2 s2p rest s2n pwell sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dummy, held off at the rest level
-XMi3 s3p rest s3n pwell sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dummy, held off at the rest level
+XMi0 s0p rest s0n pwell sky130_fd_pr__nfet_01v8_lvt W=0.65 L=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ dummy, held off at the rest level
+XMi1 s1p inj s1n pwell sky130_fd_pr__nfet_01v8_lvt W=0.65 L=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ 0.65 um to carry the 39 fF of drawn wire on each output; beta near 0.2, no larger
+XMi2 s2p rest s2n pwell sky130_fd_pr__nfet_01v8_lvt W=0.65 L=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ dummy, held off at the rest level
+XMi3 s3p rest s3n pwell sky130_fd_pr__nfet_01v8_lvt W=0.65 L=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ dummy, held off at the rest level
 * The isolated p-well's junction to the deep n-well, 40 um2 and 26 um, about 10 fF at the 0.8 V of reverse bias
 * it sits at (the pw2dn model's cj and cjsw at tt), is left out: LVS takes no ideal capacitor, and Magic extracts
 * no junction from the wells as drawn. The kit's pw2dn diode in its place, with next to no series resistance on

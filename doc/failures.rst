@@ -735,6 +735,20 @@ Bands low on the drawn ring
    MHz (extracted, ``signoff run signoff/ring_core.toml``). At 700 MHz at tt the ring draws 1.93 mA, as before the
    change; its fastest band draws 2.43 mA against 2.32.
 
+Injection weak on the drawn ring
+   The same 39 fF on each output cut the injection strength at the searched band and vctrl to 0.080, 0.057 and
+   0.117 at tt, ss and ff, against 0.114, 0.081 and 0.169 on the schematic, and the model's tracking bandwidth with
+   injection at N = 7 rose to 1.30, 1.00 and 1.53 MHz, over the 1.4 MHz limit at ff (extracted, ``signoff sim
+   signoff/figil.toml blocks --corner ...``). The switch and its three dummies are now 0.65 um wide against 0.5,
+   alike so that every stage keeps the same load, and fit the isolated p-well as drawn. In the injection deck at tt,
+   at band 9 and 0.790 V, widths of 0.7, 0.75 and 0.8 um gave 0.110, 0.117 and 0.124 (extracted, ``signoff sim
+   signoff/figil.toml injection``). At 0.7 um the blocks bench read 0.112, 0.085 and 0.154 and a bandwidth of 1.02,
+   0.76 and 1.19 MHz, which left 0.06 MHz above the lower limit at ss. At 0.65 um it reads 0.104, 0.078 and 0.146
+   and 1.09, 0.82 and 1.27 MHz, about 0.12 MHz inside both limits, with the fallback bandwidth at 3.96, 2.95 and
+   5.02 MHz as before and the lock time at 9.5, 8.1 and 11.0 us against 10.0, 8.3 and 11.1 (extracted, the same
+   bench). The largest early or late share is 0.192, at ff. The inj load in the pulse_gen decks copies the new
+   switch; the wider gate lowers the pulse's peak by about 3 mV.
+
 Ring bench
 ----------
 

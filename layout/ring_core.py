@@ -397,6 +397,7 @@ def stage():
 # around the stages
 
 HOLE = (8.0, 5.0)
+SWITCH_W = 0.65
 
 
 def injection():
@@ -418,7 +419,8 @@ def injection():
     for n, x in enumerate((1.3, 2.9, 4.5, 6.1)):
         gate = "inj" if n == 1 else "rest"
         ends = [f"s{n}p", f"s{n}n"][::-1 if n % 2 else 1]
-        switch = Row(cell, x, 2.0, 0.5, [ends[0], (gate, 0.15), ends[1]], "n", lvt=True, below=(gate,), straps=False)
+        switch = Row(cell, x, 2.0, SWITCH_W, [ends[0], (gate, 0.15), ends[1]], "n", lvt=True, below=(gate,),
+                     straps=False)
         for (net, centre), rise, step in zip(switch.strips, (2.9, 3.4), (-0.18, 0.18)):
             rect(cell, "met1", centre - 0.13, 2.2, centre + 0.13, rise + 0.16)
             via(cell, centre, rise, "met1", "met2")
