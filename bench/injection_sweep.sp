@@ -1,4 +1,4 @@
-injection switch on s1: ring frequency, on-resistance, gate capacitance and pulse peak
+injection switch on s1: ring frequency, on-resistance, inj pin capacitance and pulse peak
 
 Vdd vdd 0 {vdd}
 Vc vc 0 {vc}
@@ -28,23 +28,32 @@ Xc3p vdd 0 s3p s3n c3p cml2cmos
 Xc3n vdd 0 s3n s3p c3n cml2cmos
 
 * this source stands in for pulse_gen, with a CMOS-level pulse coupled onto the rest level
-Vpulse drive 0 pulse(0 {amp*vdd} {tpulse} 50p 50p 150p 10n)
+Vpulse drive 0 dc 0 ac 0 pulse(0 {amp*vdd} {tpulse} 50p 50p 150p 10n)
 .param tpulse=20n
-XCc drive inj sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XRrest inj rest 0 sky130_fd_pr__res_high_po w=0.35 l=110
+XCc drive injd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XRrest injd rest 0 sky130_fd_pr__res_high_po w=0.35 l=110
 Vrest rest 0 {vdd*2/3}
-cw_inj inj 0 2f
+cw_inj injd 0 2f
+Vpin injd inj 0
+
+* The extraction renumbers the switch, so it is measured from outside: a differential test current across s1 for
+* its conductance and the current into inj for its gate, both small-signal at the ring's balanced point.
+Itest s1n s1p dc 0 ac 0
 
 Ikick s0n 0 pulse(0 50u 0.2n 50p 50p 300p 1)
 
 .option method=trap
 * KLU: the quad deck ran in 2.9 against 4.3 minutes with spacing errors within 0.03 degree
 .option klu
-.save v(s1p) v(s1n) v(inj) @m.xring.xmi1.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xring.xmi1.msky130_fd_pr__nfet_01v8_lvt[cgg]
+.save v(s1p) v(s1n) v(inj) i(vpin)
 
 .control
 let crossing = 0
 let f_ring_mhz = 0
+let inj_peak = 0
+let g_s1 = vector(2)
+let c_pin = vector(2)
+let k = 0
 
 * free-running run
 alterparam amp = 0
@@ -61,17 +70,31 @@ alterparam amp = 1
 alterparam tpulse = $&start
 reset
 tran 20p 30n
-meas tran gon find @m.xring.xmi1.msky130_fd_pr__nfet_01v8_lvt[gds] at=$&crossing
 meas tran vinj_peak max v(inj)
-meas tran cgg_on max @m.xring.xmi1.msky130_fd_pr__nfet_01v8_lvt[cgg]
-meas tran cgg_rest find @m.xring.xmi1.msky130_fd_pr__nfet_01v8_lvt[cgg] at=15n
-let r_switch_ohm = 1 / gon
-let cgg_rest_ff = cgg_rest * 1e15
-let cgg_on_ff = cgg_on * 1e15
+let inj_peak = vinj_peak
+
+* switch conductance at 1 MHz, inj pin capacitance at 100 MHz; at rest, then with inj held at the pulse's peak
+while k < 2
+  if k = 1
+    alter @vrest[dc] = $&inj_peak
+  end
+  alter @itest[acmag] = 1
+  alter @vpulse[acmag] = 0
+  ac lin 1 1meg 1meg
+  let g_s1[k] = real(1 / (v(s1p) - v(s1n)))
+  alter @itest[acmag] = 0
+  alter @vpulse[acmag] = 1
+  ac lin 1 100meg 100meg
+  let c_pin[k] = imag(i(vpin) / v(inj)) / (2 * pi * 100e6)
+  let k = k + 1
+end
+let r_switch_ohm = 1 / (g_s1[1] - g_s1[0])
+let c_inj_rest_ff = c_pin[0] * 1e15
+let c_inj_on_ff = c_pin[1] * 1e15
 echo "f_ring_mhz = $&f_ring_mhz"
-echo "inj_peak_v = $&vinj_peak"
+echo "inj_peak_v = $&inj_peak"
 echo "r_switch_ohm = $&r_switch_ohm"
-echo "cgg_rest_ff = $&cgg_rest_ff"
-echo "cgg_on_ff = $&cgg_on_ff"
+echo "c_inj_rest_ff = $&c_inj_rest_ff"
+echo "c_inj_on_ff = $&c_inj_on_ff"
 rusage time
 .endc

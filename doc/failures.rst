@@ -749,6 +749,16 @@ Injection weak on the drawn ring
    bench). The largest early or late share is 0.192, at ff. The inj load in the pulse_gen decks copies the new
    switch; the wider gate lowers the pulse's peak by about 3 mV.
 
+Switch probe lost in the extraction
+   The injection sweep read the switch's gds and cgg through ``@m.xring.xmi1``, a name that Magic's extraction
+   renumbers, so ngspice stopped at the probe and the sweep measured nothing on the drawn ring. The deck now
+   measures from the terminals at the ring's balanced operating point, with inj at rest and then held at the pulse's
+   peak: the on-resistance is the inverse of the change in the real part of s1's differential admittance at 1 MHz,
+   and the capacitance is that of the inj pin at 100 MHz, its wire included. At tt it reads 3312 ohm with a 2.654 V
+   peak and 3.9 and 4.3 fF (extracted, ``signoff sim signoff/figil.toml injection_sweep --corner tt``). On the
+   schematic it reads 2443 ohm with a 2.781 V peak, where the device's own gds at the same point gives 2193 ohm
+   (``--schematic``).
+
 Ring bench
 ----------
 
