@@ -623,12 +623,10 @@ stage's tail net splits in two, eight unmatched nets), and on the drawn ring's b
 halved Kvco still leaves a negative overlap. The short run's first edge and its 20 ns vctrl move were set on the
 schematic ring, and the bench stops on a missed preset rather than passing, so they are not listed.
 
-The main line took the drawing at the ring's former sizes, with the channel's tracks narrowed further to
-0.16 um (37.5 to 37.7 fF an output, range_high_drawn 730.8 MHz at ss, extracted), and without the re-sizing and
-without the extraction in figil's benches, and its schematic keeps the ideal wire and well loads, so the drawing
-is not signed off yet (``ring_core_layout``). The trial tree that the review read (f4f0477 to 40e6bcf) is not on
-the main line. Findings 54 to 58, 62 and 64 concern that step, which is listed as ``ring_core_extracted``, and
-finding 65 the record after it; they stay open until the extraction is simulated in figil's benches.
+The main line first took the drawing at the ring's former sizes, with the channel's tracks narrowed to 0.16 um
+(37.5 to 37.7 fF an output, range_high_drawn 730.8 MHz at ss, extracted), and kept the ideal wire and well loads
+in the schematic until the extraction ran in figil's benches. It now carries the re-sized ring, the wider switch
+and the extraction in every bench of both configurations, through the merged netlist of the review below.
 
 .. list-table::
    :header-rows: 1
@@ -653,7 +651,7 @@ finding 65 the record after it; they stay open until the extraction is simulated
        12.1 uA at tt, gives 1.06, 0.82 and 1.23 MHz), then restate the reference-stop bound and the noise budget
        of finding 50 with the new beta
      - blocks bench ``bw_inj_mhz`` at three corners on the extracted ring; the short run's decay beside beta
-     - open
+     - fixed: the switch and dummies at 0.65 um, beta 0.104, 0.079 and 0.145, bw_inj 1.09, 0.82 and 1.27 MHz (blocks bench through ``signoff sim`` at each corner, extracted), with the pump unchanged
    * - 55
      - At ss vhold sits only about 2.5 MHz above the bottom of each band on the drawn ring, and band 8 runs at
        505.6 MHz at vhold and 503.1 MHz at 0.45 V (ring bench, extracted). At N = 5 its count over 64 cycles is
@@ -748,7 +746,7 @@ finding 65 the record after it; they stay open until the extraction is simulated
      - measure the switch from its terminals, or give the sweep a copy of the switch as ``bench/pulse_gen.sp``
        does
      - ``make sweep-injection_sweep`` at tt on the drawn ring
-     - open
+     - fixed: measured from the terminals (``doc/failures.rst``, Switch probe lost in the extraction)
    * - 63
      - The simulated ring has no junction on its wells. The extraction ties dnw to vdd through XRd alone with
        27.5 fF of wiring, and pwell has 31.9 fF of wiring beside XCw, while the p-well's junction to the deep
@@ -781,7 +779,7 @@ finding 65 the record after it; they stay open until the extraction is simulated
        transistor runs (the calibration read's codes or one placing run) until the whole run is under 200
        processor minutes
      - the clean-clone CI time in the README
-     - open
+     - fixed by the merged extraction (``layout/merge_fingers.py``): figil's ring bench at tt in 72.7 against 109.6 processor s, see the README's CI time
    * - 65
      - The README's results and the pending list describe a ring that the sign-off no longer simulates. The
        README gives 362, 291 and 444 MHz, 1026, 812 and 1274 MHz and 37.9, 28.4 and 42.7 MHz for the range rows,

@@ -717,25 +717,73 @@ Drawn ring
 
 Bands low on the drawn ring
    Magic's extraction of the first drawing put 40.4 to 40.7 fF of wiring on each ring output, where the schematic
-   had carried 5 fF of estimate, and range_high_drawn read 719.7 MHz at ss against 730 (extracted,
-   ``signoff run signoff/ring_core.toml`` on 69b37de). About a third of that wire lay in the channel that carries
-   the eight outputs between the stages. The channel's tracks are now 0.16 um wide between 0.14 um shields 0.3 um
+   had carried 5 fF of estimate, and the ring ran about 11% slower: range_high_drawn read 719.7 MHz at ss against
+   730 (extracted, ``signoff run signoff/ring_core.toml`` on 69b37de), and figil's ring bench gave bands from
+   331.4 to 909.3, 266.1 to 719.2 and 410.5 to 1133.4 MHz with smallest overlaps of 31.3, 24.1 and 29.9 MHz at tt,
+   ss and ff (extracted, ``signoff sim signoff/figil.toml ring --corner ...`` with the layout key set). About a
+   third of that wire lay in the channel that carries the eight outputs between the stages; the rest lies beside
+   the pair's and the loads' own fingers. The channel's tracks are now 0.16 um wide between 0.14 um shields 0.3 um
    away and run only from the first riser on any track to the last, and the injection switches of stages 1 and 3
    are turned round, so that neighbouring risers of two switches carry outputs 45 degrees apart rather than 135.
-   Each output now carries 37.5 to 37.7 fF, and range_high_drawn reads 730.8 MHz at ss (extracted, ring_core's
-   ``signoff run`` in the clean-clone CI run of 0a2943d, which ended SIGNOFF PASS), met by 0.1%. The ring's sizes are unchanged, so figil's benches,
-   which still simulate the schematic, are not re-centred for the extracted ring (``ring_core_extracted``).
+   That took each output to 37.5 to 37.7 fF and range_high_drawn to 730.8 MHz at ss (extracted, ring_core's
+   ``signoff run`` in the clean-clone CI run of 0a2943d), met by 0.1%. The ring's sizes made up the rest. The main
+   tail is 13 units against the replica's 12, 52 um with a 21.84 um load, which lifts every band and the lowest
+   most, and the band 1 and band 2 fingers are 4% over binary, because band 2 fell short of its weight and made the
+   step from band 7 to band 8 the widest (25.0 MHz of overlap at ss without it). The bands now run from 360.9 to
+   950.0, 289.1 to 750.6 and 447.6 to 1185.3 MHz with smallest overlaps of 36.8, 29.9 and 40.8 MHz and Kvco of
+   93.2 to 100.7, 72.1 to 76.9 and 113.2 to 124.3 MHz/V at tt, ss and ff (extracted, figil's ring bench through
+   ``signoff sim`` at each corner), and range_high_drawn reads 952.2, 752.5 and 1184.8 MHz (extracted,
+   ``signoff run signoff/ring_core.toml``, which ended with DRC, LVS and pex passed and the layout fault caught).
 
 Ideal elements in the ring's netlist
-   LVS takes no ideal element, so a first sign-off of the drawing took the 5 fF wire estimates on the outputs, the
-   10 fF on vbn and vbp and the 10 fF standing for the p-well's junction to the deep n-well out of
-   ``cells/ring_core.spice``, and the deep n-well's ps2dn diode to the substrate too, because Magic extracts that
-   diode only under the photodiode marker, which merges the isolated p-well into vss. figil's benches, which
-   simulate that schematic, then ran a ring about 2% faster at ss, and band search at ss kept band 13, which
-   needs vctrl 0.447 V at N = 7, below the 0.45 V bottom of the fine range: the blocks and loop benches stopped
-   there (clean-clone CI run of 0a2943d, stopped after the ring bench, schematic). This is the thin margin of
-   ``budget:vhold_corners``. The loads are back in the schematic, so the drawing matches the ring's devices but is
-   not signed off until figil's benches simulate the extraction.
+   LVS takes no ideal element, so the 5 fF wire estimates on the outputs, the 10 fF on vbn and vbp and the 10 fF
+   standing for the p-well's junction to the deep n-well are out of ``cells/ring_core.spice``, and the deep
+   n-well's ps2dn diode to the substrate too, because Magic extracts that diode only under the photodiode marker,
+   which merges the isolated p-well into vss. A first try took them out while figil's benches still simulated the
+   schematic: that ring ran about 2% faster at ss, and band search at ss kept band 13, which needs vctrl 0.447 V
+   at N = 7, below the 0.45 V bottom of the fine range, so the blocks and loop benches stopped there (clean-clone
+   CI run of 0a2943d, stopped after the ring bench, schematic). The loads went back until figil's benches
+   simulated the extraction, which carries the wire that they stood for; with the re-sized ring the search at ss
+   now lands on band 15 at 0.572 V (blocks bench through ``signoff sim`` at ss, extracted).
+
+Extraction's processor time
+   Magic writes every gate stripe of a multi-finger transistor as a device of its own, so the drawn ring came
+   out as 308 transistors against the schematic's 128, and each is a BSIM4 evaluation at every time point: the
+   ring deck of the blocks bench took 165.9 processor s at tt against 75.6 on the schematic, the injection deck
+   104.4 against 63.2 (``signoff sim signoff/figil.toml blocks --corner tt``, extracted, beside other runs), and
+   trials outside the main line put the loop bench at 1.35 to 1.45 times the schematic's processor time a point,
+   about 40 processor minutes more in CI than the 200 allow. ``make gds`` now merges the stripes that share
+   model, gate, bulk, length, width and both diffusion nets into one device with nf set to their count and the
+   areas and perimeters summed on each net (``layout/merge_fingers.py``), the reduction that LVS makes too, and
+   copies every resistor, MIM and parasitic capacitance; that netlist, 136 transistors, is the one that
+   ``extracted`` names in both configurations, and signoff checks that it matches the schematic and holds
+   Magic's capacitance. figil's ring bench at tt read 360.87 to 949.93 MHz with 36.778 MHz of overlap on it in
+   72.7 processor s, against 360.85 to 949.97 MHz and 36.771 MHz in 109.6 s on Magic's own netlist (both
+   extracted, ``signoff sim`` at tt, the second beside other runs).
+
+Injection weak on the drawn ring
+   The same 39 fF on each output cut the injection strength at the searched band and vctrl to 0.080, 0.057 and
+   0.117 at tt, ss and ff, against 0.114, 0.081 and 0.169 on the schematic, and the model's tracking bandwidth with
+   injection at N = 7 rose to 1.30, 1.00 and 1.53 MHz, over the 1.4 MHz limit at ff (extracted, ``signoff sim
+   signoff/figil.toml blocks --corner ...``). The switch and its three dummies are now 0.65 um wide against 0.5,
+   alike so that every stage keeps the same load, and fit the isolated p-well as drawn. In the injection deck at tt,
+   at band 9 and 0.790 V, widths of 0.7, 0.75 and 0.8 um gave 0.110, 0.117 and 0.124 (extracted, ``signoff sim
+   signoff/figil.toml injection``). At 0.7 um the blocks bench read 0.112, 0.085 and 0.154 and a bandwidth of 1.02,
+   0.76 and 1.19 MHz, which left 0.06 MHz above the lower limit at ss. At 0.65 um it reads 0.104, 0.079 and 0.145
+   and 1.09, 0.82 and 1.27 MHz, about 0.12 MHz inside both limits, with the fallback bandwidth at 3.96, 2.96 and
+   5.03 MHz and the lock time at 9.6, 8.3 and 11.0 us (extracted, the blocks bench through ``signoff sim`` at each
+   corner on the drawing with 0.16 um channel tracks). The largest early or late share is 0.191, at ff. The inj
+   load in the pulse_gen decks copies the new switch; the wider gate lowers the pulse's peak by about 3 mV.
+
+Switch probe lost in the extraction
+   The injection sweep read the switch's gds and cgg through ``@m.xring.xmi1``, a name that Magic's extraction
+   renumbers, so ngspice stopped at the probe and the sweep measured nothing on the drawn ring. The deck now
+   measures from the terminals at the ring's balanced operating point, with inj at rest and then held at the pulse's
+   peak: the on-resistance is the inverse of the change in the real part of s1's differential admittance at 1 MHz,
+   and the capacitance is that of the inj pin at 100 MHz, its wire included. At tt it reads 3312 ohm with a 2.654 V
+   peak and 3.9 and 4.3 fF (extracted, ``signoff sim signoff/figil.toml injection_sweep --corner tt``). On the
+   schematic it reads 2443 ohm with a 2.781 V peak, where the device's own gds at the same point gives 2193 ohm
+   (``--schematic``).
 
 Ring bench
 ----------
