@@ -651,7 +651,7 @@ and the extraction in every bench of both configurations, through the merged net
        12.1 uA at tt, gives 1.06, 0.82 and 1.23 MHz), then restate the reference-stop bound and the noise budget
        of finding 50 with the new beta
      - blocks bench ``bw_inj_mhz`` at three corners on the extracted ring; the short run's decay beside beta
-     - fixed: the switch and dummies at 0.65 um, beta 0.104, 0.079 and 0.145, bw_inj 1.09, 0.82 and 1.27 MHz (blocks bench through ``signoff sim`` at each corner, extracted), with the pump unchanged
+     - fixed: with the drawn inj net in the pulse_gen decks and pulse_gen's coupling at 63 fF, the 0.5 um switch gives beta 0.101, 0.070 and 0.148 and bw_inj 1.11, 0.89 and 1.25 MHz (blocks bench through ``signoff sim`` at each corner, extracted), with the pump unchanged (finding 68)
    * - 55
      - At ss vhold sits only about 2.5 MHz above the bottom of each band on the drawn ring, and band 8 runs at
        505.6 MHz at vhold and 503.1 MHz at 0.45 V (ring bench, extracted). At N = 5 its count over 64 cycles is
@@ -800,3 +800,111 @@ and the extraction in every bench of both configurations, through the merged net
        the other rows and findings 18 and 22
      - README and ``signoff/pending`` read against the next clean-clone run
      - open
+
+
+Review of the extraction in figil's benches
+-------------------------------------------
+
+The change that puts the drawn ring into every bench of both configurations was read as the merge of the re-sizing
+trials into 57b2f9f, staged and unstaged: ``layout/merge_fingers.py`` with its test and case, the Makefile and
+``.ci/run``, the three configurations and ``signoff/pending``, ``cells/ring_core.spice``, the inj lines of
+``cells/pulse_gen.spice`` and ``cells/figil_analog.spice``, ``bench/injection.sp``, ``bench/injection_sweep.sp``,
+``bench/pulse_gen.sp``, ``bench/pulse_gen_sweep.sp``, ``replace_cells`` and the deck options of
+``bench/loop.py``, the ring and pulse generator quick checks, ``doc/failures.rst`` on the drawn ring, findings 50 to
+65 and the README, with signoff's help and its handling of a project's netlist. The review compared Magic's and
+the merged netlist device by device and net by net, reran the ring_core deck at tt and ss on both, tested nf
+binning in plain and hsa ngspice, and checked the injection sweep's terminal method against a known resistor and a
+switch alone, each in under a minute of one core. It ran no loop, quad, blocks, crossing or sweep bench, and did
+not read ``layout/ring_core.py`` beyond the change, ``rtl/``, ``model/``, ``bench/blocks.py``, ``bench/ring.py`` or
+``bench/quad.sp``. The merge itself was found sound: per-net diffusion areas and perimeters and the total width of
+each device agree with Magic's netlist exactly, no two schematic devices are joined, the probed nodes all exist
+after extraction, the layout fault is caught by LVS with a valid ``make layout`` build, and every finger group keeps
+the replica's load-to-tail ratio of 0.42.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 26 18 6
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - 66
+     - The pending list kept the rows of the unsigned drawing, and ``ring_core:spec:range_high_drawn``, now met at
+       752.5 MHz at ss, made the ring_core run end SIGNOFF FAIL with every check passed.
+     - CI fails
+     - drop the three rows of the drawing and restate the one on the crossings
+     - ``signoff run signoff/ring_core.toml``
+     - fixed
+   * - 67
+     - Part of the change was unstaged or untracked, so a commit of the index would leave ``make gds`` without
+       ``layout/merge_fingers.py`` in a clean clone.
+     - CI fails
+     - commit the whole change and run ``.ci/run`` in a clean clone of it
+     - the clean-clone CI run in the README
+     - fixed
+   * - 68
+     - The pulse_gen decks copy the switch but not the 3.45 fF that the extraction puts on inj inside the ring, and
+       ``bench/pulse_gen_sweep.sp`` lacked the 6 fF wire too. The pulse on the drawn ring peaked near 2.56 V at tt,
+       under the quick check's 2.6 V, which passed on the copy.
+     - a block check misses its load
+     - both decks carry the drawn net's 3.45 fF and the wire, and pulse_gen's coupling is 63 fF, which restores
+       2.636 V at tt, with the switch back at 0.5 um to keep the tracking bandwidth inside its row
+     - pulse_gen and blocks benches at each corner (``doc/failures.rst``, Injection weak on the drawn ring)
+     - fixed
+   * - 69
+     - The README said the drawing was not signed off and gave the schematic's results, and called the simulated
+       netlist Magic's where both configurations simulate the merged one.
+     - the record misleads
+     - restate the README from the clean-clone run of the drawn ring
+     - README against that run
+     - fixed
+   * - 70
+     - Findings 54, 62 and 64 stood open although the change answers them, and the switch's comment gave a beta of
+       0.2 against fits of 0.07 to 0.15.
+     - the record misleads
+     - restate their states and the comment
+     - this table
+     - fixed
+   * - 71
+     - No simulated netlist carries the p-well's junction to the deep n-well or the deep n-well's to the
+       substrate, which finding 11 gave as its cure, and the quad entry credited the junction for its run time
+       (finding 63).
+     - model fidelity
+     - bring the wells out and place the junctions where LVS and the benches both see them, or record an injection
+       and an ss loop deck with them added by hand
+     - injection bench with and without the junctions
+     - open; the quad comment is restated
+   * - 72
+     - ``gds`` rebuilt the drawing every time and the merged netlist was written in place, so two make runs outside
+       CI could rewrite the netlist while another read it, and an interrupted merge left a target up to date.
+     - a stale or partial netlist outside CI
+     - the drawing, Magic's netlist and the merged one are file targets, and the merge writes a partial file and
+       renames it
+     - ``make -n gds`` on a built tree does nothing
+     - fixed
+   * - 73
+     - The drawn-ring figures in the failure notes came from runs on Magic's own netlist, and the claim that the
+       merge keeps the model bin holds only in signoff's hsa mode (a 40 um nf = 8 device bins as 7 um and over in
+       plain ngspice and carries 1.8% more current).
+     - the record misleads
+     - name the netlist of each figure, and say in the merge script that the bin follows the finger under hsa
+     - ``doc/failures.rst`` and the README against the clean-clone run
+     - fixed
+   * - 74
+     - No CI time was measured on the drawn ring, and ``.option srcsteps=0`` was justified on schematic runs alone.
+     - CI over its budget unseen
+     - time the clean-clone ``.ci/run`` of the landing commit and restate ``budget:ci_processor``
+     - the README's CI time
+     - fixed
+   * - 75
+     - The schematic's finger counts differ from the drawing's (the main tail nf = 4 against six drawn stripes, the
+       main loads and the band 2 and band 3 fingers likewise), so a ``--schematic`` run bins and sizes the
+       diffusions otherwise than the extraction.
+     - model fidelity of schematic runs
+     - give each schematic device the drawn nf and widths
+     - LVS, and the ring bench with ``--schematic`` against the extraction
+     - open
+

@@ -765,15 +765,18 @@ Injection weak on the drawn ring
    The same 39 fF on each output cut the injection strength at the searched band and vctrl to 0.080, 0.057 and
    0.117 at tt, ss and ff, against 0.114, 0.081 and 0.169 on the schematic, and the model's tracking bandwidth with
    injection at N = 7 rose to 1.30, 1.00 and 1.53 MHz, over the 1.4 MHz limit at ff (extracted, ``signoff sim
-   signoff/figil.toml blocks --corner ...``). The switch and its three dummies are now 0.65 um wide against 0.5,
-   alike so that every stage keeps the same load, and fit the isolated p-well as drawn. In the injection deck at tt,
-   at band 9 and 0.790 V, widths of 0.7, 0.75 and 0.8 um gave 0.110, 0.117 and 0.124 (extracted, ``signoff sim
-   signoff/figil.toml injection``). At 0.7 um the blocks bench read 0.112, 0.085 and 0.154 and a bandwidth of 1.02,
-   0.76 and 1.19 MHz, which left 0.06 MHz above the lower limit at ss. At 0.65 um it reads 0.104, 0.079 and 0.145
-   and 1.09, 0.82 and 1.27 MHz, about 0.12 MHz inside both limits, with the fallback bandwidth at 3.96, 2.96 and
-   5.03 MHz and the lock time at 9.6, 8.3 and 11.0 us (extracted, the blocks bench through ``signoff sim`` at each
-   corner on the drawing with 0.16 um channel tracks). The largest early or late share is 0.191, at ff. The inj
-   load in the pulse_gen decks copies the new switch; the wider gate lowers the pulse's peak by about 3 mV.
+   signoff/figil.toml blocks --corner ...``). The switch and its three dummies were widened to 0.65 um, which gave
+   beta of 0.104, 0.079 and 0.145 and 1.09, 0.82 and 1.27 MHz (the same bench, extracted). That cure was wrong,
+   because the pulse_gen decks, which copy the switch as the load of inj, left out the 3.45 fF that the extraction
+   puts on inj inside the drawn ring. With it the pulse peaked at 2.5625 V at tt, under the 2.6 V of the pulse
+   generator's quick check (pulse_gen bench through ``signoff sim`` at tt), and the injection deck, which drives the
+   drawn ring, had been fitting beta on that low pulse. pulse_gen's coupling capacitor is now 63 fF against 50,
+   which restores the peak to 2.633, 2.525 and 2.725 V at tt, ss and ff. At 0.65 um beta then rose to 0.132, 0.095
+   and 0.186, and the model put the tracking bandwidth at 0.86, 0.68 and 0.96 MHz, under the 0.7 MHz floor at ss
+   (loop bench fits through ``signoff sim``, stopped after the fit, extracted). The switch and its dummies are back
+   at 0.5 um, and the blocks bench reads beta of 0.101, 0.070 and 0.148, a tracking bandwidth of 1.11, 0.89 and 1.25
+   MHz and a fallback bandwidth of 3.97, 2.96 and 5.04 MHz, with the pulse at 2.636 V at tt (extracted, the blocks
+   and pulse_gen benches through ``signoff sim`` at each corner).
 
 Switch probe lost in the extraction
    The injection sweep read the switch's gds and cgg through ``@m.xring.xmi1``, a name that Magic's extraction
