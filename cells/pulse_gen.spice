@@ -153,7 +153,7 @@ XMd1p plate pulse_b vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1
 * coupling and rest level
 * inj rises to about 2.7 V during the pulse. The body of the inj resistor is tied to vdd
 * to keep its poly-to-body voltage near 1 V, and only the capacitor and this resistor touch inj.
-XCc plate inj sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, about 6 x the switch gate and wire
+XCc plate inj sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ 63 fF, about 4 x the drawn switch gate and its wire
 XRi inj rest vdd sky130_fd_pr__res_high_po w=0.35 l=107 $ 100 k, 2% droop over the pulse
 XRt vdd rest vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 2/3 vdd at 6 uA
 XRb rest vss vss sky130_fd_pr__res_high_po w=0.35 l=214
