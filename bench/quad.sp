@@ -1,15 +1,15 @@
 quad: ring_core, replica_bias, converters and output buffers at 700 MHz, spacing of the four phases
 
 Vdd vdd 0 {vdd}
-Vc vc 0 1.05
+Vc vc 0 0.78
 Rc vc vctrl 10k
 
-* band 7 and vctrl 1.05 V for 700 MHz at tt
+* band 9 and vctrl 0.78 V for 700 MHz at tt on the drawn ring, where band search lands
 Vhigh high 0 {vdd}
 Rb0 high band0 1k
-Rb1 high band1 1k
-Rb2 high band2 1k
-Rb3 0 band3 1k
+Rb1 0 band1 1k
+Rb2 0 band2 1k
+Rb3 high band3 1k
 
 * injection held at the pulse generator rest level
 Vrest rest 0 {vdd*2/3}
@@ -53,6 +53,9 @@ Ikick s0n 0 pulse(0 50u 0.2n 50p 50p 300p 1)
 .option method=trap
 * KLU: the quad deck ran in 2.9 against 4.3 minutes with spacing errors within 0.03 degree
 .option klu
+* source stepping failed after gmin stepping on one mismatch sample of the drawn ring and took 35 processor
+* minutes before the transient operating point found the start (tt sample 27, clean-clone CI run of 950ab75)
+.option srcsteps=0
 
 .control
 set wr_singlescale
@@ -60,7 +63,8 @@ set wr_vecnames
 * A 10 ps step limit: at 4 ps ngspice took 1.3 ps steps at 23 Newton iterations a point, at 10 ps it needs a
 * fifth of the points and iterations, and the nominal tt and first mismatch sample's spacing errors moved by
 * 0.02 degree at most (0.08 ps), the converter delay by 0.13 ps
-tran 10p 14n 0 10p
+* four cycles from 6 ns need 16 ns at the slowest corner, about 540 MHz at ss
+tran 10p 17n 0 10p
 wrdata quad.txt v(s0p) v(s0n) v(s2p) v(s2n) v(c0p) v(c0n) v(c2p) v(c2n) v(clk0) v(clk90) v(clk180) v(clk270)
 meas tran ta when v(s0p)=v(s0n) rise=1 td=6n
 meas tran tb when v(s0p)=v(s0n) rise=5 td=6n

@@ -43,6 +43,15 @@ Whole loop out of CI's time
    pump before their redesign). The loop bench now runs the specification's two runs at every corner, and the
    whole loop is ``make loop-whole``.
 
+Source stepping in the loop decks
+   Where gmin stepping fails on a loop deck, ngspice went on to source stepping, which failed as well, before the
+   transient operating point found the start. At ff that took 300 to 370 processor s of each run with injection
+   and the logic (open_injected 480.7 s against 170.1 s of transient, open_lock 500.6 s, short 892.7 s, clean-clone
+   CI run of 57b2f9f, schematic), and the clean-clone run came to 214.4 processor minutes. The ff open_lock deck to
+   2 ns took 352 s as it was and 28 s without source stepping. The loop decks now set ``srcsteps=0``; the transient
+   operating point then follows the failed gmin stepping and found the start in every run. gmin stepping succeeds
+   at tt in every run but the settling run, so the tt runs start as before.
+
 Ring deck over its time under CI's load
    With about 17 simulation jobs on 8 cores, the loop bench's ring deck took 17 to 19 minutes at tt and passed
    its 30-minute limit at every corner (clean-clone ``.ci/run`` of 7ccb868). Each ngspice run now has a limit

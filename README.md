@@ -28,54 +28,59 @@ Every analog block is a hand-written SPICE subcircuit under `cells/`, on the PDK
 search, delay calibration, lock detection and the fallback. The loop model under `model/` is a sampled loop with
 one sample a reference edge, fitted at each corner from the block benches.
 
-ring_core is the one drawn block. `layout/ring_core.py` draws it with klayout.db (`make gds`): four stages drawn
-alike side by side, the eight outputs in a shielded channel between the pairs and the loads so that each carries
-the same wire, the injection switch and its three dummies in an isolated p-well inside a deep n-well, and the bias
-resistors and MIM capacitors at the side (`doc/plots/ring_core_layout.png`). The drawing passes DRC in the kit's
-KLayout deck and in Magic's full rules and matches the ring's devices in netgen, in 5426.8 um2 with 37.5 to 37.7
-fF of wiring on each output, but it is not signed off yet: `cells/ring_core.spice` still carries the ideal wire
-and well loads that figil's benches simulate and LVS refuses (`ring_core_layout` and `ring_core_extracted` in
-`signoff/pending`).
+ring_core is the one drawn block. `layout/ring_core.py` draws it with klayout.db: four stages drawn alike side by
+side, the eight outputs in a shielded channel between the pairs and the loads so that each carries the same wire,
+the injection switch and its three dummies in an isolated p-well inside a deep n-well, and the bias resistors and
+MIM capacitors at the side (`doc/plots/ring_core_layout.png`). `make gds` draws it into `build/gds/ring_core.gds`,
+has `signoff extract` write Magic's netlist of it, and merges the gate stripes of each device in that netlist into
+one device (`layout/merge_fingers.py`), which cuts 308 transistors to 136 and the ring's simulation time to about
+the schematic's. Every bench of both configurations simulates that merged extraction. The drawing measures
+5426.8 um2 and passes DRC in the kit's KLayout deck and in Magic's full rules and LVS against
+`cells/ring_core.spice` (ring_core's `signoff run` in the CI run below).
 
 ## Results
 
-Every figure below comes from signoff's own corners, from schematic simulation or, where the run column says
-model, from the loop model fitted to the schematic block benches. "CI run" means the clean-clone `.ci/run`
-on commit 57171cd (39 minutes on 8 cores, 178 processor minutes, see Sign-off). No figure below comes from an
-extracted layout. The drawn ring's extraction reached 925.4, 730.8 and 1152.7 MHz at the
-top of band 15 at vctrl 1.25 V at tt, ss and ff (range_high_drawn, extracted, in the clean-clone CI run of 0a2943d,
-where `signoff/ring_core.toml` ended SIGNOFF PASS with the ideal loads out of the schematic), against at least 730.
+Every figure below comes from signoff's own corners. "CI run" means the clean-clone `.ci/run` on commit 950ab75
+(see Sign-off). Extracted figures simulate the merged extraction of the drawn ring with every other block as its
+schematic, and model figures come from the loop model fitted to those block benches at the same corner. Beside
+them, the schematic figures of the clean-clone CI run of 57b2f9f show what the drawing changed.
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| lowest ring frequency (range_low) | 480 MHz | 362 | 291 | 444 | ring bench, CI run |
-| highest ring frequency (range_high) | 730 MHz | 1026 | 812 | 1274 | ring bench, CI run |
-| smallest band overlap | 20 MHz | 37.9 | 28.4 | 42.7 | ring bench, CI run |
-| spacing errors 0-90, 90-180, 180-270, 3 sigma span, 30 samples | +-4 deg | -20.5 to 20.5, -21.7 to 25.8, -28.8 to 27.6, not met | | | quad bench, CI run |
-| injection strength beta at the searched band and vctrl | | 0.114 | 0.081 | 0.169 | blocks bench, model fitted in the CI run |
-| tracking bandwidth with injection, N = 7 | 0.7 to 1.4 MHz | 1.06 | 0.86 | 1.14 | blocks bench, model, CI run |
-| fallback bandwidth, N = 5, 6, 7 | 2.8 to 5.6 MHz | 3.92, 4.11, 4.15 | 3.01, 3.07, 3.15 | 4.97, 5.08, 5.25 | blocks bench, model, CI run |
-| lock time from reset, worst of N = 5, 6, 7 | 25 us | 9.5 | 8.2 | 11.1 | blocks bench, figil_ctrl against the fitted model, CI run |
-| band that search reaches, N = 7 | | 8 | 13 | 5 | blocks bench, model, CI run |
-| trim that calibration reaches on the transistors, model's trim | | 4, 3 | 5, 4 | 3, 1 | loop bench, fallback-locked transistor run, CI run |
-| late fraction at that trim, one code below, one code above | | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | loop bench, CI run |
-| settling run: locked, drift over 20 cycles, lock flag, fallback after the jump | 1, 5 ps | 1, 0.10 ps, 1, 1 | 1, 0.39 ps, 1, 1 | 1, 0.0003 ps, 1, 1 | loop bench, stand-in oscillator, figil_ctrl, CI run |
-| short run: offset at the first edge and at the window, the model's at the window | toward zero | -42.5, -2.1, +3.8 ps | -43.9, -4.7, +14.7 ps | -36.8, -1.9, -1.7 ps | loop bench, transistors, figil_ctrl, loop runs on 44e0f79 |
-| injection's rest at the placing vctrl, beta | | -43.1 ps, 0.114 | -53.8 ps, 0.081 | -37.0 ps, 0.169 | loop bench, two injected open-loop runs, loop runs on 44e0f79 |
-| step response, model against transistors | 20% | 17.1 | 44.1, not met | 8.3 | loop bench, loop runs on 44e0f79 |
-| loop locked (lock_typical at tt, lock_corners) | 1 | 1 | 1 | 1 | loop bench, loop runs on 44e0f79 |
-| short run: spur, period jitter | -32 dBc, 20 ps | -47.2 dBc, 6.18 ps | -51.2 dBc, 4.18 ps | -45.0 dBc, 7.84 ps | loop bench, transistors, loop runs on 44e0f79 |
-| short run: power with 0.5 mW for the logic, narrowest pulse over the jump | 10 mW (tt), 70% | 8.48 mW, 97.4% | 7.72 mW, 96.2% | 9.88 mW, 97.3% | loop bench, transistors, loop runs on 44e0f79 |
+| lowest ring frequency (range_low) | 480 MHz | 361.1 | 290.0 | 446.7 | ring bench, extracted, CI run |
+| highest ring frequency (range_high) | 730 MHz | 950.6 | 752.3 | 1183.9 | ring bench, extracted, CI run |
+| smallest band overlap | 20 MHz | 36.8 | 30.0 | 41.0 | ring bench, extracted, CI run |
+| top of band 15 on ring_core alone (range_high_drawn) | 730 MHz | 952.9 | 753.1 | 1185.6 | ring_core's ring bench, extracted, CI run |
+| Kvco over the bands | | 93.2 to 100.8 MHz/V | 72.2 to 77.0 | 113.1 to 124.4 | ring bench, extracted, CI run |
+| spacing errors 0-90, 90-180, 180-270, 3 sigma span, 30 samples | +-4 deg | SPACING | | | quad bench, extracted, CI run |
+| injection strength beta at the searched band and vctrl | | 0.101 | 0.070 | 0.148 | blocks bench, extracted, CI run |
+| tracking bandwidth with injection, N = 7 | 0.7 to 1.4 MHz | 1.11 | 0.89 | 1.25 | blocks bench, model, CI run |
+| fallback bandwidth, N = 5, 6, 7 | 2.8 to 5.6 MHz | 3.88, 3.95, 3.97 | 2.90, 2.92, 2.96 | 4.96, 5.02, 5.04 | blocks bench, model, CI run |
+| lock time from reset, worst of N = 5, 6, 7 | 25 us | 9.5 | 21.1 (N = 5, a second search) | 11.0 | blocks bench, figil_ctrl against the fitted model, CI run |
+| band that search reaches, N = 7 | | 9 | 15 | 5 | blocks bench, model, CI run |
+| trim that calibration reaches on the transistors, model's trim | | 4, 3 | 5, 4 | 4, 1 | loop bench, fallback-locked transistor run, extracted, CI run |
+| late fraction at that trim, one code below, one code above | | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | loop bench, extracted, CI run |
+| settling run: locked, drift over 20 cycles, lock flag, fallback after the jump | 1, 5 ps | 1, 0.01 ps, 1, 1 | 1, 0.29 ps, 1, 1 | 1, 0.0005 ps, 1, 1 | loop bench, stand-in oscillator, figil_ctrl, CI run |
+| short run: offset at the first edge and at the window, the model's at the window | toward zero | -42.7, -2.8, +5.3 ps | -43.6, -7.8, +10.9 ps | -35.2, +2.9, +0.1 ps | loop bench, extracted, figil_ctrl, CI run |
+| injection's rest at the placing vctrl | | -45.1 ps | -52.3 ps | -20.3 ps | loop bench, two injected open-loop runs, extracted, CI run |
+| step response, model against transistors | 20% | 21.1, not met | 42.8, not met | 8.1 | loop bench, extracted, CI run |
+| loop locked (lock_typical at tt, lock_corners) | 1 | 1 | 1 | 1 | loop bench, extracted, CI run |
+| short run: spur | -32 dBc | -49.8 (schematic -47.2) | -54.7 (-51.2) | -49.5 (-45.0) | loop bench, extracted, CI run; schematic, run of 57b2f9f |
+| short run: period jitter | 20 ps | 4.70 (schematic 6.18) | 2.97 (4.18) | 4.67 (7.84) | the same |
+| short run: narrowest pulse over the jump | 70% | 97.6 (schematic 97.4) | 96.4 (96.2) | 97.4 (97.3) | the same |
+| short run: power with 0.5 mW for the logic | 10 mW (tt) | 8.80 mW (schematic 8.48) | 8.11 mW | 10.28 mW | loop bench, extracted, CI run |
+| loop bench processor time a corner | | 2444 s (schematic 2708) | 2122 s (2593) | 3036 s (3793) | loop bench's processor_s, CI run; run of 57b2f9f |
 
 Spur, period jitter, power and the narrowest pulse are judged at the trim that calibration reaches on the
-transistors, and are met at every corner. figil_ctrl raises the lock flag in the settling and short runs at every
-corner and falls back after the 2.5 ns jump, and the short run corrects toward zero from its first edge, so the
-loop is locked at every corner. The model predicts that trim within one code at tt and ss and misses it by two at
-ff. "Loop runs on 44e0f79" are the loop bench through `signoff sim` at each corner on that commit (schematic). The
-whole transistor loop at tt, with figil_ctrl calibrating from two codes away, reaches the same trim as the
-calibration runs (`doc/loop_whole.rst`).
+transistors, and are met at every corner on the extracted ring, where spur and period jitter come out lower than
+on the schematic; the cause was not studied. figil_ctrl raises the
+lock flag in the settling and short runs at every corner and falls back after the 2.5 ns jump, and the short run
+corrects toward zero from its first edge, so the loop is locked at every corner. The model predicts that trim
+within one code at tt and ss and misses it by three at ff. At ss and N = 5 band search keeps band 8, which cannot
+run at 500 MHz, so the logic searches again, which is why the lock time at ss is 21.1 us (review finding 55).
+The whole transistor loop of `doc/loop_whole.rst` ran on the schematic ring.
 
-The quick checks of `make test` in the CI run gave 240 passed and 5 listed misses (xfail).
+The quick checks of `make test` in the CI run gave 244 passed and 5 listed misses (xfail).
 
 `doc/plots/tuning_curves.png` shows every band's frequency against vctrl at tt and `doc/plots/lock_transient.png`
 the settling runs at tt, ss and ff, both from the clean-clone CI run of bdf158b (schematic, before figil_ctrl was
@@ -144,12 +149,12 @@ runs each block's shortest bench at four crossed corners outside CI (`doc/crossi
 ## Sign-off
 
 The project needs the `signoff` command of this machine. `signoff run signoff/figil.toml` runs every bench of the
-configuration at the specification's corners, with ring_core as Magic extracts it from the drawing and every other
-block as its schematic, and holds each figure to its row, and `signoff/ring_core.toml` holds ring_core alone on its
-drawn layout: DRC, LVS against `cells/ring_core.spice`, and the ring bench on Magic's extraction. `make gds` draws
-that layout (`layout/ring_core.py`, klayout.db in the machine's Python) into `build/gds/ring_core.gds`, and
-`doc/plots/ring_core_layout.png` shows it. Only the last line, SIGNOFF PASS, means signed off. Rows and parts that
-are not met or not built yet are listed with their reasons in `signoff/pending`, which CI prints.
+configuration at the specification's corners, with ring_core as the merged extraction of its drawing and every
+other block as its schematic, and holds each figure to its row. `signoff/ring_core.toml` holds ring_core alone on
+its drawing: DRC, LVS against `cells/ring_core.spice`, the check that the merged netlist matches the schematic and
+keeps Magic's capacitance, and the top band's ring bench on that netlist. Only the last line, SIGNOFF PASS, means
+signed off. Rows and parts that are not met or not built yet are listed with their reasons in `signoff/pending`,
+which CI prints.
 `.ci/run` installs what the project uses and starts `make test` and `signoff run` on every configuration in
 `signoff/` at once, then prints that list and its wall time. Its processor time is measured from outside, as
 `/usr/bin/time -v bash .ci/run`.
