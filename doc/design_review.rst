@@ -898,7 +898,7 @@ the replica's load-to-tail ratio of 0.42.
      - CI over its budget unseen
      - time the clean-clone ``.ci/run`` of the landing commit and restate ``budget:ci_processor``
      - the README's CI time
-     - fixed
+     - fixed: the clean-clone CI run of dc12fc1 took 159.4 processor minutes and 36.7 minutes of wall time, with the injected runs at ss and ff starting without source stepping and every row met before still met
    * - 75
      - The schematic's finger counts differ from the drawing's (the main tail nf = 4 against six drawn stripes, the
        main loads and the band 2 and band 3 fingers likewise), so a ``--schematic`` run bins and sizes the

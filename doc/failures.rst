@@ -52,6 +52,15 @@ Source stepping in the loop decks
    operating point then follows the failed gmin stepping and found the start in every run. gmin stepping succeeds
    at tt in every run but the settling run, so the tt runs start as before.
 
+Quad deck on the drawn ring
+   The first clean-clone run with the drawn ring in every bench (950ab75) ended with exit 1 after 44.9 minutes and
+   219.0 processor minutes. The quad deck at ss counted no fourth cycle by 14 ns, because band 7 at 1.05 V, set for
+   700 MHz on the schematic at tt, runs near 530 MHz at ss on the drawn ring, and one tt mismatch sample spent
+   2085.6 s before its transient, in source stepping after gmin stepping failed, against 23 to 40 s for the
+   others. The deck now runs at band 9 and 0.78 V, where band search lands at tt on the drawn ring (717.4, 564.6
+   and 898.5 MHz at tt, ss and ff), for 17 ns, and without source stepping, which brought that sample to 30.7 s
+   (``signoff sim signoff/figil.toml quad`` at each corner, extracted).
+
 Ring deck over its time under CI's load
    With about 17 simulation jobs on 8 cores, the loop bench's ring deck took 17 to 19 minutes at tt and passed
    its 30-minute limit at every corner (clean-clone ``.ci/run`` of 7ccb868). Each ngspice run now has a limit

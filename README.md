@@ -40,7 +40,7 @@ the schematic's. Every bench of both configurations simulates that merged extrac
 
 ## Results
 
-Every figure below comes from signoff's own corners. "CI run" means the clean-clone `.ci/run` on commit 950ab75
+Every figure below comes from signoff's own corners. "CI run" means the clean-clone `.ci/run` on commit dc12fc1
 (see Sign-off). Extracted figures simulate the merged extraction of the drawn ring with every other block as its
 schematic, and model figures come from the loop model fitted to those block benches at the same corner. Beside
 them, the schematic figures of the clean-clone CI run of 57b2f9f show what the drawing changed.
@@ -52,7 +52,7 @@ them, the schematic figures of the clean-clone CI run of 57b2f9f show what the d
 | smallest band overlap | 20 MHz | 36.8 | 30.0 | 41.0 | ring bench, extracted, CI run |
 | top of band 15 on ring_core alone (range_high_drawn) | 730 MHz | 952.9 | 753.1 | 1185.6 | ring_core's ring bench, extracted, CI run |
 | Kvco over the bands | | 93.2 to 100.8 MHz/V | 72.2 to 77.0 | 113.1 to 124.4 | ring bench, extracted, CI run |
-| spacing errors 0-90, 90-180, 180-270, 3 sigma span, 30 samples | +-4 deg | SPACING | | | quad bench, extracted, CI run |
+| spacing errors 0-90, 90-180, 180-270, 3 sigma span, 30 samples | +-4 deg | -21.8 to 20.1, -22.5 to 26.6, -22.4 to 20.6, not met | | | quad bench, extracted, CI run |
 | injection strength beta at the searched band and vctrl | | 0.101 | 0.070 | 0.148 | blocks bench, extracted, CI run |
 | tracking bandwidth with injection, N = 7 | 0.7 to 1.4 MHz | 1.11 | 0.89 | 1.25 | blocks bench, model, CI run |
 | fallback bandwidth, N = 5, 6, 7 | 2.8 to 5.6 MHz | 3.88, 3.95, 3.97 | 2.90, 2.92, 2.96 | 4.96, 5.02, 5.04 | blocks bench, model, CI run |
@@ -69,7 +69,7 @@ them, the schematic figures of the clean-clone CI run of 57b2f9f show what the d
 | short run: period jitter | 20 ps | 4.70 (schematic 6.18) | 2.97 (4.18) | 4.67 (7.84) | the same |
 | short run: narrowest pulse over the jump | 70% | 97.6 (schematic 97.4) | 96.4 (96.2) | 97.4 (97.3) | the same |
 | short run: power with 0.5 mW for the logic | 10 mW (tt) | 8.80 mW (schematic 8.48) | 8.11 mW | 10.28 mW | loop bench, extracted, CI run |
-| loop bench processor time a corner | | 2444 s (schematic 2708) | 2122 s (2593) | 3036 s (3793) | loop bench's processor_s, CI run; run of 57b2f9f |
+| loop bench processor time a corner | | 2115 s (schematic 2708) | 1940 s (2593) | 2487 s (3793) | loop bench's processor_s, CI run; run of 57b2f9f |
 
 Spur, period jitter, power and the narrowest pulse are judged at the trim that calibration reaches on the
 transistors, and are met at every corner on the extracted ring, where spur and period jitter come out lower than
@@ -159,26 +159,27 @@ which CI prints.
 `signoff/` at once, then prints that list and its wall time. Its processor time is measured from outside, as
 `/usr/bin/time -v bash .ci/run`.
 
-The clean-clone `.ci/run` on 57171cd (8 cores, empty HOME, `../shared` beside the clone) ended with exit 0 in
-39 minutes of wall time and 178 processor minutes (`/usr/bin/time -v`: 10554 s user and 142 s system); during
-about its first half hour the whole-loop run of `doc/loop_whole.rst` shared the machine. figil ended SIGNOFF OPEN (13 of
-24 spec items met, lock PASS, both faults caught), ring_core SIGNOFF OPEN, and the tests gave 240 passed and 5
-listed misses. Each bench's processor time in that run:
+The clean-clone `.ci/run` on dc12fc1 (8 cores, empty HOME, `../shared` beside the clone, nothing else running)
+ended with exit 0 in 36.7 minutes of wall time and 159.4 processor minutes (`/usr/bin/time -v`: 9470 s user and
+94 s system). figil ended SIGNOFF OPEN (15 of 24 spec items met, lock PASS, all three faults caught), ring_core
+SIGNOFF PASS, and the tests gave 244 passed and 5 listed misses. Each bench's processor time in that run, beside
+the schematic run of 57b2f9f (55.2 minutes, 214.4 processor minutes):
 
-| bench | tt | ss | ff | processor minutes |
+| bench | tt | ss | ff | processor minutes (57b2f9f) |
 |---|---|---|---|---|
-| loop (fit, gates, five open-loop runs, calibration, settling and short runs) | 2503 s | 2385 s | 2812 s | 128.3 |
-| of which the calibration run | 368 s | 351 s | 291 s | 16.8 |
-| of which the settling run (148 cycles, figil_ctrl in the deck) | 640 s | 588 s | 716 s | 32.4 |
-| blocks (fit and the logic's lock time) | 303 s | 281 s | 324 s | 15.1 |
-| ring | 70 s | 60 s | 82 s | 3.5 |
-| the rest: pytest, quad, the faults' reruns, the logic bench, ring_core and installs | | | | about 31 |
+| loop (fit, gates, five open-loop runs, calibration, settling and short runs) | 2115 s | 1940 s | 2487 s | 109.0 (151.6) |
+| of which the calibration run | 313 s | 325 s | 586 s (a second sweep) | 20.4 (19.9) |
+| of which the settling run (148 cycles, figil_ctrl in the deck) | 466 s | 458 s | 511 s | 23.9 (36.0) |
+| blocks (fit and the logic's lock time) | 267 s | 243 s | 281 s | 13.2 (15.5) |
+| ring | 79 s | 64 s | 96 s | 4.0 (4.0) |
+| faults' reruns (blocks and ring at three corners) | | | | 14.7 (23.9) |
+| the rest: pytest, quad, the logic bench, ring_core, extraction and installs | | | | about 18.5 |
 
-The settling run now holds 148 reference cycles in place of 122, because figil_ctrl counts its 32 agreeing cycles
-before it injects, and the calibration runs are new, so the loop bench costs about 50 processor minutes more than in
-the run of bdf158b (78.6). That leaves about 22 processor minutes under the 200 that a 2-core machine of this
-speed can spend in CI's 120 minutes, less than the 40 kept for the extracted ring (15), the flow (10) and the noise
-benches (15); this is listed as `budget:ci_processor`.
+The loop decks no longer step sources at the operating point (``doc/failures.rst``, Source stepping in the loop
+decks), which took about 5 minutes of each injected run at ff, and the merged extraction costs the ring what the
+schematic did. The run before, on 950ab75 with the quad deck at its former band, took 219.0 processor
+minutes, 35 of them in one mismatch sample's operating point. Machines of this kind differ by up to three times in
+speed, so the margin under 200 processor minutes is kept for the flow and the noise benches (`budget:ci_processor`).
 
 ## Layout of the repository
 
