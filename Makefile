@@ -67,15 +67,16 @@ crossings: $(PYTHON) $(EXTRACTED)
 # aside, -D merged=), and that extraction with each device's stripes merged, which every configuration simulates
 GDS := build/gds/ring_core.gds
 MAGIC_NETLIST := build/extracted/ring_core.spice
+DRAW := $(PYTHON_EXE) layout/ring_core.py
 
 gds: $(EXTRACTED)
 
 # the drawing alone, as the layout fault builds it
 layout:
-	$(PYTHON_EXE) layout/ring_core.py
+	$(DRAW)
 
 $(GDS): layout/ring_core.py
-	$(PYTHON_EXE) layout/ring_core.py
+	$(DRAW)
 
 $(MAGIC_NETLIST): $(GDS) cells/ring_core.spice
 	signoff extract signoff/ring_core.toml ring_core -D merged=
