@@ -78,6 +78,8 @@ SETTLING = Plan(first_edge=3, pump_on=4, inject=37, jump=148, after_jump=3, wind
 # started at cycle 3 (first edge near 25 ns) that settling moved the offset by about -4 ps between the first two
 # edges and turned the tt step's first move away from zero, so the first edge is cycle 5.
 SHORT = Plan(first_edge=5, pump_on=5, inject=5, jump=23, after_jump=4, window=6, steps_per_cycle=200)
+# The short run holds the pump off over its first edges, so that their moves show the injection's pull alone.
+PUMP_OFF_EDGES = 3
 # open-loop runs that measure the ring's frequency at the preset and where the divider's edges fall
 OPEN = Plan(first_edge=3, pump_on=0, inject=0, jump=0, after_jump=0, window=4, steps_per_cycle=50)
 OPEN_CYCLES = 6
@@ -252,7 +254,8 @@ class CornerFit:
         """The model's divider offsets in seconds from the short run's preset: its ring started at the transistor
         ring's free-running frequency there, read from the open-loop runs, and its first offset at the short run's."""
         vctrl = analysis.vctrl_at_hz(self.fit, self.band, free_hz)
-        return analysis.short_run_offsets(self.fit, N, self.band, trim, vctrl, start_offset_s, cycles)
+        return analysis.short_run_offsets(self.fit, N, self.band, trim, vctrl, start_offset_s, cycles,
+                                          pump_off_edges=PUMP_OFF_EDGES)
 
 
 def bits(value, count):
@@ -678,8 +681,12 @@ def preset_in_lock(corner, fit, trim, free, gates, netlist_text, folder):
         spent += cost_of["cpu"]
     _, pfd_delay, fb, aligned = runs["open_lock"]
     offsets, rest = injection_rest(fb, first_pfd + aligned + pfd_delay, 4, beta)
+    # what the pulses' pull does not explain, edge by edge
+    unexplained = np.diff(offsets) + beta * (offsets[:-1] - rest)
     step_hz = beta * rest / T_REF * F_OUT
     vctrl.append(vctrl[2] + step_hz / slope)
+    # the rest moves by the ring's drift over beta when the ring runs faster by step_hz
+    short_rest = rest - T_REF * step_hz / F_OUT / beta
     fb = np.asarray(fb)
     moved = np.where(fb > VCTRL_MOVE, VCTRL_MOVE + (fb - VCTRL_MOVE) * (1 - step_hz / hz[2]), fb)
     preset = Preset(fit.band, trim, vctrl[3], vctrl_before_move=vctrl[2])
@@ -691,6 +698,8 @@ def preset_in_lock(corner, fit, trim, free, gates, netlist_text, folder):
                            "aligned_offset_ps": float(np.mean(offsets)) * 1e12,
                            "aligned_move_ps": float(np.mean(np.diff(offsets))) * 1e12,
                            "injection_rest_ps": rest * 1e12, "beta": beta,
+                           "placing_drift_ps": float(np.max(np.abs(unexplained))) * 1e12,
+                           "short_rest_ps": short_rest * 1e12,
                            "vctrl_fitted": vctrl[0], "vctrl_secant": vctrl[1], "vctrl_free": vctrl[2],
                            "vctrl_lock": vctrl[3], "open_cpu_s": spent,
                            "free_hz_at_preset": hz[1] + slope * (vctrl[3] - vctrl[1])}
@@ -796,12 +805,15 @@ def whole_figures(path, vdd, plan, at, end):
     return found
 
 
-def short_figures(path, vdd, plan, at, end, fit, trim, free_hz):
-    """The short transistor run: the right count, a correction of the right sign, the step against the model.
+def short_figures(path, vdd, plan, at, end, fit, trim, free_hz, rest_s, drift_s):
+    """The short transistor run: the right count, a correction of the right sign, the injection's pull with the
+    pump off, and the step against the model.
 
     The count is one divider edge within half a reference period of every reference edge and N output edges
     between divider edges. The correction has the right sign when the first move of the divider's offset is
-    toward zero and the offset at the window's start is smaller than at the first edge."""
+    toward zero and the offset at the window's start is smaller than at the first edge. Over the first
+    PUMP_OFF_EDGES edges the pump is off, and each move must lie within half to one and a half times the fitted
+    beta's pull toward the injected rest at the run's own vctrl (rest_s), widened by the placing runs' drift."""
     waves = all_waves(path)
     reference = rising(waves, "ref_pfd", vdd)
     steps = measure.reference_window(reference, stop=at[plan.jump], cycles=plan.jump - plan.first_edge - 1)
@@ -820,10 +832,16 @@ def short_figures(path, vdd, plan, at, end, fit, trim, free_hz):
         print(f"note: divider out of step in the short run: {problem}", file=sys.stderr)
         offsets = None
     if offsets is None:
-        found |= {"sign_ok": 0.0}
+        found |= {"sign_ok": 0.0, "pull_ok": 0.0}
     else:
         decay = offsets[: len(offsets) - plan.window]
         found["sign_ok"] = float(abs(decay[-1]) < abs(decay[0]) and np.sign(decay[1] - decay[0]) == -np.sign(decay[0]))
+        pull = measure.injection_pull(decay, fit.fit.injection_share, rest_s, drift_s, PUMP_OFF_EDGES)
+        found["pull_ok"] = float(pull.ok)
+        found["pull_worst_ratio"] = pull.worst_ratio
+        for k in range(PUMP_OFF_EDGES):
+            found[f"pull_move_ps_{k}"] = float(pull.measured_s[k] * 1e12)
+            found[f"pull_expected_ps_{k}"] = float(pull.expected_s[k] * 1e12)
         model = fit.short_offsets(trim, free_hz, float(decay[0]), len(decay))
         found["step_error_pct"] = float(100 * np.max(np.abs(decay - model)) / abs(decay[0]))
         found["start_offset_ps"] = float(decay[0] * 1e12)
@@ -862,43 +880,67 @@ def settling_run(corner, fit, trim, gates, netlist_text, folder):
     return figures, settled
 
 
-def short_run(corner, fit, trim, free, gates, netlist_text, folder):
-    """The short run on transistors alone, from the preset that its open-loop runs find, with the logic injecting
-    at the calibrated trim from the first edge."""
-    preset, shift, figures = preset_in_lock(corner, fit, trim, free, gates, netlist_text, folder)
-    # The pump starts at the priming edge, as the bench's controls let it go before the first edge when the logic
-    # was not in the deck. The state is let go at the edge after the first: the logic leaves injection on a
-    # reference edge that finds agree low, and agree at the first edge still holds the priming edge's pairing with
-    # the divider edges that ran for up to 50 ns before any reference (the long dn pulse, or the operating point's
-    # level where the window flop was not clocked). Let go at the first edge, the tt and ss runs left lock there.
-    logic = Logic(gates, INJECTING, fit.band, trim, release_edge=3, pump_off=1, pump_edge=1)
+def short_run(corner, fit, trim, placed, gates, netlist_text, folder):
+    """The short run on transistors alone, from the preset that its open-loop runs found, with the logic injecting
+    at the calibrated trim from the first edge and the pump held off for PUMP_OFF_EDGES edges."""
+    preset, shift, figures = placed
+    # The state is let go at the edge after the first: the logic leaves injection on a reference edge that finds
+    # agree low, and agree at the first edge still holds the priming edge's pairing with the divider edges that
+    # ran for up to 50 ns before any reference (the long dn pulse, or the operating point's level where the window
+    # flop was not clocked). Let go at the first edge, the tt and ss runs left lock there. The pump is let go at
+    # the edge after the last one held off, counting the priming edge as the first.
+    logic = Logic(gates, INJECTING, fit.band, trim, release_edge=3, pump_off=1, pump_edge=PUMP_OFF_EDGES + 2)
     spent, at, end = closed_run(corner, preset, netlist_text, folder / "short", SHORT, shift, hold_to_first=True,
                                 logic=logic)
     free_hz = figures["free_hz_at_preset"]
-    short = short_figures(folder / "short" / "waves.txt", corner.vdd, SHORT, at, end, fit, trim, free_hz)
+    short = short_figures(folder / "short" / "waves.txt", corner.vdd, SHORT, at, end, fit, trim, free_hz,
+                          figures["short_rest_ps"] * 1e-12, figures["placing_drift_ps"] * 1e-12)
     short |= logic_figures(folder / "short" / "waves.txt", corner.vdd, at, SHORT, end)
     renamed = {"locked": "short_locked", "freq_error_ppm": "short_freq_error_ppm", "drift_ps": "short_drift_ps",
                "offset_ps": "short_offset_ps"}
-    figures |= {renamed.get(name, name) if name in renamed else f"short_{name}" if name in
-                ("lock_flag", "mode_flag", "lock_flag_cycle", "inj_en_cycle", "fell_back") else name: value
-                for name, value in short.items()}
+    figures = dict(figures) | {renamed.get(name, name) if name in renamed else f"short_{name}" if name in
+                               ("lock_flag", "mode_flag", "lock_flag_cycle", "inj_en_cycle", "fell_back") else name: value
+                               for name, value in short.items()}
+    figures["short_cpu_s"] = spent["cpu"]
     return figures, short, spent
 
 
+def place(corner, fit, trim, free, gates, netlist_text, folder):
+    return preset_in_lock(corner, fit, trim, free, gates, netlist_text, folder / f"place_c{trim:02d}")
+
+
 def run_pair(corner, fit, netlist_text, folder):
-    """Calibration on the transistors, then the settling run and the short run side by side at the code it
-    reaches: each is one ngspice run at a time, so the pair takes the longer of the two in place of their sum."""
+    """Calibration on the transistors beside the short run's placement at the model's code, then the settling run
+    and the short run side by side at the code that calibration reaches. The placement is repeated only where
+    that code is not the model's. Each is one ngspice run at a time, so each pair takes the longer of the two."""
     gates = ctrl_gates(corner, folder / "gates")
     free = free_running(corner, fit, netlist_text, folder)
-    trim, figures = transistor_trim(corner, fit, free, netlist_text, folder)
+    with ThreadPoolExecutor(2) as pool:
+        calibration = pool.submit(transistor_trim, corner, fit, free, netlist_text, folder)
+        placement = pool.submit(place, corner, fit, fit.trim, free, gates, netlist_text, folder)
+        trim, figures = calibration.result()
+        placed = placement.result()
+    figures["placement_repeated"] = float(trim != fit.trim)
+    if trim != fit.trim:
+        placed = place(corner, fit, trim, free, gates, netlist_text, folder)
     with ThreadPoolExecutor(2) as pool:
         settling = pool.submit(settling_run, corner, fit, trim, gates, netlist_text, folder)
-        shorter = pool.submit(short_run, corner, fit, trim, free, gates, netlist_text, folder)
+        shorter = pool.submit(short_run, corner, fit, trim, placed, gates, netlist_text, folder)
         settling_figures, settled = settling.result()
         short_found, short, spent = shorter.result()
     figures |= settling_figures | short_found
+
+    # the pulse against the crossing, and each side's rests
+    figures["rest_fallback_ps"] = figures.get(f"calibration_offset_ps_c{trim:02d}", float("nan"))
+    figures["rest_injection_ps"] = figures["injection_rest_ps"]
+    figures["pulse_offset_ps"] = figures["rest_injection_ps"] - figures["rest_fallback_ps"]
+    figures["pulse_offset_steps"] = figures["pulse_offset_ps"] / (fit.fit.trim_step_s * 1e12)
+    figures["model_rest_fallback_ps"] = analysis.fallback_rest_s(fit.fit, N, fit.band) * 1e12
+    figures["model_rest_injection_ps"] = analysis.injection_rest_s(fit.fit, fit.band, trim) * 1e12
+
     figures["drift_ps"] = settled.get("drift_ps", float("nan"))
-    figures["locked"] = float(settled["locked"] and short["count_ok"] and short["sign_ok"] and short["lock_flag"])
+    figures["locked"] = float(settled["locked"] and short["count_ok"] and short["sign_ok"] and short["pull_ok"]
+                              and short["lock_flag"])
     return figures, spent
 
 

@@ -400,6 +400,64 @@ def delay(inputs, outputs, start=None, stop=None):
     return float((outputs[answer] - inputs[chosen]).mean())
 
 
+# injection pull
+
+@dataclass(frozen=True, eq=False)
+class Pull:
+    expected_s: np.ndarray
+    measured_s: np.ndarray
+    ratios: np.ndarray
+    worst_ratio: float
+    ok: bool
+
+
+def injection_pull(offsets_s, beta_at, rest_s, drift_s, edges=3):
+    """The first moves of a run that starts off its injected rest with the pump held off, against the pulls
+    that injection alone gives.
+
+    offsets_s holds the divider's offset at each reference edge, and move k is offsets_s[k + 1] - offsets_s[k].
+    Its expected value is -beta(e) e with e = offsets_s[k] - rest_s. beta_at(e) is the injection share of a
+    crossing late by e against the pulse, as Fit.injection_share gives it; at the pump-off rest the crossing
+    sits on the pulse, to within the aligned move, so e is counted from the rest and not from the reference.
+
+    ok holds when each of the first `edges` moves has the sign of its expected move and lies between 0.5 and
+    1.5 times it, widened by |drift_s| on both sides for the placing error. worst_ratio is the
+    measured/expected ratio farthest from one.
+    """
+    if isinstance(edges, bool) or not isinstance(edges, (int, np.integer)) or edges < 1:
+        raise MeasurementError(f"{edges!r} moves to judge, at least one needed")
+    offsets = np.asarray(offsets_s, dtype=float)
+    if offsets.ndim != 1:
+        raise MeasurementError("the offsets must be a 1-D array")
+    if offsets.size < edges + 1:
+        raise MeasurementError(f"{offsets.size} offsets for {edges} moves, at least {edges + 1} needed")
+    offsets = offsets[:edges + 1]
+    if not np.isfinite(offsets).all():
+        raise MeasurementError("the offsets have a value that is not finite")
+    for name, value in (("rest", rest_s), ("drift", drift_s)):
+        if not math.isfinite(value):
+            raise MeasurementError(f"the {name} is {value}")
+
+    # expected and measured moves
+    errors = offsets[:-1] - rest_s
+    shares = np.array([beta_at(float(error)) for error in errors], dtype=float)
+    if not np.isfinite(shares).all():
+        raise MeasurementError("the injection share is not finite at every offset")
+    expected = -shares * errors
+    if (expected == 0).any():
+        at = offsets[np.flatnonzero(expected == 0)[0]]
+        raise MeasurementError(f"the expected move from the offset {at * 1e12:.3f} ps is zero")
+    measured = np.diff(offsets)
+    ratios = measured / expected
+
+    # window around each expected move
+    low = np.minimum(0.5 * expected, 1.5 * expected) - abs(drift_s)
+    high = np.maximum(0.5 * expected, 1.5 * expected) + abs(drift_s)
+    inside = (np.sign(measured) == np.sign(expected)) & (measured >= low) & (measured <= high)
+    worst_ratio = float(ratios[np.argmax(np.abs(ratios - 1))])
+    return Pull(expected, measured, ratios, worst_ratio, bool(inside.all()))
+
+
 # worst of several figures
 
 def worst(figures, sense):

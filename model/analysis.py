@@ -95,6 +95,12 @@ def fallback_rest_s(fit: Fit, n, band):
     return fit.rest_offset_s(min(max(v, fit.fine_low_v), fit.fine_high_v), boost=True)
 
 
+def injection_rest_s(fit: Fit, band, trim):
+    """e_inj = t_pulse(trim) + t_fb(band) - t_ref_pfd + t_inj, the divider's offset at which the s1 crossing
+    sits on the pulse, where injection alone holds it with the ring at N f_ref."""
+    return fit.pulse_s(trim) + fit.feedback_delay_s(band) - fit.ref_pfd_delay_s + fit.injection_offset_s
+
+
 def crossing_s(fit: Fit, band, n=7):
     """t_c = t_ref_pfd + e_rest - t_fb(band), the s1 crossing after ref in a loop locked in fallback, where
     e_rest = -(t_skew + t_offset) is the divider's rest offset with the boosted pump at the lock vctrl."""
@@ -252,7 +258,7 @@ def predict(fit: Fit, n):
     return {"band": band, "trim": calibrate(fit, n), "vctrl": vctrl, "rest_offset_s": fit.rest_offset_s(vctrl, True)}
 
 
-def short_run_offsets(fit: Fit, n, band, trim, vctrl, start_offset_s, cycles):
+def short_run_offsets(fit: Fit, n, band, trim, vctrl, start_offset_s, cycles, pump_off_edges=0, injection=True):
     """Divider edge less ref_pfd edge in seconds, one a reference cycle, from the short run's preset.
 
     Injection is on and the pump at its injected current from the first edge, both filter capacitors sit at
@@ -260,6 +266,11 @@ def short_run_offsets(fit: Fit, n, band, trim, vctrl, start_offset_s, cycles):
     that the first offset returned, after the first pulse, is exactly start_offset_s. Every static term is in:
     the PFD's skew, the pump's offset at the cycle's vctrl, the trim code's own delay and the injection's
     aligned move, so the offsets tend to the loop's own rest and are not taken relative to it.
+
+    pump_off_edges holds the pump off (pump_en low) for that many cycles from the first edge, and injection
+    False keeps inj_en low throughout. A cycle's charge moves only the later offsets, so the first
+    pump_off_edges moves come from the pulses and the ring's own frequency at vctrl alone; without injection
+    they are the ring's drift against N f_ref.
 
     The injected offsets settle where the pulse's move cancels the ring's own frequency error, about 9 ps for
     each 100 ppm at beta 0.11, so the ring must start as fast or slow as the one compared. The fitted line
@@ -272,12 +283,15 @@ def short_run_offsets(fit: Fit, n, band, trim, vctrl, start_offset_s, cycles):
     disturbance into the next cycles; the pump has no start-up transient and no ripple within a cycle."""
     if vctrl is None:
         vctrl = injected_vctrl(fit, n, band)
-    controls = Controls(band=band, trim=trim, n=n, inj_en=True, boost=False)
+    if pump_off_edges < 0:
+        raise ModelError(f"{pump_off_edges} edges with the pump held off")
+    controls = Controls(band=band, trim=trim, n=n, inj_en=injection, boost=False)
+    held = replace(controls, pump_en=False)
 
     def run(preset_error_s, count):
         plant = Plant(fit, seed=0)
         plant.preset(controls, vctrl, preset_error_s)
-        return np.array([plant.step(controls).phase_error_s for _ in range(count)])
+        return np.array([plant.step(held if k < pump_off_edges else controls).phase_error_s for k in range(count)])
 
     def first_miss(preset_error_s):
         return run(preset_error_s, 1)[0] - start_offset_s
