@@ -89,11 +89,6 @@ PRESET_AFTER_HOLD = 1e-9
 # the ring's preset is let go of at once, vctrl's by default at Preset.release
 RING_RELEASE = 0.3e-9
 
-# The divider's first, irregular count depends on vctrl by millivolts: at ss a short run preset 3.8 mV below its
-# placing run ended that count two ring periods later. A preset that differs from its placing run's therefore
-# starts at that run's vctrl and moves once the count has ended.
-VCTRL_MOVE = 2 * T_REF
-
 
 @dataclass(frozen=True)
 class Preset:
@@ -101,7 +96,6 @@ class Preset:
     trim: int
     vctrl: float
     release: float = 3e-9
-    vctrl_before_move: float | None = None
 
 
 # figil_ctrl under Icarus through d_cosim, preloaded by bench/loop_ctrl.sv
@@ -332,9 +326,6 @@ def deck(vdd, preset, netlist_text, reference, controls, end, step, logic=None):
     # The whole deck's operating point fails by gmin and source stepping, and ngspice's transient start then
     # drops every .ic, so the bench pulls the preset nodes to their values through 100 ohm until they let go.
     held = f"{preset.vctrl:.5f}"
-    if preset.vctrl_before_move is not None:
-        before = preset.vctrl_before_move
-        held = f"({before:.5f} + {preset.vctrl - before:.5f} * u(time - {VCTRL_MOVE:.3e}))"
     preset_nodes = {"vctrl": held} | {f"xdut.xfilter.{node}": held for node in filter_nodes(netlist_text)}
     preset_nodes |= {"xdut.s0p": f"{vdd:.5f}", "xdut.s0n": f"{vdd - 0.4:.5f}"}
     for index, (node, value) in enumerate(preset_nodes.items()):
@@ -650,17 +641,15 @@ def injection_rest(fb, first_pfd, cycles, beta):
 
 
 def preset_in_lock(corner, fit, trim, free, gates, netlist_text, folder):
-    """The short run's vctrl and reference shift at the calibrated trim: the injected loop's own rest.
+    """The short run's vctrl and reference shift at the calibrated trim.
 
-    The secant through the free-running runs sets vctrl where the ring runs at F_OUT (1 + t_inj / T_REF). A run with
-    injection there gives where the divider's edges fall, and a second with the reference moved onto them reads
-    the offsets that the pulses leave cycle by cycle. The pump at rest holds the divider on the reference, so the
-    loop rests where injection alone holds the divider at zero offset: the rest that the second run reads is
-    moved to zero by the frequency step beta rest / T_REF, vctrl by that over the secant's slope. The first preset
-    of this kind, the secant plus half a fitted-Kvco step read from the injected ring's frequency, left injection
-    resting near -55 ps at tt, past the short run's start, and its first move went away from zero. The short run
-    holds the placing runs' vctrl until VCTRL_MOVE, so its divider counts as theirs did, and its divider's edges
-    after that come earlier by the new frequency's share of the time since."""
+    The secant through the free-running runs sets vctrl where the ring runs at F_OUT (1 + t_inj / T_REF), so that
+    injection alone holds the s1 crossing on the pulse. A run with injection there gives where the divider's edges
+    fall, and a second with the reference moved onto them reads the offsets that the pulses leave cycle by cycle,
+    and so the injected rest at that vctrl. The short run keeps that vctrl and starts SHORT_STEP from the rest, so
+    that with the pump off its first moves are the pulses' pull alone, whatever the pump's own rest. Placed
+    instead where injection rests at zero offset, a pulse one trim step off the crossing left the ring drifting
+    by beta times that step an edge, as much as the pull that the first edges must show."""
     slope = free["slope"]
     beta = fit.fit.injection_share(0.0)
     vctrl, hz = list(free["vctrl"]), list(free["hz"])
@@ -681,16 +670,10 @@ def preset_in_lock(corner, fit, trim, free, gates, netlist_text, folder):
         spent += cost_of["cpu"]
     _, pfd_delay, fb, aligned = runs["open_lock"]
     offsets, rest = injection_rest(fb, first_pfd + aligned + pfd_delay, 4, beta)
-    # what the pulses' pull does not explain, edge by edge
+    # what the pulses' pull leaves unexplained, edge by edge
     unexplained = np.diff(offsets) + beta * (offsets[:-1] - rest)
-    step_hz = beta * rest / T_REF * F_OUT
-    vctrl.append(vctrl[2] + step_hz / slope)
-    # the rest moves by the ring's drift over beta when the ring runs faster by step_hz
-    short_rest = rest - T_REF * step_hz / F_OUT / beta
-    fb = np.asarray(fb)
-    moved = np.where(fb > VCTRL_MOVE, VCTRL_MOVE + (fb - VCTRL_MOVE) * (1 - step_hz / hz[2]), fb)
-    preset = Preset(fit.band, trim, vctrl[3], vctrl_before_move=vctrl[2])
-    shift = shift_for(moved, first_pfd + pfd_delay, SHORT_STEP)
+    preset = Preset(fit.band, trim, vctrl[2])
+    shift = shift_for(fb, first_pfd + pfd_delay, rest + SHORT_STEP)
     return preset, shift, {"open_error_ppm": (hz[0] / free["target"] - 1) * 1e6,
                            "secant_error_ppm": (hz[1] / free["target"] - 1) * 1e6,
                            "free_slope_mhz_per_v": slope / 1e6, "injected_error_ppm": (hz[2] / F_OUT - 1) * 1e6,
@@ -699,10 +682,8 @@ def preset_in_lock(corner, fit, trim, free, gates, netlist_text, folder):
                            "aligned_move_ps": float(np.mean(np.diff(offsets))) * 1e12,
                            "injection_rest_ps": rest * 1e12, "beta": beta,
                            "placing_drift_ps": float(np.max(np.abs(unexplained))) * 1e12,
-                           "short_rest_ps": short_rest * 1e12,
-                           "vctrl_fitted": vctrl[0], "vctrl_secant": vctrl[1], "vctrl_free": vctrl[2],
-                           "vctrl_lock": vctrl[3], "open_cpu_s": spent,
-                           "free_hz_at_preset": hz[1] + slope * (vctrl[3] - vctrl[1])}
+                           "vctrl_fitted": vctrl[0], "vctrl_secant": vctrl[1], "vctrl_lock": vctrl[2],
+                           "open_cpu_s": spent, "free_hz_at_preset": hz[1] + slope * (vctrl[2] - vctrl[1])}
 
 
 def closed_run(corner, preset, netlist_text, folder, plan, shift, controls_for=None, hold_to_first=False,
@@ -894,7 +875,7 @@ def short_run(corner, fit, trim, placed, gates, netlist_text, folder):
                                 logic=logic)
     free_hz = figures["free_hz_at_preset"]
     short = short_figures(folder / "short" / "waves.txt", corner.vdd, SHORT, at, end, fit, trim, free_hz,
-                          figures["short_rest_ps"] * 1e-12, figures["placing_drift_ps"] * 1e-12)
+                          figures["injection_rest_ps"] * 1e-12, figures["placing_drift_ps"] * 1e-12)
     short |= logic_figures(folder / "short" / "waves.txt", corner.vdd, at, SHORT, end)
     renamed = {"locked": "short_locked", "freq_error_ppm": "short_freq_error_ppm", "drift_ps": "short_drift_ps",
                "offset_ps": "short_offset_ps"}

@@ -47,8 +47,6 @@ def test_injected_run_is_pulled():
     assert pull.ok
 
 
-@pytest.mark.xfail(strict=True, reason="from -40 ps the injected pull is about 0.87 ps an edge, inside the 1 ps placing "
-                                       "allowance, so the dead ring's own 0.43 ps an edge toward the rest passes too")
 def test_dead_injection_is_not_pulled():
     assert not judge(case("dead")).ok
 
