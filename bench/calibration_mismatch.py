@@ -17,11 +17,12 @@ from figil import spice  # noqa: E402
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--samples", type=int, default=30)
+    parser.add_argument("--cores", type=int, default=0, help="cores for signoff sim, all when 0")
     arguments = parser.parse_args(argv)
 
     # pulse_gen and retime_ff are separate cells, so their samples of one seed are independent draws
-    pulse = spice.sim("pulse_gen", "tt", samples=arguments.samples)
-    comparator = spice.sim("retime_ff", "tt", samples=arguments.samples)
+    pulse = spice.sim("pulse_gen", "tt", samples=arguments.samples, cores=arguments.cores)
+    comparator = spice.sim("retime_ff", "tt", samples=arguments.samples, cores=arguments.cores)
     step = pulse["tt"]["step_ps"]
     rows, missing = [], []
     for name in sorted(set(pulse) | set(comparator)):

@@ -164,9 +164,10 @@ XCr rest vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * the pulse off, since every firing draws charge from s1. base ends it before enable can change.
 XMe1n enable_n enable vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMe1p enable_n enable vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMsd1n sd1 trimmed vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMsd1p sd1 trimmed vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsdc vss sd1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.92 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the strobe early of the centroid by the comparator's sampling delay
+XRsd trimmed strobe_rc vss sky130_fd_pr__res_high_po w=0.35 l=5.0 $ an rc like the width's, so the strobe follows the centroid over corners
+XMsdc vss strobe_rc vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.77 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ leads the centroid by the comparator's sampling delay at tt
+XMsd1n sd1 strobe_rc vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMsd1p sd1 strobe_rc vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsd2n sd2 sd1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMsd2p sd2 sd1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsn1 strobe_b sd2 sn1 vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three-high stack, as the pulse's

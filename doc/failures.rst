@@ -471,6 +471,20 @@ Early/late flop offset
    a dummy output was unloaded). Matched inverter chains on d and clk and a dummy loaded like the tail bring it
    under 2 ps.
 
+Calibration against a converter copy
+   The flop compared the s1 converter's output with a strobe sent through a copy of that converter, so the
+   calibration balanced the flop and not the injection. In the clean-clone CI run of 042eddc the injection alone
+   held the divider 47, 54 and 22 ps (tt, ss, ff) from the pump's rest at the calibrated code, and the two
+   converters of 14.5 to 25 ps sigma stood between the pulse and the ring. The flop is now a clocked comparator
+   on s1p and s1n themselves, and the strobe comes from the trimmed edge through inverters alone.
+
+Comparator biased by its own output latch
+   The first comparator had 0.3 um latch devices and a set-reset latch hung straight on its output nodes. The
+   latch resolved only after both integrating nodes had fallen, the race then moved to the output nodes, and the
+   set-reset latch's state loaded one of them more than the other. Rising and falling crossings balanced 36 ps
+   apart, with every decision in between repeating the last one. Equal inverters between the output nodes and a
+   NOR latch, and a faster regenerative pair, bring the two within 1 ps.
+
 Pulse generator
 ---------------
 
@@ -484,8 +498,16 @@ Pulse width out of range at ss
    the width is now a res_high_po into a gate capacitor, which gives 191 to 235 ps over the corners.
 
 Strobe converter edge
-   A converter copy wired for a rising output left up to 83 ps of rise/fall skew in the calibration. The copy is
-   now wired like the data converter and followed by an inverter carrying retime_ff's d load.
+   A converter copy wired for a rising output left up to 83 ps of rise/fall skew in the calibration. The copy was
+   then wired like the data converter and followed by an inverter carrying retime_ff's d load, and has since
+   been removed with the comparator that samples s1 itself.
+
+Strobe against the centroid over corners
+   The strobe must lead the switch's conductance centroid by the comparator's sampling delay. The centroid
+   carries the pulse width's RC and the comparator's integration slows with its input common mode, so a strobe
+   delayed by inverters and a MOS load alone, set at tt to +0.3 ps, missed the 2 ps budget by +8.4 ps at ss
+   and -5.6 ps at ff. Larger latch devices in the comparator moved its delay without changing that spread. A
+   res_high_po into a gate capacitor in the strobe path, like the width's, gives +1.6, -0.1 and -0.6 ps.
 
 Control logic
 -------------
@@ -534,6 +556,13 @@ Logic outputs at zero in the loop decks
    edges then fell one ring period away from those of the open-loop run that places the reference, the PFD
    started with a long dn pulse and vctrl fell by 0.13 V in a nanosecond. Reset is now a pulse from high, and the
    pins hold the preloaded logic's levels until 1.5 ns, when the bench checks that the logic drives the same.
+
+Dead injection passing the short run
+   The short run was placed where injection alone rests at zero offset. With the pulse a trim step off the
+   crossing that placement left the free ring drifting by beta times that step an edge, in the same direction
+   as the pull, so a model run with the injection switched off moved 3.3 ps an edge against 3.8 ps with it and
+   passed the pump-off check. The short run now keeps the vctrl where the ring runs at the injected frequency,
+   and starts 40 ps from the rest measured there, so a dead injection moves by the placing error alone.
 
 Short run moving away at the calibrated trim
    With the short run judged at the trim that calibration reaches on the transistors (4 at tt, one above the

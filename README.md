@@ -5,17 +5,19 @@ multiplies a 100 MHz reference by 5, 6 or 7 and hands the PHY four CMOS phases a
 with a lock flag and a mode flag. A four-stage differential ring with PMOS triode loads runs at N times the
 reference. Once a reference cycle a short pulse turns on an lvt NMOS switch across the outputs of ring stage s1,
 which is meant to pull that stage's crossing to the pulse and so remove most of the ring's accumulated phase
-error. A charge-pump loop holds the ring's free-running frequency at N times the reference. On loss of lock the
+error. The pulse's delay is trimmed so that it lands on that crossing: a clocked comparator on s1p and s1n,
+strobed from the pulse's own trimmed edge while the pulse is held off, tells the logic whether the crossing
+comes early or late (`doc/calibration.rst`). A charge-pump loop holds the ring's free-running frequency at N times the reference. On loss of lock the
 same loop runs as a plain charge-pump PLL with injection off and the pump current at three times its injection-mode
 value.
 
 ```
  ref_in --> ref_buffer --> pulse_gen ---------- inj ---------> ring_core (s0..s3) --> cml2cmos x8
-                            |  |  \ strobe                        ^ vbn vbp         |  |  |  |
-                            |  |   v                              |                 |  |  |  +-> dummies (s3)
-                            |  |  retime_ff <-- d ----------------|-----------------+  |  +----> out_buffer x4 --> clk0..clk270
-                            |  |     | late                       |                    |           (s0, s2)
-                            |  |     v                       replica_bias <-- vctrl    v
+                            |  |  \ strobe                        ^ vbn vbp  |       |  |  |  |
+                            |  |   v                              |          |       |  |  |  +-> dummies (s3)
+                            |  |  retime_ff <-- s1p, s1n ---------|----------+       |  |  +----> out_buffer x4 --> clk0..clk270
+                            |  |     | late                       |                  |           (s0, s2)
+                            |  |     v                       replica_bias <-- vctrl  v
                             |  +-- ref_pfd --> pfd <-- fb -- divider (5/6/7) <-- s1 converter
                             |                   | up dn agree          ^ n_sel
                             v                   v
@@ -121,24 +123,31 @@ with a testbench force that it releases at a reference edge. The bench then runs
    after eight cycles of settling. The late fractions give the code that the logic's calibration reaches from
    the middle code; a second run reads further codes when the first does not hold that code and both
    neighbours. The bench prints the code (`trim`), the late fraction there and at both neighbours, and the
-   model's code (`model_trim`).
+   model's code (`model_trim`). Beside it the two injected open-loop runs of step 4 run at the model's code,
+   and they are run again at the calibrated code only when the two codes differ.
 3. The settling run, with ring_core, replica_bias and the early/late flop replaced by the stand-ins under
    `bench/behavioural/` and the output path left out, at 70 points a ring cycle. The logic waits for lock with
    band and trim forced by register at the calibrated code: it counts its 32 agreeing cycles, raises lock,
    injects, and falls back after the 2.5 ns jump 1.1 us after injection starts.
 4. The short run, every block on transistors at 200 points a cycle, with the logic preloaded injecting at the
    calibrated code from the fifth reference edge, after the ring's start-up has settled. Two injected open-loop
-   runs before it read where the pulses alone hold the divider (the injection's rest) and move vctrl by the
-   frequency step that brings that rest to zero, where the pump at rest holds the loop; they also give the
-   reference's shift. It checks the count and the sign of the correction, compares the divider's offset with the
-   model started from the same preset in picoseconds, measures spur, period jitter and power over six cycles, and
-   follows the fallback after the jump.
+   runs at the secant's vctrl read where the pulses alone hold the divider (the injection's rest) and give the
+   reference's shift, and the short run keeps that vctrl and starts 40 ps from that rest. The pump is held off
+   over its first three edges, and each of those moves must lie between 0.5 and 1.5 times the fitted beta's pull
+   toward the rest, widened by what the placing runs' pull left unexplained (`pull_ok`). The run checks the
+   count and the sign of the correction, compares the divider's offset with the model started from the same
+   preset in picoseconds, measures spur, period jitter and power over six cycles, and follows the fallback after
+   the jump. `pulse_offset_ps` is the injection's rest less the pump's rest at the calibrated code, the distance
+   of the calibrated pulse from the ring's crossing as the divider sees it.
 
 Every open-loop run that places a run with the logic carries the same preloaded logic with the pump off, because
 the divider's first count after the operating point ends alike only in decks that step alike and hold the same
 vctrl until it ends. `loop.locked` is 1
 when the settling run holds lock with the logic's lock flag high and falls back after the jump, and the short run
-keeps count, corrects with the right sign and holds the lock flag. `make loop-whole` runs the whole transistor
+keeps count, corrects with the right sign, shows the injection's pull with the pump off and holds the lock flag.
+The stand-in oscillator of the settling run and the 100 ppm and 5 ps lock figures there show the loop's and the
+logic's settling, not the injection; the transistor short run shows the count, the sign, the injection's pull and
+the lock flag. `make loop-whole` runs the whole transistor
 loop instead, with the logic calibrating from two codes away (`doc/loop_whole.rst`).
 
 Every bench stands alone: the blocks bench and the loop bench each run every block deck that their fit reads,
