@@ -21,14 +21,15 @@ Xbuf vdd vss in pad out_buffer
 Cphy pad vss 20f
 .ends
 
-* s1p clocks the divider at N = 7; s1n's converter drives only its wire, since the comparator samples s1 itself
+* s1p clocks the divider at N = 7 and s1n feeds retime_ff d with its strobe held low
 .subckt divider_load vdd vss in
 Rsel1 vdd n_sel1 1k
 Rsel0 vss n_sel0 1k
 Xdiv vdd vss in n_sel1 n_sel0 fb divider
 .ends
 .subckt flop_load vdd vss in
-Cwire in vss 4f
+Rstrobe vss strobe 1k
+Xff vdd vss in strobe q retime_ff
 .ends
 
 * one pair of converters on each node; only the first one's supply is measured

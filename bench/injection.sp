@@ -44,11 +44,7 @@ Rtrim0 trim0 0 1k
 Ven ensrc 0 {vdd}
 Ren ensrc inj_en 1k
 Xpg vdd 0 ref inj_en trim3 trim2 trim1 trim0 inj strobe ref_pfd pulse_gen
-* comparator on s1 and its matched input pairs on s0, s2 and s3
-Xlate vdd 0 s1n s1p strobe late retime_ff
-Xlate0 vdd 0 s0n s0p 0 late0 retime_ff
-Xlate2 vdd 0 s2n s2p 0 late2 retime_ff
-Xlate3 vdd 0 s3n s3p 0 late3 retime_ff
+Xlate vdd 0 c1n strobe late retime_ff
 Xpfd vdd 0 ref_pfd fb up upb dn dnb agree pfd
 Rfb fb 0 1k
 cw_inj inj 0 6f

@@ -27,12 +27,6 @@ Xc2n vdd 0 s2n s2p c2n cml2cmos
 Xc3p vdd 0 s3p s3n c3p cml2cmos
 Xc3n vdd 0 s3n s3p c3n cml2cmos
 
-* comparator input pairs with their strobes low
-Xlate vdd 0 s1n s1p 0 late retime_ff
-Xlate0 vdd 0 s0n s0p 0 late0 retime_ff
-Xlate2 vdd 0 s2n s2p 0 late2 retime_ff
-Xlate3 vdd 0 s3n s3p 0 late3 retime_ff
-
 * this source stands in for pulse_gen, with a CMOS-level pulse coupled onto the rest level
 Vpulse drive 0 dc 0 ac 0 pulse(0 {amp*vdd} {tpulse} 50p 50p 150p 10n)
 .param tpulse=20n

@@ -46,11 +46,11 @@ XMsw s1p inj s1n pwell sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 nf=1 ad=0.145 as
 cw_inj inj 0 6f
 cw_inj_ring inj 0 3.45f
 
-* s1 converters and comparator as in the loop: c1p clocks the divider (N = 7)
+* s1 converters as in the loop: c1p clocks the divider (N = 7), c1n is the data of retime_ff
 Xconv1p vdd vss s1p s1n c1p cml2cmos
 Xconv1n vdd vss s1n s1p c1n cml2cmos
 Xdiv vdd vss c1p vdd vss fb divider
-Xlate vdd vss s1n s1p strobe late retime_ff
+Xlate vdd vss c1n strobe late retime_ff
 Xpfd vdd vss ref_pfd fb up upb dn dnb agree pfd
 
 .control
@@ -75,6 +75,7 @@ meas tran t_low_on when v(inj)=$&low20 rise=1 td=30.5n
 meas tran t_high_on when v(inj)=$&high80 rise=1 td=30.5n
 meas tran t_high_off when v(inj)=$&high80 fall=1 td=30.5n
 meas tran t_low_off when v(inj)=$&low20 fall=1 td=30.5n
+meas tran t_strobe when v(strobe)=$&half rise=1 td=30.5n
 meas tran t_ref_pfd when v(ref_pfd)=$&half rise=1 td=30.5n
 let width_thr_ps = 1e12*(t_off - t_on)
 let width_half_ps = 1e12*(t_half_off - t_half_on)
@@ -82,36 +83,23 @@ let rise_ps = 1e12*(t_high_on - t_low_on)
 let fall_ps = 1e12*(t_low_off - t_high_off)
 let t_centre = (t_on + t_off)/2
 let delay_ps = 1e12*(t_centre - t_ref)
+let strobe_to_centre_ps = 1e12*(t_strobe - t_centre)
 let ref_pfd_to_centre_ps = 1e12*(t_ref_pfd - t_centre)
-
-* centroid of the switch's conductance, taken as the gate's overdrive above vdd + 0.3 V, on the pulse of
-* 51 ns at code 1, and the strobe at the same code in the slot of 61 ns with the pulse held off
-let overdrive = (v(inj) - vth)*(v(inj) gt vth)
-let overdrive_t = overdrive*time
-meas tran g_area integ overdrive from=51n to=53n
-meas tran g_moment integ overdrive_t from=51n to=53n
-meas tran t_ref51 when v(ref)=$&half rise=1 td=50.5n
-meas tran t_on51 when v(inj)=$&vth rise=1 td=50.5n
-meas tran t_off51 when v(inj)=$&vth fall=1 td=50.5n
-meas tran t_ref61 when v(ref)=$&half rise=1 td=60.5n
-meas tran t_strobe61 when v(strobe)=$&half rise=1 td=60.5n
-let t_centroid = g_moment/g_area
-let centroid_to_centre_ps = 1e12*(t_centroid - (t_on51 + t_off51)/2)
-let strobe_to_centroid_ps = 1e12*((t_strobe61 - t_ref61) - (t_centroid - t_ref51))
-
-* no strobe while the pulse is enabled
-meas tran strobe_enabled_v max v(strobe) from=30.5n to=51n
 
 * converter and divider delays on the s1 stand-in
 meas tran t_cross when v(s1p)=v(s1n) rise=1 td=10n
 meas tran t_c1p when v(c1p)=$&half rise=1 td=10n
+meas tran t_c1n when v(c1n)=$&half fall=1 td=10n
 let conv_rise_ps = 1e12*(t_c1p - t_cross)
+let conv_fall_ps = 1e12*(t_c1n - t_cross)
 meas tran t_fb when v(fb)=$&half rise=2 td=10n
 let clock_from = t_fb - 1e-9
 meas tran t_clock when v(c1p)=$&half rise=1 td=$&clock_from
 let div_ps = 1e12*(t_fb - t_clock)
 
-* ref_pfd leads the s1 crossing by converter and divider, so the error is zero in an ideal replica
+* The flop balances when strobe trails the centre by the data converter delay, and ref_pfd leads
+* the s1 crossing by converter and divider, so both errors are zero in an ideal replica.
+let sample_error_ps = strobe_to_centre_ps - conv_fall_ps
 let pfd_offset_ps = ref_pfd_to_centre_ps - conv_rise_ps - div_ps
 
 * whole pulses only: pulses at 51 and 71 ns, none at 61 ns
@@ -144,7 +132,7 @@ meas tran supply_a avg i(Vpg) from=31n to=41n
 let power_uw = 1e6*v(vdd)[0]*supply_a
 
 print inj_rest_v inj_peak_v width_thr_ps width_half_ps rise_ps fall_ps delay_ps
-print strobe_to_centroid_ps centroid_to_centre_ps strobe_enabled_v ref_pfd_to_centre_ps conv_rise_ps div_ps pfd_offset_ps
+print strobe_to_centre_ps ref_pfd_to_centre_ps conv_rise_ps conv_fall_ps div_ps sample_error_ps pfd_offset_ps
 print last_width_ps first_width_ps idle_rise_v pair_cap_v pair_rest_v pair_body_v max_pair_v power_uw
 
 * trim codes, the four of the line first

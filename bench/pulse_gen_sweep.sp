@@ -49,11 +49,11 @@ XMsw s1p inj s1n pwell sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 nf=1 ad=0.145 as
 cw_inj inj 0 6f
 cw_inj_ring inj 0 3.45f
 
-* s1 converters and comparator as in the loop: c1p clocks the divider (N = 7)
+* s1 converters as in the loop: c1p clocks the divider (N = 7), c1n is the data of retime_ff
 Xconv1p vdd vss s1p s1n c1p cml2cmos
 Xconv1n vdd vss s1n s1p c1n cml2cmos
 Xdiv vdd vss c1p vdd vss fb divider
-Xlate vdd vss s1n s1p strobe late retime_ff
+Xlate vdd vss c1n strobe late retime_ff
 Xpfd vdd vss ref_pfd fb up upb dn dnb agree pfd
 
 .control

@@ -40,16 +40,12 @@ Cphy270 clk270 0 20f
 Xdummy3p vdd 0 c3p d3p out_buffer
 Xdummy3n vdd 0 c3n d3n out_buffer
 
-* divider at N = 7 on s1p, and the early/late comparator with its strobe held low
+* divider at N = 7 on s1p, and the early/late flop on s1n with its strobe held low
 Rsel1 vdd n_sel1 1k
 Rsel0 0 n_sel0 1k
 Xdiv vdd 0 c1p n_sel1 n_sel0 fb divider
 Rstrobe 0 strobe 1k
-* comparator on s1 and its matched input pairs on s0, s2 and s3
-Xlate vdd 0 s1n s1p strobe late retime_ff
-Xlate0 vdd 0 s0n s0p 0 late0 retime_ff
-Xlate2 vdd 0 s2n s2p 0 late2 retime_ff
-Xlate3 vdd 0 s3n s3p 0 late3 retime_ff
+Xlate vdd 0 c1n strobe late retime_ff
 
 * start-up kick, gone before the measured cycles
 Ikick s0n 0 pulse(0 50u 0.2n 50p 50p 300p 1)

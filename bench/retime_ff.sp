@@ -1,91 +1,160 @@
-retime_ff comparator on s1: balance against the ring's crossing, sampling delay and kickback charge
+retime_ff early/late decision against the d-to-clk offset
 .option method=trap
+* KLU: the quad deck ran in 2.9 against 4.3 minutes with spacing errors within 0.03 degree
 .option klu
 
 Vdd vdd 0 {vdd}
 
-* s1 stand-in: 700 MHz, 0.18 V a side around vdd - 0.2 V (1.58 V/ns across the pair), 800 ohm into
-* 40 fF of stage load. The comparator is wired as in figil_analog, dp on s1n and dn on s1p, so q is
-* high (late) when the rising s1 crossing comes after the decision.
-Vs1p src_p 0 SIN({vdd-0.2} 0.18 700meg 0 0 0)
-Vs1n src_n 0 SIN({vdd-0.2} 0.18 700meg 0 0 180)
-Rs1p src_p s1p 800
-Rs1n src_n s1n 800
-Cs1p s1p 0 40f
-Cs1n s1n 0 40f
-Xff vdd 0 s1n s1p clk late retime_ff
+* d is s1 at 700 MHz, an 800 ohm source into the ring node capacitance, through cml2cmos
+* clk is strobe through its own cml2cmos
+* offset is clk minus d at the sources. d crosses upward every 1428.6 ps, and clk samples at
+* the second and fourth crossing, first off by 100 ps against the sign of the offset so that
+* the measured sample must flip q.
+* clk rests high and dips for one sine cycle before each sampling edge, so its converter sees
+* the same waveform as d for one and a half ring periods; offset_ps is taken at the flop pins
+.subckt flop_case vdd vss q dpin cpin offset=0 first=0
+Vdp sdp vss SIN({vdd-0.2} 0.2 700meg 0 0 0)
+Vdn sdn vss SIN({vdd-0.2} 0.2 700meg 0 0 180)
+Rdp sdp dp 800
+Rdn sdn dn 800
+Cdp dp vss 40f
+Cdn dn vss 40f
+Xdconv vdd vss dp dn dpin cml2cmos
+Xdconvb vdd vss dn dp dpinb cml2cmos
+Vcp scp vss PWL(0 {vdd-0.2+0.2} {2857.143p+first-1071.4p} {vdd-0.2+0.2000} {2857.143p+first-1011.9p} {vdd-0.2+0.1932} {2857.143p+first-952.4p} {vdd-0.2+0.1732} {2857.143p+first-892.9p} {vdd-0.2+0.1414} {2857.143p+first-833.3p} {vdd-0.2+0.1000}
++ {2857.143p+first-773.8p} {vdd-0.2+0.0518} {2857.143p+first-714.3p} {vdd-0.2+0.0000} {2857.143p+first-654.8p} {vdd-0.2-0.0518} {2857.143p+first-595.2p} {vdd-0.2-0.1000} {2857.143p+first-535.7p} {vdd-0.2-0.1414} {2857.143p+first-476.2p} {vdd-0.2-0.1732}
++ {2857.143p+first-416.7p} {vdd-0.2-0.1932} {2857.143p+first-357.1p} {vdd-0.2-0.2000} {2857.143p+first-297.6p} {vdd-0.2-0.1932} {2857.143p+first-238.1p} {vdd-0.2-0.1732} {2857.143p+first-178.6p} {vdd-0.2-0.1414} {2857.143p+first-119.0p} {vdd-0.2-0.1000}
++ {2857.143p+first-59.5p} {vdd-0.2-0.0518} {2857.143p+first+0.0p} {vdd-0.2+0.0000} {2857.143p+first+59.5p} {vdd-0.2+0.0518} {2857.143p+first+119.0p} {vdd-0.2+0.1000} {2857.143p+first+178.6p} {vdd-0.2+0.1414} {2857.143p+first+238.1p} {vdd-0.2+0.1732}
++ {2857.143p+first+297.6p} {vdd-0.2+0.1932} {2857.143p+first+357.1p} {vdd-0.2+0.2000} {5714.286p+offset-1071.4p} {vdd-0.2+0.2000} {5714.286p+offset-1011.9p} {vdd-0.2+0.1932} {5714.286p+offset-952.4p} {vdd-0.2+0.1732} {5714.286p+offset-892.9p} {vdd-0.2+0.1414}
++ {5714.286p+offset-833.3p} {vdd-0.2+0.1000} {5714.286p+offset-773.8p} {vdd-0.2+0.0518} {5714.286p+offset-714.3p} {vdd-0.2+0.0000} {5714.286p+offset-654.8p} {vdd-0.2-0.0518} {5714.286p+offset-595.2p} {vdd-0.2-0.1000} {5714.286p+offset-535.7p} {vdd-0.2-0.1414}
++ {5714.286p+offset-476.2p} {vdd-0.2-0.1732} {5714.286p+offset-416.7p} {vdd-0.2-0.1932} {5714.286p+offset-357.1p} {vdd-0.2-0.2000} {5714.286p+offset-297.6p} {vdd-0.2-0.1932} {5714.286p+offset-238.1p} {vdd-0.2-0.1732} {5714.286p+offset-178.6p} {vdd-0.2-0.1414}
++ {5714.286p+offset-119.0p} {vdd-0.2-0.1000} {5714.286p+offset-59.5p} {vdd-0.2-0.0518} {5714.286p+offset+0.0p} {vdd-0.2+0.0000} {5714.286p+offset+59.5p} {vdd-0.2+0.0518} {5714.286p+offset+119.0p} {vdd-0.2+0.1000} {5714.286p+offset+178.6p} {vdd-0.2+0.1414}
++ {5714.286p+offset+238.1p} {vdd-0.2+0.1732} {5714.286p+offset+297.6p} {vdd-0.2+0.1932} {5714.286p+offset+357.1p} {vdd-0.2+0.2000})
+Vcn scn vss PWL(0 {vdd-0.2-0.2} {2857.143p+first-1071.4p} {vdd-0.2-0.2000} {2857.143p+first-1011.9p} {vdd-0.2-0.1932} {2857.143p+first-952.4p} {vdd-0.2-0.1732} {2857.143p+first-892.9p} {vdd-0.2-0.1414} {2857.143p+first-833.3p} {vdd-0.2-0.1000}
++ {2857.143p+first-773.8p} {vdd-0.2-0.0518} {2857.143p+first-714.3p} {vdd-0.2+0.0000} {2857.143p+first-654.8p} {vdd-0.2+0.0518} {2857.143p+first-595.2p} {vdd-0.2+0.1000} {2857.143p+first-535.7p} {vdd-0.2+0.1414} {2857.143p+first-476.2p} {vdd-0.2+0.1732}
++ {2857.143p+first-416.7p} {vdd-0.2+0.1932} {2857.143p+first-357.1p} {vdd-0.2+0.2000} {2857.143p+first-297.6p} {vdd-0.2+0.1932} {2857.143p+first-238.1p} {vdd-0.2+0.1732} {2857.143p+first-178.6p} {vdd-0.2+0.1414} {2857.143p+first-119.0p} {vdd-0.2+0.1000}
++ {2857.143p+first-59.5p} {vdd-0.2+0.0518} {2857.143p+first+0.0p} {vdd-0.2+0.0000} {2857.143p+first+59.5p} {vdd-0.2-0.0518} {2857.143p+first+119.0p} {vdd-0.2-0.1000} {2857.143p+first+178.6p} {vdd-0.2-0.1414} {2857.143p+first+238.1p} {vdd-0.2-0.1732}
++ {2857.143p+first+297.6p} {vdd-0.2-0.1932} {2857.143p+first+357.1p} {vdd-0.2-0.2000} {5714.286p+offset-1071.4p} {vdd-0.2-0.2000} {5714.286p+offset-1011.9p} {vdd-0.2-0.1932} {5714.286p+offset-952.4p} {vdd-0.2-0.1732} {5714.286p+offset-892.9p} {vdd-0.2-0.1414}
++ {5714.286p+offset-833.3p} {vdd-0.2-0.1000} {5714.286p+offset-773.8p} {vdd-0.2-0.0518} {5714.286p+offset-714.3p} {vdd-0.2+0.0000} {5714.286p+offset-654.8p} {vdd-0.2+0.0518} {5714.286p+offset-595.2p} {vdd-0.2+0.1000} {5714.286p+offset-535.7p} {vdd-0.2+0.1414}
++ {5714.286p+offset-476.2p} {vdd-0.2+0.1732} {5714.286p+offset-416.7p} {vdd-0.2+0.1932} {5714.286p+offset-357.1p} {vdd-0.2+0.2000} {5714.286p+offset-297.6p} {vdd-0.2+0.1932} {5714.286p+offset-238.1p} {vdd-0.2+0.1732} {5714.286p+offset-178.6p} {vdd-0.2+0.1414}
++ {5714.286p+offset-119.0p} {vdd-0.2+0.1000} {5714.286p+offset-59.5p} {vdd-0.2+0.0518} {5714.286p+offset+0.0p} {vdd-0.2+0.0000} {5714.286p+offset+59.5p} {vdd-0.2-0.0518} {5714.286p+offset+119.0p} {vdd-0.2-0.1000} {5714.286p+offset+178.6p} {vdd-0.2-0.1414}
++ {5714.286p+offset+238.1p} {vdd-0.2-0.1732} {5714.286p+offset+297.6p} {vdd-0.2-0.1932} {5714.286p+offset+357.1p} {vdd-0.2-0.2000})
+Rcp scp cp 800
+Rcn scn cn 800
+Ccp cp vss 40f
+Ccn cn vss 40f
+Xcconv vdd vss cp cn cpin cml2cmos
+Xcconvb vdd vss cn cp cpinb cml2cmos
+Xff vdd vss dpin cpin q retime_ff
+* divider clock input on d, two kit inverters of its TSPC clock gate area, and the same
+* dummy on clk, which pulse_gen must place beside its strobe converter
+XMl1n l1 dpin vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMl1p l1 dpin vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMl2n l2 dpin vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMl2p l2 dpin vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMk1n k1 cpin vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMk1p k1 cpin vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMk2n k2 cpin vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMk2p k2 cpin vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
 
-* strobe every 1.5 ring periods plus 1 ps, so that strobes alternate between rising and falling
-* crossings and each kind of crossing moves 2 ps earlier against its strobe per reading: the first
-* rising crossing comes 110 ps after its strobe's mid-point, the first falling one 109 ps. With the
-* input network's lag that scans about 40 to 150 ps at the pins, past the balance at every corner.
-Vclk clk 0 PULSE(0 {vdd} 2722.143p 50p 50p 900p 2143.857p)
-
-* kickback: a second comparator on ideal sources at the common mode, on the same strobe
-Vkp kick_p 0 {vdd-0.2}
-Vkn kick_n 0 {vdd-0.2}
-Xkick vdd 0 kick_n kick_p clk kick_q retime_ff
+* 1 ps steps from -5 to -1 ps, where the threshold falls at tt, ss and ff
+Xm20 vdd 0 qout_m20 d_m20 c_m20 flop_case offset=-20p first=100p
+Xm5 vdd 0 qout_m5 d_m5 c_m5 flop_case offset=-5p first=100p
+Xm4 vdd 0 qout_m4 d_m4 c_m4 flop_case offset=-4p first=100p
+Xm3 vdd 0 qout_m3 d_m3 c_m3 flop_case offset=-3p first=100p
+Xm2 vdd 0 qout_m2 d_m2 c_m2 flop_case offset=-2p first=100p
+Xm1 vdd 0 qout_m1 d_m1 c_m1 flop_case offset=-1p first=100p
+Xp5 vdd 0 qout_p5 d_p5 c_p5 flop_case offset=5p first=-100p
+Xp20 vdd 0 qout_p20 d_p20 c_p20 flop_case offset=20p first=-100p
 
 .control
-set num_threads=1
-tran 2p 240n 0 5p
+tran 2p 11.6n 0 5p
 
 let half = v(vdd)[0]/2
-let period = 2143.857e-12
-let first = 2722.143e-12 + 25e-12
-let readings = 110
 
-* the crossing at the pins lags the sources' by the input network, timed before the first strobe
-meas tran t_src when v(src_p)=v(src_n) rise=1 td=1.2n
-meas tran t_pin when v(s1p)=v(s1n) rise=1 td=1.2n
-let pin_lag_ps = 1e12*(t_pin - t_src)
+* offset at the flop pins and q after the decision
+* the ripple on q repeats with d, so three d cycles show all of it
+meas tran td_m20 when v(d_m20)=$&half rise=1 td=5.314n
+meas tran tc_m20 when v(c_m20)=$&half rise=1 td=5.314n
+meas tran qavg_m20 avg v(qout_m20) from=7.214n to=11.500n
+meas tran qmin_m20 min v(qout_m20) from=7.214n to=11.500n
+meas tran qmax_m20 max v(qout_m20) from=7.214n to=11.500n
+let offset_ps_m20 = 1e12*(tc_m20 - td_m20)
+let q_m20 = qavg_m20/v(vdd)[0]
+let q_ripple_m20 = (qmax_m20 - qmin_m20)/v(vdd)[0]
 
-* one reading a strobe, 1 ns after it
-let k = 0
-let early_rising = 0
-let late_falling = 0
-while k < readings
-  let at = first + k*period + 1e-9
-  meas tran q_k find v(late) at=$&at
-  let odd = k - 2*floor(k/2)
-  if odd < 0.5
-    if q_k < half
-      let early_rising = early_rising + 1
-    end
-  else
-    if q_k > half
-      let late_falling = late_falling + 1
-    end
-  end
-  let k = k + 1
-end
+meas tran td_m5 when v(d_m5)=$&half rise=1 td=5.314n
+meas tran tc_m5 when v(c_m5)=$&half rise=1 td=5.314n
+meas tran qavg_m5 avg v(qout_m5) from=7.214n to=11.500n
+meas tran qmin_m5 min v(qout_m5) from=7.214n to=11.500n
+meas tran qmax_m5 max v(qout_m5) from=7.214n to=11.500n
+let offset_ps_m5 = 1e12*(tc_m5 - td_m5)
+let q_m5 = qavg_m5/v(vdd)[0]
+let q_ripple_m5 = (qmax_m5 - qmin_m5)/v(vdd)[0]
 
-* offsets are crossing less strobe mid-point at the pins: rising 110 - 2j ps, falling 109 - 2j ps,
-* plus the pin lag. A reading is early below its balance for a rising crossing and late below it for
-* a falling one, so each balance is the lowest offset plus the count on that side.
-let balance_rise_ps = 2 - 1 + 2*early_rising + pin_lag_ps
-let balance_fall_ps = 1 - 1 + 2*late_falling + pin_lag_ps
-let sample_delay_ps = (balance_rise_ps + balance_fall_ps)/2
-let balance_offset_ps = (balance_rise_ps - balance_fall_ps)/2
+meas tran td_m4 when v(d_m4)=$&half rise=1 td=5.314n
+meas tran tc_m4 when v(c_m4)=$&half rise=1 td=5.314n
+meas tran qavg_m4 avg v(qout_m4) from=7.214n to=11.500n
+meas tran qmin_m4 min v(qout_m4) from=7.214n to=11.500n
+meas tran qmax_m4 max v(qout_m4) from=7.214n to=11.500n
+let offset_ps_m4 = 1e12*(tc_m4 - td_m4)
+let q_m4 = qavg_m4/v(vdd)[0]
+let q_ripple_m4 = (qmax_m4 - qmin_m4)/v(vdd)[0]
 
-* charge drawn from each input by the evaluation that starts at the fifth strobe, and given back
-let kick_from = first + 4*period - 20e-12
-let kick_to = first + 4*period + 500e-12
-let back_to = first + 5*period - 20e-12
-meas tran kick_p_c integ i(vkp) from=$&kick_from to=$&kick_to
-meas tran kick_n_c integ i(vkn) from=$&kick_from to=$&kick_to
-meas tran cycle_p_c integ i(vkp) from=$&kick_from to=$&back_to
-let kick_p_fc = 1e15*kick_p_c
-let kick_n_fc = 1e15*kick_n_c
-let kick_mismatch_fc = kick_p_fc - kick_n_fc
-let cycle_p_fc = 1e15*cycle_p_c
+meas tran td_m3 when v(d_m3)=$&half rise=1 td=5.314n
+meas tran tc_m3 when v(c_m3)=$&half rise=1 td=5.314n
+meas tran qavg_m3 avg v(qout_m3) from=7.214n to=11.500n
+meas tran qmin_m3 min v(qout_m3) from=7.214n to=11.500n
+meas tran qmax_m3 max v(qout_m3) from=7.214n to=11.500n
+let offset_ps_m3 = 1e12*(tc_m3 - td_m3)
+let q_m3 = qavg_m3/v(vdd)[0]
+let q_ripple_m3 = (qmax_m3 - qmin_m3)/v(vdd)[0]
 
-* supply of both comparators over the strobes
-meas tran i_avg avg i(vdd) from=10n to=240n
-let power_uw = -1e6*v(vdd)[0]*i_avg/2
+meas tran td_m2 when v(d_m2)=$&half rise=1 td=5.314n
+meas tran tc_m2 when v(c_m2)=$&half rise=1 td=5.314n
+meas tran qavg_m2 avg v(qout_m2) from=7.214n to=11.500n
+meas tran qmin_m2 min v(qout_m2) from=7.214n to=11.500n
+meas tran qmax_m2 max v(qout_m2) from=7.214n to=11.500n
+let offset_ps_m2 = 1e12*(tc_m2 - td_m2)
+let q_m2 = qavg_m2/v(vdd)[0]
+let q_ripple_m2 = (qmax_m2 - qmin_m2)/v(vdd)[0]
 
-print pin_lag_ps balance_rise_ps balance_fall_ps sample_delay_ps balance_offset_ps
-print kick_p_fc kick_n_fc kick_mismatch_fc cycle_p_fc power_uw
+meas tran td_m1 when v(d_m1)=$&half rise=1 td=5.314n
+meas tran tc_m1 when v(c_m1)=$&half rise=1 td=5.314n
+meas tran qavg_m1 avg v(qout_m1) from=7.214n to=11.500n
+meas tran qmin_m1 min v(qout_m1) from=7.214n to=11.500n
+meas tran qmax_m1 max v(qout_m1) from=7.214n to=11.500n
+let offset_ps_m1 = 1e12*(tc_m1 - td_m1)
+let q_m1 = qavg_m1/v(vdd)[0]
+let q_ripple_m1 = (qmax_m1 - qmin_m1)/v(vdd)[0]
+
+meas tran td_p5 when v(d_p5)=$&half rise=1 td=5.314n
+meas tran tc_p5 when v(c_p5)=$&half rise=1 td=5.314n
+meas tran qavg_p5 avg v(qout_p5) from=7.214n to=11.500n
+meas tran qmin_p5 min v(qout_p5) from=7.214n to=11.500n
+meas tran qmax_p5 max v(qout_p5) from=7.214n to=11.500n
+let offset_ps_p5 = 1e12*(tc_p5 - td_p5)
+let q_p5 = qavg_p5/v(vdd)[0]
+let q_ripple_p5 = (qmax_p5 - qmin_p5)/v(vdd)[0]
+
+meas tran td_p20 when v(d_p20)=$&half rise=1 td=5.314n
+meas tran tc_p20 when v(c_p20)=$&half rise=1 td=5.314n
+meas tran qavg_p20 avg v(qout_p20) from=7.214n to=11.500n
+meas tran qmin_p20 min v(qout_p20) from=7.214n to=11.500n
+meas tran qmax_p20 max v(qout_p20) from=7.214n to=11.500n
+let offset_ps_p20 = 1e12*(tc_p20 - td_p20)
+let q_p20 = qavg_p20/v(vdd)[0]
+let q_ripple_p20 = (qmax_p20 - qmin_p20)/v(vdd)[0]
+
+print offset_ps_m20 q_m20 q_ripple_m20
+print offset_ps_m5 q_m5 q_ripple_m5
+print offset_ps_m4 q_m4 q_ripple_m4
+print offset_ps_m3 q_m3 q_ripple_m3
+print offset_ps_m2 q_m2 q_ripple_m2
+print offset_ps_m1 q_m1 q_ripple_m1
+print offset_ps_p5 q_p5 q_ripple_p5
+print offset_ps_p20 q_p20 q_ripple_p20
 rusage time
 .endc
 .end

@@ -52,7 +52,7 @@ Cw_clk90 clk90 0 8f
 Cw_clk180 clk180 0 8f
 Cw_clk270 clk270 0 8f
 
-* divider at N = 7, and the early/late comparator with its strobe low
+* divider at N = 7 and the early/late flop with its strobe low
 Rsel1 vdd n_sel1 1k
 Rsel0 0 n_sel0 1k
 Rstrobe 0 strobe 1k
@@ -62,11 +62,7 @@ Xdiv vdd 0 c1p n_sel1 n_sel0 fb divider
 XMfbn fbb fb 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMfbp fbb fb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Cfbb fbb 0 2f
-* comparator on s1 and its matched input pairs on s0, s2 and s3
-Xlate vdd 0 s1n s1p strobe late retime_ff
-Xlate0 vdd 0 s0n s0p 0 late0 retime_ff
-Xlate2 vdd 0 s2n s2p 0 late2 retime_ff
-Xlate3 vdd 0 s3n s3p 0 late3 retime_ff
+Xlate vdd 0 c1n strobe late retime_ff
 
 * wires between the blocks, the estimates of figil_analog
 Cw_s0p s0p 0 4f

@@ -50,16 +50,12 @@ Cload90 clk90 0 20f
 Cload180 clk180 0 20f
 Cload270 clk270 0 20f
 
-* divider at N = 7, and the early/late comparator with its strobe low
+* divider at N = 7 and the early/late flop with its strobe low
 Rsel1 vdd n_sel1 1k
 Rsel0 0 n_sel0 1k
 Rstrobe 0 strobe 1k
 Xdiv vdd 0 c1p n_sel1 n_sel0 fb divider
-* comparator on s1 and its matched input pairs on s0, s2 and s3
-Xlate vdd 0 s1n s1p strobe late retime_ff
-Xlate0 vdd 0 s0n s0p 0 late0 retime_ff
-Xlate2 vdd 0 s2n s2p 0 late2 retime_ff
-Xlate3 vdd 0 s3n s3p 0 late3 retime_ff
+Xlate vdd 0 c1n strobe late retime_ff
 
 * wires between the blocks, the estimates of figil_analog
 Cw_s0p s0p 0 4f

@@ -27,14 +27,9 @@ Xout270 vdd vss c2n clk270 out_buffer
 Xdummy3p vdd vss c3p d3p out_buffer
 Xdummy3n vdd vss c3n d3n out_buffer
 
-* matched comparator input pairs, so that every stage carries the load of the one on s1
-Xlate0 vdd vss s0n s0p vss late0 retime_ff
-Xlate2 vdd vss s2n s2p vss late2 retime_ff
-Xlate3 vdd vss s3n s3p vss late3 retime_ff
-
 * feedback, early/late sample and pump
 Xdiv vdd vss c1p n_sel1 n_sel0 fb divider
-Xlate vdd vss s1n s1p strobe late retime_ff
+Xlate vdd vss c1n strobe late retime_ff
 Xpfd vdd vss ref_pfd fb up upb dn dnb agree pfd
 Xpump vdd vss up upb dn dnb boost n_sel1 n_sel0 pump_en hold vhold vctrl charge_pump
 Xfilter vctrl vss loop_filter

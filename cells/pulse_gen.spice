@@ -159,25 +159,25 @@ XRt vdd rest vss sky130_fd_pr__res_high_po w=0.35 l=107 $ 2/3 vdd at 6 uA
 XRb rest vss vss sky130_fd_pr__res_high_po w=0.35 l=214
 XCr rest vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* strobe for the early/late comparator
-* Taken from the trimmed edge like the pulse, and let through only while the retimed enable holds
-* the pulse off, since every firing draws charge from s1. base ends it before enable can change.
-XMe1n enable_n enable vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMe1p enable_n enable vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XRsd trimmed strobe_rc vss sky130_fd_pr__res_high_po w=0.35 l=5.0 $ an rc like the width's, so the strobe follows the centroid over corners
-XMsdc vss strobe_rc vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.77 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ leads the centroid by the comparator's sampling delay at tt
-XMsd1n sd1 strobe_rc vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMsd1p sd1 strobe_rc vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsd2n sd2 sd1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMsd2p sd2 sd1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsn1 strobe_b sd2 sn1 vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three-high stack, as the pulse's
-XMsn2 sn1 base sn2 vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMsn3 sn2 enable_n vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMsn4 strobe_b sd2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsn5 strobe_b base vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsn6 strobe_b enable_n vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMson strobe strobe_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsop strobe strobe_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* strobe at the pulse centre
+XMsm1n sm1 trimmed vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMsm1p sm1 trimmed vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsm2n sm2 sm1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMsm2p sm2 sm1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsm3n mark_n sm2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsm3p mark_n sm2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsm4n mark_p mark_n vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsm4p mark_p mark_n vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsca cstrobe_n mark_p sc_tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt pair like the ring
+XMscb cstrobe_p mark_n sc_tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRsca vdd cstrobe_n vss sky130_fd_pr__res_high_po w=0.35 l=2.13 $ 2.2 k, 0.4 V at 180 uA: the old time constant into the converter's 8 um2 pair
+XRscb vdd cstrobe_p vss sky130_fd_pr__res_high_po w=0.35 l=2.13
+XRsct sc_tail vss vss sky130_fd_pr__res_high_po w=0.35 l=5.6 $ about 180 uA
+* The copy is wired like the data converter, so its output falls as the data does. An inverter
+* with the input of retime_ff d restores the rising strobe, and the marker leads by its delay.
+Xconvs vdd vss cstrobe_n cstrobe_p strobe_b cml2cmos
+XMson strobe strobe_b vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMsop strobe strobe_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reference for the pfd
 XMrm1n rm1 middle vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.22 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -234,6 +234,8 @@ cw_plate plate vss 3f
 cw_strobe strobe vss 3f
 cw_ref_pfd ref_pfd vss 2f
 cw_rclock rclock vss 3f
+cw_cstrobe_p cstrobe_p vss 2f
+cw_cstrobe_n cstrobe_n vss 2f
 cw_cref_p cref_p vss 2f
 cw_cref_n cref_n vss 2f
 .ends

@@ -30,7 +30,7 @@ KEY_FIGURES = {
     "cml2cmos": ["t_conv_ps_buf_700", "t_conv_ps_div_700", "duty_pct_buf_700", "swing_pct_buf_1100",
                  "power_uw_buf_700"],
     "out_buffer": ["out_high_700", "out_low_700", "duty_pct_700"],
-    "retime_ff": ["balance_rise_ps", "balance_fall_ps", "sample_delay_ps", "kick_p_fc"],
+    "retime_ff": ["offset_ps_m5", "q_m5", "offset_ps_p5", "q_p5"],
     "divider": ["ratio_7_700", "spread_7_700", "ratio_7", "power_uw", "clk_drive_uw", "t_clk_fb_ps"],
     "pfd": ["up_align_ps", "dn_align_ps", "reset_ps", "window_delay_ps"],
     "ref_buffer": ["rise_ps", "fall_ps", "duty_pct", "hysteresis_mv", "power_uw"],

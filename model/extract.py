@@ -86,10 +86,26 @@ def feedback_delays(figures):
     return delays
 
 
-def comparator_balance_s(figures):
-    """Where the early/late comparator balances: the rising s1 crossing's delay after the strobe's mid-point
-    at which its decisions divide, from the retime_ff deck."""
-    return need(figures, "retime_ff", "balance_rise_ps") * 1e-12
+def flop_threshold_s(figures):
+    """The clock-minus-data offset at the flop's pins that divides its decisions, from the retime_ff sweep.
+
+    Close to zero the flop can keep its previous state, so the threshold is the middle of the band
+    between the last offset below which every case reads one level and the first above which every
+    case reads the other."""
+    points = []
+    for name, value in figures.get("retime_ff", {}).items():
+        match = re.fullmatch(r"q_([mp]\d+)", name)
+        if match and math.isfinite(value):
+            points.append((need(figures, "retime_ff", f"offset_ps_{match[1]}"), value > 0.5))
+    points.sort()
+    if len(points) < 2:
+        raise FitError("retime_ff printed fewer than two offsets with their outputs")
+    low_level = points[0][1]
+    if points[-1][1] == low_level:
+        raise FitError("the flop reads the same level over the whole retime_ff sweep")
+    below = next(k for k, (_, level) in enumerate(points) if level != low_level) - 1
+    above = max(k for k, (_, level) in enumerate(points) if level == low_level) + 1
+    return (points[below][0] + points[above][0]) / 2 * 1e-12
 
 
 def fit_from_figures(corner, figures, ring_log):
@@ -115,10 +131,12 @@ def fit_from_figures(corner, figures, ring_log):
     base = need(figures, "pulse_gen", "delay_ps_code0") * 1e-12
     centre_8 = need(figures, "pulse_gen", "delay_ps_code8") * 1e-12
     ref_pfd = centre_8 + need(figures, "pulse_gen", "ref_pfd_to_centre_ps") * 1e-12
-    # the strobe fires from the trimmed edge, timed in pulse_gen's deck against the switch's conductance
-    # centroid, which sits a little after the threshold centre that pulse_s gives
-    strobe = (need(figures, "pulse_gen", "strobe_to_centroid_ps") + need(figures, "pulse_gen", "centroid_to_centre_ps")) * 1e-12
-    flop = strobe + comparator_balance_s(figures)
+    strobe = need(figures, "pulse_gen", "strobe_to_centre_ps") * 1e-12
+
+    # take the data converter's delay from the pulse_gen bench, because that converter carries the flop and
+    # not the divider, and its output falls at a rising s1 crossing
+    data = need(figures, "pulse_gen", "conv_fall_ps") * 1e-12
+    flop = strobe - data + flop_threshold_s(figures)
 
     window = need(figures, "pfd", "window_delay_ps") * 1e-12
 

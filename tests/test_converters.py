@@ -72,16 +72,32 @@ def retime_ff():
 
 
 @pytest.mark.bench
-def test_retime_ff_balances_on_both_crossings(retime_ff):
+def test_retime_ff_decides_by_sign(retime_ff):
     found = retime_ff
-    finite(found, "balance_rise_ps", "balance_fall_ps", "sample_delay_ps", "balance_offset_ps")
-    # inside the deck's scan of about -20 to 200 ps, with rising and falling crossings alike
-    assert 0 < found["balance_rise_ps"] < 180 and 0 < found["balance_fall_ps"] < 180
-    assert abs(found["balance_offset_ps"]) <= 2
+    for name in ("m20", "m5", "p5", "p20"):
+        finite(found, f"offset_ps_{name}", f"q_{name}", f"q_ripple_{name}")
+        expected = 1 if found[f"offset_ps_{name}"] > 0 else 0
+        assert abs(found[f"q_{name}"] - expected) < 0.1, name
+        assert found[f"q_ripple_{name}"] < 0.1, name
+    assert found["offset_ps_m5"] < -4 and found["offset_ps_p5"] > 4
 
 
 @pytest.mark.bench
-def test_retime_ff_kickback_is_equal(retime_ff):
+def test_retime_ff_threshold_resolved(retime_ff):
     found = retime_ff
-    finite(found, "kick_p_fc", "kick_n_fc", "kick_mismatch_fc")
-    assert abs(found["kick_mismatch_fc"]) < 0.05 * abs(found["kick_p_fc"])
+    cases = [match[1] for name in found if (match := re.fullmatch(r"q_([mp]\d+)", name))]
+    assert len(cases) >= 4, cases
+    points = []
+    for name in cases:
+        finite(found, f"offset_ps_{name}", f"q_{name}", f"q_ripple_{name}")
+        level = found[f"q_{name}"]
+        assert level < 0.1 or level > 0.9, f"q sits at {level} of vdd at {name}"
+        assert found[f"q_ripple_{name}"] < 0.1, name
+        points.append((found[f"offset_ps_{name}"], level > 0.5))
+    points.sort()
+    levels = [high for _, high in points]
+    assert levels == sorted(levels), f"the decision is not monotonic in the offset: {points}"
+    first_high = levels.index(True)
+    assert first_high > 0, "no case reads low"
+    # the fit takes the middle of this band as the flop offset
+    assert points[first_high][0] - points[first_high - 1][0] <= 1.5, points

@@ -18,9 +18,10 @@ def figures():
         "loop_filter": {"c_total_pf": 2.7, "c2_pf": 0.2, "fz_mhz": 1 / (2 * math.pi * 40e3 * 2.5e-12) / 1e6},
         "injection": {"beta_late": 0.17, "beta_early": 0.24, "aligned_shift_ps": -4.0},
         "pulse_gen": {"step_ps": 20.0, "delay_ps_code0": 630.0, "delay_ps_code8": 790.0, "ref_pfd_to_centre_ps": 490.0,
-                      "strobe_to_centroid_ps": -90.0, "centroid_to_centre_ps": 3.0},
+                      "strobe_to_centre_ps": 330.0, "conv_fall_ps": 280.0},
         "ring": {f"t_fb_ps_b{band:02d}": 500.0 + band for band in range(16)},
-        "retime_ff": {"balance_rise_ps": 91.0},
+        "retime_ff": {"offset_ps_m5": -5.0, "q_m5": 0.0, "offset_ps_m1": -1.0, "q_m1": 0.0,
+                      "offset_ps_p1": 1.0, "q_p1": 1.0, "offset_ps_p5": 5.0, "q_p5": 1.0},
         "pfd": {"window_delay_ps": 1150.0},
     }
 
@@ -37,18 +38,29 @@ def test_fit_from_block_figures():
     assert fit.injection_share(50e-12) == pytest.approx(0.24, rel=1e-6, abs=0)
     assert fit.ref_pfd_delay_s == pytest.approx(1280e-12, rel=1e-6, abs=0)
     assert fit.feedback_delay_s(3) == pytest.approx(503e-12, rel=1e-6, abs=0)
-    # strobe 90 ps ahead of the centroid, centroid 3 ps after the centre, balance 91 ps after the strobe
-    assert fit.flop_offset_s == pytest.approx(4e-12, rel=1e-6, abs=0)
+    assert fit.flop_offset_s == pytest.approx((330 - 280 + 0) * 1e-12, rel=1e-6, abs=0)
+    values = figures()
+    values["retime_ff"]["offset_ps_p5"] = 7.0
+    values["retime_ff"]["q_p1"] = 0.0
+    assert extract.fit_from_figures("tt", values, TABLE).flop_offset_s == pytest.approx((330 - 280 + 4) * 1e-12, rel=1e-6, abs=0)
     assert fit.pump_offset_s == pytest.approx(-10e-12, rel=1e-6, abs=0)
     # 89.2 ns to within 10 mV from 1.25 V down to 0.55 V is 4.25 time constants
     assert fit.hold_tau_s == pytest.approx(89.2e-9 / math.log(0.70 / 0.01), rel=1e-6, abs=0)
 
 
-def test_comparator_balance_is_required():
+def test_flop_threshold_either_way_round_and_across_a_dead_band():
     values = figures()
-    del values["retime_ff"]["balance_rise_ps"]
-    with pytest.raises(FitError):
-        extract.fit_from_figures("tt", values, TABLE)
+    assert extract.flop_threshold_s(values) == pytest.approx(0.0, abs=1e-15)
+    values["retime_ff"].update({"q_m5": 1.0, "q_m1": 1.0, "q_p1": 0.0, "q_p5": 0.0})
+    assert extract.flop_threshold_s(values) == pytest.approx(0.0, abs=1e-15)
+    # inside its dead band the flop keeps the level of the cycle before
+    values["retime_ff"].update({"q_m5": 0.0, "q_m1": 1.0, "q_p1": 0.0, "q_p5": 1.0})
+    assert extract.flop_threshold_s(values) == pytest.approx(0.0, abs=1e-15)
+    values["retime_ff"].update({"offset_ps_p5": 7.0})
+    assert extract.flop_threshold_s(values) == pytest.approx(1e-12, rel=1e-6, abs=0)
+    values["retime_ff"].update({"q_p5": 0.0, "q_m1": 0.0})
+    with pytest.raises(FitError, match="same level"):
+        extract.flop_threshold_s(values)
 
 
 def test_ring_deck_band_figures_are_preferred():

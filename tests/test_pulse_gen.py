@@ -65,10 +65,3 @@ def test_trim_bits_add_up(figures):
     for code in (7, 15):
         total = sum(step for bit, step in steps.items() if code & bit)
         assert abs(delays[code] - delays[0] - total) < figure(figures, "step_ps") / 4
-
-
-@pytest.mark.bench
-def test_strobe_only_while_the_pulse_is_held_off(figures):
-    assert figure(figures, "strobe_enabled_v") < 0.1 * 1.8
-    # the strobe leads the switch's centroid by about the comparator's sampling delay
-    assert -150 < figure(figures, "strobe_to_centroid_ps") < -40

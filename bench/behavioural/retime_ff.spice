@@ -1,8 +1,7 @@
-* fitted stand-in: the comparator's input load alone, q held low; the settling run does not read late
-.subckt retime_ff vdd vss dp dn clk q
-* gate of a 8/0.5 input device with its tail off, and the first clock inverter
-Cdp dp vss 12f
-Cdn dn vss 12f
-Cclk clk vss 4f
+* fitted stand-in: the early/late flop's input load alone, q held low; the settling run does not read late
+.subckt retime_ff vdd vss d clk q
+* first inverter of each input chain, 0.5 um n and 1 um p at 0.15 um
+Cd d vss 2.5f
+Cclk clk vss 2.5f
 Rq q vss 1k
 .ends
