@@ -89,6 +89,11 @@ PRESET_AFTER_HOLD = 1e-9
 # the ring's preset is let go of at once, vctrl's by default at Preset.release
 RING_RELEASE = 0.3e-9
 
+# The divider's first, irregular count depends on vctrl by millivolts: at ss a short run preset 3.8 mV below its
+# placing run ended that count two ring periods later. A preset that differs from its placing run's therefore
+# starts at that run's vctrl and moves once the count has ended.
+VCTRL_MOVE = 2 * T_REF
+
 
 @dataclass(frozen=True)
 class Preset:
@@ -96,6 +101,7 @@ class Preset:
     trim: int
     vctrl: float
     release: float = 3e-9
+    vctrl_before_move: float | None = None
 
 
 # figil_ctrl under Icarus through d_cosim, preloaded by bench/loop_ctrl.sv
@@ -326,6 +332,9 @@ def deck(vdd, preset, netlist_text, reference, controls, end, step, logic=None):
     # The whole deck's operating point fails by gmin and source stepping, and ngspice's transient start then
     # drops every .ic, so the bench pulls the preset nodes to their values through 100 ohm until they let go.
     held = f"{preset.vctrl:.5f}"
+    if preset.vctrl_before_move is not None:
+        before = preset.vctrl_before_move
+        held = f"({before:.5f} + {preset.vctrl - before:.5f} * u(time - {VCTRL_MOVE:.3e}))"
     preset_nodes = {"vctrl": held} | {f"xdut.xfilter.{node}": held for node in filter_nodes(netlist_text)}
     preset_nodes |= {"xdut.s0p": f"{vdd:.5f}", "xdut.s0n": f"{vdd - 0.4:.5f}"}
     for index, (node, value) in enumerate(preset_nodes.items()):
@@ -629,27 +638,29 @@ def transistor_trim(corner, fit, free, netlist_text, folder):
 
 def injection_rest(fb, first_pfd, cycles, beta):
     """The divider's offsets from the PFD's reference edges (first_pfd, then a reference period apart) in a run
-    with injection and the pump off, and the offset at which injection alone holds it at that vctrl: each pulse
-    moves the offset by beta times its distance from that rest, so the rest is the mean offset plus the mean move
-    over beta."""
+    with injection and the pump off, the offset at which injection alone holds it at that vctrl, and what the
+    pulls leave unexplained (measure.injected_rest)."""
     pfd = first_pfd + T_REF * np.arange(cycles)
     offsets = np.array([min(fb, key=lambda edge: abs(edge - at)) - at for at in pfd])
     if np.max(np.abs(offsets)) > T_REF / (2 * N):
         raise spice.SimulationError(f"the aligned open-loop run's divider sits {np.max(np.abs(offsets)) * 1e12:.0f} ps "
                                     "from the reference")
-    return offsets, float(np.mean(offsets[:-1]) + np.mean(np.diff(offsets)) / beta)
+    rest, unexplained = measure.injected_rest(offsets, beta)
+    return offsets, rest, unexplained
 
 
 def preset_in_lock(corner, fit, trim, free, gates, netlist_text, folder):
-    """The short run's vctrl and reference shift at the calibrated trim.
+    """The short run's vctrl and reference shift at the calibrated trim: the injected loop's own rest.
 
-    The secant through the free-running runs sets vctrl where the ring runs at F_OUT (1 + t_inj / T_REF), so that
-    injection alone holds the s1 crossing on the pulse. A run with injection there gives where the divider's edges
-    fall, and a second with the reference moved onto them reads the offsets that the pulses leave cycle by cycle,
-    and so the injected rest at that vctrl. The short run keeps that vctrl and starts SHORT_STEP from the rest, so
-    that with the pump off its first moves are the pulses' pull alone, whatever the pump's own rest. Placed
-    instead where injection rests at zero offset, a pulse one trim step off the crossing left the ring drifting
-    by beta times that step an edge, as much as the pull that the first edges must show."""
+    The secant through the free-running runs sets vctrl where the ring runs at F_OUT (1 + t_inj / T_REF). A run with
+    injection there gives where the divider's edges fall, and a second with the reference moved onto them reads
+    the offsets that the pulses leave cycle by cycle. The pump at rest holds the divider on the reference, so the
+    loop rests where injection alone holds the divider at zero offset: the rest that the second run reads is
+    moved to zero by the frequency step beta rest / T_REF, vctrl by that over the secant's slope. The first preset
+    of this kind, the secant plus half a fitted-Kvco step read from the injected ring's frequency, left injection
+    resting near -55 ps at tt, past the short run's start, and its first move went away from zero. The short run
+    holds the placing runs' vctrl until VCTRL_MOVE, so its divider counts as theirs did, and its divider's edges
+    after that come earlier by the new frequency's share of the time since."""
     slope = free["slope"]
     beta = fit.fit.injection_share(0.0)
     vctrl, hz = list(free["vctrl"]), list(free["hz"])
@@ -669,11 +680,15 @@ def preset_in_lock(corner, fit, trim, free, gates, netlist_text, folder):
         hz.append(found)
         spent += cost_of["cpu"]
     _, pfd_delay, fb, aligned = runs["open_lock"]
-    offsets, rest = injection_rest(fb, first_pfd + aligned + pfd_delay, 4, beta)
-    # what the pulses' pull leaves unexplained, edge by edge
-    unexplained = np.diff(offsets) + beta * (offsets[:-1] - rest)
-    preset = Preset(fit.band, trim, vctrl[2])
-    shift = shift_for(fb, first_pfd + pfd_delay, rest + SHORT_STEP)
+    offsets, rest, unexplained = injection_rest(fb, first_pfd + aligned + pfd_delay, 4, beta)
+    step_hz = beta * rest / T_REF * F_OUT
+    vctrl.append(vctrl[2] + step_hz / slope)
+    # the rest at the short run's vctrl: the ring's drift an edge moves it by that drift over beta
+    short_rest = rest - T_REF * step_hz / F_OUT / beta
+    fb = np.asarray(fb)
+    moved = np.where(fb > VCTRL_MOVE, VCTRL_MOVE + (fb - VCTRL_MOVE) * (1 - step_hz / hz[2]), fb)
+    preset = Preset(fit.band, trim, vctrl[3], vctrl_before_move=vctrl[2])
+    shift = shift_for(moved, first_pfd + pfd_delay, SHORT_STEP)
     return preset, shift, {"open_error_ppm": (hz[0] / free["target"] - 1) * 1e6,
                            "secant_error_ppm": (hz[1] / free["target"] - 1) * 1e6,
                            "free_slope_mhz_per_v": slope / 1e6, "injected_error_ppm": (hz[2] / F_OUT - 1) * 1e6,
@@ -681,9 +696,11 @@ def preset_in_lock(corner, fit, trim, free, gates, netlist_text, folder):
                            "aligned_offset_ps": float(np.mean(offsets)) * 1e12,
                            "aligned_move_ps": float(np.mean(np.diff(offsets))) * 1e12,
                            "injection_rest_ps": rest * 1e12, "beta": beta,
-                           "placing_drift_ps": float(np.max(np.abs(unexplained))) * 1e12,
-                           "vctrl_fitted": vctrl[0], "vctrl_secant": vctrl[1], "vctrl_lock": vctrl[2],
-                           "open_cpu_s": spent, "free_hz_at_preset": hz[1] + slope * (vctrl[2] - vctrl[1])}
+                           "placing_drift_ps": unexplained * 1e12,
+                           "short_rest_ps": short_rest * 1e12,
+                           "vctrl_fitted": vctrl[0], "vctrl_secant": vctrl[1], "vctrl_free": vctrl[2],
+                           "vctrl_lock": vctrl[3], "open_cpu_s": spent,
+                           "free_hz_at_preset": hz[1] + slope * (vctrl[3] - vctrl[1])}
 
 
 def closed_run(corner, preset, netlist_text, folder, plan, shift, controls_for=None, hold_to_first=False,
@@ -824,7 +841,7 @@ def short_figures(path, vdd, plan, at, end, fit, trim, free_hz, rest_s, drift_s)
             found[f"pull_move_ps_{k}"] = float(pull.measured_s[k] * 1e12)
             found[f"pull_expected_ps_{k}"] = float(pull.expected_s[k] * 1e12)
         model = fit.short_offsets(trim, free_hz, float(decay[0]), len(decay))
-        # the step is the start's distance from the injected rest, where the run is placed
+        # the step is the start's distance from the injected rest at the run's vctrl
         found["step_error_pct"] = float(100 * np.max(np.abs(decay - model)) / abs(decay[0] - rest_s))
         found["start_offset_ps"] = float(decay[0] * 1e12)
         found["window_offset_ps"] = float(decay[-1] * 1e12)
@@ -876,7 +893,7 @@ def short_run(corner, fit, trim, placed, gates, netlist_text, folder):
                                 logic=logic)
     free_hz = figures["free_hz_at_preset"]
     short = short_figures(folder / "short" / "waves.txt", corner.vdd, SHORT, at, end, fit, trim, free_hz,
-                          figures["injection_rest_ps"] * 1e-12, figures["placing_drift_ps"] * 1e-12)
+                          figures["short_rest_ps"] * 1e-12, figures["placing_drift_ps"] * 1e-12)
     short |= logic_figures(folder / "short" / "waves.txt", corner.vdd, at, SHORT, end)
     renamed = {"locked": "short_locked", "freq_error_ppm": "short_freq_error_ppm", "drift_ps": "short_drift_ps",
                "offset_ps": "short_offset_ps"}
@@ -892,24 +909,29 @@ def place(corner, fit, trim, free, gates, netlist_text, folder):
 
 
 def run_pair(corner, fit, netlist_text, folder):
-    """Calibration on the transistors beside the short run's placement at the model's code, then the settling run
-    and the short run side by side at the code that calibration reaches. The placement is repeated only where
-    that code is not the model's. Each is one ngspice run at a time, so each pair takes the longer of the two."""
+    """Calibration on the transistors beside the short run's placement at the model's code; then the settling run
+    at the code that calibration reaches, beside the short run, whose placement is repeated at that code only
+    where it is not the model's. Each is one ngspice run at a time."""
     gates = ctrl_gates(corner, folder / "gates")
     free = free_running(corner, fit, netlist_text, folder)
-    with ThreadPoolExecutor(2) as pool:
+
+    # a placement at the model's code that the run does not use is never read, failed or not
+    def short_at(trim, placement):
+        if trim == fit.trim:
+            placed = placement.result()
+        else:
+            placed = place(corner, fit, trim, free, gates, netlist_text, folder)
+        return short_run(corner, fit, trim, placed, gates, netlist_text, folder)
+
+    with ThreadPoolExecutor(4) as pool:
         calibration = pool.submit(transistor_trim, corner, fit, free, netlist_text, folder)
         placement = pool.submit(place, corner, fit, fit.trim, free, gates, netlist_text, folder)
         trim, figures = calibration.result()
-        placed = placement.result()
-    figures["placement_repeated"] = float(trim != fit.trim)
-    if trim != fit.trim:
-        placed = place(corner, fit, trim, free, gates, netlist_text, folder)
-    with ThreadPoolExecutor(2) as pool:
         settling = pool.submit(settling_run, corner, fit, trim, gates, netlist_text, folder)
-        shorter = pool.submit(short_run, corner, fit, trim, placed, gates, netlist_text, folder)
+        shorter = pool.submit(short_at, trim, placement)
         settling_figures, settled = settling.result()
         short_found, short, spent = shorter.result()
+    figures["placement_repeated"] = float(trim != fit.trim)
     figures |= settling_figures | short_found
 
     # the pulse against the crossing, and each side's rests

@@ -1196,3 +1196,117 @@ of agree in the 2 us window gives 0.49 mW.
      - none
      - none
      - no fault
+
+Review of the comparator on s1 and the short run's pull check
+-------------------------------------------------------------
+
+One reviewer read the specification, the plan, the third review and the change that put a clocked comparator on
+s1p and s1n in place of the early/late flop, strobed pulse_gen from its trimmed edge while the pulse is held off,
+and gave the short run its pump-off pull check and its placement at the injected rest. The review was by
+reading and arithmetic, and 108 was then measured on ring_core's ring deck. The comparator slowed the ring while
+it evaluated, so it was taken out again and the flop restored. The loop bench's pull check, placement and
+figures were kept. The last column gives the state at the commit that carries this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 26 18 6
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - 108
+     - The comparator's gate charge on s1 changes with its strobe, and the unclocked copies on s0, s2 and s3
+       never see the change. Each 8/0.5 input device draws 29.6 fC when the strobe rises and holds more charge
+       while the latch evaluates, for about 44% of every cycle in fallback and calibration and never while
+       injecting. Estimated at 1% of ring frequency on average, a step at every start of injection.
+     - the injected loop begins every lock with a frequency step that no CI run covers
+     - a load on s1 that does not depend on the strobe, such as an always-biased preamplifier with its pair
+       copied on s0, s2 and s3
+     - ring_core's ring deck with the strobe held high and low: 740.9 against 758.7 MHz at tt (2.3%); with a
+       preamplifier 719.35 against 719.25 MHz, but 5.2% slower than without it
+     - confirmed; the comparator was not adopted
+   * - 109
+     - The loop bench places its injected runs from a free-running frequency measured with the strobe firing,
+       while those runs have it idle, so with 108 they run about 1% fast and the injected rest it computes means
+       nothing.
+     - met lock rows turn red
+     - measure the placing frequency in the comparator state of the run it places
+     - the loop bench at three corners
+     - follows 108; no effect with the flop, whose strobe runs in every mode
+   * - 110
+     - The pump-off judgement takes its rest from the placing runs, which assume that the pull exists. A dead
+       switch passes when the ring at the placing vctrl drifts 2 to 6 ps a cycle (200 to 600 ppm at beta 0.1),
+       since the rest then lies d/beta away and the short run moves by d. The quick check's dead trajectory is
+       judged against the working run's rest and never passes through that path.
+     - the proof that injection works can pass with the switch dead in a narrow case
+     - judge a difference of moves that the ring's drift cannot supply, or take beta and the rest from placing
+       runs on both sides of the rest
+     - dead trajectories through the placing arithmetic at 0 to 450 ppm
+     - open; the secant has landed 4 to 55 ppm from its target
+   * - 111
+     - The comparator deck times its readings against a pin lag measured before the first strobe, and drives the
+       pins from 800 ohm into 40 fF, so the balance it prints is early by 10 to 18 ps against the loop's node.
+     - the calibration's aim measured unlike the loop
+     - time each reading at the pins and drive them like the ring's node
+     - the retime_ff deck at three corners
+     - moot with the comparator not adopted
+   * - 112
+     - pulse_gen's deck leaves out figil_analog's 5 fF on strobe and 4 fF on ref_pfd, so the strobe budget and
+       the model's ref_pfd delay are timed at a lighter load than the loop's.
+     - the budgets are not measured at the loop's load
+     - load both nets with the wire estimates
+     - the pulse_gen bench at three corners
+     - open for ref_pfd; the strobe of the flop's path is timed through its own converter copy
+   * - 113
+     - With late counts of 0 or 64 the walk keeps the code past the flip, so the pulse lands 0 to 1 trim step
+       beyond the balance in the walk's direction (up to 20.3, 32.5 and 13.9 ps at tt, ss and ff), and half a
+       step is met only by chance.
+     - the acceptance figure depends on where the balance falls
+     - dither the strobe by half a step on alternate strobes and keep the code that reads 32, in the logic,
+       calibrated_code and the model
+     - pulse_offset_ps at three corners and logic cases with counts of 0, 32 and 64 at adjacent codes
+     - open
+   * - 114
+     - The short run starts at the injected rest less 40 ps, and above a rest of about +40 ps the reference
+       would lead at the first edge, which the PFD pairing needs the other way round.
+     - lock_corners can fail through the placement
+     - start at the lower of the rest and zero, less 40 ps
+     - the loop bench's start_offset_ps at three corners
+     - fixed
+   * - 115
+     - step_error_pct divided the model's largest miss by the absolute first offset, which is no longer the step
+       once the run starts from the injected rest.
+     - a model row judged by where the rest lies
+     - divide by the step from the rest
+     - the loop bench at three corners
+     - fixed
+   * - 116
+     - The comparator's mismatch row judged half the rise-fall difference, which leaves out the spread of its
+       sampling delay and of pulse_gen's strobe path.
+     - the calibration path's spread not held in CI
+     - print the whole error of each sample in one deck and put the row on it
+     - the row over 30 samples
+     - moot with the comparator not adopted
+   * - 117
+     - Calibration aims at the switch's conductance centroid, 6 to 12 ps from the crossing that injection leaves
+       unmoved.
+     - a systematic share of the trim budget
+     - aim the strobe at the injection deck's zero-move crossing
+     - pulse_gen and injection benches at three corners
+     - open for any strobe
+   * - 118
+     - The comparator deck printed the end of its scan as a balance when the balance lay outside it.
+     - a check that cannot run passes
+     - print failed at either end of the scan
+     - the deck with a shortened scan
+     - moot with the comparator not adopted
+   * - 119
+     - The record cited a calibration document that no tree held, lacks rows 91 to 95 of the review of the plan
+       changes, and kept pending entries of the flop while the comparator was in the tree.
+     - the record claims what no run shows
+     - restate the record from the runs
+     - the record read against the tree
+     - fixed with the flop restored, except rows 91 to 95, which stay in the plan's review

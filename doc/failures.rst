@@ -472,18 +472,35 @@ Early/late flop offset
    under 2 ps.
 
 Calibration against a converter copy
-   The flop compared the s1 converter's output with a strobe sent through a copy of that converter, so the
-   calibration balanced the flop and not the injection. In the clean-clone CI run of 042eddc the injection alone
-   held the divider 47, 54 and 22 ps (tt, ss, ff) from the pump's rest at the calibrated code, and the two
-   converters of 14.5 to 25 ps sigma stood between the pulse and the ring. The flop is now a clocked comparator
-   on s1p and s1n themselves, and the strobe comes from the trimmed edge through inverters alone.
+   The flop compares the s1 converter's output with a strobe sent through a copy of that converter, so the
+   calibration balances the flop and not the injection. In the clean-clone CI run of 042eddc the injection alone
+   held the divider 47, 54 and 22 ps (tt, ss, ff) from the pump's rest at the calibrated code. This is still
+   the design in place, because the comparator tried in its stead (below) slowed the ring.
+
+Comparator on s1 slowing the ring
+   A clocked comparator (StrongARM latch with 8/0.5 um input devices) on s1p and s1n themselves, strobed from
+   the trimmed edge while the pulse is held off, with matched unclocked copies on s0, s2 and s3, was built and
+   run. Its input devices draw 30 fC a strobe and carry more gate charge while it evaluates, and the ring ran
+   2.3% slower with its strobe held high than low (740.9 against 758.7 MHz, ring_core's ring deck at tt, band 9
+   at 0.8 V, schematic, on a copy of fb15ea1). Strobed for about 44% of each cycle in fallback and idle while
+   injecting, it would step the ring by about 1% at every start of injection. Its idle copies alone also took the
+   top band at ss to 729.4 MHz against the 730 MHz of range_high (blocks bench's ring deck at ss on fb15ea1,
+   extracted). An always-biased preamplifier in front of the latch held the load steady (719.25 and
+   719.35 MHz with the strobe low and high) but slowed the ring by 5.2%. The comparator was not adopted, and
+   the flop stays until the ring has speed to spare at ss.
 
 Comparator biased by its own output latch
-   The first comparator had 0.3 um latch devices and a set-reset latch hung straight on its output nodes. The
-   latch resolved only after both integrating nodes had fallen, the race then moved to the output nodes, and the
-   set-reset latch's state loaded one of them more than the other. Rising and falling crossings balanced 36 ps
-   apart, with every decision in between repeating the last one. Equal inverters between the output nodes and a
-   NOR latch, and a faster regenerative pair, bring the two within 1 ps.
+   In that comparator's first cut the latch devices were 0.3 um long and a set-reset latch hung straight on its
+   output nodes. The latch resolved only after both integrating nodes had fallen, the race then moved to the
+   output nodes, and the set-reset latch's state loaded one of them more than the other. Rising and falling
+   crossings balanced 36 ps apart, with every decision in between repeating the last one. Equal inverters
+   between the output nodes and a NOR latch brought the two within 1 ps.
+
+Strobe against the centroid over corners
+   For that comparator the strobe must lead the switch's conductance centroid by the comparator's sampling
+   delay. A strobe delayed by inverters and a MOS load alone, set at tt to +0.3 ps, missed a 2 ps budget by
+   +8.4 ps at ss and -5.6 ps at ff, because the centroid carries the pulse width's RC. A res_high_po into a gate
+   capacitor in the strobe path, like the width's, gave +1.6, -0.1 and -0.6 ps.
 
 Pulse generator
 ---------------
@@ -498,16 +515,8 @@ Pulse width out of range at ss
    the width is now a res_high_po into a gate capacitor, which gives 191 to 235 ps over the corners.
 
 Strobe converter edge
-   A converter copy wired for a rising output left up to 83 ps of rise/fall skew in the calibration. The copy was
-   then wired like the data converter and followed by an inverter carrying retime_ff's d load, and has since
-   been removed with the comparator that samples s1 itself.
-
-Strobe against the centroid over corners
-   The strobe must lead the switch's conductance centroid by the comparator's sampling delay. The centroid
-   carries the pulse width's RC and the comparator's integration slows with its input common mode, so a strobe
-   delayed by inverters and a MOS load alone, set at tt to +0.3 ps, missed the 2 ps budget by +8.4 ps at ss
-   and -5.6 ps at ff. Larger latch devices in the comparator moved its delay without changing that spread. A
-   res_high_po into a gate capacitor in the strobe path, like the width's, gives +1.6, -0.1 and -0.6 ps.
+   A converter copy wired for a rising output left up to 83 ps of rise/fall skew in the calibration. The copy is
+   now wired like the data converter and followed by an inverter carrying retime_ff's d load.
 
 Control logic
 -------------
@@ -558,11 +567,20 @@ Logic outputs at zero in the loop decks
    pins hold the preloaded logic's levels until 1.5 ns, when the bench checks that the logic drives the same.
 
 Dead injection passing the short run
-   The short run was placed where injection alone rests at zero offset. With the pulse a trim step off the
-   crossing that placement left the free ring drifting by beta times that step an edge, in the same direction
-   as the pull, so a model run with the injection switched off moved 3.3 ps an edge against 3.8 ps with it and
-   passed the pump-off check. The short run now keeps the vctrl where the ring runs at the injected frequency,
-   and starts 40 ps from the rest measured there, so a dead injection moves by the placing error alone.
+   The first quick check of the pump-off moves took the model's dead trajectory at the vctrl that the working
+   injection's placement gives. With the pulse 31 ps off the crossing (the fitted model at tt) that vctrl left the
+   free ring drifting by beta times that distance an edge, in the same direction as the pull, so the dead run
+   moved 3.6 ps an edge against 3.8 ps with injection and passed. A dead switch is placed from its own placing
+   runs, which move by the ring's drift alone, and that placement cancels the drift: the check now builds both
+   trajectories through the bench's placement, and the dead one moves by 0.04 ps an edge and fails.
+
+Short run started at the injection's own rest
+   Started 40 ps from the injected rest at the placing vctrl, without the vctrl step that brings that rest to
+   zero, the short run's first edges showed the pull on any pulse position, but its window sat at the
+   injection's rest rather than where the pump holds the loop. At ss the window measured -73.2 dBc and 1.59 ps of
+   period jitter with the divider still 25 ps from settling and the pump's rest 58 ps away (loop bench through
+   signoff sim at ss on a5491cc, extracted), figures that the locked loop does not have. The placement at zero
+   offset was restored.
 
 Short run moving away at the calibrated trim
    With the short run judged at the trim that calibration reaches on the transistors (4 at tt, one above the

@@ -402,6 +402,20 @@ def delay(inputs, outputs, start=None, stop=None):
 
 # injection pull
 
+def injected_rest(offsets_s, beta):
+    """The offset at which injection alone holds the divider, from the offsets of a run with the pump off, and
+    the largest part of a move that the pulls toward it leave unexplained. Each pulse moves the offset by beta
+    times its distance from the rest, so the rest is the mean offset plus the mean move over beta."""
+    offsets = np.asarray(offsets_s, dtype=float)
+    if offsets.ndim != 1 or offsets.size < 2 or not np.isfinite(offsets).all():
+        raise MeasurementError("the rest needs at least two finite offsets")
+    if not (math.isfinite(beta) and beta > 0):
+        raise MeasurementError(f"the injection share is {beta}")
+    rest = float(np.mean(offsets[:-1]) + np.mean(np.diff(offsets)) / beta)
+    unexplained = np.diff(offsets) + beta * (offsets[:-1] - rest)
+    return rest, float(np.max(np.abs(unexplained)))
+
+
 @dataclass(frozen=True, eq=False)
 class Pull:
     expected_s: np.ndarray

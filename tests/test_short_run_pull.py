@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from figil.measure import MeasurementError, injection_pull
+from figil.measure import MeasurementError, injected_rest, injection_pull
 from model import analysis
 from model.fit import Fit
 
@@ -35,10 +35,13 @@ def constant(beta):
 @pytest.mark.parametrize("name", ["injected", "dead"])
 def test_cases_match_the_model(name):
     data = case(name)
-    band, trim, vctrl = generator.preset(FIT)
-    assert (data["band"], data["trim"], data["vctrl_v"]) == (band, trim, pytest.approx(vctrl, abs=1e-12))
-    offsets = analysis.short_run_offsets(FIT, data["n"], band, trim, vctrl, data["start_offset_s"], data["cycles"],
-                                         pump_off_edges=data["pump_off_edges"], injection=data["injection"])
+    band, trim = generator.codes(FIT)
+    assert (data["band"], data["trim"]) == (band, trim)
+    place = generator.placed(FIT, band, trim, data["injection"])
+    assert place["vctrl_v"] == pytest.approx(data["vctrl_v"], abs=1e-12)
+    offsets = analysis.short_run_offsets(FIT, data["n"], band, trim, data["vctrl_v"], data["start_offset_s"],
+                                         data["cycles"], pump_off_edges=data["pump_off_edges"],
+                                         injection=data["injection"])
     assert offsets == pytest.approx(data["offsets_s"], abs=1e-16)
 
 
@@ -51,11 +54,18 @@ def test_dead_injection_is_not_pulled():
     assert not judge(case("dead")).ok
 
 
-def test_dead_run_walks_with_the_ring():
+def test_dead_switch_is_placed_where_it_stays():
     data = case("dead")
+    # its placing run moves by the ring's own drift, and the placement cancels that drift
+    assert abs(np.mean(np.diff(data["placing_offsets_s"]))) > 0.1e-12
     moves = np.diff(data["offsets_s"][:data["pump_off_edges"] + 1])
-    assert abs(data["ring_drift_s"]) > 0.1e-12
-    assert moves == pytest.approx([data["ring_drift_s"]] * data["pump_off_edges"], abs=1e-15)
+    assert np.all(np.abs(moves) < 0.1e-12)
+
+
+def test_rest_of_an_exact_decay():
+    rest, unexplained = injected_rest(decay(-20e-12, 5e-12, 0.1), 0.1)
+    assert rest == pytest.approx(5e-12, abs=1e-18)
+    assert unexplained == pytest.approx(0.0, abs=1e-18)
 
 
 def test_default_run_keeps_the_pump_on():

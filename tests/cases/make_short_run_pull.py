@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Writes the model's short runs at tt with the pump held off for their first edges, with injection and without,
-as short_run_pull_injected.json and short_run_pull_dead.json for tests/test_short_run_pull.py."""
+"""Writes the model's short runs at tt, placed as the loop bench places its transistor short run and with the pump
+held off for their first edges, with injection and without, as short_run_pull_injected.json and
+short_run_pull_dead.json for tests/test_short_run_pull.py."""
 
 import json
 import sys
@@ -11,6 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from figil import measure  # noqa: E402
 from model import analysis  # noqa: E402
 from model.fit import Fit  # noqa: E402
 
@@ -19,72 +21,51 @@ FIT = FOLDER / "fit_tt.json"
 GENERATOR = "tests/cases/make_short_run_pull.py from fit_tt.json; run it again rather than edit"
 
 N = 7
-# the short run starts this far from the injected rest
-STEP_S = -40e-12
+F_OUT = 700e6
+START_OFFSET_S = -40e-12
 CYCLES = 10
 PUMP_OFF_EDGES = 3
-# the placing error a move may carry, from the open-loop placing runs
-DRIFT_S = 1e-12
-SETTLE_CYCLES = 400
+PLACING_CYCLES = 4
 
 
-def pump_off_rest_s(fit, band, trim, vctrl):
-    """The offset where the injected run settles with the pump off throughout, the last of SETTLE_CYCLES."""
-    offsets = analysis.short_run_offsets(fit, N, band, trim, vctrl, STEP_S, SETTLE_CYCLES,
-                                         pump_off_edges=SETTLE_CYCLES)
-    if abs(offsets[-1] - offsets[-2]) > 1e-16:
-        raise SystemExit(f"the pump-off run still moves by {(offsets[-1] - offsets[-2]) * 1e12:.2e} ps an edge")
-    return float(offsets[-1])
+def codes(fit):
+    return analysis.search_band(fit, N), analysis.calibrate(fit, N)
 
 
-def preset(fit):
-    """Band and code as calibration reaches them, and vctrl placed as the loop bench places its short run: where
-    the ring runs at N f_ref plus the aligned move, so that injection alone holds the crossing on the pulse."""
-    band = analysis.search_band(fit, N)
-    return band, analysis.calibrate(fit, N), analysis.injected_vctrl(fit, N, band)
-
-
-def ring_drift_s(fit, band, vctrl):
-    """N ring periods less one reference period, the move of every edge with neither pump nor injection."""
-    return N / fit.ring_hz(band, vctrl) - 1 / fit.f_ref_hz
-
-
-def write(name, data):
-    target = FOLDER / f"short_run_pull_{name}.json"
-    target.write_text(json.dumps(data, indent=1) + "\n")
-    moves = np.diff(data["offsets_s"][:PUMP_OFF_EDGES + 1]) * 1e12
-    print(f"{target.relative_to(ROOT)}: first moves {', '.join(f'{move:.4f}' for move in moves)} ps")
+def placed(fit, band, trim, injection):
+    """The loop bench's placement on the model: a run with the pump off from zero offset at the vctrl where the
+    ring runs at N f_ref plus the aligned move, the rest that its offsets give, and vctrl moved by the frequency
+    step that brings that rest to zero. A dead switch is placed from its own dead placing run."""
+    t_ref = 1 / fit.f_ref_hz
+    beta = fit.injection_share(0.0)
+    placing_vctrl = analysis.injected_vctrl(fit, N, band)
+    offsets = analysis.short_run_offsets(fit, N, band, trim, placing_vctrl, 0.0, PLACING_CYCLES,
+                                         pump_off_edges=PLACING_CYCLES, injection=injection)
+    rest, unexplained = measure.injected_rest(offsets, beta)
+    step_hz = beta * rest / t_ref * F_OUT
+    vctrl = analysis.vctrl_at_hz(fit, band, fit.ring_hz(band, placing_vctrl) + step_hz)
+    return {"placing_vctrl_v": placing_vctrl, "placing_offsets_s": [float(offset) for offset in offsets],
+            "placing_rest_s": rest, "vctrl_v": vctrl, "rest_s": rest - t_ref * step_hz / F_OUT / beta,
+            "drift_s": unexplained}
 
 
 def main():
     fit = Fit.from_json(FIT)
-    band, trim, vctrl = preset(fit)
+    band, trim = codes(fit)
     if trim is None:
         raise SystemExit(f"calibration does not balance at N = {N}")
-    rest = pump_off_rest_s(fit, band, trim, vctrl)
-    drift = ring_drift_s(fit, band, vctrl)
-
-    start = rest + STEP_S
-    common = {"fit": FIT.name, "n": N, "band": band, "trim": trim, "vctrl_v": vctrl, "start_offset_s": start,
-              "cycles": CYCLES, "pump_off_edges": PUMP_OFF_EDGES,
-              "beta_at_start": fit.injection_share(STEP_S), "rest_s": rest,
-              "rest_from": f"the last of {SETTLE_CYCLES} offsets of the injected run with the pump off throughout",
-              "drift_s": DRIFT_S, "ring_drift_s": drift}
-
-    # The dead run walks by N / f_ring - T_ref an edge, the aligned move that the pulses cancel at the rest.
-    runs = {}
     for name, injection in (("injected", True), ("dead", False)):
-        offsets = analysis.short_run_offsets(fit, N, band, trim, vctrl, start, CYCLES,
+        place = placed(fit, band, trim, injection)
+        offsets = analysis.short_run_offsets(fit, N, band, trim, place["vctrl_v"], START_OFFSET_S, CYCLES,
                                              pump_off_edges=PUMP_OFF_EDGES, injection=injection)
-        runs[name] = {"generator": f"generated by {GENERATOR}", "injection": injection,
-                      "offsets_s": [float(offset) for offset in offsets]} | common
-
-    dead_moves = np.diff(runs["dead"]["offsets_s"][:PUMP_OFF_EDGES + 1])
-    if drift == 0 or np.abs(dead_moves - drift).max() > 1e-15:
-        raise SystemExit(f"the dead run moves by {dead_moves * 1e12} ps, not the ring's {drift * 1e12:.4f} ps an edge")
-
-    for name, data in runs.items():
-        write(name, data)
+        data = {"generator": f"generated by {GENERATOR}", "fit": FIT.name, "n": N, "band": band, "trim": trim,
+                "injection": injection, "start_offset_s": START_OFFSET_S, "cycles": CYCLES,
+                "pump_off_edges": PUMP_OFF_EDGES} | place | {"offsets_s": [float(offset) for offset in offsets]}
+        target = FOLDER / f"short_run_pull_{name}.json"
+        target.write_text(json.dumps(data, indent=1) + "\n")
+        moves = np.diff(offsets[:PUMP_OFF_EDGES + 1]) * 1e12
+        print(f"{target.relative_to(ROOT)}: rest {data['rest_s'] * 1e12:.3f} ps, first moves "
+              f"{', '.join(f'{move:.4f}' for move in moves)} ps")
 
 
 if __name__ == "__main__":

@@ -5,19 +5,17 @@ multiplies a 100 MHz reference by 5, 6 or 7 and hands the PHY four CMOS phases a
 with a lock flag and a mode flag. A four-stage differential ring with PMOS triode loads runs at N times the
 reference. Once a reference cycle a short pulse turns on an lvt NMOS switch across the outputs of ring stage s1,
 which is meant to pull that stage's crossing to the pulse and so remove most of the ring's accumulated phase
-error. The pulse's delay is trimmed so that it lands on that crossing: a clocked comparator on s1p and s1n,
-strobed from the pulse's own trimmed edge while the pulse is held off, tells the logic whether the crossing
-comes early or late (`doc/calibration.rst`). A charge-pump loop holds the ring's free-running frequency at N times the reference. On loss of lock the
+error. A charge-pump loop holds the ring's free-running frequency at N times the reference. On loss of lock the
 same loop runs as a plain charge-pump PLL with injection off and the pump current at three times its injection-mode
 value.
 
 ```
  ref_in --> ref_buffer --> pulse_gen ---------- inj ---------> ring_core (s0..s3) --> cml2cmos x8
-                            |  |  \ strobe                        ^ vbn vbp  |       |  |  |  |
-                            |  |   v                              |          |       |  |  |  +-> dummies (s3)
-                            |  |  retime_ff <-- s1p, s1n ---------|----------+       |  |  +----> out_buffer x4 --> clk0..clk270
-                            |  |     | late                       |                  |           (s0, s2)
-                            |  |     v                       replica_bias <-- vctrl  v
+                            |  |  \ strobe                        ^ vbn vbp         |  |  |  |
+                            |  |   v                              |                 |  |  |  +-> dummies (s3)
+                            |  |  retime_ff <-- d ----------------|-----------------+  |  +----> out_buffer x4 --> clk0..clk270
+                            |  |     | late                       |                    |           (s0, s2)
+                            |  |     v                       replica_bias <-- vctrl    v
                             |  +-- ref_pfd --> pfd <-- fb -- divider (5/6/7) <-- s1 converter
                             |                   | up dn agree          ^ n_sel
                             v                   v
@@ -131,14 +129,16 @@ with a testbench force that it releases at a reference edge. The bench then runs
    injects, and falls back after the 2.5 ns jump 1.1 us after injection starts.
 4. The short run, every block on transistors at 200 points a cycle, with the logic preloaded injecting at the
    calibrated code from the fifth reference edge, after the ring's start-up has settled. Two injected open-loop
-   runs at the secant's vctrl read where the pulses alone hold the divider (the injection's rest) and give the
-   reference's shift, and the short run keeps that vctrl and starts 40 ps from that rest. The pump is held off
-   over its first three edges, and each of those moves must lie between 0.5 and 1.5 times the fitted beta's pull
-   toward the rest, widened by what the placing runs' pull left unexplained (`pull_ok`). The run checks the
-   count and the sign of the correction, compares the divider's offset with the model started from the same
-   preset in picoseconds, measures spur, period jitter and power over six cycles, and follows the fallback after
-   the jump. `pulse_offset_ps` is the injection's rest less the pump's rest at the calibrated code, the distance
-   of the calibrated pulse from the ring's crossing as the divider sees it.
+   runs before it read where the pulses alone hold the divider (the injection's rest) and move vctrl by the
+   frequency step that brings that rest to zero, where the pump at rest holds the loop; they also give the
+   reference's shift. The pump is held off over the run's first three edges, and each of those moves must lie
+   between 0.5 and 1.5 times the fitted beta's pull toward the rest at the run's own vctrl, widened by what the
+   placing runs' pulls left unexplained (`pull_ok`). A dead switch fails it, since its placing runs then move by
+   the ring's drift alone and the placement cancels that drift. The run checks the count and the sign of the
+   correction, compares the divider's offset with the model started from the same preset in picoseconds,
+   measures spur, period jitter and power over six cycles, and follows the fallback after the jump.
+   `pulse_offset_ps` is the injection's rest less the pump's rest at the calibrated code, the distance of the
+   calibrated pulse from the ring's crossing as the divider sees it.
 
 Every open-loop run that places a run with the logic carries the same preloaded logic with the pump off, because
 the divider's first count after the operating point ends alike only in decks that step alike and hold the same
