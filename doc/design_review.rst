@@ -934,27 +934,29 @@ every loop figure of the README again. The last column gives the state at the co
      - the injection lands at the wrong place
      - a clocked comparator on s1p and s1n, fired by the pulse's own trimmed edge
      - ``pulse_offset_ps`` in the loop bench within half a trim step
-     - open
+     - open: the comparator tried for it slowed the ring (review of the comparator on s1); the offset is -46.6,
+       -58.4 and -21.4 ps at tt, ss and ff on e8fc631
    * - 77
      - Strobe and data pass through separate converters of 14.5 to 25 ps sigma, so under mismatch calibration
        could miss by 60 to 94 ps at 3 sigma, which no run has simulated.
      - spur and period jitter over mismatch unknown
      - the comparator of 76 with an input pair of at least 4 um2
      - mismatch run of the calibration path, 30 samples at tt
-     - open
+     - open, with 76
    * - 78
      - The short run passes with the injection dead: the model with injection off moves toward zero from the
        same offsets and shrinks in ten cycles.
      - lock on transistors does not show the injection
      - pump off for the short run's first three edges, each move checked against beta
      - a quick check on the model's dead-injection trajectory (pending ``lock_without_injection``)
-     - open
+     - fixed: the pump is off over three edges and ``pull_ok`` is in ``locked``; worst ratios 1.27, 1.43 and
+       1.40 at tt, ss and ff on e8fc631, and the dead case fails its quick check
    * - 79
      - step_agreement misses because the two sides rest far apart, not because their dynamics differ.
      - a model row missed for a calibration cause
      - centre the pulse and measure each static term where it acts
      - step_error_pct with both rests at three corners
-     - open
+     - open: both sides' rests are printed beside ``step_error_pct``
    * - 80
      - At ss vhold sits 0.22 of a count above the bottom of the fine range. At N = 5 band 8 counts 64.7, is kept
        on a read of 64 and cannot run at 500 MHz, so a second search follows and lock takes 21.1 us.
@@ -1001,7 +1003,8 @@ every loop figure of the README again. The last column gives the state at the co
      - CI can miss its limit on a slow machine
      - one calibration run, shared placement runs, fit decks of about 60 processor seconds
      - the loop bench's processor seconds a run in the README
-     - open
+     - open: placement beside calibration and settling from its end, with the loop bench still at 2855 to
+       3068 processor s a corner on e8fc631
    * - 86
      - With ``calibrated`` or ``band_valid`` left out of reset the reset test reported no unknown, because Icarus
        takes the else branch of ``if (x)``.
@@ -1204,8 +1207,9 @@ One reviewer read the specification, the plan, the third review and the change t
 s1p and s1n in place of the early/late flop, strobed pulse_gen from its trimmed edge while the pulse is held off,
 and gave the short run its pump-off pull check and its placement at the injected rest. The review was by
 reading and arithmetic, and 108 was then measured on ring_core's ring deck. The comparator slowed the ring while
-it evaluated, so it was taken out again and the flop restored. The loop bench's pull check, placement and
-figures were kept. The last column gives the state at the commit that carries this table.
+it evaluated, so it was taken out again and the flop restored. The loop bench's pull check and figures were kept,
+and its placement went back to the rest at zero (doc/failures.rst, Short run started at the injection's own
+rest). The last column gives the state at the commit that carries this table.
 
 .. list-table::
    :header-rows: 1
@@ -1245,7 +1249,8 @@ figures were kept. The last column gives the state at the commit that carries th
      - judge a difference of moves that the ring's drift cannot supply, or take beta and the rest from placing
        runs on both sides of the rest
      - dead trajectories through the placing arithmetic at 0 to 450 ppm
-     - open; the secant has landed 4 to 55 ppm from its target
+     - fixed: with the rest moved to zero by vctrl a dead switch's placing drift is cancelled whatever it is, and
+       the quick check builds both cases through that placement (the dead one moves 0.04 ps an edge and fails)
    * - 111
      - The comparator deck times its readings against a pin lag measured before the first strobe, and drives the
        pins from 800 ohm into 40 fF, so the balance it prints is early by 10 to 18 ps against the loop's node.
@@ -1275,7 +1280,7 @@ figures were kept. The last column gives the state at the commit that carries th
      - lock_corners can fail through the placement
      - start at the lower of the rest and zero, less 40 ps
      - the loop bench's start_offset_ps at three corners
-     - fixed
+     - moot: the short run is placed with its rest at zero again and starts at -40 ps
    * - 115
      - step_error_pct divided the model's largest miss by the absolute first offset, which is no longer the step
        once the run starts from the injected rest.
