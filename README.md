@@ -40,8 +40,8 @@ the schematic's. Every bench of both configurations simulates that merged extrac
 
 ## Results
 
-Every figure below comes from signoff's own corners. "CI run" means the clean-clone `.ci/run` on commit 746a7f3
-(see Sign-off), which gave every loop and ring figure of the run on dc12fc1 again. Extracted figures simulate the merged extraction of the drawn ring with every other block as its
+Every figure below comes from signoff's own corners. "CI run" means the clean-clone `.ci/run` on commit d5a58c2
+(see Sign-off), which gave every ring, block, logic and flow figure of the run on 746a7f3 again. Extracted figures simulate the merged extraction of the drawn ring with every other block as its
 schematic, and model figures come from the loop model fitted to those block benches at the same corner. Beside
 them, the schematic figures of the clean-clone CI run of 57b2f9f show what the drawing changed.
 
@@ -61,15 +61,18 @@ them, the schematic figures of the clean-clone CI run of 57b2f9f show what the d
 | trim that calibration reaches on the transistors, model's trim | | 4, 3 | 5, 4 | 4, 1 | loop bench, fallback-locked transistor run, extracted, CI run |
 | late fraction at that trim, one code below, one code above | | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | loop bench, extracted, CI run |
 | settling run: locked, drift over 20 cycles, lock flag, fallback after the jump | 1, 5 ps | 1, 0.01 ps, 1, 1 | 1, 0.29 ps, 1, 1 | 1, 0.0005 ps, 1, 1 | loop bench, stand-in oscillator, figil_ctrl, CI run |
-| short run: offset at the first edge and at the window, the model's at the window | toward zero | -42.7, -2.8, +5.3 ps | -43.6, -7.8, +10.9 ps | -35.2, +2.9, +0.1 ps | loop bench, extracted, figil_ctrl, CI run |
-| injection's rest at the placing vctrl | | -45.1 ps | -52.3 ps | -20.3 ps | loop bench, two injected open-loop runs, extracted, CI run |
-| step response, model against transistors | 20% | 21.1, not met | 42.8, not met | 8.1 | loop bench, extracted, CI run |
+| short run: offset at the first edge and at the window, the model's at the window | toward zero | -42.7, -6.3, +2.9 ps | -43.6, -10.7, +7.3 ps | -35.3, +0.5, -0.9 ps | loop bench, extracted, figil_ctrl, CI run |
+| short run, pump off over three edges: worst ratio of a move to the fitted pull | 0.5 to 1.5 | 1.27 | 1.43 | 1.40 | loop bench, extracted, CI run |
+| injection's rest at the placing vctrl, pump's rest at the calibrated code | | -45.1, +1.5 ps | -52.3, +6.0 ps | -20.3, +1.1 ps | loop bench, injected open-loop runs and the calibration run, extracted, CI run |
+| pulse offset: the injection's rest less the pump's | half a trim step | -46.6 ps (-2.3 steps) | -58.4 ps (-1.8) | -21.4 ps (-1.5) | the same |
+| the model's fallback rest | | -11.9 ps | -5.0 ps | -17.9 ps | loop bench, model fitted at the corner, CI run |
+| step response, model against transistors, pump off over three edges in both | 20% | 26.3, not met | 41.1, not met | 12.9 | loop bench, extracted, CI run |
 | loop locked (lock_typical at tt, lock_corners) | 1 | 1 | 1 | 1 | loop bench, extracted, CI run |
-| short run: spur | -32 dBc | -49.8 (schematic -47.2) | -54.7 (-51.2) | -49.5 (-45.0) | loop bench, extracted, CI run; schematic, run of 57b2f9f |
-| short run: period jitter | 20 ps | 4.70 (schematic 6.18) | 2.97 (4.18) | 4.67 (7.84) | the same |
+| short run: spur | -32 dBc | -50.5 (schematic -47.2) | -55.4 (-51.2) | -50.4 (-45.0) | loop bench, extracted, CI run; schematic, run of 57b2f9f |
+| short run: period jitter | 20 ps | 4.46 (schematic 6.18) | 2.78 (4.18) | 4.22 (7.84) | the same |
 | short run: narrowest pulse over the jump | 70% | 97.6 (schematic 97.4) | 96.4 (96.2) | 97.4 (97.3) | the same |
 | short run: power with 0.5 mW for the logic | 10 mW (tt) | 8.80 mW (schematic 8.48) | 8.11 mW | 10.28 mW | loop bench, extracted, CI run |
-| loop bench processor time a corner | | 2764 s | 2557 s | 3410 s | loop bench's processor_s, CI run (2115, 1940 and 2487 s on dc12fc1) |
+| loop bench processor time a corner | | 3469 s | 3123 s | 3449 s | loop bench's processor_s, CI run (2764, 2557 and 3410 s on 746a7f3) |
 | logic bench: failed cases, unknown outputs and registers after reset, gated against ungated outputs | 0 | 0 of 56, 0, 0, 0 | | | logic bench, figil_ctrl against the model plant, CI run |
 | logic through the stock flow: routing and antenna violations | 0 | 0 | | | flow bench, routed netlist, CI run |
 | logic: worst setup slack, slow and fast corner, 5% derate | 0 ns | 0.150, 2.213 ns | | | flow bench, routed netlist with extracted parasitics, CI run |
@@ -81,8 +84,14 @@ Spur, period jitter, power and the narrowest pulse are judged at the trim that c
 transistors, and are met at every corner on the extracted ring, where spur and period jitter come out lower than
 on the schematic; the cause was not studied. figil_ctrl raises the
 lock flag in the settling and short runs at every corner and falls back after the 2.5 ns jump, and the short run
-corrects toward zero from its first edge, so the loop is locked at every corner. The model predicts that trim
-within one code at tt and ss and misses it by three at ff. Band search keeps a band only when its count reads
+corrects toward zero from its first edge, so the loop is locked at every corner. With the pump off over its first
+three edges each move lies within 0.5 to 1.5 times the fitted pull, so the injection itself pulls the transistor
+ring. The calibrated pulse still sits 1.5 to 2.3 trim steps early of the ring's crossing, because the early/late
+flop compares the s1 converter's output with a strobe through a converter copy. A clocked comparator on s1 itself
+was built and taken out again, since it slowed the ring while it evaluated (`doc/failures.rst`, Comparator on s1
+slowing the ring; `budget:pulse_offset`). The model, with the pump held off over the same three
+edges, misses the step response by up to 41%, and its fallback rest lies 11 to 19 ps from the transistors'. It
+predicts the calibrated trim within one code at tt and ss and misses it by three at ff. Band search keeps a band only when its count reads
 below the target, so the kept band always reaches the target from vhold and lock comes after one search at every
 N and corner. The whole transistor loop of `doc/loop_whole.rst` ran on the schematic ring.
 
@@ -91,7 +100,7 @@ negative slack at the slow and fast corners with a 5% derate. Two clock gates ke
 lock, and its power in lock with injection is judged at tt from the routed netlist's simulated activity, against
 the 0.5 mW that the loop's power row adds for the logic (`doc/logic.rst`, Implementation).
 
-The quick checks of `make test` in the CI run gave 244 passed and 5 listed misses (xfail).
+The quick checks of `make test` in the CI run gave 300 passed and 5 listed misses (xfail).
 
 `doc/plots/tuning_curves.png` shows every band's frequency against vctrl at tt and `doc/plots/lock_transient.png`
 the settling runs at tt, ss and ff, both from the clean-clone CI run of bdf158b (schematic, before figil_ctrl was
@@ -181,35 +190,33 @@ which CI prints.
 `signoff/` at once, then prints that list and its wall time. Its processor time is measured from outside, as
 `/usr/bin/time -v bash .ci/run`.
 
-A second clean-clone `.ci/run`, on 14cbf02 after the runner's wall-clock kills were dropped, ended with exit 0 in
-52.2 minutes and 214.9 processor minutes (12752 s user, 143 s system), with the same verdicts and loop figures,
-the loop bench at 2752, 2559 and 3514 processor s at tt, ss and ff and its ff corner at 46.3 minutes of wall time,
-and 287 tests passed with 5 listed misses.
+The clean-clone `.ci/run` on d5a58c2 (8 cores, empty HOME, `../shared` beside the clone, nothing else running)
+ended with exit 0 in 50.1 minutes of wall time and 232.5 processor minutes (`/usr/bin/time -v`: 13811 s user and
+142 s system). figil ended SIGNOFF OPEN (18 of 24 spec items met, lock PASS, all three faults caught), ring_core
+SIGNOFF PASS, and the tests gave 300 passed and 5 listed misses. The loop bench's corners took 38.0 (tt), 34.2
+(ss) and 44.5 (ff) minutes of wall time. Each bench's processor time in that run, beside the run of 746a7f3
+(51.3 minutes, 216.3 processor minutes):
 
-The clean-clone `.ci/run` on 746a7f3 (8 cores, empty HOME, `../shared` beside the clone, nothing else running)
-ended with exit 0 in 51.3 minutes of wall time and 216.3 processor minutes (`/usr/bin/time -v`: 12839 s user and
-139 s system). figil ended SIGNOFF OPEN (18 of 24 spec items met, lock PASS, all three faults caught), ring_core
-SIGNOFF PASS, and the tests gave 284 passed and 5 listed misses. The loop bench's longest corner, ff, took 45.1
-minutes of wall time (tt 35.4, ss 33.0). Each bench's processor time in that run, beside the run of dc12fc1
-(36.7 minutes, 159.4 processor minutes):
-
-| bench | tt | ss | ff | processor minutes (dc12fc1) |
+| bench | tt | ss | ff | processor minutes (746a7f3) |
 |---|---|---|---|---|
-| loop (fit, gates, five open-loop runs, calibration, settling and short runs) | 2764 s | 2557 s | 3410 s | 145.5 (109.0) |
-| of which the calibration run | 397 s | 410 s | 829 s (a second sweep) | 27.3 (20.4) |
-| of which the settling run (148 cycles, figil_ctrl in the deck) | 636 s | 597 s | 700 s | 32.2 (23.9) |
-| blocks (fit and the logic's lock time) | 356 s | 333 s | 392 s | 18.0 (13.2) |
-| ring | 77 s | 71 s | 92 s | 4.0 (4.0) |
-| flow (stock OpenROAD flow and the power step) | 298 s | | | 5.0 (not built) |
+| loop (fit, gates, six or seven open-loop runs, calibration, settling and short runs) | 3469 s | 3123 s | 3449 s | 167.4 (145.5) |
+| of which the fit's block decks | 331 s | 302 s | 364 s | 16.6 |
+| of which the two free-running runs (ngspice's transient time) | 231 s | 274 s | 245 s | 12.5 |
+| of which the injected placing runs at the model's code and at the calibrated code (transient time) | 369 and 344 s | 342 and 331 s | failed at its operating point, and 374 s | 29.4 |
+| of which the calibration run | 439 s | 459 s | 857 s (a second sweep) | 29.3 (27.3) |
+| of which the settling run (148 cycles, figil_ctrl in the deck) | 738 s | 678 s | 718 s | 35.6 (32.2) |
+| of which the short run | 567 s | 565 s | 456 s | 26.5 |
+| blocks (fit and the logic's lock time) | 316 s | 291 s | 348 s | 15.9 (18.0) |
+| ring | 86 s | 76 s | 105 s | 4.5 (4.0) |
+| flow (stock OpenROAD flow and the power step) | 269 s | | | 4.5 (5.0) |
 
-The runs of dc12fc1 and 746a7f3 give the same figures, and the decks that this change leaves alone took longer
-too: the fit's block decks 320 to 373 s a corner against 258 to 335 s outside CI on 042eddc, while the ring bench
-took what it did. The tt settling deck of this run, rerun alone on the same machine with figil_ctrl as it was
-before its clock gates, took 592 processor seconds against 575 s with them, and 466 s in the run of dc12fc1, so
-the change costs no time and the machine ran slower. Machines of this kind, and one machine under CI's load,
-differ by up to three times in speed.
-The whole run is over the 150 processor minutes and the loop's longest corner over the 20 minutes of wall time
-that CI's limit asks for (`budget:ci_processor`); the loop bench's cut is the next work.
+The calibrated code differs from the model's at every corner, so the placement beside calibration shortened
+the loop's critical path but added two runs a corner. At ff the placement at the model's code failed at its
+operating point, and the bench, which reads that placement only where the codes agree, went on. The whole run is over the 150
+processor minutes and the loop's longest corner over the 20 minutes of wall time that CI's limit asks for
+(`budget:ci_processor`). The runs on 14cbf02 (52.2 minutes, 214.9 processor minutes) and 746a7f3 gave the same
+figures as each other, and machines of this kind, and one machine under CI's load, differ by up to three times
+in speed.
 
 ## Layout of the repository
 
