@@ -683,8 +683,6 @@ def preset_in_lock(corner, fit, trim, free, gates, netlist_text, folder):
     offsets, rest, unexplained = injection_rest(fb, first_pfd + aligned + pfd_delay, 4, beta)
     step_hz = beta * rest / T_REF * F_OUT
     vctrl.append(vctrl[2] + step_hz / slope)
-    # the rest at the short run's vctrl: the ring's drift an edge moves it by that drift over beta
-    short_rest = rest - T_REF * step_hz / F_OUT / beta
     fb = np.asarray(fb)
     moved = np.where(fb > VCTRL_MOVE, VCTRL_MOVE + (fb - VCTRL_MOVE) * (1 - step_hz / hz[2]), fb)
     preset = Preset(fit.band, trim, vctrl[3], vctrl_before_move=vctrl[2])
@@ -697,7 +695,6 @@ def preset_in_lock(corner, fit, trim, free, gates, netlist_text, folder):
                            "aligned_move_ps": float(np.mean(np.diff(offsets))) * 1e12,
                            "injection_rest_ps": rest * 1e12, "beta": beta,
                            "placing_drift_ps": unexplained * 1e12,
-                           "short_rest_ps": short_rest * 1e12,
                            "vctrl_fitted": vctrl[0], "vctrl_secant": vctrl[1], "vctrl_free": vctrl[2],
                            "vctrl_lock": vctrl[3], "open_cpu_s": spent,
                            "free_hz_at_preset": hz[1] + slope * (vctrl[3] - vctrl[1])}
@@ -803,7 +800,7 @@ def whole_figures(path, vdd, plan, at, end):
     return found
 
 
-def short_figures(path, vdd, plan, at, end, fit, trim, free_hz, rest_s, drift_s):
+def short_figures(path, vdd, plan, at, end, fit, trim, free_hz, drift_s):
     """The short transistor run: the right count, a correction of the right sign, the injection's pull with the
     pump off, and the step against the model.
 
@@ -811,7 +808,7 @@ def short_figures(path, vdd, plan, at, end, fit, trim, free_hz, rest_s, drift_s)
     between divider edges. The correction has the right sign when the first move of the divider's offset is
     toward zero and the offset at the window's start is smaller than at the first edge. Over the first
     PUMP_OFF_EDGES edges the pump is off, and each move must lie within half to one and a half times the fitted
-    beta's pull toward the injected rest at the run's own vctrl (rest_s), widened by the placing runs' drift."""
+    beta's pull toward zero, where the placement moved the injected rest, widened by the placing runs' drift."""
     waves = all_waves(path)
     reference = rising(waves, "ref_pfd", vdd)
     steps = measure.reference_window(reference, stop=at[plan.jump], cycles=plan.jump - plan.first_edge - 1)
@@ -834,15 +831,14 @@ def short_figures(path, vdd, plan, at, end, fit, trim, free_hz, rest_s, drift_s)
     else:
         decay = offsets[: len(offsets) - plan.window]
         found["sign_ok"] = float(abs(decay[-1]) < abs(decay[0]) and np.sign(decay[1] - decay[0]) == -np.sign(decay[0]))
-        pull = measure.injection_pull(decay, fit.fit.injection_share, rest_s, drift_s, PUMP_OFF_EDGES)
+        pull = measure.injection_pull(decay, fit.fit.injection_share, 0.0, drift_s, PUMP_OFF_EDGES)
         found["pull_ok"] = float(pull.ok)
         found["pull_worst_ratio"] = pull.worst_ratio
         for k in range(PUMP_OFF_EDGES):
             found[f"pull_move_ps_{k}"] = float(pull.measured_s[k] * 1e12)
             found[f"pull_expected_ps_{k}"] = float(pull.expected_s[k] * 1e12)
         model = fit.short_offsets(trim, free_hz, float(decay[0]), len(decay))
-        # the step is the start's distance from the injected rest at the run's vctrl
-        found["step_error_pct"] = float(100 * np.max(np.abs(decay - model)) / abs(decay[0] - rest_s))
+        found["step_error_pct"] = float(100 * np.max(np.abs(decay - model)) / abs(decay[0]))
         found["start_offset_ps"] = float(decay[0] * 1e12)
         found["window_offset_ps"] = float(decay[-1] * 1e12)
         found["model_window_offset_ps"] = float(model[-1] * 1e12)
@@ -893,7 +889,7 @@ def short_run(corner, fit, trim, placed, gates, netlist_text, folder):
                                 logic=logic)
     free_hz = figures["free_hz_at_preset"]
     short = short_figures(folder / "short" / "waves.txt", corner.vdd, SHORT, at, end, fit, trim, free_hz,
-                          figures["short_rest_ps"] * 1e-12, figures["placing_drift_ps"] * 1e-12)
+                          figures["placing_drift_ps"] * 1e-12)
     short |= logic_figures(folder / "short" / "waves.txt", corner.vdd, at, SHORT, end)
     renamed = {"locked": "short_locked", "freq_error_ppm": "short_freq_error_ppm", "drift_ps": "short_drift_ps",
                "offset_ps": "short_offset_ps"}
@@ -936,8 +932,7 @@ def run_pair(corner, fit, netlist_text, folder):
 
     # the pulse against the crossing, and each side's rests
     figures["rest_fallback_ps"] = figures.get(f"calibration_offset_ps_c{trim:02d}", float("nan"))
-    figures["rest_injection_ps"] = figures["injection_rest_ps"]
-    figures["pulse_offset_ps"] = figures["rest_injection_ps"] - figures["rest_fallback_ps"]
+    figures["pulse_offset_ps"] = figures["injection_rest_ps"] - figures["rest_fallback_ps"]
     figures["pulse_offset_steps"] = figures["pulse_offset_ps"] / (fit.fit.trim_step_s * 1e12)
     figures["model_rest_fallback_ps"] = analysis.fallback_rest_s(fit.fit, N, fit.band) * 1e12
     figures["model_rest_injection_ps"] = analysis.injection_rest_s(fit.fit, fit.band, trim) * 1e12

@@ -430,9 +430,8 @@ def injection_pull(offsets_s, beta_at, rest_s, drift_s, edges=3):
     that injection alone gives.
 
     offsets_s holds the divider's offset at each reference edge, and move k is offsets_s[k + 1] - offsets_s[k].
-    Its expected value is -beta(e) e with e = offsets_s[k] - rest_s. beta_at(e) is the injection share of a
-    crossing late by e against the pulse, as Fit.injection_share gives it; at the pump-off rest the crossing
-    sits on the pulse, to within the aligned move, so e is counted from the rest and not from the reference.
+    Its expected value is -beta(e) e with e = offsets_s[k] - rest_s, and beta_at(e) is the injection share at
+    that distance, as Fit.injection_share gives it.
 
     ok holds when each of the first `edges` moves has the sign of its expected move and lies between 0.5 and
     1.5 times it, widened by |drift_s| on both sides for the placing error. worst_ratio is the

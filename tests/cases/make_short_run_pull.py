@@ -45,7 +45,7 @@ def placed(fit, band, trim, injection):
     step_hz = beta * rest / t_ref * F_OUT
     vctrl = analysis.vctrl_at_hz(fit, band, fit.ring_hz(band, placing_vctrl) + step_hz)
     return {"placing_vctrl_v": placing_vctrl, "placing_offsets_s": [float(offset) for offset in offsets],
-            "placing_rest_s": rest, "vctrl_v": vctrl, "rest_s": rest - t_ref * step_hz / F_OUT / beta,
+            "placing_rest_s": rest, "vctrl_v": vctrl, "rest_s": 0.0,
             "drift_s": unexplained}
 
 
