@@ -935,7 +935,7 @@ every loop figure of the README again. The last column gives the state at the co
      - a clocked comparator on s1p and s1n, fired by the pulse's own trimmed edge
      - ``pulse_offset_ps`` in the loop bench within half a trim step
      - open: the comparator tried for it slowed the ring (review of the comparator on s1); the offset is -46.6,
-       -58.4 and -21.4 ps at tt, ss and ff in the clean-clone CI run of d5a58c2
+       -58.4 and -21.4 ps at tt, ss and ff in the clean-clone CI run of 1ae6d0c
    * - 77
      - Strobe and data pass through separate converters of 14.5 to 25 ps sigma, so under mismatch calibration
        could miss by 60 to 94 ps at 3 sigma, which no run has simulated.
@@ -950,7 +950,7 @@ every loop figure of the README again. The last column gives the state at the co
      - pump off for the short run's first three edges, each move checked against beta
      - a quick check on the model's dead-injection trajectory (pending ``lock_without_injection``)
      - fixed: the pump is off over three edges and ``pull_ok`` is in ``locked``; worst ratios 1.27, 1.43 and
-       1.40 at tt, ss and ff in the clean-clone CI run of d5a58c2, and the dead case fails its quick check
+       1.40 at tt, ss and ff in the clean-clone CI run of 1ae6d0c, and the dead case fails its quick check
    * - 79
      - step_agreement misses because the two sides rest far apart, not because their dynamics differ.
      - a model row missed for a calibration cause
@@ -1003,8 +1003,8 @@ every loop figure of the README again. The last column gives the state at the co
      - CI can miss its limit on a slow machine
      - one calibration run, shared placement runs, fit decks of about 60 processor seconds
      - the loop bench's processor seconds a run in the README
-     - open: placement beside calibration and settling from its end, with the loop bench at 3123 to 3469
-       processor s a corner and 44.5 minutes at ff in the clean-clone CI run of d5a58c2
+     - open: placement beside calibration and settling from its end, with the loop bench at 2804 to 3443
+       processor s a corner and 45.3 minutes at ff in the clean-clone CI run of 1ae6d0c
    * - 86
      - With ``calibrated`` or ``band_valid`` left out of reset the reset test reported no unknown, because Icarus
        takes the else branch of ``if (x)``.
@@ -1287,7 +1287,7 @@ rest). The last column gives the state at the commit that carries this table.
      - a model row judged by where the rest lies
      - divide by the step from the rest
      - the loop bench at three corners
-     - fixed
+     - moot: the rest is moved to zero again, so the first offset is the step
    * - 116
      - The comparator's mismatch row judged half the rise-fall difference, which leaves out the spread of its
        sampling delay and of pulse_gen's strobe path.

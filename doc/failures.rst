@@ -494,13 +494,15 @@ Comparator biased by its own output latch
    output nodes. The latch resolved only after both integrating nodes had fallen, the race then moved to the
    output nodes, and the set-reset latch's state loaded one of them more than the other. Rising and falling
    crossings balanced 36 ps apart, with every decision in between repeating the last one. Equal inverters
-   between the output nodes and a NOR latch brought the two within 1 ps.
+   between the output nodes and a NOR latch brought the two within 1 ps (retime_ff bench through signoff sim at
+   tt on the trees before and at cc5faf3, schematic).
 
 Strobe against the centroid over corners
    For that comparator the strobe must lead the switch's conductance centroid by the comparator's sampling
    delay. A strobe delayed by inverters and a MOS load alone, set at tt to +0.3 ps, missed a 2 ps budget by
    +8.4 ps at ss and -5.6 ps at ff, because the centroid carries the pulse width's RC. A res_high_po into a gate
-   capacitor in the strobe path, like the width's, gave +1.6, -0.1 and -0.6 ps.
+   capacitor in the strobe path, like the width's, gave +1.6, -0.1 and -0.6 ps (pulse_gen and retime_ff benches
+   through signoff sim at each corner on cc5faf3 and fb15ea1, schematic).
 
 Pulse generator
 ---------------
@@ -572,7 +574,8 @@ Dead injection passing the short run
    free ring drifting by beta times that distance an edge, in the same direction as the pull, so the dead run
    moved 3.6 ps an edge against 3.8 ps with injection and passed. A dead switch is placed from its own placing
    runs, which move by the ring's drift alone, and that placement cancels the drift: the check now builds both
-   trajectories through the bench's placement, and the dead one moves by 0.04 ps an edge and fails.
+   trajectories through the bench's placement, and the dead one moves by 0.04 ps an edge and fails
+   (tests/cases/make_short_run_pull.py on fit_tt.json, model).
 
 Short run started at the injection's own rest
    Started 40 ps from the injected rest at the placing vctrl, without the vctrl step that brings that rest to

@@ -40,7 +40,7 @@ the schematic's. Every bench of both configurations simulates that merged extrac
 
 ## Results
 
-Every figure below comes from signoff's own corners. "CI run" means the clean-clone `.ci/run` on commit d5a58c2
+Every figure below comes from signoff's own corners. "CI run" means the clean-clone `.ci/run` on commit 1ae6d0c
 (see Sign-off), which gave every ring, block, logic and flow figure of the run on 746a7f3 again. Extracted figures simulate the merged extraction of the drawn ring with every other block as its
 schematic, and model figures come from the loop model fitted to those block benches at the same corner. Beside
 them, the schematic figures of the clean-clone CI run of 57b2f9f show what the drawing changed.
@@ -72,7 +72,7 @@ them, the schematic figures of the clean-clone CI run of 57b2f9f show what the d
 | short run: period jitter | 20 ps | 4.46 (schematic 6.18) | 2.78 (4.18) | 4.22 (7.84) | the same |
 | short run: narrowest pulse over the jump | 70% | 97.6 (schematic 97.4) | 96.4 (96.2) | 97.4 (97.3) | the same |
 | short run: power with 0.5 mW for the logic | 10 mW (tt) | 8.80 mW (schematic 8.48) | 8.11 mW | 10.28 mW | loop bench, extracted, CI run |
-| loop bench processor time a corner | | 3469 s | 3123 s | 3449 s | loop bench's processor_s, CI run (2764, 2557 and 3410 s on 746a7f3) |
+| loop bench processor time a corner | | 3135 s | 2804 s | 3443 s | loop bench's processor_s, CI run (2764, 2557 and 3410 s on 746a7f3) |
 | logic bench: failed cases, unknown outputs and registers after reset, gated against ungated outputs | 0 | 0 of 56, 0, 0, 0 | | | logic bench, figil_ctrl against the model plant, CI run |
 | logic through the stock flow: routing and antenna violations | 0 | 0 | | | flow bench, routed netlist, CI run |
 | logic: worst setup slack, slow and fast corner, 5% derate | 0 ns | 0.150, 2.213 ns | | | flow bench, routed netlist with extracted parasitics, CI run |
@@ -141,8 +141,8 @@ with a testbench force that it releases at a reference edge. The bench then runs
    runs before it read where the pulses alone hold the divider (the injection's rest) and move vctrl by the
    frequency step that brings that rest to zero, where the pump at rest holds the loop; they also give the
    reference's shift. The pump is held off over the run's first three edges, and each of those moves must lie
-   between 0.5 and 1.5 times the fitted beta's pull toward the rest at the run's own vctrl, widened by what the
-   placing runs' pulls left unexplained (`pull_ok`). A dead switch fails it, since its placing runs then move by
+   between 0.5 and 1.5 times the fitted beta's pull toward zero, where the placement moved the rest, widened by
+   what the placing runs' pulls left unexplained (`pull_ok`). A dead switch fails it, since its placing runs then move by
    the ring's drift alone and the placement cancels that drift. The run checks the count and the sign of the
    correction, compares the divider's offset with the model started from the same preset in picoseconds,
    measures spur, period jitter and power over six cycles, and follows the fallback after the jump.
@@ -190,25 +190,26 @@ which CI prints.
 `signoff/` at once, then prints that list and its wall time. Its processor time is measured from outside, as
 `/usr/bin/time -v bash .ci/run`.
 
-The clean-clone `.ci/run` on d5a58c2 (8 cores, empty HOME, `../shared` beside the clone, nothing else running)
-ended with exit 0 in 50.1 minutes of wall time and 232.5 processor minutes (`/usr/bin/time -v`: 13811 s user and
-142 s system). figil ended SIGNOFF OPEN (18 of 24 spec items met, lock PASS, all three faults caught), ring_core
-SIGNOFF PASS, and the tests gave 300 passed and 5 listed misses. The loop bench's corners took 38.0 (tt), 34.2
-(ss) and 44.5 (ff) minutes of wall time. Each bench's processor time in that run, beside the run of 746a7f3
-(51.3 minutes, 216.3 processor minutes):
+The clean-clone `.ci/run` on 1ae6d0c (8 cores, empty HOME, `../shared` beside the clone, nothing else running)
+ended with exit 0 in 51.4 minutes of wall time and 227.6 processor minutes (`/usr/bin/time -v`: 13517 s user and
+139 s system). figil ended SIGNOFF OPEN (18 of 24 spec items met, lock PASS, all three faults caught), ring_core
+SIGNOFF PASS, and the tests gave 300 passed and 5 listed misses. The loop bench's corners took 35.6 (tt), 32.6
+(ss) and 45.3 (ff) minutes of wall time. The run on d5a58c2, whose loop bench differs only in how it names the
+injected rest, gave the same figures in 50.1 minutes and 232.5 processor minutes. Each bench's processor time in
+the run on 1ae6d0c, beside the run of 746a7f3 (51.3 minutes, 216.3 processor minutes):
 
 | bench | tt | ss | ff | processor minutes (746a7f3) |
 |---|---|---|---|---|
-| loop (fit, gates, six or seven open-loop runs, calibration, settling and short runs) | 3469 s | 3123 s | 3449 s | 167.4 (145.5) |
-| of which the fit's block decks | 331 s | 302 s | 364 s | 16.6 |
-| of which the two free-running runs (ngspice's transient time) | 231 s | 274 s | 245 s | 12.5 |
-| of which the injected placing runs at the model's code and at the calibrated code (transient time) | 369 and 344 s | 342 and 331 s | failed at its operating point, and 374 s | 29.4 |
-| of which the calibration run | 439 s | 459 s | 857 s (a second sweep) | 29.3 (27.3) |
-| of which the settling run (148 cycles, figil_ctrl in the deck) | 738 s | 678 s | 718 s | 35.6 (32.2) |
-| of which the short run | 567 s | 565 s | 456 s | 26.5 |
-| blocks (fit and the logic's lock time) | 316 s | 291 s | 348 s | 15.9 (18.0) |
-| ring | 86 s | 76 s | 105 s | 4.5 (4.0) |
-| flow (stock OpenROAD flow and the power step) | 269 s | | | 4.5 (5.0) |
+| loop (fit, gates, six or seven open-loop runs, calibration, settling and short runs) | 3135 s | 2804 s | 3443 s | 156.4 (145.5) |
+| of which the fit's block decks | 340 s | 312 s | 399 s | 17.5 |
+| of which the two free-running runs (ngspice's transient time, run on d5a58c2) | 231 s | 274 s | 245 s | 12.5 |
+| of which the injected placing runs at the model's code and at the calibrated code (transient time, run on d5a58c2) | 369 and 344 s | 342 and 331 s | failed at its operating point, and 374 s | 29.4 |
+| of which the calibration run | 452 s | 426 s | 844 s (a second sweep) | 28.7 (27.3) |
+| of which the settling run (148 cycles, figil_ctrl in the deck) | 592 s | 508 s | 695 s | 29.9 (32.2) |
+| of which the short run | 491 s | 424 s | 542 s | 24.3 |
+| blocks (fit and the logic's lock time) | 366 s | 340 s | 395 s | 18.4 (18.0) |
+| ring | 91 s | 79 s | 109 s | 4.6 (4.0) |
+| flow (stock OpenROAD flow and the power step) | 301 s | | | 5.0 (5.0) |
 
 The calibrated code differs from the model's at every corner, so the placement beside calibration shortened
 the loop's critical path but added two runs a corner. At ff the placement at the model's code failed at its
