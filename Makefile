@@ -13,7 +13,7 @@ BLOCK_BENCHES := ring injection replica_bias cml2cmos out_buffer retime_ff divid
                  charge_pump loop_filter pulse_gen
 SWEEPS := $(patsubst bench/%.sp,%,$(wildcard bench/*_sweep.sp))
 
-.PHONY: all benches $(SWEEPS:%=sweep-%) loop loop-whole cosim flow logic-slips test test-quick signoff crossings gds layout plots \
+.PHONY: all benches $(SWEEPS:%=sweep-%) loop loop-whole calibration-mismatch cosim flow logic-slips test test-quick signoff crossings gds layout plots \
         clean \
         $(BLOCK_BENCHES:%=bench-%)
 
@@ -42,6 +42,11 @@ $(SWEEPS:%=sweep-%): sweep-%: $(EXTRACTED)
 # of one core at tt); its record is doc/loop_whole.rst
 loop-whole: $(PYTHON) $(EXTRACTED)
 	signoff sim $(CONFIG) loop_whole --corner $(CORNER)
+
+# where calibration puts the pulse over 30 fixed-seed mismatch samples of pulse_gen and of the early/late flop at
+# tt, outside CI (about an hour of one core); its record is doc/calibration.rst
+calibration-mismatch: $(PYTHON) $(EXTRACTED)
+	$(PYTHON) bench/calibration_mismatch.py --samples 30
 
 # figil_ctrl in ngspice through d_cosim, clocked by bench sources
 cosim:

@@ -518,7 +518,7 @@ def free_running(corner, fit, netlist_text, folder):
 
 
 # Calibration runs in fallback lock (injection off, boosted pump), where the logic reads early and late. The
-# pulse is gated off, so the trim moves only the strobe, and one run reads every code within CAL_SIDE of the
+# pulse is gated off, so the trim moves only the strobe, and one run reads the 2 CAL_SIDE + 1 codes around the
 # model's, each for CAL_READ strobes, changed at the falling reference edge. Started 20 ps off, the tt run
 # overshot to +9 ps and still moved by 1 ps a cycle 14 cycles later, about a trim step over the codes read, so the
 # run starts 5 ps off and settles for CAL_SETTLE cycles first.
@@ -601,10 +601,12 @@ def calibrated_code(late, start=8, window=64):
 
 
 def transistor_trim(corner, fit, free, netlist_text, folder):
-    """The code that calibration reaches on the transistors, read in fallback lock around the model's code, and
-    the late fraction there and at both neighbours. A second sweep reads further codes when the first does not
+    """The code that calibration reaches on the transistors, read in fallback lock over seven codes around the
+    model's code, and the late fraction there and at both neighbours. A second sweep reads further codes when the first does not
     hold the reached code and both its neighbours."""
-    codes = [code for code in range(fit.trim - CAL_SIDE, fit.trim + CAL_SIDE + 1) if 0 <= code <= 15]
+    # the window keeps its width at the ends of the code range, where the model's miss is widest (ff)
+    first = min(max(fit.trim - CAL_SIDE, 0), 15 - 2 * CAL_SIDE)
+    codes = list(range(first, first + 2 * CAL_SIDE + 1))
     readings, spent, v_lock = calibration_sweep(corner, fit, free, codes, netlist_text, folder / "calibrate")
     late = {code: value["late"] for code, value in readings.items()}
     reached = calibrated_code(late)
@@ -905,29 +907,21 @@ def place(corner, fit, trim, free, gates, netlist_text, folder):
 
 
 def run_pair(corner, fit, netlist_text, folder):
-    """Calibration on the transistors beside the short run's placement at the model's code; then the settling run
-    at the code that calibration reaches, beside the short run, whose placement is repeated at that code only
-    where it is not the model's. Each is one ngspice run at a time."""
+    """Calibration on the transistors, then the settling run at the code that calibration reaches beside the short
+    run's placement and the short run at that code. Each is one ngspice run at a time."""
     gates = ctrl_gates(corner, folder / "gates")
     free = free_running(corner, fit, netlist_text, folder)
+    trim, figures = transistor_trim(corner, fit, free, netlist_text, folder)
 
-    # a placement at the model's code that the run does not use is never read, failed or not
-    def short_at(trim, placement):
-        if trim == fit.trim:
-            placed = placement.result()
-        else:
-            placed = place(corner, fit, trim, free, gates, netlist_text, folder)
+    def short_at(trim):
+        placed = place(corner, fit, trim, free, gates, netlist_text, folder)
         return short_run(corner, fit, trim, placed, gates, netlist_text, folder)
 
-    with ThreadPoolExecutor(4) as pool:
-        calibration = pool.submit(transistor_trim, corner, fit, free, netlist_text, folder)
-        placement = pool.submit(place, corner, fit, fit.trim, free, gates, netlist_text, folder)
-        trim, figures = calibration.result()
+    with ThreadPoolExecutor(2) as pool:
         settling = pool.submit(settling_run, corner, fit, trim, gates, netlist_text, folder)
-        shorter = pool.submit(short_at, trim, placement)
+        shorter = pool.submit(short_at, trim)
         settling_figures, settled = settling.result()
         short_found, short, spent = shorter.result()
-    figures["placement_repeated"] = float(trim != fit.trim)
     figures |= settling_figures | short_found
 
     # the pulse against the crossing, and each side's rests

@@ -475,7 +475,8 @@ Calibration against a converter copy
    The flop compares the s1 converter's output with a strobe sent through a copy of that converter, so the
    calibration balances the flop and not the injection. In the clean-clone CI run of 042eddc the injection alone
    held the divider 47, 54 and 22 ps (tt, ss, ff) from the pump's rest at the calibrated code. This is still
-   the design in place, because the comparator tried in its stead (below) slowed the ring.
+   the design in place, because the comparators tried in its stead (below) slowed the ring or set it back at
+   every strobe.
 
 Comparator on s1 slowing the ring
    A clocked comparator (StrongARM latch with 8/0.5 um input devices) on s1p and s1n themselves, strobed from
@@ -503,6 +504,36 @@ Strobe against the centroid over corners
    +8.4 ps at ss and -5.6 ps at ff, because the centroid carries the pulse width's RC. A res_high_po into a gate
    capacitor in the strobe path, like the width's, gave +1.6, -0.1 and -0.6 ps (pulse_gen and retime_ff benches
    through signoff sim at each corner on cc5faf3 and fb15ea1, schematic).
+
+Strobe setting the ring back
+   The comparator's clocked input pair changes its gate charge by tens of femtocoulombs when its tail switches,
+   and the ring's nodes carry only a few hundred femtofarads, so each strobe moves the ring's phase. With the
+   comparator and its copies on all four stages, one strobe in the ring deck's 11 ns count took the top band at
+   tt from 969.3 to 965.8 MHz with a 150 ps strobe, which is about 40 ps of phase a strobe. A double-tail
+   latch, whose integrating nodes only ramp down together, did the same (969.4 against 966.2 MHz with a
+   250 ps strobe, and 949.6 MHz with the strobe held high). Source followers between s1 and the latch cut the
+   loss to about 17 ps a strobe (914.2 against 912.8 MHz) and still slowed the ring by 4.1%. At one strobe a
+   reference cycle in fallback and none while injecting, any of these would set the ring about 0.35% apart in
+   the two modes (ring_core's ring deck, band 15 at 1.25 V, through signoff sim at tt on copies of 1d9e806
+   with the comparator of fb15ea1 restored, extracted ring).
+
+Preamplifier on s1 slowing the ring
+   An always-biased, cascoded preamplifier (the 4 um2 pair, a resistor tail and 3 kohm loads) in front of the
+   double-tail latch kept the ring's frequency within 0.02 MHz whether the strobe was low, pulsed or high, so
+   it neither kicks the ring nor loads it differently in the two modes. Its pair's gate charge, however, slowed
+   the top band by 8.2% at tt (917.4 against 999.5 MHz with the flop) and 8.0% at ss (725.2 against
+   788.0 MHz), and by 6.6, 5.4 and 4.5% with the tail at about 15, 8 and 4 uA. At those currents the pair
+   works in weak inversion with its source near 0.8 V and its threshold raised by body effect, so the
+   preamplifier's gain is near one and its output pole sits below the ring's frequency. With the tail at 8 uA
+   the retime_ff bench found no balance within its scan with the strobe moved 200 ps either way (the same
+   runs, and the retime_ff bench through signoff sim at tt with lead from -200 to 200 ps). The ring's speed can come from
+   replica_bias without a new drawing. With its band units at 1.3 times binary, XMu at 11.5 um and XRf at
+   30 um, and a preamplifier of about 15 uA on every stage, the top band at ss reached 781.2 MHz and the band
+   overlaps were 28.9 to 40.4 MHz, but the higher Kvco (120 to 126 MHz/V at ff) took bw_injection at ff to
+   1.431 MHz against 1.4 (ring and blocks benches through signoff sim at each corner on the same tree). A
+   comparator on s1 therefore needs about 8% of ring speed at ss beyond the 730 MHz of range_high, a Kvco that
+   the pump's bandwidth rows still allow, and a preamplifier that follows s1 closely
+   at a current that four copies can afford. Neither was found, and the flop stays.
 
 Pulse generator
 ---------------

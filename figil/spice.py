@@ -157,23 +157,26 @@ def figures(text):
     return found
 
 
-def signoff_sim(bench, corner="tt", config="signoff/figil.toml", samples=0):
-    """Run `signoff sim` on one bench at one corner; its completed process. signoff sim exits non-zero when a
-    row is not met or not printed, so the caller reads the exit code and the run's own outputs."""
+def signoff_sim(bench, corner="tt", config="signoff/figil.toml", samples=0, cores=0):
+    """Run `signoff sim` on one bench at one corner, on all cores or on `cores`; its completed process. signoff sim
+    exits non-zero when a row is not met or not printed, so the caller reads the exit code and the run's own
+    outputs."""
     command = ["signoff", "sim", config, bench, "--corner", corner]
     if samples:
         command += ["--samples", str(samples)]
+    if cores:
+        command += ["-j", str(cores)]
     try:
         return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     except FileNotFoundError:
         raise SimulationError("signoff is not installed") from None
 
 
-def sim(bench, corner="tt", config="signoff/figil.toml", samples=0):
+def sim(bench, corner="tt", config="signoff/figil.toml", samples=0, cores=0):
     """Run one bench of a configuration at one corner through signoff sim; {run folder name: figures}.
 
     The nominal run's folder is named by the corner, a mismatch sample's by the corner and its seed."""
-    done = signoff_sim(bench, corner, config, samples)
+    done = signoff_sim(bench, corner, config, samples, cores)
     if done.returncode != 0:
         raise SimulationError(f"signoff sim {bench} --corner {corner} failed: {(done.stdout + done.stderr)[-2000:]}")
     runs = ROOT / "build" / "signoff" / f"{Path(config).stem}.sim.{bench}" / "spec" / bench

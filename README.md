@@ -117,6 +117,10 @@ The loop bench at one corner, as sign-off runs it, and the whole transistor loop
     make loop CORNER=tt
     make loop-whole CORNER=tt
 
+Where calibration puts the pulse over 30 fixed-seed mismatch samples at tt, outside CI (`doc/calibration.rst`):
+
+    make calibration-mismatch
+
 The loop bench first fits the model to the block benches at its corner (the same fit as the blocks bench) and
 takes band and vctrl from the model's band search. figil_ctrl runs in the loop's decks under Icarus through
 ngspice's d_cosim (`bench/loop_ctrl.sv`), its bridges set from the kit's gates at the corner
@@ -126,19 +130,18 @@ with a testbench force that it releases at a reference edge. The bench then runs
 
 1. Two open-loop runs without injection, which place the free-running ring by a secant.
 2. Calibration on the transistors: a fallback-locked run (pump on and boosted, injection off) from the ring's
-   vctrl for 700 MHz, in which the trim steps through the seven codes around the model's code, two strobes each,
+   vctrl for 700 MHz, in which the trim steps through the seven codes around the model's code (within 0 to 15), two strobes each,
    after eight cycles of settling. The late fractions give the code that the logic's calibration reaches from
    the middle code; a second run reads further codes when the first does not hold that code and both
    neighbours. The bench prints the code (`trim`), the late fraction there and at both neighbours, and the
-   model's code (`model_trim`). Beside it the two injected open-loop runs of step 4 run at the model's code,
-   and they are run again at the calibrated code only when the two codes differ.
+   model's code (`model_trim`).
 3. The settling run, with ring_core, replica_bias and the early/late flop replaced by the stand-ins under
    `bench/behavioural/` and the output path left out, at 70 points a ring cycle. The logic waits for lock with
    band and trim forced by register at the calibrated code: it counts its 32 agreeing cycles, raises lock,
    injects, and falls back after the 2.5 ns jump 1.1 us after injection starts.
 4. The short run, every block on transistors at 200 points a cycle, with the logic preloaded injecting at the
-   calibrated code from the fifth reference edge, after the ring's start-up has settled. Two injected open-loop
-   runs before it read where the pulses alone hold the divider (the injection's rest) and move vctrl by the
+   calibrated code from the fifth reference edge, after the ring's start-up has settled. It runs beside the
+   settling run. Two injected open-loop runs at the calibrated code before it read where the pulses alone hold the divider (the injection's rest) and move vctrl by the
    frequency step that brings that rest to zero, where the pump at rest holds the loop; they also give the
    reference's shift. The pump is held off over the run's first three edges, and each of those moves must lie
    between 0.5 and 1.5 times the fitted beta's pull toward zero, where the placement moved the rest, widened by
@@ -227,12 +230,12 @@ in speed.
 | `rtl/` | figil_ctrl in SystemVerilog |
 | `flow/` | the stock OpenROAD flow's configuration and constraints for figil_ctrl, and the power step's testbench and script |
 | `layout/` | the drawing of ring_core, the one drawn block |
-| `bench/` | block benches (`*.sp`), the ring and quad benches, the blocks bench `blocks.py`, the loop bench `loop.py` with its logic wrapper `loop_ctrl.sv` and gate deck `ctrl_gates.sp`, the stand-ins in `behavioural/` and the logic bench in `logic/` |
+| `bench/` | block benches (`*.sp`), the ring and quad benches, the blocks bench `blocks.py`, the loop bench `loop.py` with its logic wrapper `loop_ctrl.sv` and gate deck `ctrl_gates.sp`, the calibration path's mismatch run `calibration_mismatch.py`, the stand-ins in `behavioural/` and the logic bench in `logic/` |
 | `figil/` | the bench runner (`spice.py`) and the clock measurements (`measure.py`) |
 | `model/` | the sampled loop model: its fit (`fit.py`, `extract.py`), the plant that figil_ctrl's bench steps (`loop.py`) and the bandwidths, margins, step responses and codes (`analysis.py`) |
 | `tests/` | pytest tests; `tests/cases/` holds the synthetic inputs, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations, the specification's limits and the pending list |
-| `doc/` | the design review table, the failure notes, the logic's description, the crossed corners, the whole-loop record and the plots with their scripts |
+| `doc/` | the design review table, the failure notes, the logic's description, the crossed corners, the whole-loop record, the calibration record and the plots with their scripts |
 | `crossings/` | the crossed-corner configuration outside `signoff/` and its runner |
 
 The Python packages come from PyPI as listed in `requirements.txt` (numpy, scipy, matplotlib, control, pytest,
