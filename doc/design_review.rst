@@ -934,15 +934,17 @@ every loop figure of the README again. The last column gives the state at the co
      - the injection lands at the wrong place
      - a clocked comparator on s1p and s1n, fired by the pulse's own trimmed edge
      - ``pulse_offset_ps`` in the loop bench within half a trim step
-     - open: the comparator tried for it slowed the ring (review of the comparator on s1); the offset is -46.6,
-       -58.4 and -21.4 ps at tt, ss and ff in the clean-clone CI run of 1ae6d0c
+     - open: the comparators tried for it slowed the ring or set it back at every strobe (review of the
+       comparator on s1, and doc/failures.rst); the offset is -46.6, -58.4 and -21.4 ps at tt, ss and ff in the
+       clean-clone CI run of 1ae6d0c
    * - 77
      - Strobe and data pass through separate converters of 14.5 to 25 ps sigma, so under mismatch calibration
        could miss by 60 to 94 ps at 3 sigma, which no run has simulated.
      - spur and period jitter over mismatch unknown
      - the comparator of 76 with an input pair of at least 4 um2
      - mismatch run of the calibration path, 30 samples at tt
-     - open, with 76
+     - open, with 76: with the flop, ``make calibration-mismatch`` on 6615944 puts the pulse centre at -79.0 to
+       +29.3 ps from the crossing at 3 sigma over 28 samples, 2.7 trim steps (doc/calibration.rst)
    * - 78
      - The short run passes with the injection dead: the model with injection off moves toward zero from the
        same offsets and shrinks in ten cycles.
@@ -1003,8 +1005,9 @@ every loop figure of the README again. The last column gives the state at the co
      - CI can miss its limit on a slow machine
      - one calibration run, shared placement runs, fit decks of about 60 processor seconds
      - the loop bench's processor seconds a run in the README
-     - open: placement beside calibration and settling from its end, with the loop bench at 2804 to 3443
-       processor s a corner and 45.3 minutes at ff in the clean-clone CI run of 1ae6d0c
+     - open: one calibration run at every corner, and the placing runs only at the calibrated code beside the
+       settling run, with the loop bench at 2343 to 2663 processor s a corner and 33.7 minutes at ff in the
+       clean-clone CI run of 6615944
    * - 86
      - With ``calibrated`` or ``band_valid`` left out of reset the reset test reported no unknown, because Icarus
        takes the else branch of ``if (x)``.

@@ -40,8 +40,8 @@ the schematic's. Every bench of both configurations simulates that merged extrac
 
 ## Results
 
-Every figure below comes from signoff's own corners. "CI run" means the clean-clone `.ci/run` on commit 1ae6d0c
-(see Sign-off), which gave every ring, block, logic and flow figure of the run on 746a7f3 again. Extracted figures simulate the merged extraction of the drawn ring with every other block as its
+Every figure below comes from signoff's own corners. "CI run" means the clean-clone `.ci/run` on commit 6615944
+(see Sign-off), which gave every row's figure of the run on 1ae6d0c again. Extracted figures simulate the merged extraction of the drawn ring with every other block as its
 schematic, and model figures come from the loop model fitted to those block benches at the same corner. Beside
 them, the schematic figures of the clean-clone CI run of 57b2f9f show what the drawing changed.
 
@@ -72,7 +72,7 @@ them, the schematic figures of the clean-clone CI run of 57b2f9f show what the d
 | short run: period jitter | 20 ps | 4.46 (schematic 6.18) | 2.78 (4.18) | 4.22 (7.84) | the same |
 | short run: narrowest pulse over the jump | 70% | 97.6 (schematic 97.4) | 96.4 (96.2) | 97.4 (97.3) | the same |
 | short run: power with 0.5 mW for the logic | 10 mW (tt) | 8.80 mW (schematic 8.48) | 8.11 mW | 10.28 mW | loop bench, extracted, CI run |
-| loop bench processor time a corner | | 3135 s | 2804 s | 3443 s | loop bench's processor_s, CI run (2764, 2557 and 3410 s on 746a7f3) |
+| loop bench processor time a corner | | 2584 s | 2343 s | 2663 s | loop bench's processor_s, CI run (3135, 2804 and 3443 s on 1ae6d0c) |
 | logic bench: failed cases, unknown outputs and registers after reset, gated against ungated outputs | 0 | 0 of 56, 0, 0, 0 | | | logic bench, figil_ctrl against the model plant, CI run |
 | logic through the stock flow: routing and antenna violations | 0 | 0 | | | flow bench, routed netlist, CI run |
 | logic: worst setup slack, slow and fast corner, 5% derate | 0 ns | 0.150, 2.213 ns | | | flow bench, routed netlist with extracted parasitics, CI run |
@@ -87,9 +87,11 @@ lock flag in the settling and short runs at every corner and falls back after th
 corrects toward zero from its first edge, so the loop is locked at every corner. With the pump off over its first
 three edges each move lies within 0.5 to 1.5 times the fitted pull, so the injection itself pulls the transistor
 ring. The calibrated pulse still sits 1.5 to 2.3 trim steps early of the ring's crossing, because the early/late
-flop compares the s1 converter's output with a strobe through a converter copy. A clocked comparator on s1 itself
-was built and taken out again, since it slowed the ring while it evaluated (`doc/failures.rst`, Comparator on s1
-slowing the ring; `budget:pulse_offset`). The model, with the pump held off over the same three
+flop compares the s1 converter's output with a strobe through a converter copy. Clocked comparators on s1 itself
+set the ring back at every strobe, and an always-biased preamplifier in front of one slowed the ring by 4.5 to
+8.2%, so none was adopted (`doc/failures.rst`; `budget:pulse_offset`). Under mismatch the flop's path puts the
+pulse centre -79.0 to +29.3 ps from the crossing at 3 sigma over 28 samples at tt, 2.7 trim steps
+(`doc/calibration.rst`). The model, with the pump held off over the same three
 edges, misses the step response by up to 41%, and its fallback rest lies 11 to 19 ps from the transistors'. It
 predicts the calibrated trim within one code at tt and ss and misses it by three at ff. Band search keeps a band only when its count reads
 below the target, so the kept band always reaches the target from vhold and lock comes after one search at every
@@ -100,7 +102,7 @@ negative slack at the slow and fast corners with a 5% derate. Two clock gates ke
 lock, and its power in lock with injection is judged at tt from the routed netlist's simulated activity, against
 the 0.5 mW that the loop's power row adds for the logic (`doc/logic.rst`, Implementation).
 
-The quick checks of `make test` in the CI run gave 300 passed and 5 listed misses (xfail).
+The quick checks of `make test` in the CI run gave 304 passed and 5 listed misses (xfail).
 
 `doc/plots/tuning_curves.png` shows every band's frequency against vctrl at tt and `doc/plots/lock_transient.png`
 the settling runs at tt, ss and ff, both from the clean-clone CI run of bdf158b (schematic, before figil_ctrl was
@@ -193,34 +195,33 @@ which CI prints.
 `signoff/` at once, then prints that list and its wall time. Its processor time is measured from outside, as
 `/usr/bin/time -v bash .ci/run`.
 
-The clean-clone `.ci/run` on 1ae6d0c (8 cores, empty HOME, `../shared` beside the clone, nothing else running)
-ended with exit 0 in 51.4 minutes of wall time and 227.6 processor minutes (`/usr/bin/time -v`: 13517 s user and
-139 s system). figil ended SIGNOFF OPEN (18 of 24 spec items met, lock PASS, all three faults caught), ring_core
-SIGNOFF PASS, and the tests gave 300 passed and 5 listed misses. The loop bench's corners took 35.6 (tt), 32.6
-(ss) and 45.3 (ff) minutes of wall time. The run on d5a58c2, whose loop bench differs only in how it names the
-injected rest, gave the same figures in 50.1 minutes and 232.5 processor minutes. Each bench's processor time in
-the run on 1ae6d0c, beside the run of 746a7f3 (51.3 minutes, 216.3 processor minutes):
+The clean-clone `.ci/run` on 6615944 (8 cores, empty HOME, `../shared` beside the clone, one stray ngspice run of
+the calibration path's mismatch run on one core over its first 25 minutes) ended with exit 0 in 38.7 minutes of
+wall time and 187.4 processor minutes (`/usr/bin/time -v`: 11118 s user and 126 s system). figil ended SIGNOFF
+OPEN (18 of 24 spec items met, lock PASS, all three faults caught), ring_core SIGNOFF PASS, and the tests gave 304
+passed and 5 listed misses. The loop bench's corners took 33.5 (tt), 30.6 (ss) and 33.7 (ff) minutes of wall time.
+Each bench's processor time in the run on 6615944, beside the run of 1ae6d0c (51.4 minutes, 227.6 processor
+minutes):
 
-| bench | tt | ss | ff | processor minutes (746a7f3) |
+| bench | tt | ss | ff | processor minutes (1ae6d0c) |
 |---|---|---|---|---|
-| loop (fit, gates, six or seven open-loop runs, calibration, settling and short runs) | 3135 s | 2804 s | 3443 s | 156.4 (145.5) |
-| of which the fit's block decks | 340 s | 312 s | 399 s | 17.5 |
-| of which the two free-running runs (ngspice's transient time, run on d5a58c2) | 231 s | 274 s | 245 s | 12.5 |
-| of which the injected placing runs at the model's code and at the calibrated code (transient time, run on d5a58c2) | 369 and 344 s | 342 and 331 s | failed at its operating point, and 374 s | 29.4 |
-| of which the calibration run | 452 s | 426 s | 844 s (a second sweep) | 28.7 (27.3) |
-| of which the settling run (148 cycles, figil_ctrl in the deck) | 592 s | 508 s | 695 s | 29.9 (32.2) |
-| of which the short run | 491 s | 424 s | 542 s | 24.3 |
-| blocks (fit and the logic's lock time) | 366 s | 340 s | 395 s | 18.4 (18.0) |
-| ring | 91 s | 79 s | 109 s | 4.6 (4.0) |
-| flow (stock OpenROAD flow and the power step) | 301 s | | | 5.0 (5.0) |
+| loop (fit, gates, four open-loop runs, calibration, settling and short runs) | 2584 s | 2343 s | 2663 s | 126.5 (156.4) |
+| of which the fit's block decks | 315 s | 290 s | 361 s | 16.1 (17.5) |
+| of which the two free-running runs | 246 s | 248 s | 255 s | 12.5 |
+| of which the two injected placing runs at the calibrated code | 465 s | 370 s | 472 s | 21.8 (29.4, with those at the model's code) |
+| of which the calibration run | 377 s | 362 s | 367 s | 18.4 (28.7) |
+| of which the settling run (148 cycles, figil_ctrl in the deck) | 584 s | 561 s | 656 s | 30.0 (29.9) |
+| of which the short run | 429 s | 443 s | 407 s | 21.3 (24.3) |
+| blocks (fit and the logic's lock time) | 317 s | 292 s | 353 s | 16.1 (18.4) |
+| ring | 84 s | 75 s | 100 s | 4.3 (4.6) |
+| flow (stock OpenROAD flow and the power step) | 258 s | | | 4.3 (5.0) |
 
-The calibrated code differs from the model's at every corner, so the placement beside calibration shortened
-the loop's critical path but added two runs a corner. At ff the placement at the model's code failed at its
-operating point, and the bench, which reads that placement only where the codes agree, went on. The whole run is over the 150
-processor minutes and the loop's longest corner over the 20 minutes of wall time that CI's limit asks for
-(`budget:ci_processor`). The runs on 14cbf02 (52.2 minutes, 214.9 processor minutes) and 746a7f3 gave the same
-figures as each other, and machines of this kind, and one machine under CI's load, differ by up to three times
-in speed.
+The free-running and placing runs are each run's processor seconds as the loop bench notes them, and the
+calibration, settling and short runs are ngspice's transient time. The placing runs now run only at the calibrated
+code, after calibration and beside the settling run, and the calibration run reads seven codes at the ends of the
+trim range too, so ff no longer needs a second sweep. The whole run is still over the 150 processor minutes and the
+loop's longest corner over the 20 minutes of wall time that CI's limit asks for (`budget:ci_processor`). Machines of
+this kind, and one machine under CI's load, differ by up to three times in speed.
 
 ## Layout of the repository
 
