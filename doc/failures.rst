@@ -515,7 +515,8 @@ Strobe setting the ring back
    loss to about 17 ps a strobe (914.2 against 912.8 MHz) and still slowed the ring by 4.1%. At one strobe a
    reference cycle in fallback and none while injecting, any of these would set the ring about 0.35% apart in
    the two modes (ring_core's ring deck, band 15 at 1.25 V, through signoff sim at tt on copies of 1d9e806
-   with the comparator of fb15ea1 restored, extracted ring).
+   with the comparator of fb15ea1 restored, extracted ring; replica_bias's band units at 1.15 times binary and
+   XMu at 11 um, except in the followers' runs, which kept replica_bias as it is).
 
 Preamplifier on s1 slowing the ring
    An always-biased, cascoded preamplifier (the 4 um2 pair, a resistor tail and 3 kohm loads) in front of the
@@ -523,17 +524,17 @@ Preamplifier on s1 slowing the ring
    it neither kicks the ring nor loads it differently in the two modes. Its pair's gate charge, however, slowed
    the top band by 8.2% at tt (917.4 against 999.5 MHz with the flop) and 8.0% at ss (725.2 against
    788.0 MHz), and by 6.6, 5.4 and 4.5% with the tail at about 15, 8 and 4 uA. At those currents the pair
-   works in weak inversion with its source near 0.8 V and its threshold raised by body effect, so the
-   preamplifier's gain is near one and its output pole sits below the ring's frequency. With the tail at 8 uA
-   the retime_ff bench found no balance within its scan with the strobe moved 200 ps either way (the same
-   runs, and the retime_ff bench through signoff sim at tt with lead from -200 to 200 ps). The ring's speed can come from
-   replica_bias without a new drawing. With its band units at 1.3 times binary, XMu at 11.5 um and XRf at
-   30 um, and a preamplifier of about 15 uA on every stage, the top band at ss reached 781.2 MHz and the band
-   overlaps were 28.9 to 40.4 MHz, but the higher Kvco (120 to 126 MHz/V at ff) took bw_injection at ff to
-   1.431 MHz against 1.4 (ring and blocks benches through signoff sim at each corner on the same tree). A
-   comparator on s1 therefore needs about 8% of ring speed at ss beyond the 730 MHz of range_high, a Kvco that
-   the pump's bandwidth rows still allow, and a preamplifier that follows s1 closely
-   at a current that four copies can afford. Neither was found, and the flop stays.
+   works in weak inversion with its source lifted by the ring's common mode and its threshold raised by body
+   effect, so the preamplifier has little gain and a slow output. With the tail at 8 uA the retime_ff bench found no balance within its scan with the strobe moved 200 ps either way (the same trees,
+   and the retime_ff bench through signoff sim at tt with lead from -200 to 200 ps).
+
+   The ring's speed can come from replica_bias without a new drawing. With its band units at 1.3 times binary,
+   XMu at 11.5 um and XRf at 30 um, and a preamplifier of about 15 uA on every stage, the top band at ss reached
+   781.2 MHz and the band overlaps were 28.9 to 40.4 MHz, but the higher Kvco (120 to 126 MHz/V at ff) took
+   bw_injection at ff to 1.431 MHz against 1.4 (ring and blocks benches through signoff sim at each corner on a
+   tree of the same kind). A comparator on s1 therefore needs about 8% of ring speed at ss beyond the 730 MHz of
+   range_high, a Kvco that the pump's bandwidth rows still allow, and a preamplifier that follows s1 closely at a
+   current that four copies can afford. None of these is in place, and the flop stays.
 
 Pulse generator
 ---------------
