@@ -43,8 +43,8 @@ $(SWEEPS:%=sweep-%): sweep-%: $(EXTRACTED)
 loop-whole: $(PYTHON) $(EXTRACTED)
 	signoff sim $(CONFIG) loop_whole --corner $(CORNER)
 
-# where calibration puts the pulse over 30 fixed-seed mismatch samples of pulse_gen and of the early/late flop at
-# tt, outside CI (about an hour of one core); its record is doc/calibration.rst
+# where calibration puts the pulse over 30 fixed-seed mismatch samples of pulse_gen at tt, with the early/late
+# flop's nominal threshold, outside CI (about 40 processor minutes); its record is doc/calibration.rst
 calibration-mismatch: $(PYTHON) $(EXTRACTED)
 	$(PYTHON) bench/calibration_mismatch.py --samples 30
 

@@ -40,13 +40,12 @@ def run(bench, samples, cores):
     """{run name: figures} of the nominal run and of every sample of one bench at tt that left a log, and the
     ends of signoff sim's output where it failed."""
     found, failures = {}, []
-    runs = spice.ROOT / "build" / "signoff" / f"figil.sim.{bench}" / "spec" / bench
+    # signoff sim empties the bench's folder, so each call's runs are read before the next
     for count in (0, samples) if samples else (0,):
         done = spice.signoff_sim(bench, "tt", samples=count, cores=cores)
         if done.returncode != 0:
             failures.append((done.stdout + done.stderr).strip().splitlines()[-1:])
-        found |= {log.parent.name: spice.figures(log.read_text(errors="replace"))
-                  for log in sorted(runs.glob("tt*/run.log"))}
+        found |= spice.run_figures(bench, "tt")
     return found, failures
 
 

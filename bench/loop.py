@@ -602,8 +602,8 @@ def calibrated_code(late, start=8, window=64):
 
 def transistor_trim(corner, fit, free, netlist_text, folder):
     """The code that calibration reaches on the transistors, read in fallback lock over seven codes around the
-    model's code, and the late fraction there and at both neighbours. A second sweep reads further codes when the first does not
-    hold the reached code and both its neighbours."""
+    model's code, and the late fraction there and at both neighbours. A second sweep reads further codes when the
+    first does not hold the reached code and both its neighbours."""
     # the window keeps its width at the ends of the code range, where the model's miss is widest (ff)
     first = min(max(fit.trim - CAL_SIDE, 0), 15 - 2 * CAL_SIDE)
     codes = list(range(first, first + 2 * CAL_SIDE + 1))

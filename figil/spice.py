@@ -172,19 +172,25 @@ def signoff_sim(bench, corner="tt", config="signoff/figil.toml", samples=0, core
         raise SimulationError("signoff is not installed") from None
 
 
-def sim(bench, corner="tt", config="signoff/figil.toml", samples=0, cores=0):
-    """Run one bench of a configuration at one corner through signoff sim; {run folder name: figures}.
+def run_figures(bench, corner="tt", config="signoff/figil.toml"):
+    """{run folder name: figures} of every run that the last signoff sim of one bench left at one corner.
 
     The nominal run's folder is named by the corner, a mismatch sample's by the corner and its seed."""
-    done = signoff_sim(bench, corner, config, samples, cores)
-    if done.returncode != 0:
-        raise SimulationError(f"signoff sim {bench} --corner {corner} failed: {(done.stdout + done.stderr)[-2000:]}")
     runs = ROOT / "build" / "signoff" / f"{Path(config).stem}.sim.{bench}" / "spec" / bench
     # a deck bench's ngspice output is run.log, a command bench's printed figures are command.log
     logs = sorted(runs.glob(f"{corner}*/run.log")) or sorted(runs.glob(f"{corner}*/command.log"))
-    if not logs:
-        raise SimulationError(f"signoff sim {bench} left no run log under {runs}")
-    return {log.parent.name: figures(log.read_text()) for log in logs}
+    return {log.parent.name: figures(log.read_text(errors="replace")) for log in logs}
+
+
+def sim(bench, corner="tt", config="signoff/figil.toml", samples=0):
+    """Run one bench of a configuration at one corner through signoff sim; {run folder name: figures}."""
+    done = signoff_sim(bench, corner, config, samples)
+    if done.returncode != 0:
+        raise SimulationError(f"signoff sim {bench} --corner {corner} failed: {(done.stdout + done.stderr)[-2000:]}")
+    found = run_figures(bench, corner, config)
+    if not found:
+        raise SimulationError(f"signoff sim {bench} left no run log at {corner}")
+    return found
 
 
 def sim_bench(bench, corner="tt"):
