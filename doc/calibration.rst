@@ -65,9 +65,10 @@ in the transient operating point until signoff stopped it after 30 minutes. The 
    * - trim step at tt
      - 20.2 ps
 
-Three sigma is 54 ps, 2.7 trim steps, against the one trim step that the plan allows. The two converters in the
-path, each with an edge some 380 ps after its input at tt, carry most of it. The samples' mean also sits 12 ps
-below the nominal run.
+Three sigma is 54 ps, 2.7 trim steps, against the one trim step that the plan allows. The two converters are the
+path's slowest parts, the data converter's edge coming 375.7 ps after the s1 crossing at tt (pulse_gen deck of
+the loop bench's fit in the clean-clone CI run of 1ae6d0c, schematic), but each part's share of the spread was
+not separated. The samples' mean also sits 12 ps below the nominal run.
 
 The comparator on s1
 --------------------

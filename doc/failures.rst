@@ -506,8 +506,8 @@ Strobe against the centroid over corners
    through signoff sim at each corner on cc5faf3 and fb15ea1, schematic).
 
 Strobe setting the ring back
-   The comparator's clocked input pair changes its gate charge by tens of femtocoulombs when its tail switches,
-   and the ring's nodes carry only a few hundred femtofarads, so each strobe moves the ring's phase. With the
+   The comparator's clocked input pair changes its gate charge when its tail switches, and that charge comes
+   from the ring's own nodes, so each strobe moves the ring's phase. With the
    comparator and its copies on all four stages, one strobe in the ring deck's 11 ns count took the top band at
    tt from 969.3 to 965.8 MHz with a 150 ps strobe, which is about 40 ps of phase a strobe. A double-tail
    latch, whose integrating nodes only ramp down together, did the same (969.4 against 966.2 MHz with a

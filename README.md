@@ -89,9 +89,10 @@ three edges each move lies within 0.5 to 1.5 times the fitted pull, so the injec
 ring. The calibrated pulse still sits 1.5 to 2.3 trim steps early of the ring's crossing, because the early/late
 flop compares the s1 converter's output with a strobe through a converter copy. Clocked comparators on s1 itself
 set the ring back at every strobe, and an always-biased preamplifier in front of one slowed the ring by 4.5 to
-8.2%, so none was adopted (`doc/failures.rst`; `budget:pulse_offset`). Under mismatch the flop's path puts the
-pulse centre -79.0 to +29.3 ps from the crossing at 3 sigma over 28 samples at tt, 2.7 trim steps
-(`doc/calibration.rst`). The model, with the pump held off over the same three
+8.2% (ring_core's ring deck through signoff sim at tt on copies of 1d9e806, extracted ring), so none was adopted
+(`doc/failures.rst`; `budget:pulse_offset`). Under mismatch the flop's path puts the pulse centre -79.0 to
++29.3 ps from the crossing at 3 sigma over 28 samples at tt, 2.7 trim steps (`make calibration-mismatch` on
+6615944, schematic; `doc/calibration.rst`). The model, with the pump held off over the same three
 edges, misses the step response by up to 41%, and its fallback rest lies 11 to 19 ps from the transistors'. It
 predicts the calibrated trim within one code at tt and ss and misses it by three at ff. Band search keeps a band only when its count reads
 below the target, so the kept band always reaches the target from vhold and lock comes after one search at every
@@ -132,25 +133,26 @@ with a testbench force that it releases at a reference edge. The bench then runs
 
 1. Two open-loop runs without injection, which place the free-running ring by a secant.
 2. Calibration on the transistors: a fallback-locked run (pump on and boosted, injection off) from the ring's
-   vctrl for 700 MHz, in which the trim steps through the seven codes around the model's code (within 0 to 15), two strobes each,
-   after eight cycles of settling. The late fractions give the code that the logic's calibration reaches from
-   the middle code; a second run reads further codes when the first does not hold that code and both
-   neighbours. The bench prints the code (`trim`), the late fraction there and at both neighbours, and the
-   model's code (`model_trim`).
+   vctrl for 700 MHz, in which the trim steps through the seven codes around the model's code (within 0 to 15),
+   two strobes each, after eight cycles of settling. The late fractions give the code that the logic's calibration
+   reaches from the middle code; a second run reads further codes when the first does not hold that code and both
+   neighbours. The bench prints the code (`trim`), the late fraction there and at both neighbours, and the model's
+   code (`model_trim`).
 3. The settling run, with ring_core, replica_bias and the early/late flop replaced by the stand-ins under
    `bench/behavioural/` and the output path left out, at 70 points a ring cycle. The logic waits for lock with
    band and trim forced by register at the calibrated code: it counts its 32 agreeing cycles, raises lock,
    injects, and falls back after the 2.5 ns jump 1.1 us after injection starts.
 4. The short run, every block on transistors at 200 points a cycle, with the logic preloaded injecting at the
    calibrated code from the fifth reference edge, after the ring's start-up has settled. It runs beside the
-   settling run. Two injected open-loop runs at the calibrated code before it read where the pulses alone hold the divider (the injection's rest) and move vctrl by the
-   frequency step that brings that rest to zero, where the pump at rest holds the loop; they also give the
-   reference's shift. The pump is held off over the run's first three edges, and each of those moves must lie
-   between 0.5 and 1.5 times the fitted beta's pull toward zero, where the placement moved the rest, widened by
-   what the placing runs' pulls left unexplained (`pull_ok`). A dead switch fails it, since its placing runs then move by
-   the ring's drift alone and the placement cancels that drift. The run checks the count and the sign of the
-   correction, compares the divider's offset with the model started from the same preset in picoseconds,
-   measures spur, period jitter and power over six cycles, and follows the fallback after the jump.
+   settling run. Two injected open-loop runs at the calibrated code before it read where the pulses alone hold the
+   divider (the injection's rest) and move vctrl by the frequency step that brings that rest to zero, where the
+   pump at rest holds the loop; they also give the reference's shift. The pump is held off over the run's first
+   three edges, and each of those moves must lie between 0.5 and 1.5 times the fitted beta's pull toward zero,
+   where the placement moved the rest, widened by what the placing runs' pulls left unexplained (`pull_ok`). A
+   dead switch fails it, since its placing runs then move by the ring's drift alone and the placement cancels that
+   drift. The run checks the count and the sign of the correction, compares the divider's offset with the model
+   started from the same preset in picoseconds, measures spur, period jitter and power over six cycles, and
+   follows the fallback after the jump.
    `pulse_offset_ps` is the injection's rest less the pump's rest at the calibrated code, the distance of the
    calibrated pulse from the ring's crossing as the divider sees it.
 
