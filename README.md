@@ -221,13 +221,13 @@ minutes):
 The free-running and placing runs are each run's processor seconds as the loop bench notes them, and the
 calibration, settling and short runs are ngspice's transient time. The placing runs now run only at the calibrated
 code, after calibration and beside the settling run, and the calibration run reads seven codes at the ends of the
-trim range too, so ff no longer needs a second sweep. A second clean-clone run on 379fb30, whose code differs
-from 6615944 only in how the calibration path's mismatch run reads its runs, with nothing else running, gave the
-same figures with exit 0 in 41.4 minutes and 195.3 processor minutes (11592 s user and 125 s system), the loop
-bench at 2683, 2427 and 2841 processor s and 34.8, 31.4 and 36.6 minutes at tt, ss and ff. The whole run is still
-over the 150 processor minutes and the
-loop's longest corner over the 20 minutes of wall time that CI's limit asks for (`budget:ci_processor`). Machines of
-this kind, and one machine under CI's load, differ by up to three times in speed.
+trim range too, so ff no longer needs a second sweep. A second clean-clone run on 379fb30, whose code differs from
+6615944 only in how `figil/spice.py` and the calibration path's mismatch run read a signoff sim run's logs, with
+nothing else running, gave the same figures with exit 0 in 41.4 minutes and 195.3 processor minutes (11592 s user
+and 125 s system), the loop bench at 2683, 2427 and 2841 processor s and 34.8, 31.4 and 36.6 minutes at tt, ss and
+ff. The whole run is still over the 150 processor minutes and the loop's longest corner over the 20 minutes of wall
+time that CI's limit asks for (`budget:ci_processor`). Machines of this kind, and one machine under CI's load,
+differ by up to three times in speed.
 
 ## Layout of the repository
 
