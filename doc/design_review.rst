@@ -1318,3 +1318,10 @@ rest). The last column gives the state at the commit that carries this table.
      - restate the record from the runs
      - the record read against the tree
      - fixed with the flop restored, except rows 91 to 95, which stay in the plan's review
+   * - 120
+     - The band is held from the search, not tracked over temperature and supply, and the bandwidth rows give the
+       loop gain's unity gain; the documents said neither.
+     - misread by an integrator
+     - state both
+     - README, ``doc/logic.rst``
+     - yes

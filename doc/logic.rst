@@ -169,6 +169,10 @@ cycle. The first cycle of the wait is not counted, because ``hold`` was still hi
 after 1000 reference cycles into a new band search. The range failure is set when the wait times out at band 0
 or band 15 with the band not forced, and it is cleared by the next lock.
 
+The band is chosen only by the search and is not tracked. A change of temperature or supply after the search can
+take N times 100 MHz out of the band's fine range; lock then falls, and the loop searches again when the wait
+times out, with the outputs off their frequency meanwhile.
+
 With lock and injection allowed, the loop stays locked in fallback for 100 reference cycles (1 us) before the
 delay calibration starts. A loop that has just left injection at another trim code rests up to a code away for
 several hundred nanoseconds, and the wait lets it settle before any calibration. The calibration starts at trim

@@ -54,8 +54,8 @@ them, the schematic figures of the clean-clone CI run of 57b2f9f show what the d
 | Kvco over the bands | | 93.2 to 100.8 MHz/V | 72.2 to 77.0 | 113.1 to 124.4 | ring bench, extracted, CI run |
 | spacing errors 0-90, 90-180, 180-270, 3 sigma span, 30 samples | +-4 deg | -21.8 to 20.1, -22.5 to 26.6, -22.4 to 20.6, not met | | | quad bench, extracted, CI run |
 | injection strength beta at the searched band and vctrl | | 0.101 | 0.070 | 0.148 | blocks bench, extracted, CI run |
-| tracking bandwidth with injection, N = 7 | 0.7 to 1.4 MHz | 1.11 | 0.89 | 1.25 | blocks bench, model, CI run |
-| fallback bandwidth, N = 5, 6, 7 | 2.8 to 5.6 MHz | 3.88, 3.95, 3.97 | 2.90, 2.92, 2.96 | 4.96, 5.02, 5.04 | blocks bench, model, CI run |
+| tracking bandwidth with injection (unity gain of the loop gain), N = 7 | 0.7 to 1.4 MHz | 1.11 | 0.89 | 1.25 | blocks bench, model, CI run |
+| fallback bandwidth (unity gain of the loop gain), N = 5, 6, 7 | 2.8 to 5.6 MHz | 3.88, 3.95, 3.97 | 2.90, 2.92, 2.96 | 4.96, 5.02, 5.04 | blocks bench, model, CI run |
 | lock time from reset, worst of N = 5, 6, 7, one band search each | 25 us | 9.5 | 8.1 | 11.0 | blocks bench, figil_ctrl against the fitted model, CI run |
 | band that search reaches, N = 7 | | 9 | 15 | 5 | blocks bench, model, CI run |
 | trim that calibration reaches on the transistors, model's trim | | 4, 3 | 5, 4 | 4, 1 | loop bench, fallback-locked transistor run, extracted, CI run |
@@ -95,8 +95,9 @@ set the ring back at every strobe, and an always-biased preamplifier in front of
 6615944, schematic; `doc/calibration.rst`). The model, with the pump held off over the same three
 edges, misses the step response by up to 41%, and its fallback rest lies 11 to 19 ps from the transistors'. It
 predicts the calibrated trim within one code at tt and ss and misses it by three at ff. Band search keeps a band only when its count reads
-below the target, so the kept band always reaches the target from vhold and lock comes after one search at every
-N and corner. The whole transistor loop of `doc/loop_whole.rst` ran on the schematic ring.
+below the target, so at the temperature and supply of the search the kept band always reaches the target from
+vhold and lock comes after one search at every N and corner. The band is not tracked after the search
+(`doc/logic.rst`, Sequence). The whole transistor loop of `doc/loop_whole.rst` ran on the schematic ring.
 
 figil_ctrl passes the stock OpenROAD flow for sky130hd (`flow/`, the flow bench): routed with no violation and no
 negative slack at the slow and fast corners with a 5% derate. Two clock gates keep most of its flops still in
