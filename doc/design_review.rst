@@ -1319,9 +1319,9 @@ rest). The last column gives the state at the commit that carries this table.
      - the record read against the tree
      - fixed with the flop restored, except rows 91 to 95, which stay in the plan's review
    * - 120
-     - The band is held from the search, not tracked over temperature and supply, and the bandwidth rows give the
-       loop gain's unity gain; the documents said neither.
-     - misread by an integrator
-     - state both
-     - README, ``doc/logic.rst``
+     - The band is held from the search, untracked over temperature and supply; the bandwidth rows give the loop
+       gain's unity gain. Neither was stated.
+     - integrator misreads
+     - state both in README and ``doc/logic.rst``
+     - read against figil_ctrl.sv and the limits
      - yes
