@@ -226,9 +226,13 @@ trim range too, so ff no longer needs a second sweep. A second clean-clone run o
 6615944 only in how `figil/spice.py` and the calibration path's mismatch run read a signoff sim run's logs, with
 nothing else running, gave the same figures with exit 0 in 41.4 minutes and 195.3 processor minutes (11592 s user
 and 125 s system), the loop bench at 2683, 2427 and 2841 processor s and 34.8, 31.4 and 36.6 minutes at tt, ss and
-ff. The whole run is still over the 150 processor minutes and the loop's longest corner over the 20 minutes of wall
-time that CI's limit asks for (`budget:ci_processor`). Machines of this kind, and one machine under CI's load,
-differ by up to three times in speed.
+ff. A clean-clone run on 7c36a9d, which differs from 1038814 only in README.md and doc/, with nothing else running,
+gave the same figures and tests with exit 0 in 98.7 minutes and 472.5 processor minutes (28154 s user and 198 s
+system), the loop bench at 6588, 5853 and 6987 processor s and about 81, 72 and 86 minutes at tt, ss and ff: the
+loop bench and the whole run took about 2.5 times the processor time of the run on 6615944 for the same work. The
+whole run is still over the 150 processor minutes and the loop's longest corner over the 20 minutes of wall time
+that CI's limit asks for (`budget:ci_processor`). Machines of this kind, and one machine under CI's load, differ by
+up to three times in speed.
 
 ## Layout of the repository
 
